@@ -1,0 +1,268 @@
+* ============================================================================
+* hoarlo_cp.spice   Charge pump with current-mode steering drive
+* ============================================================================
+
+.subckt hoarlo_cp up dn cp_en preset_en psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5
++ vbg ib_cp vctrl c1top vdda vddd vss
+
+* ----------------------------------------------------------------------------
+* Level shifter for static controls, vddd to vdda
+* ----------------------------------------------------------------------------
+* Both outputs are taken from node a, whose falling edge is the fast one, so
+* every switch turns on quickly and turns off on the slow rise of a. The
+* pull-downs are wide because hv NMOS see only vddd on the gate.
+.subckt shift in q qb vdda vddd vss
+xinv in_b in vddd vss sg13g2_inv_1
+xmn1     a      in     vss    vss  sg13_hv_nmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmn2     b      in_b   vss    vss  sg13_hv_nmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+* weak cross-coupled pair so that 1.14 V on the pull-downs still flips it
+xmp1     a      b      vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmp2     b      a      vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmqp     q      a      vdda   vdda sg13_hv_pmos w=6u    l=0.45u as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05
+xmqn     q      a      vss    vss  sg13_hv_nmos w=3u    l=0.45u as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
+xmqbp    qb     q      vdda   vdda sg13_hv_pmos w=6u    l=0.45u as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05
+xmqbn    qb     q      vss    vss  sg13_hv_nmos w=3u    l=0.45u as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
+.ends shift
+
+* ----------------------------------------------------------------------------
+* Controls
+* ----------------------------------------------------------------------------
+* cp_en gates up and dn ahead of the steering drive, so both stay matched
+xand_up upg up cp_en vddd vss sg13g2_and2_1
+xand_dn dng dn cp_en vddd vss sg13g2_and2_1
+
+
+* true and inverted copies for the differential drive
+xiu1 upb upg vddd vss sg13g2_inv_2
+xiu2 upt upb vddd vss sg13g2_inv_2
+xid1 dnb dng vddd vss sg13g2_inv_2
+xid2 dnt dnb vddd vss sg13g2_inv_2
+
+xls_pre preset_en qp qbp vdda vddd vss shift
+xls_ps0 psel0 qs0 qbs0 vdda vddd vss shift
+xls_ps1 psel1 qs1 qbs1 vdda vddd vss shift
+xls_c0 icp0 qc0 qbc0 vdda vddd vss shift
+xls_c1 icp1 qc1 qbc1 vdda vddd vss shift
+xls_c2 icp2 qc2 qbc2 vdda vddd vss shift
+xls_c3 icp3 qc3 qbc3 vdda vddd vss shift
+xls_c4 icp4 qc4 qbc4 vdda vddd vss shift
+xls_c5 icp5 qc5 qbc5 vdda vddd vss shift
+
+* ----------------------------------------------------------------------------
+* Bias from ib_cp
+* ----------------------------------------------------------------------------
+* 50 uA diode, mirrored at 25, 10 and 5 uA
+xmib     ib_cp  ib_cp  vss    vss  sg13_hv_nmos w=10u   l=1u    as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
+xmtd     tdn    ib_cp  vss    vss  sg13_hv_nmos w=5u    l=1u    as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05
+xmtr     tref   ib_cp  vss    vss  sg13_hv_nmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmpbs    pbias  ib_cp  vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmpb     pbias  pbias  vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+
+* cascode gates, 0.25 V across each current source
+xmcps    vcp    ib_cp  vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmcpd    vcp    vcp    ncp    vdda sg13_hv_pmos w=2.5u  l=0.5u  as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06
+xrcp vdda ncp vss rppd w=1u l=193.2u
+xmcns    vcn    pbias  vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmcnd    vcn    vcn    ncn    vss  sg13_hv_nmos w=5u    l=0.5u  as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05
+xrcn ncn vss vss rppd w=1u l=193.2u
+
+* ----------------------------------------------------------------------------
+* Reference, vbg over the tap ladder
+* ----------------------------------------------------------------------------
+* The ladder is 75 kohm of rppd, so Iref = vbg / 75 kohm = 16 uA and the
+* taps sit at 0.375, 0.521 and 0.667 of vbg.
+xmr1     ra     vbg    tref   vss  sg13_hv_nmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmr2     rg     top    tref   vss  sg13_hv_nmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmr3     ra     ra     vdda   vdda sg13_hv_pmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmr4     rg     ra     vdda   vdda sg13_hv_pmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xcr rg vss cap_cmim w=15u l=15u
+* wide follower keeps rg below vdda - 0.3 V at the slow corner
+xmf      pd0    rg     top    vss  sg13_hv_nmos w=40u   l=1u    as=1.36e-11 ad=1.36e-11 ps=8.068e-05 pd=8.068e-05
+
+xrl4 top thi vss rppd w=1u l=96.46u
+xrl3 thi tmid vss rppd w=1u l=42.05u
+xrl2 tmid tlo vss rppd w=1u l=42.05u
+xrl1 tlo vss vss rppd w=1u l=108.55u
+
+* ----------------------------------------------------------------------------
+* Unit stacks, 4 uA a unit
+* ----------------------------------------------------------------------------
+* lv sources under hv cascodes: the lv devices never see more than 0.5 V
+xmpr     xr0    pd0    vdda   vdda sg13_lv_pmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 m=4
+xmprc    pd0    vcp    xr0    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=4
+xmpv     xv0    pd0    vdda   vdda sg13_lv_pmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 m=4
+xmpvc    vbn    vcp    xv0    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=4
+xmnvc    vbn    vcn    xv1    vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmnv     xv1    vbn    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+
+* ----------------------------------------------------------------------------
+* Code switches
+* ----------------------------------------------------------------------------
+* Each bit switches the gates of its units between vbn and vss, so no
+* switch sits in the output path.
+xmg0     g0     qc0    vbn    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmz0     g0     qbc0   vss    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmg1     g1     qc1    vbn    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmz1     g1     qbc1   vss    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmg2     g2     qc2    vbn    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmz2     g2     qbc2   vss    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmg3     g3     qc3    vbn    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmz3     g3     qbc3   vss    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmg4     g4     qc4    vbn    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmz4     g4     qbc4   vss    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmg5     g5     qc5    vbn    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmz5     g5     qbc5   vss    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+
+* ----------------------------------------------------------------------------
+* dn current DAC
+* ----------------------------------------------------------------------------
+xmd0     d0     g0     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
+xmdc0    ndn    vcn    d0     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
+xmd1     d1     g1     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
+xmdc1    ndn    vcn    d1     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
+xmd2     d2     g2     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmdc2    ndn    vcn    d2     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmd3     d3     g3     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
+xmdc3    ndn    vcn    d3     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
+xmd4     d4     g4     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
+xmdc4    ndn    vcn    d4     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
+xmd5     d5     g5     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+xmdc5    ndn    vcn    d5     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+
+* ----------------------------------------------------------------------------
+* up current, DAC copy and mirror
+* ----------------------------------------------------------------------------
+xmu0     u0     g0     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
+xmuc0    vbp    vcn    u0     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
+xmu1     u1     g1     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
+xmuc1    vbp    vcn    u1     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
+xmu2     u2     g2     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmuc2    vbp    vcn    u2     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmu3     u3     g3     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
+xmuc3    vbp    vcn    u3     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
+xmu4     u4     g4     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
+xmuc4    vbp    vcn    u4     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
+xmu5     u5     g5     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+xmuc5    vbp    vcn    u5     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+
+* cascode density equals the vcp diode at code 25
+xmpu     xu0    vbp    vdda   vdda sg13_lv_pmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 m=16
+xmpuc    vbp    vcp    xu0    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=25
+xmup     xu1    vbp    vdda   vdda sg13_lv_pmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 m=16
+xmupc    nup    vcp    xu1    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=25
+
+* ----------------------------------------------------------------------------
+* Steering drive
+* ----------------------------------------------------------------------------
+* Each side is one differential current-mode stage that drives its switch
+* pair directly, and the pair changes over where the two gates cross. The up
+* stage hangs from vdda and the dn stage from vss. The stages draw about
+* 0.9 mA from vdda, which is above the block's supply budget.
+xmtu     tu     ib_cp  vss    vss  sg13_hv_nmos w=10u   l=1u    as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 m=10 ; about 0.5 mA tail
+xqwu1    guo    upt    tu     vss  npn13G2 Nx=1 selft=0 ; small collector load
+xqwu2    gud    upb    tu     vss  npn13G2 Nx=1 selft=0
+xrwu1    vdda   guo    vss  rppd w=0.5u l=7u    ; 1.7 V swing, on level near 0.8 V
+xrwu2    vdda   gud    vss  rppd w=0.5u l=7u
+
+xmtd     td     pbias  vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=80 ; about 0.4 mA tail
+xmwd1    gdo    dnb    td     td   sg13_hv_pmos w=10u   l=0.45u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 ; own well, off at 1.14 V
+xmwd2    gdd    dnt    td     td   sg13_hv_pmos w=10u   l=0.45u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
+xrwd1    gdo    vss    vss  rppd w=0.5u l=7u    ; 1.5 to 1.9 V swing
+xrwd2    gdd    vss    vss  rppd w=0.5u l=7u
+
+* ----------------------------------------------------------------------------
+* Steering switches
+* ----------------------------------------------------------------------------
+* The up switches sit in their own well tied to nup to drop the body effect,
+* and are wide because their gates reach only 0.7 to 0.9 V.
+xmsuo    vctrl  guo    nup    nup  sg13_hv_pmos w=12u   l=0.45u as=4.08e-12 ad=4.08e-12 ps=2.468e-05 pd=2.468e-05
+xmsud    dump   gud    nup    nup  sg13_hv_pmos w=12u   l=0.45u as=4.08e-12 ad=4.08e-12 ps=2.468e-05 pd=2.468e-05
+xmsdo    vctrl  gdo    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmsdd    dump   gdd    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+
+* ----------------------------------------------------------------------------
+* Dump amplifier, unity gain
+* ----------------------------------------------------------------------------
+* NMOS and PMOS input pairs in parallel cover vctrl from 0.5 V to vdda - 0.5 V
+xmda1    da     dump   tdn    vss  sg13_hv_nmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmda2    dg     vctrl  tdn    vss  sg13_hv_nmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmda3    da     da     vdda   vdda sg13_hv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmda4    dg     da     vdda   vdda sg13_hv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmtp     tp     pbias  vdda   vdda sg13_hv_pmos w=10u   l=1u    as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
+xmdb1    nbd    dump   tp     vdda sg13_hv_pmos w=8u    l=1u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmdb2    nbv    vctrl  tp     vdda sg13_hv_pmos w=8u    l=1u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmdb3    nbd    nbd    vss    vss  sg13_hv_nmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmdb4    nbv    nbv    vss    vss  sg13_hv_nmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmdb5    dg     nbd    vss    vss  sg13_hv_nmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmdb6    pv     nbv    vss    vss  sg13_hv_nmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmdb7    pv     pv     vdda   vdda sg13_hv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmdb8    dg     pv     vdda   vdda sg13_hv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+
+* 8x the load, so dg rests at da with Icp = 100 uA
+xmo      dump   dg     vdda   vdda sg13_hv_pmos w=32u   l=1u    as=1.088e-11 ad=1.088e-11 ps=6.468e-05 pd=6.468e-05
+* Miller capacitor with its zero resistor, about 1 / gm of xmo
+xcc dump ncc cap_cmim w=26u l=26u
+xrz ncc dg vss rppd w=2u l=7.45u
+xcd dump vss cap_cmim w=26u l=26u
+
+* The sink is a copy of the DAC plus 25 uA, so the amplifier can take the
+* whole up current while dn is steered to vctrl.
+xmox     dump   ib_cp  vss    vss  sg13_hv_nmos w=5u    l=1u    as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05
+xmo0     o0     g0     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
+xmoc0    dump   vcn    o0     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
+xmo1     o1     g1     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
+xmoc1    dump   vcn    o1     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
+xmo2     o2     g2     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmoc2    dump   vcn    o2     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmo3     o3     g3     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
+xmoc3    dump   vcn    o3     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
+xmo4     o4     g4     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
+xmoc4    dump   vcn    o4     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
+xmo5     o5     g5     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+xmoc5    dump   vcn    o5     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+
+* ----------------------------------------------------------------------------
+* Preset tap select
+* ----------------------------------------------------------------------------
+* 01 low, 10 high, 00 and 11 mid
+xmsl1    tlo    qs0    n1     vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmsl2    n1     qbs1   vtap   vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmsh1    thi    qs1    n2     vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmsh2    n2     qbs0   vtap   vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmsm1    tmid   qbs0   n3     vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmsm2    n3     qbs1   vtap   vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmsm3    tmid   qs0    n4     vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmsm4    n4     qs1    vtap   vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+
+* ----------------------------------------------------------------------------
+* Preset buffer, gain 2
+* ----------------------------------------------------------------------------
+* PMOS input because the taps are 0.45 to 0.8 V. Outputs are 10x the
+* diodes for 400 uA of drive into C1, and the stage is off unless
+* preset_en is high.
+xmpe     pe0    qbp    vdda   vdda sg13_hv_pmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmpt     pt     pbias  pe0    vdda sg13_hv_pmos w=16u   l=1u    as=5.44e-12 ad=5.44e-12 ps=3.268e-05 pd=3.268e-05
+xmpa     pa     vtap   pt     vdda sg13_hv_pmos w=16u   l=1u    as=5.44e-12 ad=5.44e-12 ps=3.268e-05 pd=3.268e-05
+xmpb2    pbn    vfb    pt     vdda sg13_hv_pmos w=16u   l=1u    as=5.44e-12 ad=5.44e-12 ps=3.268e-05 pd=3.268e-05
+xmna     pa     pa     vss    vss  sg13_hv_nmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmnb     pbn    pbn    vss    vss  sg13_hv_nmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmno     pout   pa     vss    vss  sg13_hv_nmos w=80u   l=2u    as=2.72e-11 ad=2.72e-11 ps=0.0001607 pd=0.0001607
+xmnm     pm     pbn    vss    vss  sg13_hv_nmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmpm     pm     pm     vdda   vdda sg13_hv_pmos w=16u   l=2u    as=5.44e-12 ad=5.44e-12 ps=3.268e-05 pd=3.268e-05
+xmpo     pout   pm     vdda   vdda sg13_hv_pmos w=160u  l=2u    as=5.44e-11 ad=5.44e-11 ps=0.0003207 pd=0.0003207
+xmoa     pa     qbp    vss    vss  sg13_hv_nmos w=0.5u  l=0.45u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xmob     pbn    qbp    vss    vss  sg13_hv_nmos w=0.5u  l=0.45u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xmom     pm     qp     vdda   vdda sg13_hv_pmos w=0.5u  l=0.45u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xrf1 pout vfb vss rppd w=1u l=386.6u
+xrf2 vfb vss vss rppd w=1u l=386.6u
+
+* ----------------------------------------------------------------------------
+* Preset switches
+* ----------------------------------------------------------------------------
+* full transmission gates pass 0.9 to 1.6 V and block with vdda-level gates
+xmtvn    vctrl  qp     pout   vss  sg13_hv_nmos w=10u   l=0.45u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
+xmtvp    vctrl  qbp    pout   vdda sg13_hv_pmos w=20u   l=0.45u as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
+xmtcn    c1top  qp     pout   vss  sg13_hv_nmos w=20u   l=0.45u as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
+xmtcp    c1top  qbp    pout   vdda sg13_hv_pmos w=40u   l=0.45u as=1.36e-11 ad=1.36e-11 ps=8.068e-05 pd=8.068e-05
+
+.ends hoarlo_cp

@@ -1,0 +1,68 @@
+# Hoarlo
+
+Hoarlo is an integer-N charge-pump PLL in IHP SG13G2 that clocks the PHY of a stacked-memory interface. It multiplies a 100 MHz reference, received through 50 ohm, to a differential CML clock of 2.0, 2.4, 2.8 or 3.2 GHz (N = 20, 24, 28 or 32) into 40 fF a side. The analog blocks run from 2.5 V and the CMOS blocks from 1.2 V, both 5% either way, over 0 to 105 °C. Every block is a hand-written SPICE subcircuit on the kit's devices. The logic (SystemVerilog), the real-number model and the drawn divider are not built yet.
+
+## 1 Block diagram
+
+```
+ ref_in --[refrx]--ref_clk--+--[pfd]--up/dn--[cp]--vctrl--[lpf]
+ (50 ohm)                   |    ^                  |
+                            |    | fb_clk           v
+                   [control pins]|           [vco: 3 ring stages,
+                    band, icp,   |            band bank, varactors]
+                    mode, preset |                  |
+                            [div58 + retime]  [vcobuf]---[cmldrv]--clk_p/clk_n
+                                 ^                  |
+                              div4_clk              v
+                           [lvlshift]<--[cmldiv2]<--[cmldiv2]
+```
+
+The blocks are listed in the following table. hoarlo_bias feeds every CML block with a 50 µA reference current and the pump with a temperature-flat voltage.
+
+| cell | file | function |
+|---|---|---|
+| hoarlo_bias | spice/hoarlo_bias.spice | delta-Vbe core with start-up, vbg, seven 50 µA outputs, ready |
+| hoarlo_refrx | spice/hoarlo_refrx.spice | 50 ohm termination, AC coupling, self-biased receiver with hysteresis |
+| hoarlo_pfd | spice/hoarlo_pfd.spice | tristate PFD of kit flip-flops, lock-window flag, missing-reference guard |
+| hoarlo_cp | spice/hoarlo_cp.spice | current-steering pump, 6-bit DAC, preset ladder, level shifters |
+| hoarlo_lpf | spice/hoarlo_lpf.spice | R = 12.1 kohm, C1 = 30.7 pF, C2 = 2.36 pF |
+| hoarlo_ring_stage | spice/hoarlo_ring_stage.spice | npn13G2 ring stage with varactors and 5-bit band bank |
+| hoarlo_vco | spice/hoarlo_vco.spice | three ring stages and the tail mirror |
+| hoarlo_vcobuf | spice/hoarlo_vcobuf.spice | CML buffers to the divider and to the driver |
+| hoarlo_cmldiv2 | spice/hoarlo_cmldiv2.spice | HBT CML master-slave divide-by-2, used twice |
+| hoarlo_lvlshift | spice/hoarlo_lvlshift.spice | CML divide-by-4 output to 1.2 V CMOS |
+| hoarlo_div58 | spice/hoarlo_div58.spice | divide-by-5 to 8 of kit cells, retimed, gated prescaler |
+| hoarlo_cmldrv | spice/hoarlo_cmldrv.spice | CML output driver into 40 fF a side |
+| hoarlo_pll | spice/hoarlo_pll.spice | top level |
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Tools
+
+The project needs `signoff`, the sign-off command installed on the design machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. The limits are in signoff/hoarlo.limits.toml, a locked copy that is never edited.
+
+Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with NumPy, SciPy and pytest (installed from requirements.txt by the make targets).
+
+## 4 Use
+
+Two commands do all the set-up and work:
+
+| command | what it does |
+|---|---|
+| `make loop` | installs the Python packages and runs the loop bench at the typical corner (CORNER=slow or fast for the others) |
+| `make test` | installs the Python packages, runs the Python tests, prints the open items and runs `signoff run signoff/hoarlo.toml` whole |
+
+`make sim BENCH=vco CORNER=slow` runs any one bench at one corner. CI (.ci/run) calls `make test`.
+
+## 5 Layout of the project
+
+| folder | content |
+|---|---|
+| spice/ | one subcircuit a file |
+| benches/ | ngspice decks of the benches; benches/aids/ holds behavioural bench aids, never part of the IP |
+| hoarlo/ | Python measurements, command benches (hoarlo/bench/) and the divider-jitter budget |
+| tests/ | pytest tests; tests/cases/ holds inputs written for them |
+| signoff/ | sign-off configuration, locked limits and the open items |
+| doc/ | design notes, the review table (doc/design_review.rst) and one note for each design failure (doc/notes/) |
