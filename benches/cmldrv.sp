@@ -45,9 +45,9 @@ Vbias   vdda_bias 0  {vdda}
 Xbias   en ready vbg ib_2g0 ib_dc ib_off ib_spare1 ib_spare2 ib_3g2 ib_spare3 vdda_bias vddd 0  hoarlo_bias
 
 * unused outputs
-XQl1    ib_spare1 ib_spare1 0 0  npn13G2 Nx=1
-XQl2    ib_spare2 ib_spare2 0 0  npn13G2 Nx=1
-XQl3    ib_spare3 ib_spare3 0 0  npn13G2 Nx=1
+XQl1    ib_spare1 ib_spare1 0 0  npn13G2 Nx=1 selft=0
+XQl2    ib_spare2 ib_spare2 0 0  npn13G2 Nx=1 selft=0
+XQl3    ib_spare3 ib_spare3 0 0  npn13G2 Nx=1 selft=0
 
 * ----------------------------------------------------------------------------
 * Drivers into 40 fF a side

@@ -29,9 +29,9 @@ Vb4     b4     0  0
 Xbias   en ready vbg ib_vco ib_buf ib_div ib_div2 ib_lvl ib_drv ib_cp vdda vddd 0  hoarlo_bias
 
 * unused outputs
-XQl2    ib_div2 ib_div2 0 0  npn13G2 Nx=1
-XQl3    ib_lvl  ib_lvl  0 0  npn13G2 Nx=1
-XQl4    ib_cp   ib_cp   0 0  npn13G2 Nx=1
+XQl2    ib_div2 ib_div2 0 0  npn13G2 Nx=1 selft=0
+XQl3    ib_lvl  ib_lvl  0 0  npn13G2 Nx=1 selft=0
+XQl4    ib_cp   ib_cp   0 0  npn13G2 Nx=1 selft=0
 
 * ----------------------------------------------------------------------------
 * Ring, buffer and driver
@@ -48,8 +48,8 @@ Cloadn  clk_n 0  40f
 Xdiv    divp divn div2p div2n ib_div vdda 0  hoarlo_cmldiv2
 
 * input followers of the second divider, at about their own current
-XQfp    vdda div2p fol_p 0  npn13G2 Nx=1
-XQfn    vdda div2n fol_n 0  npn13G2 Nx=1
+XQfp    vdda div2p fol_p 0  npn13G2 Nx=1 selft=0
+XQfn    vdda div2n fol_n 0  npn13G2 Nx=1 selft=0
 XRfp    fol_p 0 0  rppd w=0.5u l=14u
 XRfn    fol_n 0 0  rppd w=0.5u l=14u
 

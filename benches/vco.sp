@@ -15,11 +15,11 @@ venb   pll_en 0 {vdd}
 xbias  pll_en ready vbg ib_vco ib_buf ib_div1 ib_div2 ib_lvl ib_drv ib_cp vdda vddd 0 hoarlo_bias
 
 * diode loads on the unused bias outputs
-xqo1   ib_div1 ib_div1 0 0 npn13G2
-xqo2   ib_div2 ib_div2 0 0 npn13G2
-xqo3   ib_lvl  ib_lvl  0 0 npn13G2
-xqo4   ib_drv  ib_drv  0 0 npn13G2
-xqo5   ib_cp   ib_cp   0 0 npn13G2
+xqo1   ib_div1 ib_div1 0 0 npn13G2 selft=0
+xqo2   ib_div2 ib_div2 0 0 npn13G2 selft=0
+xqo3   ib_lvl  ib_lvl  0 0 npn13G2 selft=0
+xqo4   ib_drv  ib_drv  0 0 npn13G2 selft=0
+xqo5   ib_cp   ib_cp   0 0 npn13G2 selft=0
 
 * ----------------------------------------------------------------------------
 * Controls
@@ -46,8 +46,8 @@ xbuf   outp outn ib_buf divp divn drvp drvn vdda 0 hoarlo_vcobuf
 * clock pairs behind them.
 cwd1   divp 0 10f                                   $ wire estimate, 60 um
 cwd2   divn 0 10f
-xqd1   vdda divp ed1 0 npn13G2 Nx=1
-xqd2   vdda divn ed2 0 npn13G2 Nx=1
+xqd1   vdda divp ed1 0 npn13G2 Nx=1 selft=0
+xqd2   vdda divn ed2 0 npn13G2 Nx=1 selft=0
 xred1  ed1 0 0 rppd w=0.5u l=14.7u                  $ 7.7 kohm, 0.19 mA
 xred2  ed2 0 0 rppd w=0.5u l=14.7u
 ced1   ed1 0 20f
@@ -55,8 +55,8 @@ ced2   ed2 0 20f
 
 cwr1   drvp 0 10f                                   $ wire estimate, 60 um
 cwr2   drvn 0 10f
-xqr1   vdda drvp er1 0 npn13G2 Nx=2
-xqr2   vdda drvn er2 0 npn13G2 Nx=2
+xqr1   vdda drvp er1 0 npn13G2 Nx=2 selft=0
+xqr2   vdda drvn er2 0 npn13G2 Nx=2 selft=0
 xrer1  er1 0 0 rppd w=0.5u l=14.7u                  $ 7.7 kohm, 0.2 mA
 xrer2  er2 0 0 rppd w=0.5u l=14.7u
 cer1   er1 0 15f

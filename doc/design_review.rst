@@ -54,8 +54,10 @@ cover it.
      - Level shifters from vddd to vdda for every pump control, matched and
        complementary for up and dn. The PFD reset delay exceeds the
        shortest pulse that the shifters pass at the slow corner.
-     - Pump bench (cp): leakage at both window ends. Row reference_spur
-       at every corner (bench spur).
+     - Pump bench (cp): leakage at both window ends, 1 pA at typical.
+       Row reference_spur at every corner (bench spur). The shortest
+       pulse that the pump passes at slow is 400 ps, so the reset delay
+       rule is not yet shown (open item pump_min_pulse).
    * - R4
      - Mode 3 in lock and the reference stops. dn stays set and vctrl
        leaves its window within 35 ns, long before loss of reference is
@@ -64,8 +66,11 @@ cover it.
      - While locked, an fb_clk edge that finds dn still set tristates the
        pump and resets the PFD. lor is set after 32 cycles, clears lock
        asynchronously and is a pin.
-     - Guard bench (guard): vctrl excursion and tristate time. The model
-       case and the logic assertion are not yet covered (model and logic).
+     - Guard bench (guard): the pump is tristated 11.6 ns after the first
+       fb_clk edge without a reference, but vctrl moves 332 mV, not about
+       30 mV, because dn stays on for a whole period and its charge lands
+       on C2 first (open item guard_excursion). The model case and the
+       logic assertion are not yet covered.
    * - R5
      - 1.5 us of the whole transistor loop at 3.2 GHz is 240,000 to 960,000
        time steps, 20 to 160 minutes a corner.
@@ -133,8 +138,12 @@ gave four more cases. Their state is given in the following table.
        ring by about 0.3%/K, which uses up the tuning left after
        calibration in a few kelvin.
      - serious
-     - To be settled from the measured drift (see below).
-     - Drift run of the oscillator bench.
+     - The ring loads are rppd, not rsil. The drift at the mode 3 point is
+       -0.045 %/K, 4.7% or 0.30 V of vctrl from 0 to 105 C, inside the
+       tuning left after calibration. No compensating varactor is used.
+     - Drift runs of the oscillator at 0, 25 and 105 C (doc/notes,
+       ring drift note). The bench that calibrates at one end and holds
+       lock to the other is not yet covered (logic and model).
    * - S2
      - With the reference stopped, a self-biased receiver sits at its
        threshold and can toggle on noise, so loss of reference is never

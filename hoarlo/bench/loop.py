@@ -6,7 +6,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -14,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from hoarlo import loopmeas
+from hoarlo.bench import ngspice
+from hoarlo.bench.ngspice import BenchError
 from hoarlo.waves import WaveError, crossings, mean_period, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -70,10 +71,6 @@ PRESETS = {
     "slow":    Preset(band=2,  vctrl=1.25, kvco=450e6),
     "fast":    Preset(band=10, vctrl=1.25, kvco=600e6),
 }
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed or left no usable output."""
 
 
 @dataclass
@@ -218,24 +215,13 @@ def write_deck(setup, name, preset, vctrl, ref_edges, pfd_on, stop, save):
 
 def run_ngspice(setup, deck, stop, costs):
     """Run one deck; raise unless it reached stop with a readable output."""
-    log = deck.with_suffix(".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.work,
-                                stdout=handle, stderr=subprocess.STDOUT)
+    text = ngspice.run(deck, setup.work)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
-    for pattern in (r"timestep too small", r"simulation\(s\) aborted", r"^\s*error",
-                    r"could not find", r"unknown subckt", r"no such vector"):
-        match = re.search(pattern, text, flags=re.I | re.M)
-        if match:
-            raise BenchError(f"ngspice reported '{match.group(0).strip()}' on {deck.name}, see {log}")
     accepted = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
     if not accepted:
-        raise BenchError(f"no accepted time point count in {log}")
+        raise BenchError(f"no accepted time point count in {deck.with_suffix('.log')}")
     time, columns = read_wrdata(setup.work / f"{deck.stem}.txt")
     if time[-1] < stop * 0.999:
         raise BenchError(f"{deck.name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
@@ -392,7 +378,7 @@ def short_run(setup, preset, lock, costs, prefix):
     name = f"{prefix}loop"
     time, columns, cost, step_time, start = step_run(
         setup, preset, lock, stop, name,
-        ["v(ref_clk)", "v(fb_clk)", "v(xpll.vctrl)", "v(xpll.vcop)", "v(xpll.vcon)"], costs, before=1)
+        ["v(ref_clk)", "v(fb_clk)", "v(xpll.c1top)", "v(xpll.vcop)", "v(xpll.vcon)"], costs, before=1)
     level = setup.vdd / 2
     ref = crossings(time, column(columns, "v(ref_clk)", name), level, "rise")
     fb = crossings(time, column(columns, "v(fb_clk)", name), level, "rise")
@@ -409,13 +395,14 @@ def short_run(setup, preset, lock, costs, prefix):
                                    fb[fb >= step_time - REF_PERIOD / 4])
     if counts.size < SHORT_CYCLES - 1:
         raise BenchError(f"{prefix}: {counts.size} feedback cycles to count")
-    vctrl = column(columns, "v(xpll.vctrl)", name)
-    swing = vctrl[-1] - np.interp(step_time, time, vctrl)
+    # C1 holds the integral of the pump charge, free of the ripple on vctrl
+    c1top = column(columns, "v(xpll.c1top)", name)
+    swing = c1top[-1] - np.interp(step_time, time, c1top)
     corrected = loopmeas.corrects(errors, swing)
     write_phase(setup.work / f"{prefix}phase_error.txt", record)
     return {"count_min": int(counts.min()), "count_max": int(counts.max()),
             "first_error_ps": errors[0] * 1e12, "last_error_ps": errors[-1] * 1e12,
-            "vctrl_mv": swing * 1e3, "correct_sign": int(corrected),
+            "c1top_mv": swing * 1e3, "correct_sign": int(corrected),
             "step_cost_ms": cost.cpu / cost.steps * 1e3}
 
 
@@ -498,6 +485,13 @@ def main(argv=None):
     label = f"{args.label}_" if args.label else ""
     for run, values in figures.items():
         show(label if run == "whole" else f"{label}{run}_", values)
+    if args.run == "split":
+        # the two runs that stand in for the whole loop: settling locked, and on
+        # transistors the right count in every cycle and a correction of the right sign
+        short = figures["short"]
+        counted = short["count_min"] == short["count_max"] == DIVIDE
+        locked = figures["settling"]["locked"] and counted and short["correct_sign"]
+        print(f"{label}locked = {int(bool(locked))}")
     print(f"{label}cpu_minutes = {sum(item.cpu for item in costs) / 60:.3f}")
     return 0
 

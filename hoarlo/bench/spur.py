@@ -10,7 +10,6 @@ the ripple from the detector, pump and filter held at the lock point.
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,6 +17,8 @@ from pathlib import Path
 import numpy as np
 
 from hoarlo import spur
+from hoarlo.bench import ngspice
+from hoarlo.bench.ngspice import BenchError
 from hoarlo.waves import WaveError, crossings, mean_period, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -60,10 +61,6 @@ CELLS = ("hoarlo_bias", "hoarlo_pfd", "hoarlo_cp", "hoarlo_lpf",
          "hoarlo_vcobuf", "hoarlo_cmldiv2", "hoarlo_cmldrv", "sg13g2_inv_1")
 
 
-class BenchError(RuntimeError):
-    """A simulation that failed or left no usable output."""
-
-
 @dataclass
 class Setup:
     corner: str
@@ -96,18 +93,7 @@ def run_ngspice(setup, name, lines):
     """Write and run one deck, and raise unless it ran cleanly and wrote its data."""
     deck = setup.work / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    log = setup.work / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.work,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
-    for pattern in (r"timestep too small", r"simulation\(s\) aborted", r"^\s*error",
-                    r"could not find", r"unknown subckt", r"no such vector", r"singular matrix"):
-        match = re.search(pattern, text, flags=re.I | re.M)
-        if match:
-            raise BenchError(f"ngspice reported '{match.group(0).strip()}' on {deck.name}, see {log}")
+    ngspice.run(deck, setup.work)
     return read_wrdata(setup.work / f"{name}.txt")
 
 

@@ -37,7 +37,26 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from schematic simulations (no layout is drawn yet) with the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Each names the bench that made it. They are taken from the sign-off run that CI makes (`signoff run signoff/hoarlo.toml`) and its report, build/signoff/hoarlo/report.json. Rows that wait for the real-number model or the logic are open and are listed in signoff/pending.
+
+| row | limit | typical | slow | fast | source (bench) |
+|---|---|---|---|---|---|
+| vco_low_edge (GHz) | at most 1.9 | 1.504 | 1.234 | 1.835 | vco |
+| vco_high_edge (GHz) | at least 3.4 | 4.509 | 3.627 | 5.584 | vco |
+| vco_band_overlap, least of 31 pairs (%) | at least 3 | 4.99 | 4.32 | 5.87 | vco |
+| reference_spur (dBc) | at most -35 | -83.9 | not measured | not measured | spur |
+| output_duty, 10 mismatch samples (%) | 45 to 55 | 48.5 to 51.8 | 48.3 to 52.3 | 48.6 to 51.6 | duty |
+| power_3g2 (mW) | at most 60 | 37.2 | | | power |
+| lock_typical, lock_every_corner | locked | not shown | not locked | locked | loop |
+| settling run: static phase (ps), spread (ps) | mean within 100, spread within 25 | -81.6, 4.4 | -158.1, 4.1 | -46.7, 11.7 | loop (settling_) |
+| ten transistor cycles: count, correction | 32, right sign | 32, not started in lock | 32, right sign | 32, right sign | loop (short_) |
+| divider added jitter, estimate (fs rms) | at most 200 at slow | 31 | 49 (56 kick-scaled) | 23 | div_noise and budget, not the row's model |
+| loop_bandwidth, phase_margin, jitter_3g2, cold_start, relock, model_agreement | | open | open | open | model, not built |
+| logic rows | | open | open | open | logic, not built |
+
+The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on a machine shared with seven other runs. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop): a settling run in which the oscillator and the CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes, and ten reference cycles on transistors alone, started in lock, which must show 32 oscillator cycles in every reference cycle and a correction of the right sign. Each figure of the loop bench names its run (settling_, short_). The last whole run is recorded in runs/.
+
+The divider's added jitter is an estimate from simulated device noise and sensitivities (bench div_noise and the budget `python3 -m hoarlo.divjitter`, doc/divider_jitter.md), because ngspice has no periodic noise analysis. It is not yet the row's figure, which comes from the model bench on the extracted divider.
 
 ## 3 Tools
 

@@ -27,15 +27,20 @@ The bias circuit is unchanged. The five bench transistors of the duty bench must
 
 ## 4 Verification
 
-All runs below are schematic simulations with mismatch. They are listed in the following table.
+All runs below are schematic simulations. They are listed in the following table.
 
 | run | result |
 |---|---|
 | duty bench with selft=0 on its five transistors, slow, samples 1 to 10 | all converge, duty_pct 48.32 to 52.30 % |
 | bias with seven diode loads, operating point, seeds 1 to 20 at typical, slow and fast, loads with and without self-heating | all converge |
 | bias bench, typical, slow and fast, no mismatch | all run, typical figures as before (vbg_v 1.2018 V, ib_mean_ua 49.93) |
-| bias bench, slow, samples 1 to 10 | all converge |
+| bias bench, typical and slow, samples 1 to 10 | all run |
+| bias bench, fast, samples 1 to 10 | sample 1 stops, see section 5 |
 
 Samples 2 to 10 of the duty bench give the same duty_pct as before the change to within 0.005 %.
 
-Seed 11 of the duty netlist at slow still fails its operating point when every npn13G2 has selft=0, even with every bias node seeded. The solver then names a diode load or the bias core, so the cause lies outside the bias. Seed 11 is not among the 10 samples of the duty row.
+Seed 11 of the duty netlist at slow still fails its operating point when every npn13G2 has selft=0, even with every bias node seeded, so the start-up of the bias is not its cause. The solver names a diode load or the bias core, and the cause has not been found. Seed 11 is not among the 10 samples of the duty row.
+
+## 5 Open
+
+In the bias bench at fast, sample 1 stops with "Timestep too small" at 37.45 µs, naming the unit transistor of the core in copy A. At that time vdda is rising through 2.19 V and the vdda comparator is tripping (its output falls through 1.0 V while tap and vbg both sit near 1.168 V). The bench as it was before the load change stops at the same time, so the load change is not the cause. The cause has not been found yet.

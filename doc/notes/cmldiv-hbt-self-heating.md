@@ -12,6 +12,6 @@ The self-heating node of the kit HBT model is driven to NaN during the Newton it
 
 Every npn13G2 in both cells is instantiated with selft=0. The hottest device dissipates about 0.7 mW, and the thermal node of the model showed a rise of 1.8 K at typical before the change, so the effect on the circuit is negligible.
 
-## 4 Open
+## 4 Extended to every cell
 
-hoarlo_vcobuf keeps self-heating on its npn13G2 devices. With it driving the first stage, the first transient of the div4 bench stopped the same way at the slow corner (xbuf.xq1), so the bench drives the first stage from a pulse pair behind 50 Ω. hoarlo_bias also keeps self-heating and prints the NaN message in the div4 bench, but its runs complete.
+The same NaN stopped the duty bench at the slow corner (see the note on the duty bench operating point). Every npn13G2 of every cell and bench now carries selft=0. The ring stage is the hottest device, at about 3 mW an instance, so its frequency in these runs is that of a die without self-heating. The vco bench is the figure of record for the tuning range, and it was run with the change.
