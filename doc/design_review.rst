@@ -149,9 +149,11 @@ gave four more cases. Their state is given in the following table.
        threshold and can toggle on noise, so loss of reference is never
        flagged and the logic sees runt clocks.
      - serious
-     - Hysteresis in the reference receiver.
-     - Receiver bench (refrx): edges with the reference stopped and a
-       residual signal injected.
+     - Hysteresis of about 70 mV at the receiver's inverter input, below
+       the smallest reference (145 mV there) and above a 12 mV residual.
+     - Receiver bench (refrx) and the project's row refrx_quiet: no
+       ref_clk edge in 1 us with 10 mV at 100 MHz or at 3.2 GHz on the
+       stopped pad, at every corner.
    * - S3
      - A mode change to stored codes made at another temperature never
        locks, and no calibration is started because lock never rose.

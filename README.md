@@ -37,7 +37,7 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 
 ## 2 Results
 
-The figures below come from schematic simulations (no layout is drawn yet) with the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Each names the bench that made it. They are taken from the sign-off run that CI makes (`signoff run signoff/hoarlo.toml`) and its report, build/signoff/hoarlo/report.json. Rows that wait for the real-number model or the logic are open and are listed in signoff/pending.
+The figures below come from schematic simulations (no layout is drawn yet) with the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Each names the bench that made it. They come from `signoff sim signoff/hoarlo.toml BENCH` runs of 2026-12-20 on the circuits of this version, and the sign-off run that CI makes (`signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json) repeats every bench that a row names. Rows that are not met, or that wait for the real-number model or the logic, are listed with their reasons in signoff/pending.
 
 | row | limit | typical | slow | fast | source (bench) |
 |---|---|---|---|---|---|
@@ -54,9 +54,11 @@ The figures below come from schematic simulations (no layout is drawn yet) with 
 | loop_bandwidth, phase_margin, jitter_3g2, cold_start, relock, model_agreement | | open | open | open | model, not built |
 | logic rows | | open | open | open | logic, not built |
 
-The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on a machine shared with seven other runs. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop): a settling run in which the oscillator and the CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes, and ten reference cycles on transistors alone, started in lock, which must show 32 oscillator cycles in every reference cycle and a correction of the right sign. Each figure of the loop bench names its run (settling_, short_). The last whole run is recorded in runs/.
+The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on a machine shared with seven other runs. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop): a settling run in which the oscillator and the CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes, and ten reference cycles on transistors alone, started in lock, which must show 32 oscillator cycles in every reference cycle and a correction of the right sign. Each figure of the loop bench names its run (settling_, short_). The first whole run, on the pump as it stood before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt: it started 2.5 ns off lock, slipped one cycle and was still settling at 1.2 µs (locked 0, -314 ps in its last cycle).
 
-The divider's added jitter is an estimate from simulated device noise and sensitivities (bench div_noise and the budget `python3 -m hoarlo.divjitter`, doc/divider_jitter.md), because ngspice has no periodic noise analysis. It is not yet the row's figure, which comes from the model bench on the extracted divider.
+The divider's added jitter is an estimate from simulated device noise and sensitivities (bench div_noise and the budget `python3 -m hoarlo.divjitter`, doc/divider_jitter.md), because ngspice has no periodic noise analysis. Those runs fed the divider's bias from a resistor rather than from hoarlo_bias. The figure is not yet the row's, which comes from the model bench on the extracted divider.
+
+The block benches (bias, refrx, pfd, guard, cp, div4, div58, cmldrv) print their figures when run alone (`make sim BENCH=cp CORNER=slow`), and the design notes of the oscillator, the divider and the PFD in doc/notes/ give theirs. Five of their figures are rows of the project's own, run by CI at every corner: refrx_quiet, div4_toggle, div4_top, div58_runt and div58_prescaler.
 
 ## 3 Tools
 
@@ -84,4 +86,5 @@ Two commands do all the set-up and work:
 | hoarlo/ | Python measurements, command benches (hoarlo/bench/) and the divider-jitter budget |
 | tests/ | pytest tests; tests/cases/ holds inputs written for them |
 | signoff/ | sign-off configuration, locked limits and the open items |
+| runs/ | recorded results of runs too long for CI (make loop-whole) |
 | doc/ | design notes, the review table (doc/design_review.rst) and one note for each design failure (doc/notes/) |
