@@ -37,7 +37,7 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 
 ## 2 Results
 
-The figures below come from schematic simulations (no layout is drawn yet) with the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Each names the bench that made it. They come from `signoff sim signoff/hoarlo.toml BENCH` runs of 2026-12-20 on the circuits of this version, and the sign-off run that CI makes (`signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json) repeats every bench that a row names. Rows that are not met, or that wait for the real-number model or the logic, are listed with their reasons in signoff/pending.
+The figures below come from schematic simulations (no layout is drawn yet) with the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Each names the bench that made it. They come from `signoff sim signoff/hoarlo.toml BENCH` runs of 2026-12-20 on the circuits of this version, and the sign-off run that CI makes (`signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json) repeats every bench that a row names. The power figure is that of the CI run on a clean clone (an earlier run on the first pump gave 37.2 mW), and that run's oscillator figures agree with the table within 0.2%. Rows that are not met, or that wait for the real-number model or the logic, are listed with their reasons in signoff/pending.
 
 | row | limit | typical | slow | fast | source (bench) |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The figures below come from schematic simulations (no layout is drawn yet) with 
 | vco_band_overlap, least of 31 pairs (%) | at least 3 | 4.99 | 4.32 | 5.87 | vco |
 | reference_spur (dBc) | at most -35 | -83.9 | not measured | not measured | spur |
 | output_duty, 10 mismatch samples (%) | 45 to 55 | 48.5 to 51.8 | 48.3 to 52.3 | 48.6 to 51.6 | duty |
-| power_3g2 (mW) | at most 60 | 37.2 | | | power |
+| power_3g2 (mW) | at most 60 | 39.6 | | | power |
 | lock_typical, lock_every_corner | locked | not shown | not locked | locked | loop |
 | settling run: static phase (ps), spread (ps) | mean within 100, spread within 25 | -81.6, 4.4 | -158.1, 4.1 | -46.7, 11.7 | loop (settling_) |
 | ten transistor cycles: count, correction | 32, right sign | 32, not started in lock | 32, right sign | 32, right sign | loop (short_) |
@@ -58,7 +58,7 @@ The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 
 
 The divider's added jitter is an estimate from simulated device noise and sensitivities (bench div_noise and the budget `python3 -m hoarlo.divjitter`, doc/divider_jitter.md), because ngspice has no periodic noise analysis. Those runs fed the divider's bias from a resistor rather than from hoarlo_bias. The figure is not yet the row's, which comes from the model bench on the extracted divider.
 
-The block benches (bias, refrx, pfd, guard, cp, div4, div58, cmldrv) print their figures when run alone (`make sim BENCH=cp CORNER=slow`), and the design notes of the oscillator, the divider and the PFD in doc/notes/ give theirs. Five of their figures are rows of the project's own, run by CI at every corner: refrx_quiet, div4_toggle, div4_top, div58_runt and div58_prescaler.
+The block benches (bias, refrx, pfd, guard, cp, div4, div58, cmldrv) print their figures when run alone (`make sim BENCH=cp CORNER=slow`), and the design notes of the oscillator, the divider and the PFD in doc/notes/ give theirs. Five of their figures are rows of the project's own, run by CI at every corner: refrx_quiet, div4_toggle, div4_top, div58_runt and div58_prescaler. In the whole sign-off run of 2026-12-20 on a clean clone, refrx_quiet and both div58 rows were met at every corner, while the div4 bench stopped at typical and fast in the transient of the bias core, so its two rows are open.
 
 ## 3 Tools
 
