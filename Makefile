@@ -19,8 +19,10 @@ build: setup
 	signoff validate $(CONFIG)
 
 # ----------------------------------------------------------------------------
-# Main job: the whole transistor loop at one corner
+# Main job: the loop bench at one corner
 # ----------------------------------------------------------------------------
+# The loop bench judges lock on the settling run and the ten transistor
+# cycles that stand in for the whole transistor loop.
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 

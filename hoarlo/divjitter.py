@@ -7,7 +7,9 @@ The slave latch is described by noise files from benches/div_noise.sp, one
 for each frozen operating point. The current density in each file is the
 equivalent noise current at the slave output q that gives the whole
 differential noise at the next stage's clock followers, so the noise of both
-latch outputs and of the followers is already in it.
+latch outputs and of the followers is already in it. The same bench writes
+the kick set (div_kick_ref.txt and div_kick_NN.txt) into the folder of the
+noise files, and the budget stops if it is not there.
 
 Times are in seconds, frequencies in hertz and densities one-sided, as
 ngspice prints them.
@@ -263,12 +265,15 @@ class KickCheck:
 
 
 def read_kick_set(folder):
-    """Reference and kick transients written by div_noise.sp, or None if absent."""
+    """Reference and kick transients written by div_noise.sp."""
     folder = Path(folder)
+    if not folder.is_dir():
+        raise NoiseFileError(f"kick folder {folder} does not exist")
     reference_path = folder / "div_kick_ref.txt"
     kick_paths = sorted(folder.glob("div_kick_[0-9]*.txt"))
     if not reference_path.is_file() and not kick_paths:
-        return None
+        raise NoiseFileError(f"{folder} holds no kick set (div_kick_ref.txt and div_kick_NN.txt), "
+                             f"which div_noise.sp writes beside the noise files")
     if not reference_path.is_file():
         raise NoiseFileError(f"kick files in {folder} but no div_kick_ref.txt")
     if len(kick_paths) < 3:
@@ -437,7 +442,8 @@ def main(argv=None):
         prog="python3 -m hoarlo.divjitter",
         description="CML divide-by-4 jitter, 10 kHz to 50 MHz, referred to the oscillator output.")
     parser.add_argument("noise", nargs="+", metavar="NOISEFILE",
-                        help="div_noise_*.txt files of one corner, or their folder")
+                        help="div_noise_*.txt files of one corner, or their folder, "
+                             "which must also hold the kick set")
     parser.add_argument("--kvco", type=float, default=LOOP_DEFAULTS["kvco"], help="Hz/V")
     parser.add_argument("--icp", type=float, default=LOOP_DEFAULTS["icp"], help="A")
     parser.add_argument("--r", type=float, default=LOOP_DEFAULTS["r"], help="ohm")
@@ -455,8 +461,7 @@ def main(argv=None):
                                     options.c2, options.n)
         budget = divider_budget(latch, loop, ref_frequency=options.fref)
         folders = {Path(point.source).parent for point in points}
-        kick_sets = [read_kick_set(folder) for folder in sorted(folders)]
-        checks = [kick_check(kick_set, latch) for kick_set in kick_sets if kick_set is not None]
+        checks = [kick_check(read_kick_set(folder), latch) for folder in sorted(folders)]
     except (NoiseFileError, ValueError) as error:
         print(f"divjitter: error: {error}", file=sys.stderr)
         return 1

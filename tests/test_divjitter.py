@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import integrate
 from scipy.special import sici
 
 from hoarlo import divjitter
@@ -83,12 +84,19 @@ def test_example_output_jitter_from_stated_inputs():
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the exact integral of (3.12) gives 17.6 ps against the published 20 ps (12% under); "
-    "about 155 MHz of divider noise bandwidth would give 20 ps, and the text does not "
-    "state the bandwidth that it used"))
+    "Section 3.3 states B_FD = 200 MHz (2 f_in), and with it and the other stated inputs the "
+    "exact integral of (3.12) gives 17.6 ps against the published 20 ps (12% under). The "
+    "section gives no value for the integral of |H|^2 and shows |H| only as a plot from the "
+    "PLL it cites (Fig. 3.6). 20 ps would need that integral 30% larger, as about 154 MHz in "
+    "place of the stated 200 MHz would give."))
 def test_example_output_jitter_within_ten_percent_of_published():
     sigma = divjitter.output_jitter(EXAMPLE_SIGMA, EXAMPLE_LOOP, EXAMPLE_FD_BANDWIDTH)
     assert sigma / PUBLISHED_JITTER == pytest.approx(1, rel=0.10)
+
+
+def test_example_published_jitter_needs_narrower_noise_bandwidth():
+    sigma = divjitter.output_jitter(EXAMPLE_SIGMA, EXAMPLE_LOOP, 154e6)
+    assert sigma / PUBLISHED_JITTER == pytest.approx(1, rel=0.005)
 
 
 # ----------------------------------------------------------------------------
@@ -218,6 +226,17 @@ def test_noise_file_without_impedance_raises():
         divjitter.read_noise_file(CASES / "no_impedance.txt")
 
 
+@pytest.mark.parametrize("case, message", [
+    ("nan_density.txt",         "not finite"),
+    ("frequency_backwards.txt", "does not rise"),
+    ("vd_changing.txt",         "vd and holding must be constant"),
+    ("holding_changing.txt",    "vd and holding must be constant"),
+])
+def test_inconsistent_noise_file_raises(case, message):
+    with pytest.raises(divjitter.NoiseFileError, match=message):
+        divjitter.read_noise_file(CASES / case)
+
+
 def test_latch_that_did_not_hold_raises(tmp_path):
     write_point_set(tmp_path)
     write_point(tmp_path / "div_noise_04.txt", 1.5e-11, 0.01, True)
@@ -251,24 +270,30 @@ def test_latch_parameters_from_files(tmp_path):
 # Kick check
 # ----------------------------------------------------------------------------
 
-def write_kick_set(folder, latch, sign=1.0, charge=0.5e-15):
-    """Ramps crossing at 2.5 ns, each moved as the model weight says."""
-    time = np.arange(2.4003e-9, 2.6e-9, 1e-12)
-    crossing = 2.5e-9
+def write_kick_set(folder, latch, sign=1.0, charge=0.5e-15, edges=((2.5e-9, 1.0),)):
+    """Ramps crossing at each edge, moved by its gain times the model weight.
+
+    Two edges give a rising and a falling crossing (a tent).
+    """
+    time = np.arange(2.4003e-9, 2.65e-9, 1e-12)
     slope = 2 * latch.i0 / latch.cq
 
-    def write(path, shift, names, extra):
-        vf = slope * (time - crossing - shift)
+    def write(path, shifts, names, extra):
+        ramps = [(-1) ** index * slope * (time - crossing - shift)
+                 for index, ((crossing, _), shift) in enumerate(zip(edges, shifts))]
+        vf = np.min(ramps, axis=0)
         with open(path, "w") as handle:
             handle.write(" time " + " ".join(names) + "\n")
             for t, v in zip(time, vf):
                 handle.write(f" {t:.10e} {v:.10e}" + "".join(f" {x:.10e}" for x in extra) + "\n")
 
-    write(folder / "div_kick_ref.txt", 0.0, ["vf"], [])
-    for index, kick_at in enumerate(np.arange(crossing - 59e-12, crossing + 20e-12, 2e-12), start=1):
-        tau = kick_at - (crossing - latch.td)
-        shift = sign * charge / (2 * latch.i0) * float(latch.weight(tau))
-        write(folder / f"div_kick_{index:02d}.txt", shift, ["vf", "kick_at", "charge"],
+    write(folder / "div_kick_ref.txt", [0.0] * len(edges), ["vf"], [])
+    kick_times = np.arange(edges[0][0] - 59e-12, edges[-1][0] + 20e-12, 2e-12)
+    for index, kick_at in enumerate(kick_times, start=1):
+        shifts = [sign * gain * charge / (2 * latch.i0)
+                  * float(latch.weight(kick_at - (crossing - latch.td)))
+                  for crossing, gain in edges]
+        write(folder / f"div_kick_{index:02d}.txt", shifts, ["vf", "kick_at", "charge"],
               [kick_at, charge])
 
 
@@ -294,6 +319,17 @@ def test_kick_check_catches_doubled_sensitivity(tmp_path):
     assert check.ratio == pytest.approx(0.25, rel=0.02)
 
 
+@pytest.mark.parametrize("edges", [
+    ((2.50e-9, 1.0), (2.56e-9, 0.5)),
+    ((2.50e-9, 0.5), (2.56e-9, 1.0)),
+], ids=["larger_first", "larger_last"])
+def test_kick_check_takes_edge_moved_most(tmp_path, edges):
+    latch = flat_latch()
+    write_kick_set(tmp_path, latch, edges=edges)
+    check = divjitter.kick_check(divjitter.read_kick_set(tmp_path), latch)
+    assert check.ratio == pytest.approx(1, rel=0.02)
+
+
 def test_kick_files_without_reference_raise(tmp_path):
     latch = flat_latch()
     write_kick_set(tmp_path, latch)
@@ -302,42 +338,110 @@ def test_kick_files_without_reference_raise(tmp_path):
         divjitter.read_kick_set(tmp_path)
 
 
-def test_folder_without_kicks_has_no_check(tmp_path):
-    assert divjitter.read_kick_set(tmp_path) is None
+def test_folder_without_kicks_raises(tmp_path):
+    write_point_set(tmp_path)
+    with pytest.raises(divjitter.NoiseFileError, match="no kick set"):
+        divjitter.read_kick_set(tmp_path)
+
+
+def test_absent_kick_folder_raises(tmp_path):
+    with pytest.raises(divjitter.NoiseFileError, match="does not exist"):
+        divjitter.read_kick_set(tmp_path / "absent")
+
+
+def test_kick_file_with_nan_raises(tmp_path):
+    write_kick_set(tmp_path, flat_latch())
+    path = tmp_path / "div_kick_05.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].split()[0] + " nan " + " ".join(lines[100].split()[2:])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(divjitter.NoiseFileError, match="not finite"):
+        divjitter.read_kick_set(tmp_path)
+
+
+def test_kick_file_with_time_backwards_raises(tmp_path):
+    write_kick_set(tmp_path, flat_latch())
+    path = tmp_path / "div_kick_05.txt"
+    lines = path.read_text().splitlines()
+    lines[100], lines[101] = lines[101], lines[100]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(divjitter.NoiseFileError, match="does not rise"):
+        divjitter.read_kick_set(tmp_path)
 
 
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
-def test_command_prints_figure(tmp_path, capsys):
+def nominal_loop_fraction(low, high):
+    """Share of white jitter power up to high that the nominal loop passes.
+
+    F(s) is written as the filter's impedance, independent of the module's
+    pole-zero form.
+    """
+    kvco, icp, r, c1, c2, n = 250e6, 100e-6, 12.1e3, 30.7e-12, 2.36e-12, 28
+    kp = icp / (2 * math.pi)
+    ko = 2 * math.pi * kvco
+
+    def passed(f):
+        s = 2j * math.pi * f
+        impedance = 1 / (s * c2 + 1 / (r + 1 / (s * c1)))
+        forward = kp * ko * impedance
+        return abs(forward / (n * s + forward)) ** 2
+
+    value, _ = integrate.quad(passed, low, high, points=[2.5e5, 2.5e6, 2.5e7], limit=500)
+    return value / high
+
+
+def white_budget_fs(density, rq, cq, swing, sweep_high):
+    """Closed-form stage jitter of both stages at N = 28, through the nominal loop."""
+    td = rq * cq / 2
+    i0 = swing / rq
+    variance = 0.0
+    for period in (2 / 2.8e9, 4 / 2.8e9):
+        u = math.pi * sweep_high * period
+        k_factor = 2 * (sici(2 * u)[0] - math.sin(u) ** 2 / u)
+        variance += divjitter.closed_form_variance(density ** 2 / 4, k_factor, td, i0)
+    return math.sqrt(variance * nominal_loop_fraction(10e3, 50e6)) * 1e15
+
+
+def test_nominal_loop_passes_documented_share():
+    assert nominal_loop_fraction(10e3, 50e6) * 100 == pytest.approx(6.8, abs=0.05)
+
+
+@pytest.mark.parametrize("gain", [1.0, 1.5])
+def test_command_prints_known_figures(tmp_path, capsys, gain):
     write_point_set(tmp_path)
+    write_kick_set(tmp_path, flat_latch(), edges=((2.5e-9, gain),))
     assert divjitter.main([str(tmp_path)]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 1
-    name, value = lines[0].split(" = ")
-    assert name == "div4_jitter_fs"
-    assert 1 < float(value) < 1000
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert sorted(figures) == ["div4_jitter_fs", "div4_jitter_kick_fs", "div_kick_ratio"]
+
+    expected = white_budget_fs(1.5e-11, 1000.0, 30e-15, 0.35, 1e11)
+    assert figures["div4_jitter_fs"] / expected == pytest.approx(1, rel=0.02)
+    assert figures["div_kick_ratio"] == pytest.approx(gain ** 2, rel=0.03)
+    assert figures["div4_jitter_kick_fs"] / (gain * expected) == pytest.approx(1, rel=0.03)
+
+
+def test_command_fails_without_kick_set(tmp_path, capsys):
+    write_point_set(tmp_path)
+    assert divjitter.main([str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no kick set" in captured.err
 
 
 @pytest.mark.parametrize("case, message", [
-    ("absent.txt", "does not exist"),
-    ("empty.txt", "empty"),
-    ("garbled.txt", "not numbers"),
+    ("absent.txt",              "does not exist"),
+    ("empty.txt",               "empty"),
+    ("garbled.txt",             "not numbers"),
+    ("nan_density.txt",         "not finite"),
+    ("frequency_backwards.txt", "does not rise"),
+    ("vd_changing.txt",         "vd and holding must be constant"),
 ])
 def test_command_fails_on_bad_file(case, message, capsys):
     assert divjitter.main([str(CASES / case)]) != 0
     captured = capsys.readouterr()
     assert captured.out == ""
     assert message in captured.err
-
-
-def test_command_prints_kick_figures(tmp_path, capsys):
-    write_point_set(tmp_path)
-    write_kick_set(tmp_path, flat_latch())
-    assert divjitter.main([str(tmp_path)]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert sorted(figures) == ["div4_jitter_fs", "div4_jitter_kick_fs", "div_kick_ratio"]
-    assert float(figures["div_kick_ratio"]) == pytest.approx(1, rel=0.02)
-    assert float(figures["div4_jitter_kick_fs"]) / float(figures["div4_jitter_fs"]) \
-        == pytest.approx(1, rel=0.01)

@@ -66,7 +66,17 @@ H(f) is equation (3.1) with K_p = I_cp / 2π, K_O = 2π K_vco and F(s) the imped
 | N | 28 |
 | reference | 100 MHz |
 
-The nominal loop has a bandwidth of 2.50 MHz, and 6.8% of white divider jitter power between 10 kHz and 50 MHz reaches the output. The command `python3 -m hoarlo.divjitter NOISEFILE ...` prints `div4_jitter_fs = NUMBER`. A folder may stand for its div_noise_*.txt files, and if it also holds the kick files, div_kick_ratio and div4_jitter_kick_fs follow. A missing, empty or garbled file stops it with a message and a non-zero exit.
+The nominal loop has a bandwidth of 2.50 MHz, and 6.8% of white divider jitter power between 10 kHz and 50 MHz reaches the output.
+
+The command `python3 -m hoarlo.divjitter NOISEFILE ...` takes the div_noise_*.txt files of one corner, or their folder, as the div_noise bench does in its post command. The kick set (div_kick_ref.txt and div_kick_NN.txt) must be in the same folder, because the bench writes it beside the noise files. The command prints the following figures.
+
+| figure | unit | content |
+|---|---|---|
+| div4_jitter_fs | fs rms | added jitter of the divide-by-4 at the output, by the model |
+| div_kick_ratio | | simulated against model sensitivity power (section 5) |
+| div4_jitter_kick_fs | fs rms | div4_jitter_fs times the square root of div_kick_ratio |
+
+No figure is printed and the exit is non-zero if a noise file or the kick set is missing, empty or garbled. A value that is not a number (NaN), a frequency or time that does not rise, and a vd or holding that changes inside one noise file all count as garbled.
 
 ## 7 Results
 
@@ -82,7 +92,7 @@ At the slow corner the divide-by-4 adds 49 fs rms between 10 kHz and 50 MHz by t
 
 ## 8 Check against the published example
 
-The example of 16x in section 3.3 is computed from its stated inputs (K_P, K_O, N, K_F, z, p, a divider jitter of 100 ps and B_FD = 200 MHz). The loop bandwidth comes out at 4.76 MHz against the published 4.7 MHz, which the tests hold within 10%. The output jitter by the exact integral of equation (3.12) is 17.6 ps against the published 20 ps, 12% under. About 155 MHz of divider bandwidth would give 20 ps, and the text does not state the value that it used. The jitter case stays in the tests as a listed miss, and nothing is adjusted to reach the published figure.
+The example of 16x in section 3.3 is computed from its stated inputs (K_P, K_O, N, K_F, z, p, a divider jitter of 100 ps and B_FD = 200 MHz). The loop bandwidth comes out at 4.76 MHz against the published 4.7 MHz, which the tests hold within 10%. With the section's own B_FD of 200 MHz (twice the input frequency), the exact integral of equation (3.12) gives an output jitter of 17.6 ps against the published 20 ps, 12% under. The section gives no value for the integral of |H|² and shows |H| only as a plot taken from the PLL it cites (Fig. 3.6), so the step to 20 ps cannot be traced. The published figure would need the integral to be about 30% larger, which about 154 MHz in place of the stated 200 MHz would give. The jitter case stays in the tests as a listed miss, and nothing is adjusted to reach the published figure.
 
 ## 9 Limits of the estimate
 
