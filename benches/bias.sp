@@ -68,7 +68,7 @@ xq_c5    lc5 lc5 0 0 npn13G2 selft=0
 xq_c6    lc6 lc6 0 0 npn13G2 selft=0
 vforce   c7 0 PWL(0 0.5 20u 0.5 21u {vtop})
 
-.option method=trap
+.option method=gear
 .control
 set num_threads=1
 tran 5n 50u

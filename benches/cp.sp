@@ -1,9 +1,10 @@
 hoarlo_cp charge pump bench
 * ============================================================================
-* cp.sp   Charge pump currents, leakage, preset and pulse charge
+* cp.sp   Charge pump currents, pulse charge and reset margin
 * ============================================================================
 
-.option method=trap
+* trap conserves the charge on the hold capacitor
+.option method=trap itl1=1000 itl2=500
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -13,6 +14,71 @@ vdda    vdda     0  {vdda}
 vddd    vddd     0  {vdd}
 vaid    vdda_aux 0  {vdda}
 vaidd   vddd_aux 0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Static controls
+* ----------------------------------------------------------------------------
+* code 25, the lock point's code, preset off
+ven     cp_en   0  {vdd}
+vps0    psel0   0  0
+vps1    psel1   0  0
+vc0     icp0    0  {vdd}
+vc1     icp1    0  0
+vc2     icp2    0  0
+vc3     icp3    0  {vdd}
+vc4     icp4    0  {vdd}
+vc5     icp5    0  0
+vzero   low     0  0
+
+* ----------------------------------------------------------------------------
+* up and dn pulses
+* ----------------------------------------------------------------------------
+* One pulse in each 4 ns slot from 6 ns: up pulses of 100, 150, 200, 250,
+* 300, 500, 700 and 1000 ps, then the same dn pulses. Each reaches its pin
+* through the kit buffer that drives it in hoarlo_pfd, with the same wire.
+vpup    pup     0  pwl(0 0
++   6.000n 0   6.020n 1   6.120n 1   6.140n 0
++  10.000n 0  10.020n 1  10.170n 1  10.190n 0
++  14.000n 0  14.020n 1  14.220n 1  14.240n 0
++  18.000n 0  18.020n 1  18.270n 1  18.290n 0
++  22.000n 0  22.020n 1  22.320n 1  22.340n 0
++  26.000n 0  26.020n 1  26.520n 1  26.540n 0
++  30.000n 0  30.020n 1  30.720n 1  30.740n 0
++  34.000n 0  34.020n 1  35.020n 1  35.040n 0)
+vpdn    pdn     0  pwl(0 0
++  38.000n 0  38.020n 1  38.120n 1  38.140n 0
++  42.000n 0  42.020n 1  42.170n 1  42.190n 0
++  46.000n 0  46.020n 1  46.220n 1  46.240n 0
++  50.000n 0  50.020n 1  50.270n 1  50.290n 0
++  54.000n 0  54.020n 1  54.320n 1  54.340n 0
++  58.000n 0  58.020n 1  58.520n 1  58.540n 0
++  62.000n 0  62.020n 1  62.720n 1  62.740n 0
++  66.000n 0  66.020n 1  67.020n 1  67.040n 0)
+
+* vstate 1 holds up on and 2 holds dn on, for the dc sweep
+vstate  state   0  0
+bup     up_s    0  v = v(vddd_aux) * min(v(pup) + (abs(v(state) - 1) < 0.5 ? 1 : 0), 1)
+bdn     dn_s    0  v = v(vddd_aux) * min(v(pdn) + (abs(v(state) - 2) < 0.5 ? 1 : 0), 1)
+rup     up_s    up_r   200
+rdn     dn_s    dn_r   200
+xbup    up      up_r   vddd_aux 0 sg13g2_buf_2
+xbdn    dn      dn_r   vddd_aux 0 sg13g2_buf_2
+cwup    up      0  8f
+cwdn    dn      0  8f
+
+* ----------------------------------------------------------------------------
+* Pump with vctrl forced
+* ----------------------------------------------------------------------------
+* vctrl is held through 25 ohm and 20 pF, so the switch edges land on the
+* capacitor and the charge of a slot is read from the smooth meter current
+* and the capacitor voltage.
+vctl    vforce  0  1.25
+.csparam window_top = {vdda - 0.5}
+vmeter  vforce  vhold 0
+rhold   vhold   vctrl 25
+chold   vctrl   0  20p
+xcp     up dn cp_en low psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5 vbg ib_cp
++       vctrl vctrl vdda vddd 0 hoarlo_cp
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -26,295 +92,199 @@ xlbuf   ib_buf  ib_buf  0 0 sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.0
 xldv1   ib_div1 ib_div1 0 0 sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
 xldv2   ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
 xllvl   ib_lvl  ib_lvl  0 0 sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
+xlaux   ib_aux  ib_aux  0 0 sg13_hv_nmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
 
 * ----------------------------------------------------------------------------
-* Controls
+* Phase detector at zero error, for its reset width
 * ----------------------------------------------------------------------------
-* Static levels (s*, k*) are 0 or 1 and are altered by the control block.
-vsup    sup     0  0
-vsdn    sdn     0  0
-vsen    sen     0  1
-vk0     k0      0  1
-vk1     k1      0  0
-vk2     k2      0  0
-vk3     k3      0  1
-vk4     k4      0  1
-vk5     k5      0  0
-vspe    spe     0  0
-vss0    ss0     0  0
-vss1    ss1     0  0
-
-* up pulses of 100 to 1000 ps, one in each 5 ns slot, then the same dn
-* pulses, then the preset step at 100 ns
-vpup    pup     0  pwl(0 0
-+   5.000n 0   5.020n 1   5.100n 1   5.120n 0
-+  10.000n 0  10.020n 1  10.150n 1  10.170n 0
-+  15.000n 0  15.020n 1  15.200n 1  15.220n 0
-+  20.000n 0  20.020n 1  20.250n 1  20.270n 0
-+  25.000n 0  25.020n 1  25.300n 1  25.320n 0
-+  30.000n 0  30.020n 1  30.400n 1  30.420n 0
-+  35.000n 0  35.020n 1  35.500n 1  35.520n 0
-+  40.000n 0  40.020n 1  40.700n 1  40.720n 0
-+  45.000n 0  45.020n 1  46.000n 1  46.020n 0)
-vpdn    pdn     0  pwl(0 0
-+  50.000n 0  50.020n 1  50.100n 1  50.120n 0
-+  55.000n 0  55.020n 1  55.150n 1  55.170n 0
-+  60.000n 0  60.020n 1  60.200n 1  60.220n 0
-+  65.000n 0  65.020n 1  65.250n 1  65.270n 0
-+  70.000n 0  70.020n 1  70.300n 1  70.320n 0
-+  75.000n 0  75.020n 1  75.400n 1  75.420n 0
-+  80.000n 0  80.020n 1  80.500n 1  80.520n 0
-+  85.000n 0  85.020n 1  85.700n 1  85.720n 0
-+  90.000n 0  90.020n 1  91.000n 1  91.020n 0)
-vppe    ppe     0  pwl(0 0 100n 0 100.1n 1)
-
-* vddd-level drive of the pump inputs
-bup     up_s    0  v = v(vddd_aux) * min(v(sup) + v(pup), 1)
-bdn     dn_s    0  v = v(vddd_aux) * min(v(sdn) + v(pdn), 1)
-ben     cp_en   0  v = v(vddd_aux) * v(sen)
-bc0     icp0    0  v = v(vddd_aux) * v(k0)
-bc1     icp1    0  v = v(vddd_aux) * v(k1)
-bc2     icp2    0  v = v(vddd_aux) * v(k2)
-bc3     icp3    0  v = v(vddd_aux) * v(k3)
-bc4     icp4    0  v = v(vddd_aux) * v(k4)
-bc5     icp5    0  v = v(vddd_aux) * v(k5)
-bpe     pre_a   0  v = v(vddd_aux) * v(spe)
-bpe2    pre_b   0  v = v(vddd_aux) * v(ppe)
-bs0     psel0   0  v = v(vddd_aux) * v(ss0)
-bs1     psel1   0  v = v(vddd_aux) * v(ss1)
-vzero   low     0  0
-
-* up and dn through two kit inverters each
-xiu1    up_b    up_s  vddd_aux 0 sg13g2_inv_1
-xiu2    up      up_b  vddd_aux 0 sg13g2_inv_1
-xid1    dn_b    dn_s  vddd_aux 0 sg13g2_inv_1
-xid2    dn      dn_b  vddd_aux 0 sg13g2_inv_1
-
-* ----------------------------------------------------------------------------
-* Pump with vctrl forced
-* ----------------------------------------------------------------------------
-vctl    vforce  0  1.25
-vmeter  vforce  vctrl 0
-xcp     up dn cp_en low psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5 vbg ib_cp
-+       vctrl vctrl vdda vddd 0 hoarlo_cp
-
-* ----------------------------------------------------------------------------
-* Pump with its filter, for the preset
-* ----------------------------------------------------------------------------
-xcpf    low low low pre_f psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5 vbg ib_aux
-+       vfilt c1f vdda_aux vddd_aux 0 hoarlo_cp
-xlpf    vfilt c1f 0 hoarlo_lpf
-bpf     pre_f   0  v = max(v(pre_a), v(pre_b))
-
-* The idle pump leaves both filter plates floating, so each gets a 10 Mohm
-* DC path, and the transient starts at 0.5 V.
-rhold   vfilt   0  10meg
-rholdc  c1f     0  10meg
-.ic v(vfilt)=0.5 v(c1f)=0.5
+* Both clocks rise once at 3 ns, through the drivers of the pfd bench, and the
+* detector outputs carry the pump's input gate as load.
+vfen    pfd_en  0  pwl(0 0 1n 0 1.05n {vdd})
+vref    ref_s   0  pwl(0 0 3n 0 3.06n {vdd})
+vfb     fb_s    0  pwl(0 0 3n 0 3.06n {vdd})
+rref    ref_s   ref_r  200
+rfb     fb_s    fb_r   200
+xref1   ref_b   ref_r  vddd_aux 0 sg13g2_inv_1
+xref2   ref_clk ref_b  vddd_aux 0 sg13g2_inv_2
+xfb1    fb_b    fb_r   vddd_aux 0 sg13g2_inv_1
+xfb2    fb_clk  fb_b   vddd_aux 0 sg13g2_inv_2
+xpfd    ref_clk fb_clk pfd_en pfd_en pfd_up pfd_dn pfd_wide vddd_aux 0 hoarlo_pfd
+xlup    lup     pfd_up  cp_en vddd_aux 0 sg13g2_and2_1
+xldn    ldn     pfd_dn  cp_en vddd_aux 0 sg13g2_and2_1
 
 .control
 set num_threads=1
 set noaskquit
+set vtop = $&window_top
 
 * ----------------------------------------------------------------------------
-* Levels
+* Currents and leakage over the window, code 25
 * ----------------------------------------------------------------------------
-op
-let vtop = v(vdda) - 0.5
-let half = v(vdda) / 2
-set top = $&vtop
-set half = $&half
-
-* ----------------------------------------------------------------------------
-* Currents over the window, code 25
-* ----------------------------------------------------------------------------
-* The sweep starts at 0.5 V in 75 mV steps, so vmid is point 10 and
-* vmid +- 0.3 V are points 6 and 14.
-* Separate operating points instead of dc sweeps, because a dc sweep
-* restarts the bias core from scratch and fails in it at some states.
-setplot const
-let iupw = vector(21)
-let idnw = vector(21)
-let leakw = vector(21)
-let k = 0
-repeat 21
-  let volts = 0.5 + 0.075 * k
-  alter vctl dc=$&volts
-  alter vsup dc=1
-  op
-  let sample = -i(vmeter)
-  set sample = $&sample
-  setplot const
-  let iupw[k] = $sample
-  alter vsup dc=0
-  alter vsdn dc=1
-  op
-  let sample = i(vmeter)
-  set sample = $&sample
-  setplot const
-  let idnw[k] = $sample
-  alter vsdn dc=0
-  op
-  let sample = i(vmeter)
-  set sample = $&sample
-  setplot const
-  let leakw[k] = $sample
-  let k = k + 1
+* Three sweeps of vctrl from 0.5 V to vdda - 0.5 V in 25 mV steps, with
+* both sides off, up on and dn on. Each reads its points at 0.5 V, 0.95 V,
+* vmid, 1.55 V and vdda - 0.5 V by value, because ngspice halves the step
+* where a point is hard to reach. The first point of each sweep starts from
+* scratch and needs the raised iteration limits at the fast corner.
+dc vctl 0.5 $vtop 0.025
+let target = vector(5)
+compose target values 0.5 0.95 1.25 1.55 $vtop
+let found = vector(5)
+let j = 0
+repeat 5
+  let near = abs(v(vforce) - target[j]) lt 0.0125
+  let found[j] = mean(near * i(vmeter)) / mean(near)
+  let j = j + 1
 end
-destroy all
+let leak = 1e9 * abs(found)
+let leak_na_low = leak[0]
+let leak_na_high = leak[4]
+set leak_na_low = $&leak_na_low
+set leak_na_high = $&leak_na_high
+let near = abs(v(vforce) - 1.25) lt 0.0125
+let idda_ua = -1e6 * mean(near * i(vdda)) / mean(near)
+let iddd_ua = -1e6 * mean(near * i(vddd)) / mean(near)
+set idda_ua = $&idda_ua
+set iddd_ua = $&iddd_ua
 
-let iup = iupw
-let idn = idnw
-let iavg = (iup + idn) / 2
-let imis = 100 * abs(iup - idn) / iavg
-let dev = 100 * abs(iavg - iavg[10]) / iavg[10]
-let icp_up_ua = 1e6 * iup[10]
-let icp_dn_ua = 1e6 * idn[10]
-let icp_match_pct = vecmax(imis[6,14])
-let icp_flat_pct = vecmax(dev[6,14])
+alter vstate dc=1
+dc vctl 0.5 $vtop 0.025
+let target = vector(5)
+compose target values 0.5 0.95 1.25 1.55 $vtop
+let found = vector(5)
+let j = 0
+repeat 5
+  let near = abs(v(vforce) - target[j]) lt 0.0125
+  let found[j] = mean(near * i(vmeter)) / mean(near)
+  let j = j + 1
+end
+let iupw = -1e6 * found
+let pick = iupw[0]
+set up_0 = $&pick
+let pick = iupw[1]
+set up_1 = $&pick
+let pick = iupw[2]
+set up_2 = $&pick
+let pick = iupw[3]
+set up_3 = $&pick
+let pick = iupw[4]
+set up_4 = $&pick
+
+alter vstate dc=2
+dc vctl 0.5 $vtop 0.025
+let target = vector(5)
+compose target values 0.5 0.95 1.25 1.55 $vtop
+let found = vector(5)
+let j = 0
+repeat 5
+  let near = abs(v(vforce) - target[j]) lt 0.0125
+  let found[j] = mean(near * i(vmeter)) / mean(near)
+  let j = j + 1
+end
+alter vstate dc=0
+let idnw = 1e6 * found
+let iupw = vector(5)
+compose iupw values $up_0 $up_1 $up_2 $up_3 $up_4
+let iwin = (iupw + idnw) / 2
+let imis = 100 * abs(iupw - idnw) / iwin
+let dev = 100 * abs(iwin - iwin[2]) / iwin[2]
+let icp_up_ua = iupw[2]
+let icp_dn_ua = idnw[2]
+let icp_match_pct = vecmax(imis[1, 3])
+let icp_flat_pct = vecmax(dev[1, 3])
 let icp_window_pct = vecmax(dev)
 let icp_match_window_pct = vecmax(imis)
-let leak = abs(leakw)
-let leak_na_low = 1e9 * leak[0]
-let leak_na_high = 1e9 * leak[length(leak) - 1]
 set icp_up_ua = $&icp_up_ua
 set icp_dn_ua = $&icp_dn_ua
 set icp_match_pct = $&icp_match_pct
 set icp_flat_pct = $&icp_flat_pct
 set icp_window_pct = $&icp_window_pct
 set icp_match_window_pct = $&icp_match_window_pct
-set leak_na_low = $&leak_na_low
-set leak_na_high = $&leak_na_high
+print target iupw idnw
 
 * ----------------------------------------------------------------------------
-* End codes at vmid
+* Pulses and reset width
 * ----------------------------------------------------------------------------
-alter vctl dc=1.25
-alter vk0 dc=1
-alter vk1 dc=0
-alter vk2 dc=0
-alter vk3 dc=0
-alter vk4 dc=0
-alter vk5 dc=0
-alter vsup dc=1
-op
-set iup1 = $&i(vmeter)
-alter vsup dc=0
-alter vsdn dc=1
-op
-let icp_code1_ua = 1e6 * (i(vmeter) - $iup1) / 2
-set icp_code1_ua = $&icp_code1_ua
-alter vk1 dc=1
-alter vk2 dc=1
-alter vk3 dc=1
-alter vk4 dc=1
-alter vk5 dc=1
-op
-set idn63 = $&i(vmeter)
-alter vsdn dc=0
-alter vsup dc=1
-op
-let icp_code63_ua = 1e6 * ($idn63 - i(vmeter)) / 2
-set icp_code63_ua = $&icp_code63_ua
-alter vsup dc=0
+reset
+tran 5p 70n 0 20p
 
-* ----------------------------------------------------------------------------
-* Supply current, code 25, idle at vmid
-* ----------------------------------------------------------------------------
-alter vk1 dc=0
-alter vk2 dc=0
-alter vk5 dc=0
-op
-let idda_ua = -1e6 * i(vdda)
-let iddd_ua = -1e6 * i(vddd)
-set idda_ua = $&idda_ua
-set iddd_ua = $&iddd_ua
+meas tran vlogic find v(vddd) at=1n
+let vhalf = vlogic / 2
+meas tran wrup trig v(pfd_up) val=$&vhalf rise=1 targ v(pfd_up) val=$&vhalf fall=1
+meas tran wrdn trig v(pfd_dn) val=$&vhalf rise=1 targ v(pfd_dn) val=$&vhalf fall=1
+let reset_ps = 0.5e12 * (wrup + wrdn)
+set reset_ps = $&reset_ps
 
-* ----------------------------------------------------------------------------
-* Preset taps into the filter
-* ----------------------------------------------------------------------------
-alter vspe dc=1
-op
-set preset_mid_v = $&v(vfilt)
-set preset_target = $&v(c1f)
-let split = 1e3 * abs(v(vfilt) - v(c1f))
-set split_mid = $&split
-alter vss0 dc=1
-op
-set preset_low_v = $&v(vfilt)
-let split = 1e3 * abs(v(vfilt) - v(c1f))
-set split_low = $&split
-alter vss0 dc=0
-alter vss1 dc=1
-op
-set preset_high_v = $&v(vfilt)
-let split = 1e3 * abs(v(vfilt) - v(c1f))
-set split_high = $&split
-alter vss1 dc=0
-alter vspe dc=0
-
-* ----------------------------------------------------------------------------
-* Pulses and preset step
-* ----------------------------------------------------------------------------
-tran 5p 300n 0 20p
-
-* charge-time of each pulse, from its charge over its own 5 ns slot
-let widths = vector(9)
-let widths[0] = 100
-let widths[1] = 150
-let widths[2] = 200
-let widths[3] = 250
-let widths[4] = 300
-let widths[5] = 400
-let widths[6] = 500
-let widths[7] = 700
-let widths[8] = 1000
-let tq_up = vector(9)
-let tq_dn = vector(9)
+* charge of each pulse over its own 4 ns slot, the meter's integral plus
+* what is left on the 20 pF hold capacitor, and its width at the pump pin
+let qup = vector(8)
+let qdn = vector(8)
+let pin_up = vector(8)
+let pin_dn = vector(8)
 let k = 0
-repeat 9
-  let from = (k + 1) * 5e-9 - 0.5e-9
-  let to = from + 5e-9
-  set from = $&from
-  set to = $&to
-  meas tran q integ i(vmeter) from=$from to=$to
-  let tq_up[k] = -1e12 * q / ($icp_up_ua * 1e-6)
-  let from = (k + 10) * 5e-9 - 0.5e-9
-  let to = from + 5e-9
-  set from = $&from
-  set to = $&to
-  meas tran q integ i(vmeter) from=$from to=$to
-  let tq_dn[k] = 1e12 * q / ($icp_dn_ua * 1e-6)
+repeat 8
+  let from = 5.5e-9 + 4e-9 * k
+  let to = from + 4e-9
+  meas tran q integ i(vmeter) from=$&from to=$&to
+  meas tran v0 find v(vctrl) at=$&from
+  meas tran v1 find v(vctrl) at=$&to
+  meas tran wpin trig v(up) val=$&vhalf rise=1 td=$&from targ v(up) val=$&vhalf fall=1 td=$&from
+  let qup[k] = 20e-12 * (v1 - v0) - q
+  let pin_up[k] = 1e12 * wpin
+  let from = from + 32e-9
+  let to = from + 4e-9
+  meas tran q integ i(vmeter) from=$&from to=$&to
+  meas tran v0 find v(vctrl) at=$&from
+  meas tran v1 find v(vctrl) at=$&to
+  meas tran wpin trig v(dn) val=$&vhalf rise=1 td=$&from targ v(dn) val=$&vhalf fall=1 td=$&from
+  let qdn[k] = q - 20e-12 * (v1 - v0)
+  let pin_dn[k] = 1e12 * wpin
   let k = k + 1
 end
+set tran_plot = $curplot
 
-* a pulse passes when both sides deliver at least half its width
+
+* ----------------------------------------------------------------------------
+* Pulse figures
+* ----------------------------------------------------------------------------
+* Charge-time is the charge of a pulse over the static current of its side.
+setplot $tran_plot
+let tq_up = 1e18 * qup / $icp_up_ua
+let tq_dn = 1e18 * qdn / $icp_dn_ua
+print pin_up tq_up pin_dn tq_dn
+
+* A pulse passes when both sides deliver at least half its width. Going down
+* from 1 ns, the shortest passed pulse is the last one before a failure.
 let shortest = 0
-let k = 8
-repeat 9
-  if (tq_up[k] ge 0.5 * widths[k]) & (tq_dn[k] ge 0.5 * widths[k])
-    let shortest = widths[k]
+let k = 7
+repeat 8
+  if (tq_up[k] ge 0.5 * pin_up[k]) & (tq_dn[k] ge 0.5 * pin_dn[k])
+    let shortest = 0.5 * (pin_up[k] + pin_dn[k])
   else
     break
   end
   let k = k - 1
 end
+let margin = reset_ps - shortest
 set min_pulse_ps = $&shortest
+set pulse_margin_ps = $&margin
 
-* widths 300 to 1000 ps
-let skew = abs(tq_up - tq_dn)
-let charge_skew_ps = vecmax(skew[4,8])
-set charge_skew_ps = $&charge_skew_ps
-let up_stretch_ps = tq_up[6] - 500
-let dn_stretch_ps = tq_dn[6] - 500
+* Skew over the pulses of 300 to 1000 ps, less any width difference at the
+* pins. The worst by magnitude keeps its sign.
+let skew = (tq_up - pin_up) - (tq_dn - pin_dn)
+let worst = 0
+let k = 4
+repeat 4
+  if abs(skew[k]) gt abs(worst)
+    let worst = skew[k]
+  end
+  let k = k + 1
+end
+set charge_skew_ps = $&worst
+let up_stretch_ps = tq_up[5] - pin_up[5]
+let dn_stretch_ps = tq_dn[5] - pin_dn[5]
 set up_stretch_ps = $&up_stretch_ps
 set dn_stretch_ps = $&dn_stretch_ps
-
-* preset of the filter from 0.5 V to vmid, enabled at 100 ns, error of c1top
-* 200 ns later against its settled value, in percent of the step
-let perr = 100 * abs(v(c1f) - $preset_target) / ($preset_target - 0.5)
-let preset_error_pct = perr[length(perr) - 1]
-set preset_error_pct = $&preset_error_pct
+print skew
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -327,21 +297,20 @@ echo "icp_window_pct = $icp_window_pct"
 echo "icp_match_window_pct = $icp_match_window_pct"
 echo "leak_na_low = $leak_na_low"
 echo "leak_na_high = $leak_na_high"
-echo "icp_code1_ua = $icp_code1_ua"
-echo "icp_code63_ua = $icp_code63_ua"
-echo "preset_mid_v = $preset_mid_v"
-echo "preset_low_v = $preset_low_v"
-echo "preset_high_v = $preset_high_v"
-echo "preset_split_mid_mv = $split_mid"
-echo "preset_split_low_mv = $split_low"
-echo "preset_split_high_mv = $split_high"
-echo "preset_error_pct = $preset_error_pct"
 echo "idda_ua = $idda_ua"
 echo "iddd_ua = $iddd_ua"
-echo "min_pulse_ps = $min_pulse_ps"
+echo "reset_width_ps = $reset_ps"
+* no figure when even 1 ns fails, so the rows on it fail
+if shortest gt 0
+  echo "min_pulse_ps = $min_pulse_ps"
+  echo "pulse_margin_ps = $pulse_margin_ps"
+else
+  echo "no pulse passed"
+end
 echo "charge_skew_ps = $charge_skew_ps"
 echo "up_stretch_ps = $up_stretch_ps"
 echo "dn_stretch_ps = $dn_stretch_ps"
+rusage all
 .endc
 
 .end

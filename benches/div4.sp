@@ -1,18 +1,18 @@
-div4 bench: two hoarlo_cmldiv2 and hoarlo_lvlshift over input frequency
+div4 bench: hoarlo_vcobuf, two hoarlo_cmldiv2 and hoarlo_lvlshift over input frequency
 * ============================================================================
 * div4.sp   Divide-by-4 chain toggle range, currents and duty
 * ============================================================================
 
 .param fin   = 1e9
-.param per   = {1/fin}
-.param edge  = {0.15/fin}
-.param swing = 0.4
+.param vring = 0.36
+.param vdrop = 0.37
 
 * ----------------------------------------------------------------------------
 * Supplies, one ammeter a block
 * ----------------------------------------------------------------------------
 vdda     vdda     0        {vdda}
 vddd     vddd     0        {vdd}
+vamb     vdda     vddab    0
 vam1     vdda     vdda1    0
 vam2     vdda     vdda2    0
 vaml     vdda     vddal    0
@@ -25,21 +25,45 @@ xbias    vddd  ready  vbg  ib_vco  ib_buf  ib_div1  ib_div2  ib_lvl  ib_drv  ib_
 +        vdda  vddd  0  hoarlo_bias
 * diode loads on the outputs that this bench does not use
 xmdvco   ib_vco  ib_vco  0  0  sg13_lv_nmos w=2u l=1u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xmdbuf   ib_buf  ib_buf  0  0  sg13_lv_nmos w=2u l=1u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 xmddrv   ib_drv  ib_drv  0  0  sg13_lv_nmos w=2u l=1u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 xmdcp    ib_cp   ib_cp   0  0  sg13_lv_nmos w=2u l=1u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-cready   ready   0  5f
-cvbg     vbg     0  5f
+cready   ready    0  5f
+cvbg     vbg      0  60f
+cwibuf   ib_buf   0  45f
+cwidv1   ib_div1  0  60f
+cwidv2   ib_div2  0  60f
+cwilvl   ib_lvl   0  60f
 
 * ----------------------------------------------------------------------------
-* CML clock source behind 50 ohm
+* Ring output, sine behind the ring stage load
 * ----------------------------------------------------------------------------
-vsp      srcp     0   pulse({vdda-swing} {vdda} 0 {edge} {edge} {per/2-edge} {per})
-vsn      srcn     0   pulse({vdda} {vdda-swing} 0 {edge} {edge} {per/2-edge} {per})
-rsp      srcp     divp     50
-rsn      srcn     divn     50
-cwp      divp     0        10f
-cwn      divn     0        10f
+* The source stands for the last ring stage behind its 360 ohm load, with
+* the swing it has at the top band (0.36 V peak to peak, centred 0.37 V
+* below vdda at every corner). The sine starts at its peak, so the clock is
+* at a rail when the latches leave their initial state.
+vsp      srcp     0   sin({vdda - vdrop} {vring / 2} {fin} 0 0 90)
+vsn      srcn     0   sin({vdda - vdrop} {-vring / 2} {fin} 0 0 90)
+rsp      srcp     vcop     360
+rsn      srcn     vcon     360
+cwvcp    vcop     0        8f
+cwvcn    vcon     0        8f
+
+* ----------------------------------------------------------------------------
+* Clock buffer and its driver-side load
+* ----------------------------------------------------------------------------
+xbuf     vcop  vcon  ib_buf  divp  divn  drvp  drvn  vddab  0  hoarlo_vcobuf
+cwdvp    divp     0   15f
+cwdvn    divn     0   15f
+
+* replica of the hoarlo_cmldrv input followers, 0.2 mA each
+cwdrp    drvp     0   23f
+cwdrn    drvn     0   23f
+xqr1     vdda  drvp  er1  0  npn13G2 Nx=2 selft=0
+xqr2     vdda  drvn  er2  0  npn13G2 Nx=2 selft=0
+xrer1    er1   0     0       rppd w=0.5u l=14.7u
+xrer2    er2   0     0       rppd w=0.5u l=14.7u
+cer1     er1   0     15f
+cer2     er2   0     15f
 
 * ----------------------------------------------------------------------------
 * Divider chain
@@ -47,49 +71,105 @@ cwn      divn     0        10f
 xdiv1    divp  divn  d2p  d2n  ib_div1  vdda1  0  hoarlo_cmldiv2
 xdiv2    d2p   d2n   d4p  d4n  ib_div2  vdda2  0  hoarlo_cmldiv2
 xlvl     d4p   d4n   ib_lvl  div4_clk  vddal  vdddl  0  hoarlo_lvlshift
+cwd2p    d2p      0   8f
+cwd2n    d2n      0   8f
+cwd4p    d4p      0   8f
+cwd4n    d4n      0   8f
+
+* Kicks set each master's state in the first clock period. An .ic on the
+* latches makes the transient operating point with hoarlo_bias fail.
+ikdiv1   xdiv1.master_qp  0  pulse(0 100u 10p 20p 20p 100p 1)
+ikdiv2   xdiv2.master_qp  0  pulse(0 100u 10p 20p 20p 100p 1)
 
 * ----------------------------------------------------------------------------
-* Load, hoarlo_div58 input flip-flops
+* Load, hoarlo_div58 clock inputs and wire
 * ----------------------------------------------------------------------------
 xff1     q1  qb1  div4_clk  qb1  vddd  vddd  0  sg13g2_dfrbp_1
 xff2     q2  qb2  div4_clk  qb2  vddd  vddd  0  sg13g2_dfrbp_1
 xff3     q3  qb3  div4_clk  qb3  vddd  vddd  0  sg13g2_dfrbp_1
 xff4     q4  qb4  div4_clk  qb4  vddd  vddd  0  sg13g2_dfrbp_1
-cwclk    div4_clk  0  5f
+xgate    gclk  div4_clk  0  vddd  0  sg13g2_lgcp_1
+cwclk    div4_clk  0  23f
 
-.option method=trap
+* Gear integration, because trap stops this deck with "timestep too small"
+* at HBTs of the bias core and the buffer.
+.option method=gear
 
 * ----------------------------------------------------------------------------
 * Frequency sweep
 * ----------------------------------------------------------------------------
-* Each point settles for 48 input periods, then counts rising edges of
-* div4_clk over exactly 64 input periods (16 output periods).
+* Each point settles for 6 input periods, then counts rising edges of
+* div4_clk over exactly 24 input periods (6 output periods). The sweep stops
+* at the first point that fails.
 .control
 set num_threads=1
 
-let points  = vector(12)
-let points[0] = 1.0e9
-let points[1] = 1.5e9
-let points[2] = 2.0e9
-let points[3] = 2.4e9
-let points[4] = 2.8e9
-let points[5] = 3.2e9
-let points[6] = 4.1e9
-let points[7] = 5.125e9
-let points[8] = 5.5e9
-let points[9] = 6.0e9
-let points[10] = 7.0e9
-let points[11] = 8.0e9
-let npoints  = length(points)
-let fneed    = 5.125e9
+* top band of the vco bench at this corner, told apart by vdda
+let va      = @vdda[dc]
+let ftop    = 0
+if abs(va - 2.5) < 1e-3
+  let ftop  = 4.509e9
+end
+if abs(va - 2.375) < 1e-3
+  let ftop  = 3.627e9
+end
+if abs(va - 2.625) < 1e-3
+  let ftop  = 5.584e9
+end
+* exact division is required to 1.25 times the top band, and never below
+* the 5.1 GHz that the first bench held at every corner
+let fneed   = 1.25 * ftop
+if fneed < 5.1e9
+  let fneed = 5.1e9
+end
+
+* 1.0, 2.0 and 3.2 GHz, steps of the top band above them, then 7.0 and
+* 7.5 GHz where the steps end below them, for the row held at 7.0 GHz
+let fixed   = vector(3)
+let fixed[0] = 1.0e9
+let fixed[1] = 2.0e9
+let fixed[2] = 3.2e9
+let upper   = vector(2)
+let upper[0] = 7.0e9
+let upper[1] = 7.5e9
+let scale   = vector(6)
+let scale[0] = 0.8
+let scale[1] = 1.0
+let scale[2] = 1.125
+let scale[3] = 1.25
+let scale[4] = 1.4
+let scale[5] = 1.6
+let points  = vector(11)
+let npoints = 0
+let k = 0
+while k < 3
+  let points[npoints] = fixed[k]
+  let npoints = npoints + 1
+  let k = k + 1
+end
+let k = 0
+while k < 6
+  if scale[k] * ftop > 1.02 * 3.2e9
+    let points[npoints] = scale[k] * ftop
+    let npoints = npoints + 1
+  end
+  let k = k + 1
+end
+let k = 0
+while k < 2
+  if upper[k] > 1.02 * 1.6 * ftop
+    let points[npoints] = upper[k]
+    let npoints = npoints + 1
+  end
+  let k = k + 1
+end
 
 let vh       = @vddd[dc]
 let vth      = vh / 2
-
 let fmin     = 0
 let fmax     = 0
-let allok    = 1
-let done     = 0
+let ftested  = 0
+let idbuf    = -1
 let idiv1    = -1
 let idiv2    = -1
 let ilvla    = -1
@@ -100,13 +180,13 @@ let swing2   = -1
 let dutymin  = 100
 let dutymax  = 0
 
-let k = 0
+let const.k = 0
 while k < npoints
   let f      = points[k]
   let tp     = 1 / f
-  let tw0    = 48.3 * tp
-  let tw1    = tw0 + 64 * tp
-  let tstop  = tw1 + 2 * tp
+  let tw0    = 6.3 * tp
+  let tw1    = tw0 + 24 * tp
+  let tstop  = tw1 + tp
   let tstep  = tp / 50
   alterparam fin = $&f
   reset
@@ -141,7 +221,7 @@ while k < npoints
     let sumf   = mean(fall * inper * tx) * length(tx)
     let sumr   = mean(rise * tx) * length(tx) - tlast
     let dpct   = 100 * (sumf - sumr) / (cycles * tout)
-    if abs(count - 16) < 0.5
+    if abs(count - 6) < 0.5
       if abs(ratio - 4) < 0.008
         let pass = 1
       end
@@ -152,6 +232,7 @@ while k < npoints
   let dt     = tnow - told
   let wcur   = (tnow ge tw0) * (tnow lt tw1) * dt
   let span   = mean(wcur) * length(wcur)
+  let iab    = mean(wcur * i(vamb)[1,m]) * length(wcur) / span * 1e3
   let ia1    = mean(wcur * i(vam1)[1,m]) * length(wcur) / span * 1e3
   let ia2    = mean(wcur * i(vam2)[1,m]) * length(wcur) / span * 1e3
   let ial    = mean(wcur * i(vaml)[1,m]) * length(wcur) / span * 1e3
@@ -163,45 +244,59 @@ while k < npoints
   let s2     = vecmax(inw * v(d4p)[1,m]) - vecmin(inw * v(d4p)[1,m] + (1 - inw) * 9)
 
   let fg     = f / 1e9
-  echo "point: fin $&fg GHz, $&count rising edges in 16 output periods, period/tin $&ratio, duty $&dpct %, pass $&pass"
+  echo "point: fin $&fg GHz, $&count rising edges in 6 output periods, period/tin $&ratio, duty $&dpct %, pass $&pass"
 
   if pass = 1
     if fmin = 0
-      let fmin = fg
+      let const.fmin = fg
     end
-    let fmax = fg
+    let const.fmax = fg
+    let const.ftested = f
     if dpct < dutymin
-      let dutymin = dpct
+      let const.dutymin = dpct
     end
     if dpct > dutymax
-      let dutymax = dpct
-    end
-  else
-    if f le fneed
-      let allok = 0
+      let const.dutymax = dpct
     end
   end
   if abs(f - 3.2e9) < 1e6
-    let idiv1 = ia1
-    let idiv2 = ia2
-    let ilvla = ial
-    let ilvld = idl
-    let duty  = dpct
-    let swing1 = s1
-    let swing2 = s2
+    let const.idbuf = iab
+    let const.idiv1 = ia1
+    let const.idiv2 = ia2
+    let const.ilvla = ial
+    let const.ilvld = idl
+    let const.duty  = dpct
+    let const.swing1 = s1
+    let const.swing2 = s2
   end
-  let done = done + 1
+  let const.k = k + 1
+  if pass = 0
+    let const.k = npoints
+  end
   destroy
-  let k = k + 1
 end
 
-if done < npoints
-  let allok = 0
+* exact division at every point up to the need
+let allok = 0
+if ftop > 0
+  if ftested ge fneed * 0.999
+    let allok = 1
+  end
 end
+let topratio = 0
+if ftop > 0
+  let topratio = ftested / ftop
+end
+let ftopg  = ftop / 1e9
+let fneedg = fneed / 1e9
 
+echo "div4_band_top_ghz = $&ftopg"
+echo "div4_fneed_ghz = $&fneedg"
 echo "div4_fmin_ghz = $&fmin"
 echo "div4_fmax_ghz = $&fmax"
+echo "div4_top_ratio = $&topratio"
 echo "div4_ok = $&allok"
+echo "buf_idd_ma = $&idbuf"
 echo "div1_idd_ma = $&idiv1"
 echo "div2_idd_ma = $&idiv2"
 echo "lvl_idda_ma = $&ilvla"

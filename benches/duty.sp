@@ -56,121 +56,241 @@ XRfn    fol_n 0 0  rppd w=0.5u l=14u
 * A 100 ps current pulse kicks the ring off its balanced operating point.
 Ikick   outp 0  pulse(0 200u 10p 20p 20p 100p 1)
 
+* ----------------------------------------------------------------------------
+* Operating point start
+* ----------------------------------------------------------------------------
+* Start values for the bias block. They set no voltage and leave the
+* solution unchanged, but without them mismatch seed 11 at slow fails every
+* stepping method at the bias core (xbias.xq1), and with them it converges.
+.nodeset v(vbg)=1.2 v(ib_vco)=0.93 v(ib_buf)=0.93 v(ready)={vdd}
+.nodeset v(ib_div)=0.75 v(ib_div2)=0.75 v(ib_lvl)=0.75 v(ib_drv)=0.75 v(ib_cp)=0.75
+.nodeset v(xbias.pc)={vdda-1.30} v(xbias.pg)={vdda-0.95} v(xbias.cd)={vdda-1.08} v(xbias.oa)={vdda-1.08}
+.nodeset v(xbias.tap)={vdda-1.12} v(xbias.na)=0.69 v(xbias.nb3)=0.68 v(xbias.nq3)=0.79 v(xbias.nd)=1.09
+.nodeset v(xbias.fb)=1.2 v(xbias.ne2)=0.055 v(xbias.tail)=0.394 v(xbias.ctail)=0.394 v(xbias.co)=0.416
+.nodeset v(xbias.nh)=0.05 v(xbias.run_b)=0.042 v(xbias.sgb)=0.042 v(xbias.en_n)=0 v(xbias.enb_h)=0
+.nodeset v(xbias.low_h)=0 v(xbias.okb_h)=0 v(xbias.okdb)=0 v(xbias.xr)=0 v(xbias.en_h)={vdda}
+.nodeset v(xbias.nr1)={vdda} v(xbias.nr2)={vdda} v(xbias.ok_h)={vdda} v(xbias.okd)={vdda} v(xbias.okf)={vdda}
+.nodeset v(xbias.vok)={vdda}
+
 * The operating point skips the plain Newton start and goes straight to gmin
-* stepping, because at the slow corner that start drives an HBT self-heating
-* node to NaN for some mismatch samples.
+* stepping. That start drove an HBT self-heating node to NaN at slow while
+* self-heating was on, and the option was kept after every npn13G2 got
+* selft=0.
 .option method=trap noopiter
 .control
 set num_threads=1
 
 * ----------------------------------------------------------------------------
+* Search state
+* ----------------------------------------------------------------------------
+* Vectors that outlive a run are made before the first analysis, so that
+* they sit in the constants plot, and are assigned as const.NAME.
+let code    = 0
+let ceiling = 32
+let trial   = 0
+let level   = 0
+let tune    = 1.25
+let vtop    = 0
+let f       = 0
+let fzero   = 0
+let fset    = 0
+let fpred   = 0
+let fup     = 0
+let flow    = 0
+let unit    = 0.053
+let tries   = 0
+let step    = 0
+let vlast   = 0
+let flast   = 0
+let vnext   = 0
+let slope   = 0.6e9
+let target  = 3.2e9
+
+* ----------------------------------------------------------------------------
 * Band 0 at vmid
 * ----------------------------------------------------------------------------
-let code = 0
-let bit = 16
-let trial = 0
-let rest = 0
-let level = 0
-let tune = 1.25
-let low = 0
-let top = 0
-let step = 0
-let fast = 0
-
-tran 2p 6n 0 2p
-let level = v(vddd)[0]
-let diff = v(clk_p) - v(clk_n)
-let ta = 0
-let tb = 0
-meas tran ta when diff=0 rise=1 td=3n > /dev/null
-meas tran tb when diff=0 rise=5 td=3n > /dev/null
+* Every frequency run times three ring periods, from the fifth to the eighth
+* rising crossing after the kick, with at least 50 steps a period (fup) and
+* a stop time of 7.5 periods at the lower bound flow. The ring has its
+* amplitude after three cycles. From the fifth crossing on its period is
+* within 0.3% of its value after 40 ns and within 0.03% of the mean of ten
+* periods from 2 ns.
+let const.fup  = 6.5e9
+let const.flow = 2.5e9
+let tmax  = 1 / (50 * fup)
+let tstop = 7.5 / flow
+tran $&tmax $&tstop 0 $&tmax
+let const.level = v(vddd)[0]
+let const.vtop  = v(vdda)[0] - 0.5
+let ring = v(outp) - v(outn)
+meas tran ta when ring=0 rise=5 > /dev/null
+meas tran tb when ring=0 rise=8 > /dev/null
 if tb <= ta
-  echo "Error: band 0 gives fewer than five edges"
+  echo "Error: band 0 crossings out of order"
   quit 1
 end
-if 4 / (tb - ta) > 3.2e9
-  let fast = 1
-end
+let const.fzero = 3 / (tb - ta)
+let const.fset  = fzero
 
 * ----------------------------------------------------------------------------
 * Band search
 * ----------------------------------------------------------------------------
-* Binary search for the highest band code that still runs above 3.2 GHz,
-* counting four cycles after 3 ns of a short run at each step. A ring that
-* shows an edge but not five is below 1.3 GHz.
-while bit >= 1
-  let trial = code + bit
-  let rest = trial
+* The band is the highest code that still runs above 3.2 GHz at vmid, the
+* code that a binary search finds. code runs above 3.2 GHz and ceiling does
+* not. 1/f grows linearly with the code (each code adds about 0.053 of the
+* smallest node capacitance), so each trial is the code predicted from band
+* 0 and the last run, kept strictly between code and ceiling.
+if fzero > target
+  while ceiling - code > 1
+    let const.trial = floor((fzero / target - 1) / unit)
+    if trial <= code
+      let const.trial = code + 1
+    end
+    if trial >= ceiling
+      let const.trial = ceiling - 1
+    end
+    let const.fpred = fzero / (1 + unit * trial)
+    let const.fup   = 1.03 * fpred
+    let const.flow  = 0.95 * fpred
+    let rest = trial
+    foreach k 0 1 2 3 4
+      let volts = (rest - 2 * floor(rest / 2)) * level
+      alter vb$k dc = $&volts
+      let rest = floor(rest / 2)
+    end
+
+    let const.tries = 0
+    while tries < 3
+      let tmax  = 1 / (50 * fup)
+      let tstop = 7.5 / flow
+      tran $&tmax $&tstop 0 $&tmax
+      let ring = v(outp) - v(outn)
+      meas tran ta when ring=0 rise=5 > /dev/null
+      meas tran tb when ring=0 rise=8 > /dev/null
+      if tb <= ta
+        echo "Error: crossings out of order at band $&trial"
+        quit 1
+      end
+      let const.f = 3 / (tb - ta)
+      if f > fup
+        let const.fup = 1.02 * f
+        let const.tries = tries + 1
+      else
+        let const.tries = 9
+      end
+    end
+    if tries < 9
+      echo "Error: band $&trial stays faster than its step limit"
+      quit 1
+    end
+
+    let const.unit = (fzero / f - 1) / trial
+    if f > target
+      let const.code = trial
+      let const.fset = f
+    else
+      let const.ceiling = trial
+    end
+  end
+
+  let rest = code
   foreach k 0 1 2 3 4
     let volts = (rest - 2 * floor(rest / 2)) * level
     alter vb$k dc = $&volts
     let rest = floor(rest / 2)
   end
-  tran 2p 6n 0 2p
-  let diff = v(clk_p) - v(clk_n)
-  let ta = 0
-  let tb = 0
-  meas tran ta when diff=0 rise=1 td=3n > /dev/null
-  meas tran tb when diff=0 rise=5 td=3n > /dev/null
-  if ta <= 0
-    echo "Error: no oscillation at band $&trial"
-    quit 1
-  end
-  if tb > ta
-    if 4 / (tb - ta) > 3.2e9
-      let code = trial
-    end
-  end
-  let bit = bit / 2
-end
-
-let rest = code
-foreach k 0 1 2 3 4
-  let volts = (rest - 2 * floor(rest / 2)) * level
-  alter vb$k dc = $&volts
-  let rest = floor(rest / 2)
 end
 
 * ----------------------------------------------------------------------------
 * Control voltage search
 * ----------------------------------------------------------------------------
-* Where even band 0 runs below 3.2 GHz, vctrl is raised by bisection between
-* vmid and the top of its window.
-if fast = 0
-  let low = 1.25
-  let top = v(vdda)[0] - 0.5
+* Where even band 0 runs below 3.2 GHz, vctrl is raised from vmid by the
+* secant method until the ring is within 0.2% of 3.2 GHz, at most four runs,
+* and held at the top of the window if it cannot get there. The frequency
+* rises with vctrl, so band 0 at vmid is a lower bound.
+if fzero <= target
+  let const.vlast = 1.25
+  let const.flast = fzero
+  let const.step  = 0
   while step < 4
-    let tune = (low + top) / 2
-    alter vctrl dc = $&tune
-    tran 2p 6n 0 2p
-    let diff = v(clk_p) - v(clk_n)
-    let ta = 0
-    let tb = 0
-    meas tran ta when diff=0 rise=1 td=3n > /dev/null
-    meas tran tb when diff=0 rise=5 td=3n > /dev/null
-    if tb <= ta
-      echo "Error: fewer than five edges at vctrl $&tune V"
+    let const.vnext = vlast + (target - flast) / slope
+    if vnext > vtop
+      let const.vnext = vtop
+    end
+    if vnext < 1.25
+      let const.vnext = 1.25
+    end
+    alter vctrl dc = $&vnext
+    let const.fup  = 1.1 * target
+    let const.flow = fzero
+
+    let const.tries = 0
+    while tries < 3
+      let tmax  = 1 / (50 * fup)
+      let tstop = 7.5 / flow
+      tran $&tmax $&tstop 0 $&tmax
+      let ring = v(outp) - v(outn)
+      meas tran ta when ring=0 rise=5 > /dev/null
+      meas tran tb when ring=0 rise=8 > /dev/null
+      if tb <= ta
+        echo "Error: crossings out of order at vctrl $&vnext V"
+        quit 1
+      end
+      let const.f = 3 / (tb - ta)
+      if f > fup
+        let const.fup = 1.02 * f
+        let const.tries = tries + 1
+      else
+        let const.tries = 9
+      end
+    end
+    if tries < 9
+      echo "Error: vctrl $&vnext V stays faster than its step limit"
       quit 1
     end
-    if 4 / (tb - ta) < 3.2e9
-      let low = tune
-    else
-      let top = tune
+
+    if vnext > vlast
+      let const.slope = (f - flast) / (vnext - vlast)
     end
-    let step = step + 1
+    let const.vlast = vnext
+    let const.flast = f
+    let const.tune  = vnext
+    let const.fset  = f
+    let const.step  = step + 1
+    if abs(f / target - 1) < 0.002
+      let const.step = 9
+    end
+    if vnext >= vtop
+      if f < target
+        let const.step = 9
+      end
+    end
   end
-  let tune = (low + top) / 2
-  alter vctrl dc = $&tune
 end
 
-tran 2p 12n 0 2p
+* ----------------------------------------------------------------------------
+* Duty run
+* ----------------------------------------------------------------------------
+* 200 steps a period at 2% above the frequency found. The duty is taken
+* over four periods from the middle of the ring's fifth period. From the
+* fourth period on it is within 0.01 points of its settled value.
+let const.fup  = 1.02 * fset
+let const.flow = 0.98 * fset
+let tmax  = 1 / (200 * fup)
+let tstop = 11.5 / flow
+tran $&tmax $&tstop 0 $&tmax
 
-* ----------------------------------------------------------------------------
-* Duty over ten cycles after start-up
-* ----------------------------------------------------------------------------
-* The duty is taken at the ring, the buffer and the driver output. The edge
-* searches are silenced, and every edge is checked to come after the one
-* before, because a failed meas keeps its old value.
+let ring = v(outp) - v(outn)
+meas tran t5 when ring=0 rise=5 > /dev/null
+meas tran t6 when ring=0 rise=6 > /dev/null
+if t6 <= t5
+  echo "Error: ring crossings out of order in the duty run"
+  quit 1
+end
+let start = (t5 + t6) / 2
+
+* The edge searches are silenced, and every edge is checked to come after
+* the one before, because a failed meas keeps its old value.
 let stage = 0
 while stage < 3
   if stage = 0
@@ -182,7 +302,6 @@ while stage < 3
   if stage = 2
     let diff = v(clk_p) - v(clk_n)
   end
-  let start = 8n
 
   let t0 = 0
   meas tran t0 when diff=0 rise=1 td=$&start > /dev/null
@@ -193,7 +312,7 @@ while stage < 3
   let tlast = t0
   let high = 0
   let cycle = 0
-  while cycle < 10
+  while cycle < 4
     let tfall = 0
     meas tran tfall when diff=0 fall=1 td=$&tlast > /dev/null
     if tfall <= tlast
@@ -221,7 +340,12 @@ while stage < 3
   let stage = stage + 1
 end
 
-let freq = 10 / (tlast - t0) / 1e9
+let freq = 4 / (tlast - t0)
+if freq > fup
+  echo "Error: duty run below 200 steps a period"
+  quit 1
+end
+let freq = freq / 1e9
 let peak = 0
 let trough = 0
 meas tran peak max diff from=$&t0 to=$&tlast > /dev/null

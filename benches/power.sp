@@ -70,14 +70,16 @@ ikdiv2 xpll.div4p 0 pulse(0 100u 10p 20p 20p 100p 1)
 .ic v(xpll.vctrl)=1.363 v(xpll.c1top)=1.363
 
 * ----------------------------------------------------------------------------
-* Run and averages over the last 50 ns
+* Run and averages over the last two reference periods
 * ----------------------------------------------------------------------------
-.option method=trap
+* Power settles within 0.2% by 20 ns, so the average runs from 20 to 40 ns,
+* two reference periods.
+.option method=gear
 
 .control
 set num_threads=1
 save v(idda_ma) v(iddd_ma) v(power)
-tran 6.25p 100n 0 6.25p
+tran 6.25p 40n 0 6.25p
 linearize v(idda_ma) v(iddd_ma) v(power)
 let last = length(time) - 1
 let half = floor(length(time) / 2)

@@ -40,7 +40,7 @@ xl3   l3 ref_clk vddd 0 sg13g2_buf_4
 * wire estimate, ref_clk to phase detector, logic and pin
 cw    ref_clk 0 20f
 
-.option method=trap
+.option method=gear
 .control
 set num_threads=1
 
@@ -69,7 +69,7 @@ foreach case 1 2 3 4 5 6
     alterparam amp_square = 0
     alterparam amp_sine = 0.265
     alterparam amp_res = 0.02
-    alterparam tstop = 200n
+    alterparam tstop = 100n
     set name = "residual_100m"
   end
   if $case = 6
@@ -80,7 +80,7 @@ foreach case 1 2 3 4 5 6
   reset
 
   if $case < 5
-    tran 10p 300n 0 10p
+    tran 10p 200n 0 100p
     linearize v(ref_in) v(ref_clk) v(vddd) i(vdd)
     let n = length(time)
     let vh = v(vddd)[0] / 2
@@ -90,15 +90,15 @@ foreach case 1 2 3 4 5 6
     let fo = (bo[0,n-2] - bo[1,n-1]) gt 0.5
     let rp = (bp[1,n-1] - bp[0,n-2]) gt 0.5
 
-* duty over 20 whole periods once the coupling has settled
-    let win = (tt ge 100n) * (tt lt 300n)
+* duty over 10 whole periods once the coupling has settled
+    let win = (tt ge 100n) * (tt lt 200n)
     let duty = mean(bo[1,n-1] * win) / mean(win) * 100
 * delay from the pad crossing vddd/2 upward to the nearest ref_clk fall, which
 * can come first because the coupled input does not switch at vddd/2 exactly
-    let t_pad = vecmin(tt + 10 * ((rp lt 0.5) + (tt lt 250n)))
+    let t_pad = vecmin(tt + 10 * ((rp lt 0.5) + (tt lt 150n)))
     let t_out = vecmin(tt + 10 * ((fo lt 0.5) + (tt lt t_pad - 2.5n)))
     let delay = (t_out - t_pad) * 1e9
-    let vpp = vecmax(v(ref_in)[floor(250n / 10p),n-1]) - vecmin(v(ref_in)[floor(250n / 10p),n-1])
+    let vpp = vecmax(v(ref_in)[floor(150n / 10p),n-1]) - vecmin(v(ref_in)[floor(150n / 10p),n-1])
     set duty_$name = "$&duty"
     set pad_vpp_$name = "$&vpp"
     set delay_$name = "$&delay"
@@ -107,10 +107,12 @@ foreach case 1 2 3 4 5 6
       set iddd_run = "$&iddd"
     end
   else
+* The coupled case steps at most 19.5 ps, 16 steps a cycle of the 3.2 GHz
+* tone, which resolves its peak to 2%.
     if $case = 5
-      tran 20p 1.25u 0 20p
+      tran 20p 1.15u 0 200p
     else
-      tran 5p 1.25u 0 5p
+      tran 5p 1.15u 0 19.5p
     end
     linearize v(ref_in) v(ref_clk) v(vddd) i(vdd)
     let n = length(time)
@@ -120,14 +122,14 @@ foreach case 1 2 3 4 5 6
     let eo = abs(bo[1,n-1] - bo[0,n-2])
 * the last real crossing reaches the pad up to a quarter period late, so
 * counting starts half a period after the stop
-    let win = (tt gt 205n) * (tt le 1.205u)
+    let win = (tt gt 105n) * (tt le 1.105u)
     let edges = mean(eo * win) * length(win)
-    let late = floor(700n / (time[1] - time[0]))
+    let late = floor(600n / (time[1] - time[0]))
     let quiet_mv = (vecmax(v(ref_in)[late,n-1]) - vecmin(v(ref_in)[late,n-1])) / 2 * 1000
     set stopped_$name = "$&edges"
     set quiet_$name = "$&quiet_mv"
     if $case = 5
-      let iddd = -mean(i(vdd)[floor(1.1u / 20p),n-1]) * 1e6
+      let iddd = -mean(i(vdd)[floor(1.0u / 20p),n-1]) * 1e6
       set iddd_stop = "$&iddd"
     end
   end

@@ -67,6 +67,23 @@ cer2   er2 0 15f
 * condition on the ring made the operating point with the bias block fail.
 ikick  xvco.n1p 0 pulse(0 200u 10p 10p 10p 50p 1)
 
+* ----------------------------------------------------------------------------
+* Operating point start
+* ----------------------------------------------------------------------------
+* Start values for the bias block only. With them the operating point of
+* each run converges by plain Newton at typical and fast, in about 15
+* iterations against 640 of gmin stepping. At slow it falls back to gmin
+* stepping as before. They set no voltage and leave the solution unchanged.
+.nodeset v(vbg)=1.2 v(ib_vco)=0.93 v(ib_buf)=0.93 v(ready)={vdd}
+.nodeset v(ib_div1)=0.75 v(ib_div2)=0.75 v(ib_lvl)=0.75 v(ib_drv)=0.75 v(ib_cp)=0.75
+.nodeset v(xbias.pc)={vdda-1.30} v(xbias.pg)={vdda-0.95} v(xbias.cd)={vdda-1.08} v(xbias.oa)={vdda-1.08}
+.nodeset v(xbias.tap)={vdda-1.12} v(xbias.na)=0.69 v(xbias.nb3)=0.68 v(xbias.nq3)=0.79 v(xbias.nd)=1.09
+.nodeset v(xbias.fb)=1.2 v(xbias.ne2)=0.055 v(xbias.tail)=0.394 v(xbias.ctail)=0.394 v(xbias.co)=0.416
+.nodeset v(xbias.nh)=0.05 v(xbias.run_b)=0.042 v(xbias.sgb)=0.042 v(xbias.en_n)=0 v(xbias.enb_h)=0
+.nodeset v(xbias.low_h)=0 v(xbias.okb_h)=0 v(xbias.okdb)=0 v(xbias.xr)=0 v(xbias.en_h)={vdda}
+.nodeset v(xbias.nr1)={vdda} v(xbias.nr2)={vdda} v(xbias.ok_h)={vdda} v(xbias.okd)={vdda} v(xbias.okf)={vdda}
+.nodeset v(xbias.vok)={vdda}
+
 .option method=trap noinit
 
 .control
@@ -94,14 +111,19 @@ let kpoints[5] = 1.35
 let kpoints[6] = 1.45
 let kpoints[7] = 1.55
 let kpoints[8] = 1.60
+let job     = 0
 let code    = 0
-let run     = 0
-let vc      = 0
-let fguess  = 6.5e9
-let f       = 0
+let side    = 0
 let band    = 0
-let flower  = 0
-let fstart  = 0
+let point   = 0
+let base    = 0
+let vc      = 0
+let f       = 0
+let fpred   = 0
+let fup     = 0
+let flow    = 0
+let tries   = 0
+let reruns  = 0
 let vlow    = 0
 let vhigh   = 0
 let vlogic  = 0
@@ -112,23 +134,74 @@ let const.vhigh  = v(vdda) - 0.5
 let const.vlogic = v(vddd)
 
 * ----------------------------------------------------------------------------
-* Band sweep at both window ends
+* Runs
 * ----------------------------------------------------------------------------
-* Every run starts from the kick, waits 2 ns and times ten periods. The
-* previous band's frequencies at the same window end (fstart, fguess) bound
-* the frequency from above, so every run has at least 50 steps a cycle.
-* flower bounds it from below and sets the stop time.
-let const.code = 0
-while code < 32
-  if code = 0
-    let const.fguess = 6.5e9
-    let const.fstart = 6.5e9
-    let const.flower = 2.5e9
+* Jobs 0 to 63 are the 32 bands at both window ends, jobs 64 to 90 the
+* gain points of bands 0, 16 and 31. Every run times three periods from
+* the fifth to the eighth rising crossing after the kick. The ring reaches
+* its amplitude in three cycles, and from the fifth crossing on the period
+* is within 0.1% of the mean of ten periods from 2 ns.
+*
+* fup bounds the frequency from above and sets the step limit, so a run
+* has at least 50 steps a period. flow bounds it from below and sets the
+* stop time, 7.5 periods of flow, where the eighth crossing comes by 6.7
+* periods. Where a bound is a prediction (1/f extrapolated over the band
+* code, the high-to-low ratio of the band before) it carries a margin, and
+* a run that comes out faster than fup is run again with fup above its
+* frequency. The nine gain points of a band share one step limit, the top
+* of the band, so that the integration error of trap (about 0.1% at 50
+* steps a period) is nearly the same at neighbouring points and drops out
+* of the slopes.
+let const.job = 0
+while job < 91
+  if job < 64
+    let const.code = floor(job / 2)
+    let const.side = job - 2 * code
+    let const.vc = vlow + side * (vhigh - vlow)
+    if side = 0
+      if code = 0
+        let const.fup  = 6.5e9
+        let const.flow = 2.5e9
+      end
+      if code = 1
+        let const.fup  = flo[0]
+        let const.flow = 0.92 * flo[0]
+      end
+      if code > 1
+        let const.fpred = 1 / (2 / flo[code - 1] - 1 / flo[code - 2])
+        let const.fup   = 1.02 * fpred
+        let const.flow  = 0.96 * fpred
+      end
+    else
+      if code = 0
+        let const.fup  = 1.3 * flo[0]
+        let const.flow = flo[0]
+      else
+        let const.fpred = flo[code] * fhi[code - 1] / flo[code - 1]
+        let const.fup   = 1.02 * fpred
+        let const.flow  = 0.97 * fpred
+        if fup > fhi[code - 1]
+          let const.fup = fhi[code - 1]
+        end
+        if flow < flo[code]
+          let const.flow = flo[code]
+        end
+      end
+    end
   else
-    let const.fguess = fhi[code - 1]
-    let const.fstart = flo[code - 1]
-    let const.flower = 0.85 * flo[code - 1]
+    let const.band  = floor((job - 64) / 9)
+    let const.point = job - 64 - 9 * band
+    let const.base  = 9 * band
+    let const.code  = kbands[band]
+    let const.vc    = kpoints[point]
+    let const.fup = fhi[code]
+    if point = 0
+      let const.flow = flo[code]
+    else
+      let const.flow = fk[base + point - 1]
+    end
   end
+
   let level0 = vlogic * (code - 2 * floor(code / 2))
   let level1 = vlogic * (floor(code / 2) - 2 * floor(code / 4))
   let level2 = vlogic * (floor(code / 4) - 2 * floor(code / 8))
@@ -139,66 +212,44 @@ while code < 32
   alter vb2 dc=$&level2
   alter vb3 dc=$&level3
   alter vb4 dc=$&level4
+  alter vctl dc=$&vc
 
-  let const.run = 0
-  while run < 2
-    let const.vc = vlow + run * (vhigh - vlow)
-    alter vctl dc=$&vc
-    if run = 0
-      let tmax = 1 / (50 * fstart)
-    else
-      let tmax = 1 / (50 * fguess)
-    end
-    let tstop = 2e-9 + 11.5 / flower
+  let const.tries = 0
+  while tries < 3
+    let tmax  = 1 / (50 * fup)
+    let tstop = 7.5 / flow
     tran $&tmax $&tstop 0 $&tmax
     let vd = v(outp) - v(outn)
-    meas tran ta when vd=0 rise=1 td=2n > /dev/null
-    meas tran tb when vd=0 rise=11 td=2n > /dev/null
-    let const.f = 10 / (tb - ta)
-    if run = 0
+    meas tran ta when vd=0 rise=5 > /dev/null
+    meas tran tb when vd=0 rise=8 > /dev/null
+    if tb <= ta
+      echo "Error: crossings out of order in job $&job"
+      quit 1
+    end
+    let const.f = 3 / (tb - ta)
+    if f > fup
+      let const.fup = 1.02 * f
+      let const.reruns = reruns + 1
+      let const.tries = tries + 1
+    else
+      let const.tries = 9
+    end
+  end
+  if tries < 9
+    echo "Error: job $&job stays faster than its step limit"
+    quit 1
+  end
+
+  if job < 64
+    if side = 0
       let const.flo[code] = f
-      let const.flower = f
     else
       let const.fhi[code] = f
     end
-    let const.run = run + 1
+  else
+    let const.fk[base + point] = f
   end
-  let const.code = code + 1
-end
-
-* ----------------------------------------------------------------------------
-* Gain near vmid
-* ----------------------------------------------------------------------------
-let const.band = 0
-while band < 3
-  let code = kbands[band]
-  let level0 = vlogic * (code - 2 * floor(code / 2))
-  let level1 = vlogic * (floor(code / 2) - 2 * floor(code / 4))
-  let level2 = vlogic * (floor(code / 4) - 2 * floor(code / 8))
-  let level3 = vlogic * (floor(code / 8) - 2 * floor(code / 16))
-  let level4 = vlogic * floor(code / 16)
-  alter vb0 dc=$&level0
-  alter vb1 dc=$&level1
-  alter vb2 dc=$&level2
-  alter vb3 dc=$&level3
-  alter vb4 dc=$&level4
-  let const.fguess = fhi[code]
-  let const.flower = flo[code]
-
-  let const.run = 0
-  while run < 9
-    let const.vc = kpoints[run]
-    alter vctl dc=$&vc
-    let tmax  = 1 / (50 * fguess)
-    let tstop = 2e-9 + 11.5 / flower
-    tran $&tmax $&tstop 0 $&tmax
-    let vd = v(outp) - v(outn)
-    meas tran ta when vd=0 rise=1 td=2n > /dev/null
-    meas tran tb when vd=0 rise=11 td=2n > /dev/null
-    let const.fk[9 * band + run] = 10 / (tb - ta)
-    let const.run = run + 1
-  end
-  let const.band = band + 1
+  let const.job = job + 1
 end
 
 * ----------------------------------------------------------------------------
@@ -268,5 +319,6 @@ while k < 27
   echo "gain point $&k f $&fpoint"
   let k = k + 1
 end
+echo "runs repeated for the step limit: $&reruns"
 .endc
 .end

@@ -168,3 +168,248 @@ gave four more cases. Their state is given in the following table.
      - Accept the target count +-1 over 32 cycles. pfd_wide still rejects
        a real frequency error of that size.
      - Not yet covered (logic). Listed in the open items.
+
+3 Findings on the first loop
+============================
+
+The first whole-loop version was read as built (netlists, benches, the loop
+bench's runs and the notes), and benches were run where a finding needed a
+figure. Each finding, its fix and the test or run that covers it are listed
+in the following table. "Not yet covered" names the part that will cover it,
+and every such finding has an entry in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The ten transistor cycles at typical started 1.11 ns off lock. The
+       AC-coupled receiver delays the first host edge by 1558 ps and later
+       edges by 307 to 372 ps, and the aligned edge was the run's first.
+     - serious
+     - Probe and run drive the host clock from time zero with one edge
+       history, the run's grid is the probe's delayed, the detector is
+       enabled between the previous cycle's edges and the aligned pair, and
+       a start error over 25 ps fails the bench.
+     - Loop bench (loop): short_start_error_ps at every corner, -0.37,
+       +0.29 and -0.11 ps at typical, slow and fast on the pump before the
+       CMOS switch drive (Run time of the loop bench, section 4).
+   * - F2
+     - loop.locked in split mode was one composite figure. A run could be
+       called locked while still moving, "started in lock" was never
+       checked, and the whole run never checked 32 cycles a period.
+     - serious
+     - settling_locked, settling_count_ok, short_count_ok,
+       short_correction_ok and short_start_error_ps are printed beside
+       loop.locked, which is their conjunction. A verdict is refused on a
+       run without 32 cycles after its settling cycle or still drifting by
+       5 ps, and the count is checked in every mode.
+     - tests/test_loopmeas.py (known sequences, both orders of the worst
+       pick, garbled and missing input) and the note Lock verdict on a run
+       still moving.
+   * - F3
+     - The whole transistor loop needs about 73 CPU minutes a corner after
+       a 0.5 ns step, beyond 30 minutes a corner.
+     - note
+     - The two runs that the specification allows stay in CI. The whole
+       run at typical is `make loop-whole`, recorded in runs/.
+     - Not yet covered on the present pump: the first whole run is in
+       runs/loop_whole_typical_first.txt, and the run on the repaired pump
+       is open (loop_whole_transistor).
+   * - F4
+     - Up gave more charge than dn for equal pulses, 67 to 82 ps at
+       typical and 113 to 175 ps at slow, because the two switch drives
+       were built differently and turned the switches on at different
+       points of their edges.
+     - serious
+     - Both switch pairs are driven by two copies of one CMOS cell
+       (steer), a cascoded latch shifter with matched true and complement
+       paths swinging rail to rail on vdda, so both turn on from the same
+       edge polarity.
+     - Pump bench (cp) rows pump_charge_skew and pump_pulse_margin at
+       every corner. The skew is -28.3, -9.5 and -36.6 ps at typical, slow
+       and fast against 20 ps, so the row is pending with its cause open.
+   * - F5
+     - The replica-biased amplifier of the specification was not built;
+       up exceeded dn by 4.65% at 0.5 V at slow.
+     - serious
+     - Not built yet. The up source is still a mirror of a DAC copy.
+     - Pump bench (cp): up and dn match within 1.2% at vmid +- 0.3 V and
+       4.4% over the window at every corner. The amplifier is open
+       (pump_replica_amplifier).
+   * - F6
+     - The pump drew 1.48 mA from vdda against 0.6 mA, 0.9 mA of it in
+       the two drive tails, and one instance name was used twice.
+     - moderate
+     - Follows from F4.
+     - Pump bench (cp) row pump_vdda_current at every corner: 489, 413
+       and 571 uA at typical, slow and fast against 600 uA.
+   * - F7
+     - Kvco at 3.2 GHz is 505 MHz/V, twice the plan's, and the local slope
+       misses the secant by -19.6% at slow and +19.5% at fast, so the
+       loop-gain spread gives 1.67 to 3.33 MHz.
+     - serious
+     - Varactor taps from vbg with an RC filter, a smaller varactor share
+       or a finer pump step, and the trim budget closed with measured
+       terms.
+     - Not yet covered (model bench: bandwidth and phase margin in every
+       mode and corner). Open item kvco_flatness.
+   * - F8
+     - The varactor taps follow vdda with no bypass, about -430 MHz/V of
+       supply pushing in mode 3 (estimate).
+     - serious
+     - As F7.
+     - Not yet covered (a pushing bench at every corner). Open item
+       supply_pushing.
+   * - F9
+     - The ring tails mirror a diode 40:1 with no filter, so its flicker
+       noise reaches all three tails.
+     - moderate
+     - RC filter of kit parts on the mirror gate.
+     - Not yet covered (the ring's phase-noise estimate). Open item
+       tail_mirror_noise.
+   * - F10
+     - No phase-noise or jitter estimate of the ring exists.
+     - serious
+     - Impulse sensitivity from 20 to 50 charge kicks and .noise at the
+       cycle's bias points, per source.
+     - Not yet covered (model bench: jitter_ps and phase noise by source).
+       Row jitter_3g2 is pending.
+   * - F11
+     - The slave latch is not smaller than the master, and the wires
+       cwd2p and cwd4p and the level shifter's load and noise are in
+       neither the slave's load list nor the noise bench.
+     - serious
+     - Smaller slave devices with a tail at least the master's, every
+       load counted, the level shifter in the noise bench.
+     - Not yet covered (div_noise bench and budget). Open item
+       slave_latch_size.
+   * - F12
+     - The div4 bench passed only to 5.125 GHz and drove the divider from
+       an ideal pulse behind 50 ohm.
+     - moderate
+     - The div4 bench drives hoarlo_vcobuf from a sine behind the ring's
+       load resistance, loads the chain with its next stages, and sweeps
+       from 1.0 GHz to 1.6 times the corner's top band and to 7.5 GHz.
+     - Rows div4_toggle and div4_top at every corner (bench div4). At
+       slow the unbroken sweep ends at 5.80 GHz against the 7.0 GHz of
+       div4_top, which stays pending.
+   * - F13
+     - The div4 bench stopped at typical with "timestep too small" at
+       xbias.xq1 while nothing in the bias moved, a solver artefact.
+     - moderate
+     - The block benches (bias, refrx, div4, div58, power) use gear
+       integration with the sparse solver, which runs every div4 point at
+       every corner. No circuit was changed. The oscillator, duty, pump,
+       spur and loop runs keep trap for frequency accuracy, so one setting
+       for every bench is still open.
+     - Rows div4_toggle and div4_top at every corner. Open item
+       solver_setting.
+   * - F14
+     - The ready filter hangs on the core gate line, so the comparator's
+       trip kicks vbg by +35 mV the way it switched.
+     - serious
+     - Feed the filter from a buffered or cascoded line.
+     - Not yet covered (bias bench with vdda ramped through the
+       threshold at every corner). Open item bias_ready_kick.
+   * - F15
+     - vbg has a sigma of 35 to 49 mV under mismatch because the core
+       pair is one instance against one, and ready stays low in about 9%
+       of parts at slow.
+     - serious
+     - Unit HBT arrays in the core, a lower trip ratio or a trim.
+     - Not yet covered (bias bench, 10 mismatch samples at every corner).
+       Open item bias_vbg_mismatch.
+   * - F16
+     - The specification names rsil ring loads; the ring uses rppd.
+     - deviation
+     - Kept and listed, with its analysis in the datasheet and a run of
+       the temperature hold.
+     - Open item ring_loads_rppd. The temperature hold is not yet covered
+       (model).
+   * - F17
+     - Mutations of the measurement code left every test passing: the
+       log scan for "timestep too small", the abs in the worst-deviation
+       pick, the edge chosen in the kick set, and the checks for NaN,
+       time running backwards or a changing vd.
+     - serious
+     - Tests added for each mutation: a deck that exits 0 with a failure
+       in its log, both orders of the worst pick, a kick set with two
+       crossings in both orders, NaN, time running backwards, a changing
+       vd, and a known-answer figure of the budget's command.
+     - tests/test_bench_ngspice.py, tests/test_loopmeas.py and
+       tests/test_divjitter.py, with the mutations listed in the note Gaps
+       in the divider-jitter tests.
+   * - F18
+     - Records that did not hold: the 16x miss absent from the open list
+       with a wrong reason, figures with no run, the split run called the
+       whole loop, a pending header that overstated, read_kick_set
+       silent on missing files, duty seed 11 unlisted, unused bench aids.
+     - serious
+     - The 16x miss is listed with the reason that section 3.3 supports,
+       figures without a run were named or marked as from a deck not kept,
+       the Makefile and pending header were corrected, read_kick_set fails
+       on a missing kick set, duty seed 11 converges with start values on
+       the bias, and the README states selft=0. The unused bench aids and
+       the --aids option are still in the tree.
+     - Reading, and the tests of read_kick_set. Open item unused_aids.
+   * - F19
+     - mod0 and mod1 reach the divide-by-5 to 8 unsynchronised, so a
+       change inside its setup window gives one mixed cycle.
+     - minor
+     - Change the modulus only while the detector is held in reset.
+     - Not yet covered (logic bench mode changes). Open item hoarlo_ctrl.
+   * - F20
+     - The rppd ring drifts about 4.7% from 0 to 105 C, 0.30 V of vctrl
+       at typical and 0.40 V at slow, past the varactors' linear span when
+       calibrated at one end.
+     - serious
+     - The lock point's allowed distance from vmid, the band step and a
+       drift-tracking varactor tap set together.
+     - Not yet covered (temperature hold in the model). Open item
+       temperature_hold.
+   * - F21
+     - The short run checks only the count and the sign of the swing on
+       C1, which the pump sets alone. The settling aid takes no vdda.
+     - serious
+     - Check the size of the short run's correction against the settling
+       aid's prediction, and give the aid vdda.
+     - Not yet covered (loop bench figure short_correction_error_pct).
+       Open item short_correction_size.
+   * - F22
+     - The level shifters in front of the pump passed a 520 ps pulse at
+       slow as 327 ps on up and 525 ps on dn, and the PFD reset width was
+       set without the shifter's shortest pulse at fast.
+     - serious
+     - The current-mode stages and the latch shifters in front of the
+       switches were replaced by the steer cell (F4). The PFD reset width
+       exceeds the shortest pulse that passes the pump at every corner.
+     - Pump bench (cp) row pump_pulse_margin at every corner: reset
+       width less shortest passed pulse 276, 373 and 147 ps at typical,
+       slow and fast.
+   * - F23
+     - The drawn divider's slave tail falls to about 0.23 mA at slow,
+       where its transition is about 18 ps on the schematic.
+     - moderate
+     - Sweep the divider alone at slow up to 9 GHz with the wire loads
+       raised 50% before drawing, and hold the tails up if the margin is
+       under 1.3.
+     - Not yet covered (row cmldiv2_toggle_slow, extracted). Open item
+       cmldiv2_layout.
+   * - F24
+     - A clean-clone CI run took 79.5 minutes and 417 CPU minutes and
+       failed on a time-out of the vco bench at fast under full load.
+     - serious
+     - Benches start rings and latches from defined states, measure a
+       few settled cycles and drop points that no row needs. The settling
+       run lets its step grow to 200 ps. Time-outs are set to at least
+       twice each bench's run time under full load, and .ci/run prints its
+       wall and CPU time.
+     - The .ci/run output. The loop bench still takes about 40 CPU
+       minutes a corner under full load (about 20 estimated on an idle
+       core), the largest part of the run.

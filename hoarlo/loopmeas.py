@@ -19,6 +19,9 @@ from hoarlo.waves import WaveError, crossings, read_wrdata
 LOCK_CYCLES = 32
 LOCK_SPREAD = 25e-12
 LOCK_OFFSET = 100e-12
+LOCK_DRIFT  = 5e-12
+START_LIMIT = 25e-12
+DIVIDE      = 32
 
 
 class LoopError(ValueError):
@@ -37,25 +40,35 @@ class LockResult:
     locked: bool
     mean: float
     spread: float
+    drift: float
     slips: int
-    settle: float | None
+    settle: float
 
 
 # ----------------------------------------------------------------------------
 # Phase error per reference cycle
 # ----------------------------------------------------------------------------
 
+def edge_array(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise LoopError(f"{name} edges must be a 1-D array")
+    if not np.all(np.isfinite(edges)):
+        raise LoopError(f"{name} edges hold a value that is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise LoopError(f"{name} edges do not rise monotonically")
+    return edges
+
+
 def phase_errors(ref_edges, fb_edges, start=0.0):
     """Pair each reference edge at or after start with its feedback edge."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    fb_edges = np.asarray(fb_edges, dtype=float)
+    ref_edges = edge_array(ref_edges, "reference")
+    fb_edges = edge_array(fb_edges, "feedback")
     if ref_edges.size < 3:
         raise LoopError(f"{ref_edges.size} reference edges, too few for a period")
     if fb_edges.size < 2:
         raise LoopError(f"{fb_edges.size} feedback edges, too few to pair")
     period = float(np.median(np.diff(ref_edges)))
-    if period <= 0:
-        raise LoopError("reference edges do not advance")
 
     ref_edges = ref_edges[ref_edges >= start]
     if ref_edges.size == 0:
@@ -77,12 +90,9 @@ def phase_errors(ref_edges, fb_edges, start=0.0):
 # Settling and lock
 # ----------------------------------------------------------------------------
 
-def settle_time(record, step_time, cycles=LOCK_CYCLES, spread=LOCK_SPREAD):
-    """Time from step_time until the error stays within spread of its final mean.
-
-    The answer is the reference edge of the first cycle from which every
-    later error is inside, less step_time, or None if the last cycle is out.
-    """
+def settle_index(record, step_time, cycles=LOCK_CYCLES, spread=LOCK_SPREAD):
+    """First cycle after step_time from which every error stays within spread
+    of the mean of the last cycles, or None if the last cycle is out."""
     if record.errors.size < cycles:
         raise LoopError(f"{record.errors.size} cycles, {cycles} needed for a final mean")
     mean = record.errors[-cycles:].mean()
@@ -91,40 +101,99 @@ def settle_time(record, step_time, cycles=LOCK_CYCLES, spread=LOCK_SPREAD):
         raise LoopError(f"no reference cycle after the step at {step_time:g} s")
     outside = np.nonzero(after_step & (np.abs(record.errors - mean) > spread))[0]
     if outside.size == 0:
-        first = np.nonzero(after_step)[0][0]
-    else:
-        first = outside[-1] + 1
-        if first >= record.errors.size:
-            return None
+        return int(np.nonzero(after_step)[0][0])
+    if outside[-1] + 1 >= record.errors.size:
+        return None
+    return int(outside[-1] + 1)
+
+
+def settle_time(record, step_time, cycles=LOCK_CYCLES, spread=LOCK_SPREAD):
+    """Time from step_time to the reference edge of the settling cycle, or None."""
+    first = settle_index(record, step_time, cycles, spread)
+    if first is None:
+        return None
     return float(record.ref_times[first] - step_time)
 
 
-def lock_state(record, step_time, cycles=LOCK_CYCLES, spread=LOCK_SPREAD, offset=LOCK_OFFSET):
-    """Judge lock over the last cycles, with no slip anywhere in the record."""
+def lock_state(record, step_time, cycles=LOCK_CYCLES, spread=LOCK_SPREAD, offset=LOCK_OFFSET,
+               drift=LOCK_DRIFT):
+    """Judge lock over the last cycles, with no slip anywhere in the record.
+
+    A run that has not held its final phase for the last cycles after it
+    settled, or whose error still moves across them, is too short for a
+    verdict and raises LoopError.
+    """
     if record.errors.size < cycles:
         raise LoopError(f"{record.errors.size} cycles, {cycles} needed to judge lock")
+    first = settle_index(record, step_time, cycles, spread)
+    if first is None:
+        worst = abs(record.errors[-1] - record.errors[-cycles:].mean())
+        raise LoopError(f"still settling at its end: the last cycle lies {worst * 1e12:.1f} ps "
+                        f"from the mean of the last {cycles}")
+    held = record.errors.size - first
+    if held < cycles:
+        raise LoopError(f"settled {held} cycles before its end, {cycles} needed for a verdict")
+
     window = record.errors[-cycles:]
     mean = float(window.mean())
     worst = float(np.max(np.abs(window - mean)))
+    half = cycles // 2
+    moving = float(window[half:].mean() - window[:half].mean())
+    if abs(moving) > drift:
+        raise LoopError(f"still moving at its end: the mean of its last {cycles - half} cycles "
+                        f"differs by {moving * 1e12:.1f} ps from the {half} before")
     slips = int(np.count_nonzero(record.slipped))
     locked = worst <= spread and abs(mean) <= offset and slips == 0
-    settle = settle_time(record, step_time, cycles, spread)
-    return LockResult(locked, mean, worst, slips, settle)
+    settle = float(record.ref_times[first] - step_time)
+    return LockResult(locked, mean, worst, moving, slips, settle)
 
 
 # ----------------------------------------------------------------------------
-# Short run on transistors
+# Start, cycle count and correction
 # ----------------------------------------------------------------------------
+
+def start_error(record, step_time):
+    """Largest phase error, by size and with its sign, of the cycles before the step."""
+    before = record.errors[record.ref_times < step_time]
+    if before.size == 0:
+        raise LoopError(f"no reference cycle before the step at {step_time:g} s")
+    return float(before[np.argmax(np.abs(before))])
+
+
+def started_in_lock(error, limit=START_LIMIT):
+    if not np.isfinite(error):
+        raise LoopError("start error is not finite")
+    return abs(error) <= limit
+
 
 def cycle_counts(fast_edges, slow_edges):
     """Number of fast edges in each interval between consecutive slow edges."""
-    fast_edges = np.asarray(fast_edges, dtype=float)
-    slow_edges = np.asarray(slow_edges, dtype=float)
+    fast_edges = edge_array(fast_edges, "fast")
+    slow_edges = edge_array(slow_edges, "slow")
     if slow_edges.size < 2:
         raise LoopError(f"{slow_edges.size} slow edges, no interval to count")
     if fast_edges.size == 0 or fast_edges[0] > slow_edges[0] or fast_edges[-1] < slow_edges[-1]:
         raise LoopError("the fast edges do not span the slow intervals")
     return np.diff(np.searchsorted(fast_edges, slow_edges))
+
+
+def phase_counts(phase_at_edges):
+    """Oscillator cycles between consecutive feedback edges from a phase in cycles."""
+    phase = edge_array(phase_at_edges, "phase")
+    if phase.size < 2:
+        raise LoopError(f"{phase.size} feedback edges, no interval to count")
+    steps = np.diff(phase)
+    counts = np.rint(steps)
+    if np.any(np.abs(steps - counts) > 0.25):
+        raise LoopError("a feedback interval holds no whole number of oscillator cycles")
+    return counts.astype(int)
+
+
+def counts_ok(counts, divide=DIVIDE, least=1):
+    counts = np.asarray(counts)
+    if counts.size < least:
+        raise LoopError(f"{counts.size} counted cycles, {least} needed")
+    return bool(np.all(counts == divide))
 
 
 def corrects(errors, vctrl_change, gain_sign=1):
@@ -136,6 +205,8 @@ def corrects(errors, vctrl_change, gain_sign=1):
     errors = np.asarray(errors, dtype=float)
     if errors.size < 2:
         raise LoopError("two or more cycles are needed to see a correction")
+    if not np.all(np.isfinite(errors)) or not np.isfinite(vctrl_change):
+        raise LoopError("phase errors or control change not finite")
     if errors[0] == 0:
         raise LoopError("no initial phase error to correct")
     towards = np.sign(vctrl_change) * gain_sign == np.sign(errors[0])

@@ -1,5 +1,5 @@
 * ============================================================================
-* hoarlo_cp.spice   Charge pump with current-mode steering drive
+* hoarlo_cp.spice   Charge pump with CMOS steering drives
 * ============================================================================
 
 .subckt hoarlo_cp up dn cp_en preset_en psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5
@@ -25,18 +25,63 @@ xmqbn    qb     q      vss    vss  sg13_hv_nmos w=3u    l=0.45u as=1.02e-12 ad=1
 .ends shift
 
 * ----------------------------------------------------------------------------
+* Switch drive, vddd pulse to vdda true and complement
+* ----------------------------------------------------------------------------
+* Both outputs come from node a, which falls through the lv pull-down as soon
+* as in rises. The complement path starts with an inverter and the true path
+* with a pass gate of about the same delay, and cross-coupled keepers hold
+* each pair of stages crossing near mid-rail. up and dn use this same cell,
+* so both switch pairs change over on the same edge polarity.
+.subckt steer in t c vcas vdda vddd vss
+xinv     in_b   in     vddd   vss  sg13g2_inv_1
+xmn1     x1     in     vss    vss  sg13_lv_nmos w=4u    l=0.13u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; thin oxide, full vddd overdrive
+xmn2     x2     in_b   vss    vss  sg13_lv_nmos w=4u    l=0.13u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmk1     a      vcas   x1     vss  sg13_hv_nmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 ; cascode, holds x1 near vddd
+xmk2     b      vcas   x2     vss  sg13_hv_nmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmp1     a      b      vdda   vdda sg13_hv_pmos w=3u    l=0.45u as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 ; a quarter of the pull-down at slow
+xmp2     b      a      vdda   vdda sg13_hv_pmos w=3u    l=0.45u as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
+* first stage, light load on a
+xmc1p    c1     a      vdda   vdda sg13_hv_pmos w=2u    l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmc1n    c1     a      vss    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmgn     a      vdda   t1     vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmgp     a      vss    t1     vdda sg13_hv_pmos w=2u    l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+
+* second stage
+xmc2p    c2     c1     vdda   vdda sg13_hv_pmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmc2n    c2     c1     vss    vss  sg13_hv_nmos w=2u    l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmt2p    t2     t1     vdda   vdda sg13_hv_pmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmt2n    t2     t1     vss    vss  sg13_hv_nmos w=2u    l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmk2cp   c2     t2     vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmk2cn   c2     t2     vss    vss  sg13_hv_nmos w=0.5u  l=0.45u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xmk2tp   t2     c2     vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmk2tn   t2     c2     vss    vss  sg13_hv_nmos w=0.5u  l=0.45u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+
+* output stage
+xmc3p    c      t2     vdda   vdda sg13_hv_pmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmc3n    c      t2     vss    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmt3p    t      c2     vdda   vdda sg13_hv_pmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmt3n    t      c2     vss    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmk3cp   c      t      vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmk3cn   c      t      vss    vss  sg13_hv_nmos w=0.5u  l=0.45u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xmk3tp   t      c      vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmk3tn   t      c      vss    vss  sg13_hv_nmos w=0.5u  l=0.45u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+
+* wire estimates
+cwa      a      vss    2f
+cwt      t      vss    3f
+cwc      c      vss    3f
+.ends steer
+
+* ----------------------------------------------------------------------------
 * Controls
 * ----------------------------------------------------------------------------
-* cp_en gates up and dn ahead of the steering drive, so both stay matched
-xand_up upg up cp_en vddd vss sg13g2_and2_1
-xand_dn dng dn cp_en vddd vss sg13g2_and2_1
+* cp_en gates up and dn ahead of the switch drives, so both stay matched
+xand_up  upg    up     cp_en  vddd vss sg13g2_and2_1
+xand_dn  dng    dn     cp_en  vddd vss sg13g2_and2_1
 
-
-* true and inverted copies for the differential drive
-xiu1 upb upg vddd vss sg13g2_inv_2
-xiu2 upt upb vddd vss sg13g2_inv_2
-xid1 dnb dng vddd vss sg13g2_inv_2
-xid2 dnt dnb vddd vss sg13g2_inv_2
+* identical drives, t high and c low while the input is high
+xdrv_up  upg    gut    guc    vcas   vdda vddd vss steer
+xdrv_dn  dng    gdt    gdc    vcas   vdda vddd vss steer
 
 xls_pre preset_en qp qbp vdda vddd vss shift
 xls_ps0 psel0 qs0 qbs0 vdda vddd vss shift
@@ -58,6 +103,12 @@ xmtr     tref   ib_cp  vss    vss  sg13_hv_nmos w=2u    l=1u    as=6.8e-13 ad=6.
 xmpbs    pbias  ib_cp  vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 xmpb     pbias  pbias  vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 
+* Drive cascode gate one hv Vgs above vddd, so the lv pull-downs of the
+* switch drives never see much more than vddd. Its 5 uA returns into vddd.
+xmvcs    vcas   pbias  vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmvcd    vcas   vcas   vddd   vss  sg13_hv_nmos w=10u   l=1u    as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
+xcvcs    vcas   vss    cap_cmim w=15u l=15u
+
 * cascode gates, 0.25 V across each current source
 xmcps    vcp    ib_cp  vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 xmcpd    vcp    vcp    ncp    vdda sg13_hv_pmos w=2.5u  l=0.5u  as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06
@@ -65,6 +116,11 @@ xrcp vdda ncp vss rppd w=1u l=193.2u
 xmcns    vcn    pbias  vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 xmcnd    vcn    vcn    ncn    vss  sg13_hv_nmos w=5u    l=0.5u  as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05
 xrcn ncn vss vss rppd w=1u l=193.2u
+* The cascode gates carry the drain capacitance of every unit cascode, and
+* the dump node swings while one side is on. Both gates are bypassed so that
+* the dump node does not move the dn current during a pulse.
+xcvcn    vcn    vss    cap_cmim w=36u l=36u
+xcvcp    vcp    vdda   cap_cmim w=26u l=26u
 
 * ----------------------------------------------------------------------------
 * Reference, vbg over the tap ladder
@@ -152,33 +208,15 @@ xmup     xu1    vbp    vdda   vdda sg13_lv_pmos w=8u    l=2u    as=2.72e-12 ad=2
 xmupc    nup    vcp    xu1    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=25
 
 * ----------------------------------------------------------------------------
-* Steering drive
-* ----------------------------------------------------------------------------
-* Each side is one differential current-mode stage that drives its switch
-* pair directly, and the pair changes over where the two gates cross. The up
-* stage hangs from vdda and the dn stage from vss. The stages draw about
-* 0.9 mA from vdda, which is above the block's supply budget.
-xmtu     tu     ib_cp  vss    vss  sg13_hv_nmos w=10u   l=1u    as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 m=10 ; about 0.5 mA tail
-xqwu1    guo    upt    tu     vss  npn13G2 Nx=1 selft=0 ; small collector load
-xqwu2    gud    upb    tu     vss  npn13G2 Nx=1 selft=0
-xrwu1    vdda   guo    vss  rppd w=0.5u l=7u    ; 1.7 V swing, on level near 0.8 V
-xrwu2    vdda   gud    vss  rppd w=0.5u l=7u
-
-xmtd     td     pbias  vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=80 ; about 0.4 mA tail
-xmwd1    gdo    dnb    td     td   sg13_hv_pmos w=10u   l=0.45u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 ; own well, off at 1.14 V
-xmwd2    gdd    dnt    td     td   sg13_hv_pmos w=10u   l=0.45u as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05
-xrwd1    gdo    vss    vss  rppd w=0.5u l=7u    ; 1.5 to 1.9 V swing
-xrwd2    gdd    vss    vss  rppd w=0.5u l=7u
-
-* ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-* The up switches sit in their own well tied to nup to drop the body effect,
-* and are wide because their gates reach only 0.7 to 0.9 V.
-xmsuo    vctrl  guo    nup    nup  sg13_hv_pmos w=12u   l=0.45u as=4.08e-12 ad=4.08e-12 ps=2.468e-05 pd=2.468e-05
-xmsud    dump   gud    nup    nup  sg13_hv_pmos w=12u   l=0.45u as=4.08e-12 ad=4.08e-12 ps=2.468e-05 pd=2.468e-05
-xmsdo    vctrl  gdo    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xmsdd    dump   gdd    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+* Gates swing rail to rail on vdda, so an idle switch is off at both window
+* ends. Both pairs are 4 um, so both drives see the same load, and the up
+* switches sit in their own well tied to nup to drop the body effect.
+xmsuo    vctrl  guc    nup    nup  sg13_hv_pmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmsud    dump   gut    nup    nup  sg13_hv_pmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmsdo    vctrl  gdt    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmsdd    dump   gdc    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 
 * ----------------------------------------------------------------------------
 * Dump amplifier, unity gain

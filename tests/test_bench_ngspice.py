@@ -1,6 +1,8 @@
 # ============================================================================
 # test_bench_ngspice.py   Batch runner of the command benches
 # ============================================================================
+import os
+
 import pytest
 
 from hoarlo.bench import ngspice
@@ -46,3 +48,44 @@ def test_failed_run_raises(tmp_path):
 def test_missing_deck_raises(tmp_path):
     with pytest.raises(ngspice.BenchError):
         ngspice.run(tmp_path / "missing.sp", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Failures that ngspice reports with exit status 0
+# ----------------------------------------------------------------------------
+
+def fake_ngspice(tmp_path, monkeypatch, log, status=0):
+    """An ngspice stand-in on PATH that prints log and exits with status."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'LOG'\n{log}\nLOG\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 4.1e-09",
+                                  "Error: no such vector v(fb_clk)",
+                                  "tran simulation(s) aborted",
+                                  "Warning: singular matrix:  check node xpll.vctrl"])
+def test_failure_in_log_with_status_zero_raises(tmp_path, monkeypatch, line):
+    fake_ngspice(tmp_path, monkeypatch, f"Circuit: loop\n{line}\nAccepted timepoints = 10")
+    deck = tmp_path / "loop.sp"
+    deck.write_text(GOOD)
+    with pytest.raises(ngspice.BenchError, match="reported"):
+        ngspice.run(deck, tmp_path)
+
+
+def test_clean_log_with_status_zero_passes(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Circuit: loop\nAccepted timepoints = 10")
+    deck = tmp_path / "loop.sp"
+    deck.write_text(GOOD)
+    assert "Accepted timepoints" in ngspice.run(deck, tmp_path)
+
+
+def test_status_not_zero_raises(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Circuit: loop", status=1)
+    deck = tmp_path / "loop.sp"
+    deck.write_text(GOOD)
+    with pytest.raises(ngspice.BenchError, match="exited"):
+        ngspice.run(deck, tmp_path)

@@ -5,12 +5,13 @@
 * shifter, divide-by-M and driver together. The phase node counts oscillator
 * cycles, and div4_clk and fb_clk rise where the phase crosses a multiple of
 * 4 and 4*M cycles, so no gigahertz waveform limits the time step. clk_p and
-* clk_n rest at vdda.
+* clk_n rest at vdda. div4on=0 holds div4_clk low for runs in which it drives
+* only its wire, so that its edges do not hold the time step down.
 
 .subckt aid_vcodiv vctrl band0 band1 band2 band3 band4 vco_en mod0 mod1
 + ib_vco ib_buf ib_div1 ib_div2 ib_lvl ib_drv div4_clk fb_clk
 + cnt_en cnt_clr cnt_q0 cnt_q1 cnt_q2 cnt_q3 drv_en clk_p clk_n vdda vddd vss
-+ fzero=4.1e9 cunit=0.053 kvco=250e6 vmid=1.25 fmin=0.2e9 sharp=30
++ fzero=4.1e9 cunit=0.053 kvco=250e6 vmid=1.25 fmin=0.2e9 sharp=30 div4on=1
 
 * band code, modulus and frequency
 bcode code vss v = u(v(band0)-0.6) + 2*u(v(band1)-0.6) + 4*u(v(band2)-0.6)
@@ -25,7 +26,7 @@ cphase phase vss 1
 rphase phase vss 1e15
 
 * divided clocks
-bdiv4 d4 vss v = v(vddd) * 0.5 * (1 + tanh(sharp*sin(2*pi*v(phase)/4)))
+bdiv4 d4 vss v = div4on * v(vddd) * 0.5 * (1 + tanh(sharp*sin(2*pi*v(phase)/4)))
 bfb   fb vss v = v(vddd) * 0.5 * (1 + tanh(sharp*sin(2*pi*v(phase)/(4*v(modulus)))))
 rdiv4 d4 div4_clk 200
 rfb   fb fb_clk 200

@@ -28,6 +28,7 @@ BLOCKS = ("bias", "refrx", "pfd", "cp", "lpf", "vco", "vcobuf",
 REF_PERIOD     = 10e-9
 REF_RISE       = 100e-12
 REF_HIGH       = 1.6       # open-circuit host swing, 0.8 V at the terminated pad
+HOST_FIRST     = 0.2e-9    # first host edge of a probe
 PHASE_STEP     = 0.5e-9
 STOP           = 1.2e-6
 TARGET_HZ      = 3.2e9
@@ -36,14 +37,20 @@ MODULUS_CODE   = 3
 VMID           = 1.25
 CUNIT          = 0.053
 MAX_STEP       = 6.25e-12  # 50 points a 3.2 GHz cycle
-AID_MAX_STEP   = 20e-12    # 62 points a div4_clk cycle
-PROBE_STOP     = 35e-9
-PROBE_SETTLE   = 15e-9
+AID_MAX_STEP   = 200e-12   # between reference edges the settling run has no fast node
+AID_PROBE_STEP = 20e-12
+AID_TRTOL      = 1         # truncation error tolerance of the settling run, default 7
+PROBE_SETTLE   = 8e-9      # start of the frequency window
+PROBE_STOP     = 19e-9     # past the first fb_clk edge after ALIGN_AFTER
+ALIGN_AFTER    = 8e-9      # earliest fb_clk edge a run is aligned to
+ENABLE_GAP     = 2e-9      # least clear time either side of the detector enable
 FIT_SPAN       = 0.1       # vctrl step of the gain probe
 PROBES         = 4
 FREQ_TOLERANCE = 3e-4
 STEP_CYCLES    = 4         # reference cycles in lock before the step
+SHORT_BEFORE   = 1
 SHORT_CYCLES   = 10
+SHORT_TAIL     = 2e-9      # past the last reference edge, for its fb_clk edge
 
 # loop gain of the design: 100 uA at 250 MHz/V and N = 28
 ICP_DESIGN  = 100e-6 * 250e6 / 28
@@ -55,6 +62,7 @@ BAND_TRIES  = 3
 CHAIN       = ("hoarlo_vco", "hoarlo_vcobuf", "hoarlo_cmldiv2", "hoarlo_lvlshift",
                "hoarlo_div58", "hoarlo_cmldrv")
 CHAIN_NETS  = {"vcop", "vcon", "divp", "divn", "drvp", "drvn", "div2p", "div2n", "div4p", "div4n"}
+PHASE_NODE  = "v(xpll.xchain.phase)"
 
 
 @dataclass
@@ -84,10 +92,12 @@ class Setup:
     aids: set = field(default_factory=set)
     chain_aid: dict | None = None
     max_step: float = MAX_STEP
+    trtol: float | None = None
 
 
 @dataclass
 class RunCost:
+    name: str
     cpu: float
     steps: int
 
@@ -124,11 +134,32 @@ def bound_top(setup, name):
     return path
 
 
+def host_edges(first, stop, step_index=None):
+    """Rising host edges every reference period from first, the step included.
+
+    The host rests at mid-swing from time zero, so a later grid is the same
+    waveform delayed, and the circuit starts from the same operating point.
+    """
+    edges = np.arange(first, stop, REF_PERIOD)
+    if step_index is not None:
+        edges[step_index:] += PHASE_STEP
+    return edges
+
+
 def reference_pwl(edges, stop):
-    """Host clock with linear edges centred on the given rising edge times."""
-    points = [(0.0, 0.0)]
+    """Host clock with linear edges centred on the given rising edge times.
+
+    The clock starts from mid-swing, as a host driver idling at its common
+    mode does. The receiver's coupling capacitor then holds its running
+    charge from the start, and its delay settles within two edges, where a
+    start from low takes the first edge 1.3 ns late and settles over ten.
+    """
+    if edges[0] < REF_RISE:
+        raise BenchError(f"host edge at {edges[0]:.4g} s starts before the source does")
+    points = [(0.0, REF_HIGH / 2)]
     for edge in edges:
-        for time, value in ((edge - REF_RISE / 2, 0.0), (edge + REF_RISE / 2, REF_HIGH),
+        for time, value in ((edge - REF_RISE / 2, points[-1][1] if edge == edges[0] else 0.0),
+                            (edge + REF_RISE / 2, REF_HIGH),
                             (edge + REF_PERIOD / 2 - REF_RISE / 2, REF_HIGH),
                             (edge + REF_PERIOD / 2 + REF_RISE / 2, 0.0)):
             if points[-1][0] < time < stop:
@@ -159,7 +190,7 @@ def kick_lines(setup):
             "ikdiv2 xpll.div4p 0 pulse(0 100u 10p 20p 20p 100p 1)"]
 
 
-def write_deck(setup, name, preset, vctrl, ref_edges, pfd_on, stop, save):
+def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save):
     bound = setup.aids or setup.chain_aid is not None
     top = bound_top(setup, name) if bound else setup.work / "hoarlo_pll.spice"
     includes = [setup.header, setup.netlist]
@@ -177,7 +208,7 @@ def write_deck(setup, name, preset, vctrl, ref_edges, pfd_on, stop, save):
         "vvdda vdda 0 {vdda}",
         "vvddd vddd 0 {vdd}",
         "",
-        f"vhost host 0 pwl({reference_pwl(ref_edges, stop)})",
+        f"vhost host 0 pwl({reference_pwl(edges, stop)})",
         "rhost host ref_in 50",
         "",
         *control_lines(setup, preset, pfd_on),
@@ -190,7 +221,9 @@ def write_deck(setup, name, preset, vctrl, ref_edges, pfd_on, stop, save):
         *kick_lines(setup),
         "",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.c1top)={vctrl:.6f}",
-        ".option method=trap",
+        # 1 Tohm from every node to ground, the size of gmin: at fast, the operating
+        # point with vctrl held at its .ic value fails in the bias core without it
+        ".option method=trap rshunt=1e12" + (f" trtol={setup.trtol:g}" if setup.trtol else ""),
         "",
         ".control",
         "set num_threads=1",
@@ -198,7 +231,7 @@ def write_deck(setup, name, preset, vctrl, ref_edges, pfd_on, stop, save):
         "set wr_vecnames",
         "option numdgt=12",
         f"save {' '.join(save)}",
-        f"tran {setup.max_step:g} {stop:.6e} 0 {setup.max_step:g}",
+        f"tran {min(setup.max_step, 20e-12):g} {stop:.6e} 0 {setup.max_step:g}",
         f"wrdata {name}.txt {' '.join(save)}",
         "rusage all",
         ".endc",
@@ -225,8 +258,10 @@ def run_ngspice(setup, deck, stop, costs):
     time, columns = read_wrdata(setup.work / f"{deck.stem}.txt")
     if time[-1] < stop * 0.999:
         raise BenchError(f"{deck.name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
-    cost = RunCost(cpu, int(accepted.group(1)))
+    cost = RunCost(deck.stem, cpu, int(accepted.group(1)))
     costs.append(cost)
+    print(f"# {deck.stem}: {cpu:.1f} s CPU, {cost.steps} steps, "
+          f"{cpu / max(cost.steps, 1) * 1e3:.2f} ms a step", file=sys.stderr)
     return time, columns, cost
 
 
@@ -234,6 +269,10 @@ def column(columns, name, deck):
     if name not in columns:
         raise WaveError(f"{deck} wrote no vector {name}")
     return columns[name]
+
+
+def rising(time, columns, name, deck, level):
+    return crossings(time, column(columns, name, deck), level, "rise")
 
 
 # ----------------------------------------------------------------------------
@@ -245,33 +284,64 @@ class Probe:
     vctrl: float
     frequency: float
     fb_edges: np.ndarray
-    receiver_delay: float
+    ref_edges: np.ndarray
+    ref_pulses: np.ndarray
 
 
-def probe(setup, preset, vctrl, name, costs):
-    """Open loop at one vctrl: oscillator frequency, fb_clk phase, receiver delay."""
+def probe(setup, preset, vctrl, name, costs, stop=PROBE_STOP):
+    """Open loop at one vctrl, detector held off: frequency and both clocks' edges."""
     level = setup.vdd / 2
-    pad_edges = np.arange(1e-9, PROBE_STOP, REF_PERIOD)
-    deck = write_deck(setup, name, preset, vctrl, pad_edges, None, PROBE_STOP,
-                      ["v(ref_clk)", "v(fb_clk)", "v(div4_clk)"])
-    time, columns, _ = run_ngspice(setup, deck, PROBE_STOP, costs)
+    pads = host_edges(HOST_FIRST, stop)
 
-    div4 = crossings(time, column(columns, "v(div4_clk)", name), level, "rise")
-    div4 = div4[div4 > PROBE_SETTLE]
-    if div4.size < 8:
-        raise BenchError(f"{name} at vctrl {vctrl:.3f} V: {div4.size} div4_clk edges after settling")
-    frequency = 4 / mean_period(div4)
+    # The aid's fb_clk edge is about 200 ps wide, and the settling run's step
+    # of up to 200 ps placed its crossing up to 20 ps off in a probe, where no
+    # reference edge is near it to shorten the step.
+    setup = replace(setup, max_step=min(setup.max_step, AID_PROBE_STEP))
+    save = ["v(ref_clk)", "v(fb_clk)"]
+    save.append(PHASE_NODE if setup.chain_aid is not None else "v(div4_clk)")
+    deck = write_deck(setup, name, preset, vctrl, pads, None, stop, save)
+    time, columns, _ = run_ngspice(setup, deck, stop, costs)
 
-    fb_edges = crossings(time, column(columns, "v(fb_clk)", name), level, "rise")
-    fb_edges = fb_edges[fb_edges > PROBE_SETTLE]
-    ref_edges = crossings(time, column(columns, "v(ref_clk)", name), level, "rise")
-    ref_edges = ref_edges[ref_edges > PROBE_SETTLE]
-    if fb_edges.size < 1 or ref_edges.size < 1:
-        raise BenchError(f"{name}: {fb_edges.size} fb_clk and {ref_edges.size} ref_clk edges after settling")
-    pads = pad_edges[np.searchsorted(pad_edges, ref_edges) - 1]
-    delay = float(np.median(ref_edges - pads))
+    if setup.chain_aid is not None:
+        phase = column(columns, PHASE_NODE, name)
+        settled = time >= PROBE_SETTLE
+        frequency = (phase[-1] - phase[settled][0]) / (time[-1] - time[settled][0])
+    else:
+        div4 = rising(time, columns, "v(div4_clk)", name, level)
+        div4 = div4[div4 > PROBE_SETTLE]
+        if div4.size < 8:
+            raise BenchError(f"{name} at vctrl {vctrl:.3f} V: {div4.size} div4_clk edges after settling")
+        frequency = 4 / mean_period(div4)
+
     print(f"# {name}: vctrl {vctrl:.4f} V, {frequency / 1e9:.5f} GHz", file=sys.stderr)
-    return Probe(vctrl, frequency, fb_edges, delay)
+    fb_edges = rising(time, columns, "v(fb_clk)", name, level)
+    ref_edges = rising(time, columns, "v(ref_clk)", name, level)
+    if "refrx" in setup.aids:
+        # a fit probe, which aligns nothing
+        return Probe(vctrl, frequency, fb_edges, ref_edges, np.array([], dtype=int))
+    owner, delays = receiver_delays(pads, ref_edges, stop, name)
+    print(f"# {name}: receiver delays {' '.join(f'{delay * 1e12:.0f}' for delay in delays)} ps",
+          file=sys.stderr)
+    return Probe(vctrl, frequency, fb_edges, ref_edges, owner)
+
+
+def receiver_delays(pads, ref_edges, stop, name):
+    """Host pulse of each rising ref_clk edge and its delay from the host edge that made it.
+
+    Consecutive ref_clk edges must come from consecutive host pulses, all from
+    their rising edges or, through an inverting receiver, all from their
+    falling edges. The first pulse may give no edge if ref_clk starts high.
+    """
+    for events in (pads, pads + REF_PERIOD / 2):
+        owner = np.searchsorted(events, ref_edges, side="right") - 1
+        if ref_edges.size < 2 or owner[0] not in (0, 1) or np.any(np.diff(owner) != 1):
+            continue
+        delays = ref_edges - events[owner]
+        last = np.nonzero(events < stop - REF_PERIOD / 4)[0]
+        if owner[-1] >= last[-1] and np.all(delays < REF_PERIOD / 2):
+            return owner, delays
+    raise BenchError(f"{name}: ref_clk edges at {np.round(ref_edges * 1e9, 3)} ns do not follow "
+                     f"one host edge a period")
 
 
 def fit_oscillator(setup, preset, costs):
@@ -289,37 +359,30 @@ def fit_oscillator(setup, preset, costs):
         band = nearest
     preset = replace(preset, band=band)
 
-    kvco = preset.kvco
-    vctrl = found.vctrl
-    for index in range(PROBES):
-        vctrl = found.vctrl + (TARGET_HZ - found.frequency) / kvco
-        if not 0.5 <= vctrl <= setup.vdda - 0.5:
-            raise BenchError(f"3.2 GHz needs vctrl {vctrl:.3f} V, outside the window at band {band}")
-        if abs(vctrl - found.vctrl) <= FIT_SPAN / 2:
-            break
-        previous, found = found, probe(fit, preset, vctrl, f"fit{index}", costs)
-        kvco = (found.frequency - previous.frequency) / (found.vctrl - previous.vctrl)
-        if kvco <= 0:
-            raise BenchError(f"oscillator gain {kvco:.3g} Hz/V is not positive near {vctrl:.3f} V")
-
-    # gain across the lock point, as the loop sees it
-    low = probe(fit, preset, vctrl - FIT_SPAN / 2, "fitlow", costs)
-    high = probe(fit, preset, vctrl + FIT_SPAN / 2, "fithigh", costs)
+    # gain across the guessed lock point, as the loop sees it
+    guess = found.vctrl + (TARGET_HZ - found.frequency) / preset.kvco
+    if not 0.5 <= guess <= setup.vdda - 0.5:
+        raise BenchError(f"3.2 GHz needs vctrl {guess:.3f} V, outside the window at band {band}")
+    low = probe(fit, preset, guess - FIT_SPAN / 2, "fitlow", costs)
+    high = probe(fit, preset, guess + FIT_SPAN / 2, "fithigh", costs)
     kvco = (high.frequency - low.frequency) / (high.vctrl - low.vctrl)
     if kvco <= 0:
-        raise BenchError(f"oscillator gain {kvco:.3g} Hz/V is not positive near {vctrl:.3f} V")
+        raise BenchError(f"oscillator gain {kvco:.3g} Hz/V is not positive near {guess:.3f} V")
     vctrl = low.vctrl + (TARGET_HZ - low.frequency) / kvco
+    if not 0.5 <= vctrl <= setup.vdda - 0.5:
+        raise BenchError(f"3.2 GHz needs vctrl {vctrl:.3f} V, outside the window at band {band}")
     icp = int(np.clip(round(ICP_DESIGN * DIVIDE / kvco / ICP_STEP), 1, 63))
     print(f"# oscillator: band {band}, {kvco / 1e6:.1f} MHz/V, lock at {vctrl:.4f} V, "
           f"icp code {icp}", file=sys.stderr)
     return replace(preset, vctrl=vctrl, kvco=kvco, icp=icp)
 
 
-def align(setup, preset, costs, prefix):
-    """fb_clk phase at the lock point, refining vctrl if the frequency is off.
+def lock_probe(setup, preset, costs, prefix):
+    """Open-loop probe of the run's own deck at the lock point, refining vctrl if off frequency.
 
-    The probe deck must be the main run's own circuit, because the operating
-    point sets the divide-by-M state and with it the phase of fb_clk.
+    The probe deck must be the run's own circuit with the same host clock,
+    because the operating point sets the divide-by-M state and with it the
+    phase of fb_clk, and the receiver's delay depends on its edge history.
     """
     found = probe(setup, preset, preset.vctrl, f"{prefix}probe0", costs)
     for index in range(1, PROBES):
@@ -328,24 +391,81 @@ def align(setup, preset, costs, prefix):
             return found
         vctrl = found.vctrl + error / preset.kvco
         found = probe(setup, preset, vctrl, f"{prefix}probe{index}", costs)
+    if abs(TARGET_HZ - found.frequency) < FREQ_TOLERANCE * TARGET_HZ:
+        return found
     raise BenchError(f"{prefix}: {found.frequency / 1e9:.5f} GHz after {PROBES} probes")
 
 
 # ----------------------------------------------------------------------------
-# Phase step
+# Alignment and phase step
 # ----------------------------------------------------------------------------
 
-def step_run(setup, preset, lock, stop, name, save, costs, before=STEP_CYCLES):
-    """Reference aligned to fb_clk, stepped by 0.5 ns after some cycles."""
-    aligned = lock.fb_edges[0] - lock.receiver_delay
-    step_time = aligned + before * REF_PERIOD
-    first = aligned - np.floor((aligned - 1e-9) / REF_PERIOD) * REF_PERIOD
-    pad_edges = np.arange(first, stop, REF_PERIOD)
-    pad_edges = pad_edges + np.where(pad_edges >= step_time - REF_PERIOD / 4, PHASE_STEP, 0.0)
-    deck = write_deck(setup, name, preset, lock.vctrl, pad_edges, aligned - REF_PERIOD / 2, stop, save)
+@dataclass
+class Alignment:
+    shift: float       # host grid of the run, later than the probe's
+    index: int         # ref_clk edge that meets the aligned fb_clk edge
+    pulse: int         # host pulse that makes it
+    fb_edge: float
+    enable: float
+
+
+def alignment(lock):
+    """Shift of the host grid that puts a probe ref_clk edge onto an fb_clk edge.
+
+    With the detector held off the host clock reaches only the receiver and
+    the detector's flip-flops in reset, so a later host grid moves every
+    ref_clk edge by the same time and leaves fb_clk as it was.
+    """
+    if lock.ref_pulses.size != lock.ref_edges.size:
+        raise BenchError("the probe has no receiver delays to align to")
+    for fb_index in np.nonzero(lock.fb_edges >= ALIGN_AFTER)[0]:
+        fb_edge = float(lock.fb_edges[fb_index])
+        index = int(np.searchsorted(lock.ref_edges, fb_edge, side="right")) - 1
+        if index >= 0:
+            break
+    else:
+        raise BenchError(f"no fb_clk edge after {ALIGN_AFTER * 1e9:g} ns and a ref_clk edge "
+                         f"in the probe")
+    shift = fb_edge - float(lock.ref_edges[index])
+
+    # the detector wakes in the clear time between the cycle before and the aligned edges
+    quiet = [0.0]
+    if fb_index > 0:
+        quiet.append(float(lock.fb_edges[fb_index - 1]))
+    if index > 0:
+        quiet.append(float(lock.ref_edges[index - 1]) + shift)
+    start = max(quiet)
+    if fb_edge - start < 2 * ENABLE_GAP:
+        raise BenchError(f"only {(fb_edge - start) * 1e9:.2f} ns clear before the aligned edges")
+    return Alignment(shift, index, int(lock.ref_pulses[index]), fb_edge, (start + fb_edge) / 2)
+
+
+@dataclass
+class StepRun:
+    time: np.ndarray
+    columns: dict
+    cost: RunCost
+    record: loopmeas.PhaseRecord
+    fb_edges: np.ndarray
+    step_time: float
+    aligned: Alignment
+
+
+def step_run(setup, preset, lock, stop, name, save, costs, before):
+    """Host grid aligned to fb_clk, detector enabled just ahead, stepped by 0.5 ns."""
+    aligned = alignment(lock)
+    edges = host_edges(HOST_FIRST + aligned.shift, stop, aligned.pulse + before)
+    deck = write_deck(setup, name, preset, lock.vctrl, edges, aligned.enable, stop, save)
     time, columns, cost = run_ngspice(setup, deck, stop, costs)
-    start = aligned + lock.receiver_delay - REF_PERIOD / 4
-    return time, columns, cost, step_time + lock.receiver_delay, start
+
+    level = setup.vdd / 2
+    ref = rising(time, columns, "v(ref_clk)", name, level)
+    fb = rising(time, columns, "v(fb_clk)", name, level)
+    record = loopmeas.phase_errors(ref, fb, aligned.fb_edge - REF_PERIOD / 4)
+    if record.ref_times.size <= before:
+        raise BenchError(f"{name}: {record.ref_times.size} reference cycles after the aligned edge")
+    step_time = float(record.ref_times[before]) - REF_PERIOD / 4
+    return StepRun(time, columns, cost, record, fb, step_time, aligned)
 
 
 def write_phase(path, record):
@@ -355,55 +475,79 @@ def write_phase(path, record):
             handle.write(f"{time * 1e9:.4f} {error * 1e12:.3f} {int(slipped)}\n")
 
 
+def start_figures(setup, run, prefix):
+    error = loopmeas.start_error(run.record, run.step_time)
+    print(f"# {prefix}: detector on at {run.aligned.enable * 1e9:.3f} ns, aligned fb_clk edge "
+          f"{run.aligned.fb_edge * 1e9:.3f} ns, host grid shifted {run.aligned.shift * 1e12:.1f} ps, "
+          f"start error {error * 1e12:.2f} ps", file=sys.stderr)
+    return error
+
+
 def settling(setup, preset, lock, costs, stop, prefix):
-    preset = replace(preset, vctrl=lock.vctrl)
-    _, _, cost, step_time, start = step_run(setup, preset, lock, stop, f"{prefix}loop",
-                                            ["v(ref_clk)", "v(fb_clk)", "v(xpll.vctrl)"], costs)
-    record, result = loopmeas.loop_lock(setup.work / f"{prefix}loop.txt", setup.vdd / 2,
-                                        step_time, start)
-    write_phase(setup.work / f"{prefix}phase_error.txt", record)
-    print(f"# {prefix}: {result.slips} slips, spread {result.spread * 1e12:.1f} ps", file=sys.stderr)
-    figures = {"locked": int(result.locked), "static_phase_ps": result.mean * 1e12,
-               "step_cost_ms": cost.cpu / cost.steps * 1e3}
-    if result.settle is not None:
-        figures["settle_ns"] = result.settle * 1e9
-    return figures
+    """Phase step of the loop run to stop, judged over its last 32 cycles."""
+    save = ["v(ref_clk)", "v(fb_clk)", "v(xpll.vctrl)"]
+    if setup.chain_aid is not None:
+        save.append(PHASE_NODE)
+    else:
+        save += ["v(xpll.vcop)", "v(xpll.vcon)"]
+    name = f"{prefix}loop"
+    run = step_run(setup, preset, lock, stop, name, save, costs, STEP_CYCLES)
+    write_phase(setup.work / f"{prefix}phase_error.txt", run.record)
+    start = start_figures(setup, run, prefix)
+    result = loopmeas.lock_state(run.record, run.step_time)
+
+    # oscillator cycles in each of the last 32 feedback periods
+    fb = run.fb_edges[run.fb_edges >= run.aligned.fb_edge - REF_PERIOD / 4]
+    fb = fb[-(loopmeas.LOCK_CYCLES + 1):]
+    if setup.chain_aid is not None:
+        counts = loopmeas.phase_counts(np.interp(fb, run.time, column(run.columns, PHASE_NODE, name)))
+    else:
+        ring = column(run.columns, "v(xpll.vcop)", name) - column(run.columns, "v(xpll.vcon)", name)
+        counts = loopmeas.cycle_counts(crossings(run.time, ring, 0.0, "rise"), fb)
+    count_ok = loopmeas.counts_ok(counts, DIVIDE, loopmeas.LOCK_CYCLES)
+
+    print(f"# {prefix}: {result.slips} slips, spread {result.spread * 1e12:.1f} ps, "
+          f"drift {result.drift * 1e12:.2f} ps", file=sys.stderr)
+    return {"locked": int(result.locked), "static_phase_ps": result.mean * 1e12,
+            "spread_ps": result.spread * 1e12, "drift_ps": result.drift * 1e12,
+            "settle_ns": result.settle * 1e9,
+            "count_ok": int(count_ok), "start_error_ps": start * 1e12,
+            "step_cost_ms": run.cost.cpu / run.cost.steps * 1e3}
 
 
 def short_run(setup, preset, lock, costs, prefix):
-    """Ten reference cycles after the step: cycle count and correction sign."""
-    preset = replace(preset, vctrl=lock.vctrl)
-    aligned = lock.fb_edges[0]
-    stop = aligned + (1 + SHORT_CYCLES) * REF_PERIOD + REF_PERIOD / 2
+    """Ten reference cycles after the step: start, cycle count and correction sign."""
+    aligned = alignment(lock)
+    stop = aligned.fb_edge + (SHORT_BEFORE + SHORT_CYCLES - 1) * REF_PERIOD + SHORT_TAIL
     name = f"{prefix}loop"
-    time, columns, cost, step_time, start = step_run(
-        setup, preset, lock, stop, name,
-        ["v(ref_clk)", "v(fb_clk)", "v(xpll.c1top)", "v(xpll.vcop)", "v(xpll.vcon)"], costs, before=1)
-    level = setup.vdd / 2
-    ref = crossings(time, column(columns, "v(ref_clk)", name), level, "rise")
-    fb = crossings(time, column(columns, "v(fb_clk)", name), level, "rise")
-    record = loopmeas.phase_errors(ref, fb, start)
+    run = step_run(setup, preset, lock, stop, name,
+                   ["v(ref_clk)", "v(fb_clk)", "v(xpll.c1top)", "v(xpll.vcop)", "v(xpll.vcon)"],
+                   costs, SHORT_BEFORE)
+    write_phase(setup.work / f"{prefix}phase_error.txt", run.record)
+    start = start_figures(setup, run, prefix)
+    record = run.record
     if record.slipped.any():
         raise BenchError(f"{prefix}: a cycle slipped within ten reference cycles")
-    after = record.ref_times >= step_time - REF_PERIOD / 4
+    after = record.ref_times >= run.step_time
     errors = record.errors[after]
     if errors.size < SHORT_CYCLES:
         raise BenchError(f"{prefix}: {errors.size} cycles after the step")
 
-    ring = column(columns, "v(xpll.vcop)", name) - column(columns, "v(xpll.vcon)", name)
-    counts = loopmeas.cycle_counts(crossings(time, ring, 0.0, "rise"),
-                                   fb[fb >= step_time - REF_PERIOD / 4])
-    if counts.size < SHORT_CYCLES - 1:
-        raise BenchError(f"{prefix}: {counts.size} feedback cycles to count")
+    # every feedback period from the aligned edge on
+    ring = column(run.columns, "v(xpll.vcop)", name) - column(run.columns, "v(xpll.vcon)", name)
+    fb = run.fb_edges[run.fb_edges >= aligned.fb_edge - REF_PERIOD / 4]
+    counts = loopmeas.cycle_counts(crossings(run.time, ring, 0.0, "rise"), fb)
+    count_ok = loopmeas.counts_ok(counts, DIVIDE, SHORT_BEFORE + SHORT_CYCLES - 1)
+
     # C1 holds the integral of the pump charge, free of the ripple on vctrl
-    c1top = column(columns, "v(xpll.c1top)", name)
-    swing = c1top[-1] - np.interp(step_time, time, c1top)
+    c1top = column(run.columns, "v(xpll.c1top)", name)
+    swing = c1top[-1] - np.interp(run.step_time, run.time, c1top)
     corrected = loopmeas.corrects(errors, swing)
-    write_phase(setup.work / f"{prefix}phase_error.txt", record)
-    return {"count_min": int(counts.min()), "count_max": int(counts.max()),
+    return {"start_error_ps": start * 1e12, "count_min": int(counts.min()),
+            "count_max": int(counts.max()), "count_ok": int(count_ok),
             "first_error_ps": errors[0] * 1e12, "last_error_ps": errors[-1] * 1e12,
-            "c1top_mv": swing * 1e3, "correct_sign": int(corrected),
-            "step_cost_ms": cost.cpu / cost.steps * 1e3}
+            "c1top_mv": swing * 1e3, "correction_ok": int(corrected),
+            "step_cost_ms": run.cost.cpu / run.cost.steps * 1e3}
 
 
 # ----------------------------------------------------------------------------
@@ -442,7 +586,7 @@ def chain_law(preset):
     """Parameters of the phase-domain aid from the fitted oscillator line."""
     at_vmid = TARGET_HZ + preset.kvco * (VMID - preset.vctrl)
     return {"fzero": at_vmid * (1 + CUNIT * preset.band), "cunit": CUNIT,
-            "kvco": preset.kvco, "vmid": VMID}
+            "kvco": preset.kvco, "vmid": VMID, "div4on": 0}
 
 
 def show(prefix, figures):
@@ -451,15 +595,23 @@ def show(prefix, figures):
         print(f"{prefix}{name} = {text}")
 
 
+def cpu_minutes(costs, start=0):
+    return sum(item.cpu for item in costs[start:]) / 60
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoarlo.bench.loop")
     parser.add_argument("--run", choices=("whole", "split"), default="whole")
     parser.add_argument("--aids", default="", help="comma-separated blocks replaced by bench aids")
-    parser.add_argument("--stop", type=float, default=STOP, help="end of the run in seconds")
+    parser.add_argument("--stop", type=float, default=STOP, help="end of the settling run in seconds")
     parser.add_argument("--label", default="", help="prefix for the printed figure names")
     args = parser.parse_args(argv)
+    label = f"{args.label}_" if args.label else ""
 
     costs = []
+    figures = {}
+    minutes = {}
+    status = 0
     try:
         setup = environment_setup([name for name in args.aids.split(",") if name])
         preset = PRESETS[setup.corner]
@@ -467,33 +619,55 @@ def main(argv=None):
             preset = replace(preset, icp=int(round(ICP_DESIGN * DIVIDE / preset.kvco / ICP_STEP)))
         else:
             preset = fit_oscillator(setup, preset, costs)
+        minutes["fit"] = cpu_minutes(costs)
 
-        figures = {}
         if args.run == "split":
-            chained = replace(setup, chain_aid=chain_law(preset), max_step=AID_MAX_STEP)
-            lock = align(chained, preset, costs, "settling_")
-            figures["settling"] = settling(chained, preset, lock, costs, args.stop, "settling_")
-        lock = align(setup, preset, costs, "align_")
+            mark = len(costs)
+            # The step may grow to 200 ps between reference edges, and a tight
+            # truncation-error tolerance keeps it short through the pump pulses:
+            # with the default the phase error strayed by up to 35 ps from a run
+            # held at 20 ps throughout.
+            chained = replace(setup, chain_aid=chain_law(preset), max_step=AID_MAX_STEP,
+                              trtol=AID_TRTOL)
+            lock = lock_probe(chained, preset, costs, "settling_")
+            figures["settling"] = settling(chained, replace(preset, vctrl=lock.vctrl), lock, costs,
+                                           args.stop, "settling_")
+            minutes["settling"] = cpu_minutes(costs, mark)
+        mark = len(costs)
+        run = "whole" if args.run == "whole" else "short"
+        lock = lock_probe(setup, preset, costs, f"{run}_")
+        preset = replace(preset, vctrl=lock.vctrl)
         if args.run == "whole":
             figures["whole"] = settling(setup, preset, lock, costs, args.stop, "")
         else:
             figures["short"] = short_run(setup, preset, lock, costs, "short_")
+        minutes[run] = cpu_minutes(costs, mark)
     except (BenchError, WaveError, loopmeas.LoopError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
-        return 1
+        status = 1
 
-    label = f"{args.label}_" if args.label else ""
+    verdict = figures.get("whole", {}).pop("locked", None)
     for run, values in figures.items():
         show(label if run == "whole" else f"{label}{run}_", values)
-    if args.run == "split":
-        # the two runs that stand in for the whole loop: settling locked, and on
-        # transistors the right count in every cycle and a correction of the right sign
-        short = figures["short"]
-        counted = short["count_min"] == short["count_max"] == DIVIDE
-        locked = figures["settling"]["locked"] and counted and short["correct_sign"]
+    if status == 0 and args.run == "split":
+        # the two runs that stand in for the whole loop: the settling run locked,
+        # and on transistors a start in lock, 32 cycles in every reference
+        # cycle and a correction of the right sign
+        settled, short = figures["settling"], figures["short"]
+        started = loopmeas.started_in_lock(short["start_error_ps"] * 1e-12)
+        locked = (settled["locked"] and settled["count_ok"] and started
+                  and short["count_ok"] and short["correction_ok"])
         print(f"{label}locked = {int(bool(locked))}")
-    print(f"{label}cpu_minutes = {sum(item.cpu for item in costs) / 60:.3f}")
-    return 0
+        if not started:
+            print(f"loop bench failed: the short run started {short['start_error_ps']:.1f} ps "
+                  f"off lock, more than {loopmeas.START_LIMIT * 1e12:.0f} ps", file=sys.stderr)
+            status = 1
+    if status == 0 and args.run == "whole":
+        print(f"{label}locked = {int(bool(verdict and figures['whole']['count_ok']))}")
+    for run, value in minutes.items():
+        print(f"{label}{run}_cpu_minutes = {value:.3f}")
+    print(f"{label}cpu_minutes = {cpu_minutes(costs):.3f}")
+    return status
 
 
 if __name__ == "__main__":

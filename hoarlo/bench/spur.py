@@ -135,7 +135,9 @@ def oscillator_deck(setup, name, band, vctrl):
         "",
         "* kick that moves the ring off its balanced DC point",
         "ikick outp 0 pulse(0 200u 10p 20p 20p 100p 1)",
-        ".option method=trap",
+        # 1 Tohm from every node to ground, the size of gmin: at fast, the operating
+        # point with vctrl held fails in the bias core without it
+        ".option method=trap rshunt=1e12",
         "",
         ".control",
         "set num_threads=1",
@@ -276,7 +278,9 @@ def lock_deck(setup, name, code, vctrl, offset):
         *varactor_lines(),
         "",
         f".ic v(vctrl)={vctrl:.6f} v(c1top)={vctrl:.6f}",
-        ".option method=trap",
+        # 1 Tohm from every node to ground, the size of gmin: at fast, the operating
+        # point with vctrl held fails in the bias core without it
+        ".option method=trap rshunt=1e12",
         "",
         ".control",
         "set num_threads=1",

@@ -24,7 +24,7 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 | hoarlo_bias | spice/hoarlo_bias.spice | delta-Vbe core with start-up, vbg, seven 50 µA outputs, ready |
 | hoarlo_refrx | spice/hoarlo_refrx.spice | 50 ohm termination, AC coupling, self-biased receiver with hysteresis |
 | hoarlo_pfd | spice/hoarlo_pfd.spice | tristate PFD of kit flip-flops, lock-window flag, missing-reference guard |
-| hoarlo_cp | spice/hoarlo_cp.spice | current-steering pump, 6-bit DAC, preset ladder, level shifters |
+| hoarlo_cp | spice/hoarlo_cp.spice | current-steering pump, two matched CMOS switch drives, 6-bit DAC, preset ladder, level shifters |
 | hoarlo_lpf | spice/hoarlo_lpf.spice | R = 12.1 kohm, C1 = 30.7 pF, C2 = 2.36 pF |
 | hoarlo_ring_stage | spice/hoarlo_ring_stage.spice | npn13G2 ring stage with varactors and 5-bit band bank |
 | hoarlo_vco | spice/hoarlo_vco.spice | three ring stages and the tail mirror |
@@ -64,7 +64,20 @@ The block benches (bias, refrx, pfd, guard, cp, div4, div58, cmldrv) print their
 
 The project needs `signoff`, the sign-off command installed on the design machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. The limits are in signoff/hoarlo.limits.toml, a locked copy that is never edited.
 
-Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with NumPy, SciPy and pytest (installed from requirements.txt by the make targets).
+Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with NumPy, SciPy and pytest (installed from requirements.txt by the make targets). .ci/run installs make and pip from Debian where they are missing, fails at once if ngspice, signoff or the kit is absent, and prints its wall and CPU time.
+
+The simulator settings that every figure depends on are listed in the following table.
+
+| setting | where | reason |
+|---|---|---|
+| set num_threads=1 | every deck | one core a run, so that CI's runs share the machine evenly |
+| trap integration, at least 50 steps a cycle (200 for duty) | vco, duty, cp, spur and loop runs | the oscillator's frequency error of trap at 50 steps a cycle is about 0.1%, and gear moved the lowest band edge by -0.53% |
+| gear integration | bias, refrx, div4, div58 and power benches | trap stopped the div4 bench with "timestep too small" at HBTs of the bias core and the buffer, with the sparse solver and with KLU; no circuit was changed for it |
+| the sparse solver (ngspice's default) | every deck | KLU breaks .noise and did not cure the div4 bench |
+| rshunt=1e12 | spur and loop decks | at fast, the operating point with vctrl held at its preset fails in the bias core without it; 1 Tohm to ground is of the size of gmin |
+| selft=0 on every npn13G2 | every cell and bench | the kit HBT's self-heating node went to NaN in the first Newton iterations of the divider and duty benches; the hottest device dissipates about 3 mW, and the thermal node showed 1.8 K at typical in the divider before the change |
+
+One solver setting for every transient bench is not chosen yet, and stands in the open items (solver_setting).
 
 ## 4 Use
 

@@ -23,7 +23,7 @@ ib_div flows into a diode-connected npn13G2 with an rppd emitter resistor. The t
 
 The latch jitter model of *Jitter Analysis of Current-Mode Logic Frequency Dividers* (sections 4.3, 4.5 and 5.4) books output jitter only to slave-latch noise during the output transition. The transition lasts t_d = C_Q·V_SW / (2·I_0), and the output noise density grows with I_0, so the jitter power goes as C_Q / I_0². The master's noise is sampled while its outputs are settled and is left out.
 
-The slave is therefore the smaller latch. It is built from Nx=1 devices only, its load resistors are no longer than the swing needs, and it runs at 0.33 mA against 0.38 mA in the master. Neither current is pushed. In a development run at slow, both CML stages still divided at 9 GHz input, where the level shifter had stopped following, and the budget of hoarlo/divjitter.py on benches/div_noise.sp at slow gives 49 fs for the divide-by-4 (56 fs after its kick check) against the 200 fs limit (schematic). The load on each slave output, measured by an AC run of the cell at the crossing point (typical, schematic), is listed in the following table.
+The slave is therefore the smaller latch. It is built from Nx=1 devices only, its load resistors are no longer than the swing needs, and it runs at 0.33 mA against 0.38 mA in the master. Neither current is pushed. In a development run at slow that is not kept in the project, both CML stages still divided at 9 GHz input, where the level shifter had stopped following, and the budget of hoarlo/divjitter.py on benches/div_noise.sp at slow gives 49 fs for the divide-by-4 (56 fs after its kick check) against the 200 fs limit (schematic). The load on each slave output, measured by an AC run of the cell at the crossing point (typical, schematic), is listed in the following table.
 
 | load | value |
 |---|---|
@@ -55,21 +55,28 @@ The slave outputs are the cell ports outp and outn. The internal nodes in the fo
 
 ## 6 Results
 
-The div4 bench (benches/div4.sp) drives the first stage from a pulse pair behind 50 Ω with edges of 15% of the period, feeds every ib pin from hoarlo_bias, and loads div4_clk with four sg13g2_dfrbp_1 clock inputs. The input is stepped over 1.0, 1.5, 2.0, 2.4, 2.8, 3.2, 4.1, 5.125, 5.5, 6.0, 7.0 and 8.0 GHz. A point passes when div4_clk shows exactly 16 rising edges in 64 input periods and a mean period within 0.2% of 4 input periods. div4_ok is 1 when every point up to 5.125 GHz passes. The results of the schematic runs are listed in the following table. Currents, duty cycle and swing are taken at 3.2 GHz.
+The div4 bench (benches/div4.sp) drives hoarlo_vcobuf as the ring does, from a sine pair behind 360 Ω, the load of the last ring stage. The sine has the swing the ring has at its top band, 0.36 V peak to peak centred 0.37 V below vdda. That swing was measured at typical, slow and fast (band 0, vctrl at vdda - 0.5 V, schematic, 2026-12-20) in a development run of the ring, hoarlo_vcobuf and hoarlo_bias that is not kept in the project. The buffer's divider output clocks the chain, and its driver output carries a replica of the input followers of hoarlo_cmldrv (0.2 mA each), as in the vco bench. Every ib pin is fed from hoarlo_bias, div4_clk is loaded with the clock inputs of hoarlo_div58 (four sg13g2_dfrbp_1 and one sg13g2_lgcp_1), and the top level's wire estimates sit on every net between blocks.
+
+Each point sets both masters with a current kick, settles for 6 input periods and then counts div4_clk over 24 input periods. A point passes when div4_clk shows exactly 6 rising edges and a mean period within 0.2% of 4 input periods. The inputs are 1.0, 2.0 and 3.2 GHz, followed by 0.8 (when above 3.26 GHz), 1.0, 1.125, 1.25, 1.4 and 1.6 times the corner's top band, and the sweep stops at the first point that fails. The top band is that of the vco bench of 2026-12-20 (4.509, 3.627 and 5.584 GHz at typical, slow and fast). The bench tells the corners apart by vdda and returns div4_ok = 0 and div4_top_ratio = 0 at any other supply. div4_ok is 1 when every point up to 1.25 times the top band passes. div4_top_ratio is the highest input of the unbroken sweep over the top band, so 1.6 means that every point passed. The bench runs with gear integration, for the reason given in *Timestep too small in the div4 bench*.
+
+The results of the div4 bench (schematic, 2026-12-20) are listed in the following table. Currents, duty cycle and swing are taken at 3.2 GHz.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| div4_fmin_ghz | 1.0 | 1.0 | 1.0 |
-| div4_fmax_ghz | 8.0 | 7.0 | 8.0 |
+| div4_band_top_ghz | 4.509 | 3.627 | 5.584 |
+| div4_fneed_ghz | 5.636 | 4.534 | 6.980 |
+| div4_fmax_ghz | 7.214 | 5.803 | 8.934 |
+| div4_top_ratio | 1.6 | 1.6 | 1.6 |
 | div4_ok | 1 | 1 | 1 |
+| buf_idd_ma | 2.431 | 2.173 | 2.728 |
 | div1_idd_ma | 1.071 | 0.748 | 1.350 |
-| div2_idd_ma | 1.070 | 0.747 | 1.349 |
-| lvl_idda_ma | 0.106 | 0.094 | 0.121 |
-| lvl_iddd_ma | 0.290 | 0.255 | 0.353 |
+| div2_idd_ma | 1.072 | 0.748 | 1.351 |
+| lvl_idda_ma | 0.106 | 0.094 | 0.120 |
+| lvl_iddd_ma | 0.313 | 0.277 | 0.377 |
 | div4_duty_pct | 52.0 | 52.3 | 52.4 |
 | div4_duty_min_pct | 50.7 | 50.7 | 50.8 |
-| div4_duty_max_pct | 56.1 | 64.9 | 56.0 |
-| div1_swing_v | 0.394 | 0.378 | 0.388 |
-| div2_swing_v | 0.369 | 0.369 | 0.368 |
+| div4_duty_max_pct | 54.9 | 54.7 | 58.1 |
+| div1_swing_v | 0.366 | 0.353 | 0.365 |
+| div2_swing_v | 0.358 | 0.357 | 0.354 |
 
-The swing figures are peak to peak and include the overshoot of about 20 mV above vdda. The highest duty cycle is that of the highest passing point. At slow the level shifter is near its limit at 7 GHz input (1.75 GHz out) and fails at 8 GHz, while the CML stages still divide.
+The highest duty cycle is that of the highest point. The chain divides up to the end of the sweep at every corner, so the limit of the divider with the buffer in front is above 1.6 times the top band and was not found.

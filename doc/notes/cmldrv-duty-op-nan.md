@@ -10,4 +10,4 @@ The plain Newton iterations that ngspice tries first drive the self-heating node
 
 ## 3 Fix
 
-The bench sets `.option noopiter`, so each operating point goes straight to gmin stepping. The first operating point of sample 1 then converged with self-heating left on, but a later one in its band search still failed, and adding rshunt=1e9 did not change that. The remaining cure lies in the cells: selft=0 on their npn13G2 instances, as already done in hoarlo_cmldiv2, cured the one failing case that was tried. Until then, slow sample 1 of the duty row gives no value. Self-heating stays on in hoarlo_cmldrv, whose hottest transistor dissipates about 1.5 mW.
+The bench sets `.option noopiter`, so each operating point goes straight to gmin stepping. The first operating point of sample 1 then converged with self-heating left on, but a later one in its band search still failed, and adding rshunt=1e9 did not change that. The remaining cure lay in the cells: selft=0 on their npn13G2 instances, as first done in hoarlo_cmldiv2, cured the one failing case that was tried. Every npn13G2 of every cell, hoarlo_cmldrv included, now carries selft=0, and slow sample 1 of the duty row runs (bench duty, slow, 10 samples, 2026-12-20, schematic).

@@ -10,4 +10,4 @@ ngspice starts every dc sweep from scratch. The delta-Vbe core of hoarlo_bias ha
 
 ## 3 Fix
 
-The bench replaces the sweeps by single operating points at 21 values of vctrl from 0.5 V to 2.0 V, three states each. Each takes about 3.5 s, so the window points are 75 mV apart to keep the bench near 5 minutes a corner. The point vmid is the 11th value, and vmid ± 0.3 V are the 7th and 15th. An operating point that fails leaves an ngspice error in the log, which fails the run. Note that the window ends are fixed at 0.5 V and 2.0 V and do not follow vdda at slow and fast.
+The first fix replaced the sweeps by single operating points at 21 values of vctrl, three states each. With the CMOS switch drive those operating points failed whenever the last solution was far away (note on the switch drive, section 2.3). The bench now runs three dc sweeps of vctrl from 0.5 V to vdda - 0.5 V in 25 mV steps, one for each state (both sides off, up on, dn on), before its transient. The first point of each sweep starts from scratch, and at the fast corner it converges only with the dc iteration limits raised (itl1 = 1000, itl2 = 500). The figures are read at 0.5 V, 0.95 V, vmid, 1.55 V and vdda - 0.5 V by the value of the swept source, because ngspice halves its step where a point is hard to reach. A sweep that fails leaves an ngspice error in the log, which fails the run.

@@ -19,4 +19,4 @@ Both outputs now come from node a, which falls fast, and the pull-downs and outp
 
 At the slow corner the dn pulse delivers no charge at all. The shifters stay open against the 200 to 300 ps PFD reset delay and against the spur.
 
-A shifter with lv input devices under hv cascodes was tried again with the cascode gates tied to vddd, which leaves no floating bias node. It converged, but in a shifter-only run the hv cascodes with 1.2 V on their gates limited the pull-down, and the output turned on 510 ps (fast) to 1000 ps (slow) after the input, with up to 530 ps of stretch at slow. The latch shifters are therefore kept for the static controls only, and up and dn now drive their switches through current-mode stages (see the note on the steering drive).
+A shifter with lv input devices under hv cascodes was tried again with the cascode gates tied to vddd, which leaves no floating bias node. It converged, but in a shifter-only run the hv cascodes with 1.2 V on their gates limited the pull-down, and the output turned on 510 ps (fast) to 1000 ps (slow) after the input, with up to 530 ps of stretch at slow. The latch shifters are therefore kept for the static controls only. up and dn were then driven through current-mode stages (note on the steering drive), and are now driven by the CMOS switch drive, whose pull-downs are lv NMOS under hv cascodes (note on the switch drive).

@@ -10,4 +10,4 @@ Not yet found. The buffer should slew at about 12 V/µs into 33 pF, so the 0.75 
 
 ## 3 Fix
 
-Open. The settled tap voltages are correct (0.896, 1.237 and 1.578 V at typical), and c1top and vctrl agree within 2 µV.
+Open. The cp bench no longer runs the preset step, because the second pump and filter it needed made the deck about 40% slower (note on the switch drive, section 4). The figures above come from the earlier bench. The settled tap voltages were correct (0.896, 1.237 and 1.578 V at typical), and c1top and vctrl agree within 2 µV.

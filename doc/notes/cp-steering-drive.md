@@ -1,5 +1,7 @@
 # Steering drive of the up and dn switches
 
+This note records the current-mode drive that hoarlo_cp used before the CMOS switch drive (see the note on the switch drive). The circuit and figures below are no longer those of the pump.
+
 ## 1 Design
 
 The up and dn switch pairs of hoarlo_cp are driven by one differential current-mode stage each, in place of the latch level shifters. The up stage is an npn13G2 pair with a 0.5 mA tail from ib_cp and 7 kΩ-class rppd loads to vdda, so its outputs swing from vdda down to about 0.8 V. The dn stage is an hv PMOS pair with a 0.4 mA tail from vdda and rppd loads to vss, so its outputs swing from 0 V up to 1.5 to 1.9 V. Both pairs take true and inverted copies of the gated up or dn signal from kit inverters on vddd, and each drives its switch pair directly. An idle switch has its gate at vdda (up) or at vss (dn), so the off pump does not leak at either window end.

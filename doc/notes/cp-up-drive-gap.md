@@ -26,4 +26,4 @@ The spur bench was run on the trial copy of the pump (hoarlo_bias unchanged). Th
 | typical | -72.00     | -132.8            | 500.3        | 1.3036    | 14       |
 | fast    | -99.18     | -87.8             | 470.3        | 1.3079    | 15       |
 
-Both stops are gone, but the capacitor moves the typical figures from -83.9 dBc and -66 ps to -72.0 dBc and -132.8 ps. The capacitor slows the up edge, so it was not taken into the pump. The fix that remains is a drive whose upt and upb edges overlap (both from one node through matched paths), which has not been tried.
+Both stops are gone, but the capacitor moves the typical figures from -83.9 dBc and -66 ps to -72.0 dBc and -132.8 ps. The capacitor slows the up edge, so it was not taken into the pump. The drive of section 1 has since been replaced by the CMOS switch drive, in which both outputs come from one node through matched paths and no tail node is left (note on the switch drive).

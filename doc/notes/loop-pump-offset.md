@@ -10,4 +10,4 @@ In lock the up and dn charges of a cycle must cancel, so a pump that delivers le
 
 ## 3 Fix
 
-The up and dn paths must be matched and complementary, with both switches driven from edges of the same polarity through equal stages. The pump was then revised (cascoded shifter, latch PMOS 3 µm wide, qb taken from q through an inverter), which shortens the slow edge but leaves the up switch one stage behind the dn switch. The settling run with that revision (band 6, pump code 14, vctrl 1.348 V) settled at -200 ps (fb_clk early) with a spread of 2.5 ps and no slip, so the offset changed sign and is still twice the 100 ps limit. The fix is open, and the pump's up and dn charge per pulse must be measured against each other at the lock point on the pump bench.
+The up and dn paths must be matched and complementary, with both switches driven from edges of the same polarity through equal stages. The pump was then revised (cascoded shifter, latch PMOS 3 µm wide, qb taken from q through an inverter), which shortens the slow edge but leaves the up switch one stage behind the dn switch. The settling run with that revision (band 6, pump code 14, vctrl 1.348 V) settled at -200 ps (fb_clk early) with a spread of 2.5 ps and no slip, so the offset changed sign and is still twice the 100 ps limit. The pump's up and dn charge per pulse were then measured against each other on the pump bench (82 ps at typical and 177 ps at slow with the current-mode drive that followed this revision), and both switch pairs are now driven by two copies of one CMOS cell (see the note on the pump's switch drive). With that drive the settling run at typical settled at +10.0 ps (bench loop, typical, 2026-12-21, schematic), and the spur bench at typical finds 0.3 ps of static phase.

@@ -1,21 +1,66 @@
-# Run time of the whole transistor loop
+# Run time of the loop bench
 
 ## 1 Failure
 
-The whole transistor loop does not fit the 30-minute aim for one corner. At typical the 1.2 µs main run took 193,457 accepted time steps with none rejected, at 4.2 Newton iterations and 24.7 ms of CPU a step, which is 81 CPU minutes. With its six probes the bench took 83.5 CPU minutes. This is inside the 20 to 160 minutes that the design review estimated, and close to the 120-minute limit of CI once three corners share the machine.
+The whole transistor loop does not fit the 30-minute aim for one corner. At typical the 1.2 µs main run took 193,457 accepted time steps with none rejected, at 4.2 Newton iterations and 24.7 ms of CPU a step, which is 81 CPU minutes. With its six probes the bench took 83.5 CPU minutes.
+
+The split bench that stands in for it in CI then took about 50 CPU minutes a corner (clean-clone CI run), more than CI can give three corners beside the other benches.
 
 ## 2 Cause
 
-The step is held at 6.25 ps (50 points a 3.2 GHz cycle) for the whole run, so the step count is fixed by the run length. The cost of a step is set by the PSP evaluations of every MOS device, including the static ones in the bias block and the pump's control shifters and the kit standard cells of the detector and divider. The run has 3519 circuit equations. The costs of a step measured on the way show where the time goes.
+The cost of a step is set by the PSP evaluations of every MOS device, including the static ones in the bias block and the pump's control shifters and the kit standard cells of the detector and divider. KLU does not change it. The split bench spent its time as follows (bench loop as it was, typical, 2026-12-20, schematic, on a machine running seven other simulations).
 
-| run | CPU per step |
-|---|---|
-| every block as a bench aid | 0.12 ms |
-| transistor detector, every other block an aid | 3.8 ms |
-| oscillator, buffer, CML divider, level shifter and driver on transistors, probe | 4 to 8 ms |
-| transistor bias, detector, pump and filter with the phase-domain oscillator and divider aid | 7.8 ms |
-| whole top level, 1.2 µs | 24.7 ms |
+| part | steps | CPU |
+|---|---|---|
+| four fit probes of 35 ns, 6.25 ps steps, detector, pump, filter and divide-by-M as aids | 5,950 each | 81 to 84 s each |
+| aid probe of 35 ns, 20 ps steps | 1,870 | 45 s |
+| settling run, 1.2 µs at 20 ps | about 60,000 | 10.2 min for the first 600 ns of the present deck held at 20 ps (30,727 steps) |
+| whole-loop probes of 35 ns, one or two | 5,600 each | not run again |
+| short run, 11.5 reference periods after a lead of 15 to 25 ns | about 21,000 | not run again |
+
+The run was stopped during its settling run, so the last two parts were not measured. At the 52 ms a step that the short run took under full load in CI, they come to about 5 and 18 minutes.
+
+The settling run held its step at 20 ps although between reference edges only the aid's own clocks move fast in it. Every probe ran 35 ns where a few settled cycles are enough, and the short run repeated its probe's lead.
 
 ## 3 Fix
 
-Two runs stand in at every corner, as the specification allows. The settling run keeps the bias, receiver, detector, pump and filter on transistors and replaces the oscillator, buffer, dividers, level shifter and driver by one phase-domain aid whose gain and lock point are fitted by probes of the transistor oscillator at that corner, so the step can be 20 ps. The short run is ten reference cycles of the whole transistor loop started in lock, which checks the count of 32 oscillator cycles a reference cycle and the sign of the correction. The whole run stays available as a long run of the loop bench (`--run whole`).
+The circuits are unchanged. The changes to the runs are listed in the following table.
+
+| change | before | now |
+|---|---|---|
+| probes | 35 ns, frequency from 15 ns | 19 ns, frequency from 8 ns, one length for fit and alignment |
+| fit probes | band search, secant search, then two gain probes | band search, then two gain probes across the guessed lock point |
+| settling run step | 20 ps | up to 200 ps with trtol=1, div4_clk of the aid held low |
+| aligned edge | the first fb_clk edge after 15 ns | the first after 8 ns, with the host clock from time zero |
+| short run end | 11.5 periods after the aligned edge | 2 ns after the tenth reference edge after the step |
+
+The ring starts from its kick at 10 ps and the CML latches from theirs, both deterministic, and the divide-by-M counter from its operating point, which the probe and the run share. The short run cannot be shorter than its probe's lead plus ten reference periods at 6.25 ps, so it stays the largest part.
+
+## 4 Results
+
+The figures below are CPU minutes of bench loop runs of 2026-12-20 (fast ending after midnight) on the schematic, with the pump of current-mode steering drive that preceded the CMOS-driven one, measured by the bench as the CPU time of its ngspice runs while seven to nine other simulations shared the machine's eight cores. Under that load a step costs about twice what it does on an idle core.
+
+| corner | pump | fit | settling | short | total |
+|---|---|---|---|---|---|
+| typical | current-mode drive | 2.44 | 13.92 | 24.65 | 41.00 |
+| slow | current-mode drive | 2.68 | 15.32 | 21.59 | 39.59 |
+| fast | current-mode drive | 3.10 | 13.45 | 26.65 | 43.20 |
+
+The slow run was made before rshunt was added to the decks (Operating point of the loop decks at fast, section 3), and is otherwise the present bench. The short run took 57 to 71 ms a step on the loaded machine, against 24.7 ms for the whole loop on a less loaded one, so on an idle core the bench is estimated at about 20 CPU minutes a corner. That was not measured, because the machine was never idle.
+
+The figures of the same runs are given in the following table. The short run started within 0.4 ps of lock at every corner, counted 32 ring cycles in every reference period and corrected with the right sign.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| settling_locked | 1 | 0 | 1 |
+| settling_static_phase_ps | -80.5 | -154.5 | -50.7 |
+| settling_spread_ps | 5.4 | 5.1 | 2.0 |
+| settling_drift_ps | -3.17 | -4.77 | -1.28 |
+| settling_settle_ns | 572.5 | 542.5 | 532.5 |
+| short_start_error_ps | -0.37 | 0.29 | -0.11 |
+| short_first_error_ps, short_last_error_ps | -508.8, -176.4 | -504.5, -248.2 | -505.5, -122.4 |
+| short_c1top_mv | -3.28 | -1.17 | -5.71 |
+| short_count_ok, short_correction_ok | 1, 1 | 1, 1 | 1, 1 |
+| locked | 1 | 0 | 1 |
+
+With the pump of CMOS steering drives, the settling run at typical (bench loop, typical, 2026-12-21 00:13, schematic) locked at a static phase of +10.0 ps, spread 6.3 ps, drift -3.39 ps, settled 582.5 ns after the step, for 14.6 CPU minutes including its probe. Its short run was stopped unfinished, so loop.locked on that pump was not measured.

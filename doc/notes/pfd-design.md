@@ -36,14 +36,14 @@ The pfd bench (benches/pfd.sp) drives both clocks from sources behind 200 Ω thr
 
 The gain between errors of +e and -e is 1.00 to 1.23 at typical from 200 ps down to 0.5 ps, so no dead zone is seen down to the resolution of the bench. The net pulse carries an offset of about 4 ps near zero error, which the loop takes up as a static phase.
 
-The guard bench (benches/guard.sp) runs the detector, hoarlo_cp at code 25, hoarlo_lpf, hoarlo_bias and a replica of the oscillator varactors on vctrl, in lock at 100 MHz with guard_en high, and stops the reference for 2 µs. A zero-volt source between pump and filter serves as the ammeter. The schematic results at typical are listed in the following table.
+The guard bench (benches/guard.sp) runs the detector, hoarlo_cp at code 25, hoarlo_lpf, hoarlo_bias and a replica of the oscillator varactors on vctrl, in lock at 100 MHz with guard_en high, and stops the reference for 2 µs. A zero-volt source between pump and filter serves as the ammeter. The schematic results at typical are listed in the following table, for the pump with the current-mode drive and for the pump with the CMOS switch drive (guard bench, typical, 2026-12-20, 910 CPU s).
 
-| figure | typical | meaning |
-|---|---|---|
-| guard_tristate_ns | 11.6 | first fb_clk edge without a reference to pump current below 1 µA |
-| guard_vctrl_step_mv | 332 | largest excursion of vctrl from its locked value |
-| guard_vctrl_settled_mv | -54 | vctrl when the reference returns, against its locked value |
-| guard_release_ok | 1 | up pulses again after the reference returns |
+| figure | current-mode drive | CMOS switch drive | meaning |
+|---|---|---|---|
+| guard_tristate_ns | 11.6 | 11.6 | first fb_clk edge without a reference to pump current below 1 µA |
+| guard_vctrl_step_mv | 332 | 321 | largest excursion of vctrl from its locked value |
+| guard_vctrl_settled_mv | -54 | -30.9 | vctrl when the reference returns, against its locked value |
+| guard_release_ok | 1 | 1 | up pulses again after the reference returns |
 
 The excursion is the charge of one full reference period landing on C2 before it spreads to C1. Without the guard, dn would stay on until vctrl left the window.
 

@@ -10,4 +10,4 @@ The pulse width is the delay of the reset gates plus the reset-to-output delay o
 
 ## 3 Fix
 
-The delay cell was replaced by sg13g2_buf_1, which brings the reset gates to about 250 ps. The pulse is now 496 ps at typical, 694 ps at slow and 364 ps at fast (benches/pfd.sp, schematic). The pump's level shifters pass up pulses from 320 ps at typical, and their slow-corner figure is not known yet, so the pulse is to be checked against it. If the pump needs more, the buffer can give way to sg13g2_dlygate4sd3_1 (about 0.8 ns at typical).
+The delay cell was replaced by sg13g2_buf_1, which brings the reset gates to about 250 ps. The pulse is now 496 ps at typical, 694 ps at slow and 364 ps at fast (benches/pfd.sp, schematic). The cp bench now measures both the reset pulse of hoarlo_pfd (loaded by the pump's input gate) and the shortest pulse that the pump passes, at every corner (note on the switch drive). The reset pulse exceeds the shortest passed pulse by 276 ps at typical, 373 ps at slow and 147 ps at fast (cp bench, 2026-12-20, schematic), so the reset path is left as it is. If the pump ever needs more, the buffer can give way to sg13g2_dlygate4sd3_1 (about 0.8 ns at typical).

@@ -14,13 +14,22 @@ While the reference runs, the resistive part of the offset follows the averaged 
 
 ## 4 Results
 
-The receiver bench was run on the schematic at typical, with each source set so that the pad sees the stated swing including overshoot. The following table gives its figures.
+The refrx bench (benches/refrx.sp) sets each source so that the pad sees the stated swing including overshoot. Each running case settles for 100 ns and is measured over the next 10 reference periods. In the two stopped cases the reference runs for 100 ns and stops at a rising zero crossing, and ref_clk edges are counted over the following 1 µs, from half a reference period after the stop. The residual case leaves a 100 MHz sine at the pad, the coupled case a 3.2 GHz tone. The figures of the bench at every corner (schematic, gear integration, 2026-12-20) are listed in the following table.
 
-| case | ref_clk duty (%) | delay (ns) |
-|---|---|---|
-| sine, 0.3 Vpp | 46.6 | 0.72 |
-| sine, 1.0 Vpp | 49.4 | 0.32 |
-| square, 0.3 Vpp | 48.8 | 0.48 |
-| square, 1.0 Vpp | 50.1 | 0.27 |
+| figure | typical | slow | fast |
+|---|---|---|---|
+| ref_clk duty, sine 0.3 Vpp (%) | 46.6 | 46.6 | 46.1 |
+| ref_clk duty, sine 1.0 Vpp (%) | 49.5 | 49.5 | 49.3 |
+| ref_clk duty, square 0.3 Vpp (%) | 48.9 | 48.5 | 48.7 |
+| ref_clk duty, square 1.0 Vpp (%) | 50.1 | 50.2 | 50.0 |
+| delay, sine 0.3 Vpp (ns) | 0.70 | 0.94 | 0.51 |
+| delay, sine 1.0 Vpp (ns) | 0.32 | 0.51 | 0.16 |
+| delay, square 0.3 Vpp (ns) | 0.47 | 0.64 | 0.35 |
+| delay, square 1.0 Vpp (ns) | 0.26 | 0.36 | 0.18 |
+| residual at the pad, stopped (mV) | 11.3 | 11.4 | 11.3 |
+| 3.2 GHz tone at the pad, stopped (mV) | 12.3 | 12.9 | 11.7 |
+| ref_clk edges in 1 µs, stopped (stopped_edges) | 0 | 0 | 0 |
+| supply current, running (µA) | 195 | 162 | 244 |
+| supply current, stopped (µA) | 184 | 149 | 233 |
 
-The delay runs from the pad crossing vddd/2 upward to the nearest falling edge of ref_clk, because ref_clk is inverted with respect to ref_in. With the reference stopped at a rising zero crossing, ref_clk gave no edge over the following 1 µs, both with a residual 100 MHz sine of 11.3 mV at the pad and with 12.3 mV at 3.2 GHz at the pad. The count starts half a reference period after the stop. The supply current is 195 µA running and 184 µA stopped. The slow corner also gave no stopped edge, with a delay of 0.94 ns at 0.3 Vpp.
+The delay runs from the pad crossing vddd/2 upward to the nearest falling edge of ref_clk, because ref_clk is inverted with respect to ref_in. The delays are read on a 10 ps grid.

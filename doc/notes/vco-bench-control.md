@@ -10,4 +10,4 @@ Each transient analysis opens a new plot, and a vector made with let belongs to 
 
 ## 3 Fix
 
-Every vector that must survive a run is created before the first analysis, which places it in the constants plot, and is assigned as const.NAME. The meas lines are redirected to /dev/null, and a failed measurement still stops the run because the missing vector makes the next expression an error. The stop time now comes from a lower bound (85% of the previous band's lowest frequency) and the step limit from an upper bound (the previous band's highest frequency).
+Every vector that must survive a run is created before the first analysis, which places it in the constants plot, and is assigned as const.NAME. The meas lines are redirected to /dev/null, and a failed measurement still stops the run because the missing vector makes the next expression an error. The stop time comes from a lower bound of the run's frequency and the step limit from an upper bound. How those bounds are found is given in Oscillator bench run time, section 3.

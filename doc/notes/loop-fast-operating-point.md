@@ -1,0 +1,17 @@
+# Operating point of the loop decks at fast
+
+## 1 Failure
+
+At the fast corner the loop bench stopped at its first deck with the detector and pump on transistors (the settling run's probe), because the operating point failed: gmin and source stepping failed, and the transient operating point stopped with "timestep too small" at the bias core (xbias.xq1). The deck of the whole loop failed in the same way. The fit probes, in which the pump and filter are bench aids, ran.
+
+## 2 Cause
+
+The decks hold vctrl and the top plate of C1 at the lock point with .ic, which ngspice enforces during the operating point. Without the .ic the operating point converged, with vctrl at 38 mV. With it, none of the following converged (fast, schematic, 2026-12-20): trap or gear integration, the sparse solver or KLU, itl1=1000 with 100 gmin and source steps, noopiter, .ic on C1 alone, diode loads in place of resistors on the aid's bias outputs, and the pump disabled for the first 100 ps. The cause inside the pump and bias was not isolated.
+
+## 3 Fix
+
+Every loop deck sets `.option rshunt=1e12`, which places 1 TΩ from every node to ground, the size of the default gmin. With it the operating point of the whole loop at fast converged. The added current is about 1.3 pA at vctrl, which moves C1 by well under 1 µV over a 1.2 µs run. The circuit is unchanged.
+
+## 4 The spur decks
+
+The spur bench holds vctrl at the lock point the same way, and on the pump with CMOS switch drives its first lock deck failed its operating point at fast in the same way (gmin, true gmin and source stepping failed, then "Transient op failed, timestep too small"; bench spur, fast, 2026-12-21, schematic). Its decks now set the same `.option rshunt=1e12`.
