@@ -230,25 +230,27 @@ and every such finding has an entry in signoff/pending.
      - Both switch pairs are driven by two copies of one CMOS cell
        (steer), a cascoded latch shifter with matched true and complement
        paths swinging rail to rail on vdda, so both turn on from the same
-       edge polarity.
+       edge polarity. The dn DAC sits behind an isolation cascode and the
+       dn dump switch breaks after its output switch makes, because the
+       charge of the DAC's drain node had left 28 to 37 ps of skew.
      - Pump bench (cp) rows pump_charge_skew and pump_pulse_margin at
-       every corner. The skew is -28.3, -9.5 and -36.6 ps at typical, slow
-       and fast against 20 ps, so the row is pending with its cause open.
+       every corner: skew +1.2, +6.1 and -2.9 ps at typical, slow and fast
+       against 20 ps (notes on the pump's switch drive and charge skew).
    * - F5
      - The replica-biased amplifier of the specification was not built;
        up exceeded dn by 4.65% at 0.5 V at slow.
      - serious
      - Not built yet. The up source is still a mirror of a DAC copy.
-     - Pump bench (cp): up and dn match within 1.2% at vmid +- 0.3 V and
-       4.4% over the window at every corner. The amplifier is open
+     - Pump bench (cp): up and dn match within 1.4% at vmid +- 0.3 V and
+       4.0% over the window at every corner. The amplifier is open
        (pump_replica_amplifier).
    * - F6
      - The pump drew 1.48 mA from vdda against 0.6 mA, 0.9 mA of it in
        the two drive tails, and one instance name was used twice.
      - moderate
      - Follows from F4.
-     - Pump bench (cp) row pump_vdda_current at every corner: 489, 413
-       and 571 uA at typical, slow and fast against 600 uA.
+     - Pump bench (cp) row pump_vdda_current at every corner: 495, 418
+       and 579 uA at typical, slow and fast against 600 uA.
    * - F7
      - Kvco at 3.2 GHz is 505 MHz/V, twice the plan's, and the local slope
        misses the secant by -19.6% at slow and +19.5% at fast, so the

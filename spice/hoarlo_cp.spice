@@ -173,17 +173,30 @@ xmz5     g5     qbc5   vss    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.
 * dn current DAC
 * ----------------------------------------------------------------------------
 xmd0     d0     g0     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
-xmdc0    ndn    vcn    d0     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
+xmdc0    ndac   vcn    d0     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
 xmd1     d1     g1     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
-xmdc1    ndn    vcn    d1     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
+xmdc1    ndac   vcn    d1     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
 xmd2     d2     g2     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
-xmdc2    ndn    vcn    d2     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmdc2    ndac   vcn    d2     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
 xmd3     d3     g3     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
-xmdc3    ndn    vcn    d3     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
+xmdc3    ndac   vcn    d3     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
 xmd4     d4     g4     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
-xmdc4    ndn    vcn    d4     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
+xmdc4    ndac   vcn    d4     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
 xmd5     d5     g5     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
-xmdc5    ndn    vcn    d5     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+xmdc5    ndac   vcn    d5     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+
+* ----------------------------------------------------------------------------
+* dn isolation cascode
+* ----------------------------------------------------------------------------
+* The 63 unit cascode drains sit on ndac behind one cascode, so ndn carries
+* little capacitance and trades no charge with vctrl at a changeover. Its gate
+* sits one Vgs above 0.5 V at the code 25 density, so ndac stays near 0.5 V.
+xmiso    ndn    giso   ndac   vss  sg13_hv_nmos w=40u   l=0.45u as=1.36e-11 ad=1.36e-11 ps=8.068e-05 pd=8.068e-05 ; 6 uA/um at code 63
+xmisb    giso   pbias  vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; 5 uA
+xmisd    giso   giso   nis    vss  sg13_hv_nmos w=2u    l=0.45u as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; density of xmiso at code 25
+xris nis vss vss rppd w=1u l=386.4u
+xcis     giso   vss    cap_cmim w=15u l=15u
+cwdac    ndac   vss    10f
 
 * ----------------------------------------------------------------------------
 * up current, DAC copy and mirror
@@ -217,6 +230,10 @@ xmsuo    vctrl  guc    nup    nup  sg13_hv_pmos w=4u    l=0.45u as=1.36e-12 ad=1
 xmsud    dump   gut    nup    nup  sg13_hv_pmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 xmsdo    vctrl  gdt    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 xmsdd    dump   gdc    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+* The dn pair conducts only near the top of its gate swing, so it breaks
+* before it makes and ndn would be discharged into vctrl. This load holds the
+* dn dump switch on until the output switch conducts. Only gdc carries it.
+xcgdc    gdc    vss    cap_cmim w=5u l=5u
 
 * ----------------------------------------------------------------------------
 * Dump amplifier, unity gain

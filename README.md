@@ -37,28 +37,45 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 
 ## 2 Results
 
-The figures below come from schematic simulations (no layout is drawn yet) with the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Each names the bench that made it. They come from `signoff sim signoff/hoarlo.toml BENCH` runs of 2026-12-20 on the circuits of this version, and the sign-off run that CI makes (`signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json) repeats every bench that a row names. The power figure is that of the CI run on a clean clone (an earlier run on the first pump gave 37.2 mW), and that run's oscillator figures agree with the table within 0.2%. Rows that are not met, or that wait for the real-number model or the logic, are listed with their reasons in signoff/pending.
+The figures below come from schematic simulations (no layout is drawn yet) at the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Each names the bench that made it, run by `signoff sim signoff/hoarlo.toml BENCH --corner CORNER` on 2026-12-20 and 2026-12-21 on the circuits of this version. The sign-off run that CI makes (`signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json) repeats every bench that a row names. Rows that are not met, or that wait for the real-number model or the logic, are listed with their reasons in signoff/pending. The rows of the specification are listed in the following table.
 
 | row | limit | typical | slow | fast | source (bench) |
 |---|---|---|---|---|---|
-| vco_low_edge (GHz) | at most 1.9 | 1.504 | 1.234 | 1.835 | vco |
-| vco_high_edge (GHz) | at least 3.4 | 4.509 | 3.627 | 5.584 | vco |
-| vco_band_overlap, least of 31 pairs (%) | at least 3 | 4.99 | 4.32 | 5.87 | vco |
-| reference_spur (dBc) | at most -35 | -83.9 | not measured | not measured | spur |
+| vco_low_edge (GHz) | at most 1.9 | 1.505 | 1.235 | 1.836 | vco |
+| vco_high_edge (GHz) | at least 3.4 | 4.514 | 3.629 | 5.592 | vco |
+| vco_band_overlap, least of 31 pairs (%) | at least 3 | 4.98 | 4.32 | 5.87 | vco |
+| reference_spur (dBc) | at most -35 | @SPUR_TYP@ | @SPUR_SLOW@ | @SPUR_FAST@ | spur |
 | output_duty, 10 mismatch samples (%) | 45 to 55 | 48.5 to 51.8 | 48.3 to 52.3 | 48.6 to 51.6 | duty |
-| power_3g2 (mW) | at most 60 | 39.6 | | | power |
-| lock_typical, lock_every_corner | locked | not shown | not locked | locked | loop |
-| settling run: static phase (ps), spread (ps) | mean within 100, spread within 25 | -81.6, 4.4 | -158.1, 4.1 | -46.7, 11.7 | loop (settling_) |
-| ten transistor cycles: count, correction | 32, right sign | 32, not started in lock | 32, right sign | 32, right sign | loop (short_) |
+| power_3g2 (mW) | at most 60 | @POWER@ | | | power |
+| lock_typical, lock_every_corner | locked | @LOCK_TYP@ | @LOCK_SLOW@ | @LOCK_FAST@ | loop |
 | divider added jitter, estimate (fs rms) | at most 200 at slow | 31 | 49 (56 kick-scaled) | 23 | div_noise and budget, not the row's model |
 | loop_bandwidth, phase_margin, jitter_3g2, cold_start, relock, model_agreement | | open | open | open | model, not built |
 | logic rows | | open | open | open | logic, not built |
 
-The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on a machine shared with seven other runs. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop): a settling run in which the oscillator and the CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes, and ten reference cycles on transistors alone, started in lock, which must show 32 oscillator cycles in every reference cycle and a correction of the right sign. Each figure of the loop bench names its run (settling_, short_). The first whole run, on the pump as it stood before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt: it started 2.5 ns off lock, slipped one cycle and was still settling at 1.2 µs (locked 0, -314 ps in its last cycle).
+The loop bench's own figures are listed in the following table. They come from the loop bench on the pump of this version.
+
+| figure | meaning | typical | slow | fast |
+|---|---|---|---|---|
+@LOOP_TABLE@
+
+The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop). The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock: probe and run drive the host clock from time zero with the same edge history, so the aligned ref_clk edge has exactly the delay that the probe measured, and a start error over 25 ps fails the bench. loop.locked is the conjunction of settling_locked, settling_count_ok, short_count_ok and short_correction_ok. A verdict is refused on a run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves) or that holds fewer than 32 cycles after it settled. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). No whole run has been made on the present pump.
 
 The divider's added jitter is an estimate from simulated device noise and sensitivities (bench div_noise and the budget `python3 -m hoarlo.divjitter`, doc/divider_jitter.md), because ngspice has no periodic noise analysis. Those runs fed the divider's bias from a resistor rather than from hoarlo_bias. The figure is not yet the row's, which comes from the model bench on the extracted divider.
 
-The block benches (bias, refrx, pfd, guard, cp, div4, div58, cmldrv) print their figures when run alone (`make sim BENCH=cp CORNER=slow`), and the design notes of the oscillator, the divider and the PFD in doc/notes/ give theirs. Five of their figures are rows of the project's own, run by CI at every corner: refrx_quiet, div4_toggle, div4_top, div58_runt and div58_prescaler. In the whole sign-off run of 2026-12-20 on a clean clone, refrx_quiet and both div58 rows were met at every corner, while the div4 bench stopped at typical and fast in the transient of the bias core, so its two rows are open.
+The rows of the project's own are run by CI at every corner and are listed in the following table.
+
+| row | limit | typical | slow | fast | source (bench) |
+|---|---|---|---|---|---|
+| pump_charge_skew (ps) | -20 to 20 | 1.2 | 6.1 | -2.9 | cp |
+| pump_pulse_margin, reset width less shortest passed pulse (ps) | at least 100 | 276 | 373 | 147 | cp |
+| pump_vdda_current (µA) | at most 600 | 495 | 418 | 579 | cp |
+| refrx_quiet, ref_clk edges with the reference stopped | 0 | 0 | 0 | 0 | refrx |
+| div4_toggle, exact division from 1.0 GHz to 1.25 times the top band, at least 5.1 GHz | 1 | 1 | 1 | 1 | div4 |
+| div4_top, highest input of an unbroken sweep (GHz) | at least 7.0 | 7.5 (end of sweep) | 5.80 | 8.93 (end of sweep) | div4 |
+| div58_runt, no fb_clk pulse shorter than a div4_clk period | 1 | 1 | 1 | 1 | div58 |
+| div58_prescaler, gated prescaler count | 1 | 1 | 1 | 1 | div58 |
+
+div4_top misses at slow: at 7.0 GHz the chain gives the right count of output edges, but its output period is 3.957 input periods against 4 within 0.2%, so the unbroken sweep ends at 5.80 GHz. The slow corner's own need, 1.25 times its 3.63 GHz top band, is 4.53 GHz, which div4_toggle holds. The row stays on the open list. The power figure (bench power, typical) was taken on the pump before the isolation cascode was added to it, which adds about 6 µA of vdda current. The other block benches (bias, pfd, guard, cmldrv) print their figures when run alone (`make sim BENCH=guard CORNER=slow`), and the design notes in doc/notes/ give theirs with the runs that made them.
 
 ## 3 Tools
 
