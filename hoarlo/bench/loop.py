@@ -190,6 +190,31 @@ def kick_lines(setup):
             "ikdiv2 xpll.div4p 0 pulse(0 100u 10p 20p 20p 100p 1)"]
 
 
+# Start values near the bias block's solution, as in the vco and duty benches.
+# They fix no voltage, but without them the operating point of the settling
+# probe at typical, with vctrl held by .ic, failed in the delta-Vbe core.
+BIAS_START = (
+    "vbg=1.2 ib_vco=0.93 ib_buf=0.93 ib_div1=0.75 ib_div2=0.75 ib_lvl=0.75 ib_drv=0.75 ib_cp=0.75",
+    "xbias.pc={vdda-1.30} xbias.pg={vdda-0.95} xbias.cd={vdda-1.08} xbias.oa={vdda-1.08}",
+    "xbias.tap={vdda-1.12} xbias.na=0.69 xbias.nb3=0.68 xbias.nq3=0.79 xbias.nd=1.09",
+    "xbias.fb=1.2 xbias.ne2=0.055 xbias.tail=0.394 xbias.ctail=0.394 xbias.co=0.416",
+    "xbias.nh=0.05 xbias.run_b=0.042 xbias.sgb=0.042 xbias.en_n=0 xbias.enb_h=0",
+    "xbias.low_h=0 xbias.okb_h=0 xbias.okdb=0 xbias.xr=0 xbias.en_h={vdda}",
+    "xbias.nr1={vdda} xbias.nr2={vdda} xbias.ok_h={vdda} xbias.okd={vdda} xbias.okf={vdda}",
+    "xbias.vok={vdda}",
+)
+
+
+def bias_start_lines(setup):
+    if "bias" in setup.aids:
+        return []
+    lines = []
+    for group in BIAS_START:
+        pairs = (item.split("=", 1) for item in group.split())
+        lines.append(".nodeset " + " ".join(f"v(xpll.{node})={value}" for node, value in pairs))
+    return lines
+
+
 def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save):
     bound = setup.aids or setup.chain_aid is not None
     top = bound_top(setup, name) if bound else setup.work / "hoarlo_pll.spice"
@@ -221,6 +246,7 @@ def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save):
         *kick_lines(setup),
         "",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.c1top)={vctrl:.6f}",
+        *bias_start_lines(setup),
         # 1 Tohm from every node to ground, the size of gmin: at fast, the operating
         # point with vctrl held at its .ic value fails in the bias core without it
         ".option method=trap rshunt=1e12" + (f" trtol={setup.trtol:g}" if setup.trtol else ""),

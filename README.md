@@ -44,19 +44,15 @@ The figures below come from schematic simulations (no layout is drawn yet) at th
 | vco_low_edge (GHz) | at most 1.9 | 1.505 | 1.235 | 1.836 | vco |
 | vco_high_edge (GHz) | at least 3.4 | 4.514 | 3.629 | 5.592 | vco |
 | vco_band_overlap, least of 31 pairs (%) | at least 3 | 4.98 | 4.32 | 5.87 | vco |
-| reference_spur (dBc) | at most -35 | @SPUR_TYP@ | @SPUR_SLOW@ | @SPUR_FAST@ | spur |
+| reference_spur (dBc) | at most -35 | -76.9 | -76.8 | -72.2 | spur |
 | output_duty, 10 mismatch samples (%) | 45 to 55 | 48.5 to 51.8 | 48.3 to 52.3 | 48.6 to 51.6 | duty |
-| power_3g2 (mW) | at most 60 | @POWER@ | | | power |
-| lock_typical, lock_every_corner | locked | @LOCK_TYP@ | @LOCK_SLOW@ | @LOCK_FAST@ | loop |
+| power_3g2 (mW) | at most 60 | 37.6 | | | power |
+| lock_typical, lock_every_corner | locked | judged by the sign-off run (see below) | no verdict, settling run still drifting | settling run locked, short run in the sign-off run | loop |
 | divider added jitter, estimate (fs rms) | at most 200 at slow | 31 | 49 (56 kick-scaled) | 23 | div_noise and budget, not the row's model |
 | loop_bandwidth, phase_margin, jitter_3g2, cold_start, relock, model_agreement | | open | open | open | model, not built |
 | logic rows | | open | open | open | logic, not built |
 
-The loop bench's own figures are listed in the following table. They come from the loop bench on the pump of this version.
-
-| figure | meaning | typical | slow | fast |
-|---|---|---|---|---|
-@LOOP_TABLE@
+The spur and power figures come from benches spur and power run on 2026-12-21 on the pump of this version. The loop bench was run on this pump at slow and fast on 2026-12-21 without the start values on the bias block that its decks now carry (they change the operating point's path, not its solution). At slow the settling run was still drifting at 1.2 µs (-5.8 ps between the means of its last two 16-cycle halves, against 5 ps), so the bench refused a verdict. At fast the settling run held a spread of 2.9 ps and a drift of -2.39 ps over its last 32 cycles, and its short run was stopped unfinished. At typical the run stopped in the operating point of its settling probe, which the start values cure. loop.locked at typical and every other figure of the loop bench on this version are therefore those of the sign-off run that CI makes, in build/signoff/hoarlo/report.json. The runs of the loop bench on the two earlier pumps are given in the note Run time of the loop bench: on the pump with current-mode drives, typical and fast locked with the short run starting within 0.4 ps of lock.
 
 The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop). The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock: probe and run drive the host clock from time zero with the same edge history, so the aligned ref_clk edge has exactly the delay that the probe measured, and a start error over 25 ps fails the bench. loop.locked is the conjunction of settling_locked, settling_count_ok, short_count_ok and short_correction_ok. A verdict is refused on a run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves) or that holds fewer than 32 cycles after it settled. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). No whole run has been made on the present pump.
 
@@ -75,7 +71,7 @@ The rows of the project's own are run by CI at every corner and are listed in th
 | div58_runt, no fb_clk pulse shorter than a div4_clk period | 1 | 1 | 1 | 1 | div58 |
 | div58_prescaler, gated prescaler count | 1 | 1 | 1 | 1 | div58 |
 
-div4_top misses at slow: at 7.0 GHz the chain gives the right count of output edges, but its output period is 3.957 input periods against 4 within 0.2%, so the unbroken sweep ends at 5.80 GHz. The slow corner's own need, 1.25 times its 3.63 GHz top band, is 4.53 GHz, which div4_toggle holds. The row stays on the open list. The power figure (bench power, typical) was taken on the pump before the isolation cascode was added to it, which adds about 6 µA of vdda current. The other block benches (bias, pfd, guard, cmldrv) print their figures when run alone (`make sim BENCH=guard CORNER=slow`), and the design notes in doc/notes/ give theirs with the runs that made them.
+div4_top misses at slow: at 7.0 GHz the chain gives the right count of output edges, but its output period is 3.957 input periods against 4 within 0.2%, so the unbroken sweep ends at 5.80 GHz. The slow corner's own need, 1.25 times its 3.63 GHz top band, is 4.53 GHz, which div4_toggle holds. The row stays on the open list. The other block benches (bias, pfd, guard, cmldrv) print their figures when run alone (`make sim BENCH=guard CORNER=slow`), and the design notes in doc/notes/ give theirs with the runs that made them.
 
 ## 3 Tools
 

@@ -15,3 +15,7 @@ Every loop deck sets `.option rshunt=1e12`, which places 1 TΩ from every node t
 ## 4 The spur decks
 
 The spur bench holds vctrl at the lock point the same way, and on the pump with CMOS switch drives its first lock deck failed its operating point at fast in the same way (gmin, true gmin and source stepping failed, then "Transient op failed, timestep too small"; bench spur, fast, 2026-12-21, schematic). Its decks now set the same `.option rshunt=1e12`.
+
+## 5 Typical, after the isolation cascode
+
+Once the pump carried the isolation cascode under its dn switches, the settling probe at typical failed its operating point in the same way, with rshunt set ("trouble with xpll.xbias.xq1"; bench loop, typical, 2026-12-21, schematic). The same deck with .nodeset start values on the bias block, the ones the vco and duty benches already use, converged by dynamic gmin stepping. Every loop deck now carries those start values. They fix no voltage, so the solution is the one the deck had before wherever it converged.
