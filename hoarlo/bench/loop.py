@@ -247,9 +247,10 @@ def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save):
         "",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.c1top)={vctrl:.6f}",
         *bias_start_lines(setup),
-        # 1 Tohm from every node to ground, the size of gmin: at fast, the operating
-        # point with vctrl held at its .ic value fails in the bias core without it
-        ".option method=trap rshunt=1e12" + (f" trtol={setup.trtol:g}" if setup.trtol else ""),
+        # 1 Gohm from every node to ground: with vctrl held at its .ic value the
+        # operating point failed in the bias core at fast without a shunt, and at
+        # typical with 1 Tohm. It leaks 1.3 nA from vctrl, 0.2 ps of static phase.
+        ".option method=trap rshunt=1e9" + (f" trtol={setup.trtol:g}" if setup.trtol else ""),
         "",
         ".control",
         "set num_threads=1",

@@ -19,3 +19,7 @@ The spur bench holds vctrl at the lock point the same way, and on the pump with 
 ## 5 Typical, after the isolation cascode
 
 Once the pump carried the isolation cascode under its dn switches, the settling probe at typical failed its operating point in the same way, with rshunt set ("trouble with xpll.xbias.xq1"; bench loop, typical, 2026-12-21, schematic). The same deck with .nodeset start values on the bias block, the ones the vco and duty benches already use, converged by dynamic gmin stepping. Every loop deck now carries those start values. They fix no voltage, so the solution is the one the deck had before wherever it converged.
+
+## 6 Typical, whole loop
+
+With the start values in place, the whole-loop probe of the short run at typical still failed its operating point at xpll.xbias.xq1, with rshunt at 1 Tohm, while the settling run of the same bench locked (static phase -3.1 ps, spread 4.7 ps; bench loop, typical, 2026-12-21, schematic). Copies of that probe deck were run with single changes: a start value on ready, KLU, gmin at 1e-10, and raised iteration and stepping limits all failed, and rshunt at 1 Gohm converged. Every loop deck now sets rshunt=1e9. It leaks about 1.3 nA from vctrl against a pump current of about 56 µA, which is about 0.2 ps of static phase and 40 µV/µs of drift on C1.
