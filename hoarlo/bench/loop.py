@@ -215,6 +215,10 @@ def bias_start_lines(setup):
     return lines
 
 
+def shunt(setup):
+    return 1e12 if setup.aids or setup.chain_aid is not None else 1e9
+
+
 def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save):
     bound = setup.aids or setup.chain_aid is not None
     top = bound_top(setup, name) if bound else setup.work / "hoarlo_pll.spice"
@@ -247,10 +251,13 @@ def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save):
         "",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.c1top)={vctrl:.6f}",
         *bias_start_lines(setup),
-        # 1 Gohm from every node to ground: with vctrl held at its .ic value the
-        # operating point failed in the bias core at fast without a shunt, and at
-        # typical with 1 Tohm. It leaks 1.3 nA from vctrl, 0.2 ps of static phase.
-        ".option method=trap rshunt=1e9" + (f" trtol={setup.trtol:g}" if setup.trtol else ""),
+        # A shunt from every node to ground: with vctrl held at its .ic value the
+        # operating point failed in the bias core at fast without one, and in
+        # the whole transistor loop at typical with 1 Tohm. The whole loop gets
+        # 1 Gohm, which leaks 1.3 nA from vctrl (0.2 ps of static phase). Decks
+        # with bench aids keep 1 Tohm, because 1 Gohm drains the aids' phase
+        # and state nodes and moved the settling aid's frequency by 11%.
+        f".option method=trap rshunt={shunt(setup):g}" + (f" trtol={setup.trtol:g}" if setup.trtol else ""),
         "",
         ".control",
         "set num_threads=1",

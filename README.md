@@ -52,7 +52,7 @@ The figures below come from schematic simulations (no layout is drawn yet) at th
 | loop_bandwidth, phase_margin, jitter_3g2, cold_start, relock, model_agreement | | open | open | open | model, not built |
 | logic rows | | open | open | open | logic, not built |
 
-The spur and power figures come from benches spur and power run on 2026-12-21 on the pump of this version. The loop bench was run on this pump at slow and fast on 2026-12-21 without the start values on the bias block that its decks now carry (they change the operating point's path, not its solution). At slow the settling run was still drifting at 1.2 µs (-5.8 ps between the means of its last two 16-cycle halves, against 5 ps), so the bench refused a verdict. At fast the settling run held a spread of 2.9 ps and a drift of -2.39 ps over its last 32 cycles, and its short run was stopped unfinished. At typical the run stopped in the operating point of its settling probe, which the start values cure. loop.locked at typical and every other figure of the loop bench on this version are therefore those of the sign-off run that CI makes, in build/signoff/hoarlo/report.json. The runs of the loop bench on the two earlier pumps are given in the note Run time of the loop bench: on the pump with current-mode drives, typical and fast locked with the short run starting within 0.4 ps of lock.
+The spur and power figures come from benches spur and power run on 2026-12-21 on the pump of this version. The loop bench was run on this pump at slow and fast on 2026-12-21 without the start values on the bias block that its decks now carry (they change the operating point's path, not its solution). At slow the settling run was still drifting at 1.2 µs (-5.8 ps between the means of its last two 16-cycle halves, against 5 ps), so the bench refused a verdict. At fast the settling run held a spread of 2.9 ps and a drift of -2.39 ps over its last 32 cycles, and its short run was stopped unfinished. At typical the settling run locked (static phase -3.1 ps, spread 4.7 ps, drift -3.7 ps) and the whole-loop probe of the short run stopped in its operating point, which a shunt of 1 Gohm on every node cures (the note on the operating point of the loop decks). loop.locked at typical and every other figure of the loop bench on this version are therefore those of the sign-off run that CI makes, in build/signoff/hoarlo/report.json. The runs of the loop bench on the two earlier pumps are given in the note Run time of the loop bench: on the pump with current-mode drives, typical and fast locked with the short run starting within 0.4 ps of lock.
 
 The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop). The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock: probe and run drive the host clock from time zero with the same edge history, so the aligned ref_clk edge has exactly the delay that the probe measured, and a start error over 25 ps fails the bench. loop.locked is the conjunction of settling_locked, settling_count_ok, short_count_ok and short_correction_ok. A verdict is refused on a run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves) or that holds fewer than 32 cycles after it settled. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). No whole run has been made on the present pump.
 
@@ -87,7 +87,8 @@ The simulator settings that every figure depends on are listed in the following 
 | trap integration, at least 50 steps a cycle (200 for duty) | vco, duty, cp, spur and loop runs | the oscillator's frequency error of trap at 50 steps a cycle is about 0.1%, and gear moved the lowest band edge by -0.53% |
 | gear integration | bias, refrx, div4, div58 and power benches | trap stopped the div4 bench with "timestep too small" at HBTs of the bias core and the buffer, with the sparse solver and with KLU; no circuit was changed for it |
 | the sparse solver (ngspice's default) | every deck | KLU breaks .noise and did not cure the div4 bench |
-| rshunt=1e12 | spur and loop decks | at fast, the operating point with vctrl held at its preset fails in the bias core without it; 1 Tohm to ground is of the size of gmin |
+| rshunt=1e12, and 1e9 in the loop decks without bench aids | spur and loop decks | with vctrl held at its preset the operating point failed in the bias core, at fast without a shunt and at typical in the whole transistor loop with 1 Tohm; 1 Gohm leaks 1.3 nA from vctrl, about 0.2 ps of static phase, and is kept out of decks with bench aids, whose phase and state nodes it drains |
+| .nodeset start values on the bias block | vco, duty and loop decks | the operating point of the delta-Vbe core failed from the solver's zero start in some decks (duty seed 11 at slow, the loop's settling probe at typical); a start value fixes no voltage |
 | selft=0 on every npn13G2 | every cell and bench | the kit HBT's self-heating node went to NaN in the first Newton iterations of the divider and duty benches; the hottest device dissipates about 3 mW, and the thermal node showed 1.8 K at typical in the divider before the change |
 
 One solver setting for every transient bench is not chosen yet, and stands in the open items (solver_setting).
