@@ -198,7 +198,8 @@ and every such finding has an entry in signoff/pending.
        a start error over 25 ps fails the bench.
      - Loop bench (loop): short_start_error_ps at every corner, -0.37,
        +0.29 and -0.11 ps at typical, slow and fast on the pump before the
-       CMOS switch drive (Run time of the loop bench, section 4).
+       CMOS switch drive (Run time of the loop bench, section 4), and
+       -0.37 ps at typical on the present pump (README, section 2).
    * - F2
      - loop.locked in split mode was one composite figure. A run could be
        called locked while still moving, "started in lock" was never
