@@ -64,3 +64,5 @@ The figures of the same runs are given in the following table. The short run sta
 | locked | 1 | 0 | 1 |
 
 With the pump of CMOS steering drives, the settling run at typical (bench loop, typical, 2026-12-21 00:13, schematic) locked at a static phase of +10.0 ps, spread 6.3 ps, drift -3.39 ps, settled 582.5 ns after the step, for 14.6 CPU minutes including its probe. Its short run was stopped unfinished, so loop.locked on that pump was not measured.
+
+With the present pump (isolation cascode under the dn switches), the settling run at typical locked at a static phase of -3.1 ps, spread 4.7 ps, drift -3.7 ps (bench loop, typical, 2026-12-21, schematic), in 14.3 CPU minutes with its probe, and the short run, run alone through the bench's functions with the whole-loop decks at rshunt=1e9, started 0.37 ps off lock, counted 32 ring cycles in every period and corrected with the right sign in 17.6 CPU minutes for its ten cycles plus 3.7 minutes for its two probes. At slow the settling run was still drifting at its end (-5.8 ps between the last two 16-cycle halves), so the bench refused a verdict.
