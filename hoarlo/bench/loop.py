@@ -215,10 +215,6 @@ def bias_start_lines(setup):
     return lines
 
 
-def shunt(setup):
-    return 1e12 if setup.aids or setup.chain_aid is not None else 1e9
-
-
 def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save):
     bound = setup.aids or setup.chain_aid is not None
     top = bound_top(setup, name) if bound else setup.work / "hoarlo_pll.spice"
@@ -257,7 +253,7 @@ def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save):
         # 1 Gohm, which leaks 1.3 nA from vctrl (0.2 ps of static phase). Decks
         # with bench aids keep 1 Tohm, because 1 Gohm drains the aids' phase
         # and state nodes and moved the settling aid's frequency by 11%.
-        f".option method=trap rshunt={shunt(setup):g}" + (f" trtol={setup.trtol:g}" if setup.trtol else ""),
+        f".option method=trap rshunt={1e12 if bound else 1e9:g}" + (f" trtol={setup.trtol:g}" if setup.trtol else ""),
         "",
         ".control",
         "set num_threads=1",
