@@ -23,3 +23,7 @@ Once the pump carried the isolation cascode under its dn switches, the settling 
 ## 6 Typical, whole loop
 
 With the start values in place, the whole-loop probe of the short run at typical still failed its operating point at xpll.xbias.xq1, with rshunt at 1 Tohm, while the settling run of the same bench locked (static phase -3.1 ps, spread 4.7 ps; bench loop, typical, 2026-12-21, schematic). Copies of that probe deck were run with single changes: a start value on ready, KLU, gmin at 1e-10, and raised iteration and stepping limits all failed, and rshunt at 1 Gohm converged. The whole-loop decks (short run, its probes, and the whole run) now set rshunt=1e9. It leaks about 1.3 nA from vctrl against a pump current of about 56 µA, which is about 0.2 ps of static phase and 40 µV/µs of drift on C1. A first version set 1 Gohm in every loop deck, and the settling aid then ran at 2.845 GHz where its law gives 3.2 GHz, because the shunt drains its phase and state nodes (bench loop, typical, 2026-12-21, in a clean-clone sign-off run that was stopped for it). Decks with bench aids keep 1 Tohm.
+
+## 7 Still open at typical
+
+With 1 Gohm the whole-loop probe at typical converged at vctrl presets of 1.3410 V and 1.3428 V, but the second probe of the bench on a clean clone, at 1.3448 V, failed its operating point again in the delta-Vbe core (loop bench, typical, 2026-12-21, schematic). A shunt therefore only moves the failure, and the fragile solve of the bias core with vctrl held remains the open cause. lock_typical stays on the open list until the whole-loop operating point converges at every preset.
