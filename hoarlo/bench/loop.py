@@ -51,6 +51,9 @@ STEP_CYCLES    = 4         # reference cycles in lock before the step
 SHORT_BEFORE   = 1
 SHORT_CYCLES   = 10
 SHORT_TAIL     = 2e-9      # past the last reference edge, for its fb_clk edge
+START_STOP     = 1e-12     # the start-point run: its operating point and one step
+START_OFFSETS  = (0.0, 0.02, -0.02, 0.04)  # vctrl of the start-point tries, from the lock point
+HELD_NODES     = ("xpll.vctrl", "xpll.c1top")  # set by .ic in every deck
 
 # loop gain of the design: 100 uA at 250 MHz/V and N = 28
 ICP_DESIGN  = 100e-6 * 250e6 / 28
@@ -93,6 +96,7 @@ class Setup:
     chain_aid: dict | None = None
     max_step: float = MAX_STEP
     trtol: float | None = None
+    start: tuple = ()          # .nodeset lines from the whole loop's start point
 
 
 @dataclass
@@ -208,6 +212,8 @@ BIAS_START = (
 def bias_start_lines(setup):
     if "bias" in setup.aids:
         return []
+    if setup.start:
+        return list(setup.start)
     lines = []
     for group in BIAS_START:
         pairs = (item.split("=", 1) for item in group.split())
@@ -215,7 +221,7 @@ def bias_start_lines(setup):
     return lines
 
 
-def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save):
+def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save, nodes_file=None):
     bound = setup.aids or setup.chain_aid is not None
     top = bound_top(setup, name) if bound else setup.work / "hoarlo_pll.spice"
     includes = [setup.header, setup.netlist]
@@ -261,8 +267,9 @@ def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save):
         "set wr_vecnames",
         "option numdgt=12",
         f"save {' '.join(save)}",
-        f"tran {min(setup.max_step, 20e-12):g} {stop:.6e} 0 {setup.max_step:g}",
+        f"tran {min(setup.max_step, 20e-12, stop / 10):g} {stop:.6e} 0 {setup.max_step:g}",
         f"wrdata {name}.txt {' '.join(save)}",
+        *([f"wrnodev {nodes_file}"] if nodes_file else []),
         "rusage all",
         ".endc",
         ".end",
@@ -424,6 +431,76 @@ def lock_probe(setup, preset, costs, prefix):
     if abs(TARGET_HZ - found.frequency) < FREQ_TOLERANCE * TARGET_HZ:
         return found
     raise BenchError(f"{prefix}: {found.frequency / 1e9:.5f} GHz after {PROBES} probes")
+
+
+def start_values(path, held=HELD_NODES):
+    """.nodeset lines from an ngspice wrnodev file, leaving out the nodes held by .ic."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"no start values: {error}") from error
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
+        if not match:
+            raise BenchError(f"{path}:{number}: unreadable start value '{line.strip()}'")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unreadable voltage '{match.group(2)}'") from None
+        if not np.isfinite(value):
+            raise BenchError(f"{path}:{number}: voltage {value} is not finite")
+        if match.group(1) not in held:
+            lines.append(f".nodeset v({match.group(1)})={value:.9g}")
+    if not lines:
+        raise BenchError(f"{path} holds no start values")
+    return tuple(lines)
+
+
+def start_ready(values, vdd):
+    """True when the start values put the bias block's ready output high."""
+    for line in values:
+        if line.startswith(".nodeset v(ready)="):
+            return float(line.split("=", 1)[1]) > vdd / 2
+    raise BenchError("the start values have no ready node")
+
+
+def start_point(setup, preset, costs):
+    """Operating point of the whole loop, once, as start values for every later deck.
+
+    Newton's method from the bias block's start values alone fails at some
+    vctrl presets (trouble in the delta-Vbe core, xbias.xq1, after gmin and
+    source stepping; 1 of 8 presets of a sweep at typical, 2026-12-21), while
+    from a converged operating point of the same circuit at a nearby vctrl it
+    converges in its first try. The values fix no voltage: every deck still
+    solves its own operating point, with vctrl held by its .ic line.
+    """
+    setup = replace(setup, start=())
+    pads = host_edges(HOST_FIRST, PROBE_STOP)
+    failures = []
+    for index, offset in enumerate(START_OFFSETS):
+        name = f"start{index}"
+        nodes = f"{name}.nodes"
+        deck = write_deck(setup, name, preset, preset.vctrl + offset, pads, None, START_STOP,
+                          ["v(ready)"], nodes_file=nodes)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            run_ngspice(setup, deck, START_STOP, costs)
+        except (BenchError, WaveError) as error:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            costs.append(RunCost(name, (after.ru_utime - before.ru_utime)
+                                 + (after.ru_stime - before.ru_stime), 0))
+            failures.append(f"{preset.vctrl + offset:.4f} V: {error}")
+            continue
+        values = start_values(setup.work / nodes)
+        if not start_ready(values, setup.vdd):
+            raise BenchError(f"{name}: the bias block's ready is low at the start point")
+        print(f"# start point at vctrl {preset.vctrl + offset:.4f} V: {len(values)} start values",
+              file=sys.stderr)
+        return replace(setup, start=values)
+    raise BenchError("no operating point of the whole loop: " + "; ".join(failures))
 
 
 # ----------------------------------------------------------------------------
@@ -665,6 +742,7 @@ def main(argv=None):
             minutes["settling"] = cpu_minutes(costs, mark)
         mark = len(costs)
         run = "whole" if args.run == "whole" else "short"
+        setup = start_point(setup, preset, costs)
         lock = lock_probe(setup, preset, costs, f"{run}_")
         preset = replace(preset, vctrl=lock.vctrl)
         if args.run == "whole":
