@@ -24,6 +24,14 @@ Once the pump carried the isolation cascode under its dn switches, the settling 
 
 With the start values in place, the whole-loop probe of the short run at typical still failed its operating point at xpll.xbias.xq1, with rshunt at 1 Tohm, while the settling run of the same bench locked (static phase -3.1 ps, spread 4.7 ps; bench loop, typical, 2026-12-21, schematic). Copies of that probe deck were run with single changes: a start value on ready, KLU, gmin at 1e-10, and raised iteration and stepping limits all failed, and rshunt at 1 Gohm converged. The whole-loop decks (short run, its probes, and the whole run) now set rshunt=1e9. It leaks about 1.3 nA from vctrl against a pump current of about 56 µA, which is about 0.2 ps of static phase and 40 µV/µs of drift on C1. A first version set 1 Gohm in every loop deck, and the settling aid then ran at 2.845 GHz where its law gives 3.2 GHz, because the shunt drains its phase and state nodes (bench loop, typical, 2026-12-21, in a clean-clone sign-off run that was stopped for it). Decks with bench aids keep 1 Tohm.
 
-## 7 Still open at typical
+## 7 A shunt only moved the failure
 
-With 1 Gohm the whole-loop probe at typical converged at vctrl presets of 1.3410 V and 1.3428 V, but the second probe of the bench on a clean clone, at 1.3448 V, failed its operating point again in the delta-Vbe core (loop bench, typical, 2026-12-21, schematic). A shunt therefore only moves the failure, and the fragile solve of the bias core with vctrl held remains the open cause. lock_typical stays on the open list until the whole-loop operating point converges at every preset.
+With 1 Gohm the whole-loop probe at typical converged at vctrl presets of 1.3410 V and 1.3428 V, but the second probe of the bench on a clean clone, at 1.3448 V, failed its operating point again in the delta-Vbe core (loop bench, typical, 2026-12-21, schematic). A shunt therefore only moves the failure, and the fragile solve of the bias core with vctrl held remains the open cause. Section 8 gives the fix.
+
+## 8 Fix at typical: one start point for the whole loop
+
+A sweep of the whole-loop probe deck at typical over eight vctrl presets from 1.30 V to 1.40 V (copies of the bench's deck, operating point and one time step each, 2026-12-21, schematic) showed that Newton's method from the bias block's start values never converges at once: seven presets converged by dynamic gmin stepping, after 30 to 100 s, and 1.346 V failed every stepping method. The same deck with every node's start value taken from one converged operating point converged in its first Newton try, in about 5 s, at 1.3448 V and 1.346 V (both failing before) and at 1.30 V, from a start point at 1.35 V or at 1.40 V.
+
+The loop bench now solves the whole loop's operating point once, at the fitted lock point, with detector off and one step of 1 ps, and writes every node's voltage (ngspice wrnodev). Every later whole-loop deck (the probes, and the short or whole run) takes those values as .nodeset lines in place of the bias block's. If that one operating point fails, it is tried again at vctrl 20 mV above, 20 mV below and 40 mV above the lock point, four tries in all, and the bench stops if none converges. The bench also stops if the start point has ready low. The values fix no voltage: each deck still solves its own operating point with vctrl held by its .ic line, so the divider state and the alignment of probe and run still come from one and the same operating point. The reader of the wrnodev file fails on a missing file, an unreadable line or a file without values (tests/test_loop_start.py).
+
+With it, the loop bench on a clean clone at typical (signoff sim, 2026-12-21, schematic) converged the start point at the lock point (1.3428 V, 18.5 s CPU) and both whole-loop probes, the second at 1.3448 V where the bench had stopped before, and printed locked = 1 (short run: start error -0.39 ps, 32 cycles every period, step corrected from -507 to -134 ps).
