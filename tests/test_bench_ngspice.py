@@ -89,3 +89,36 @@ def test_status_not_zero_raises(tmp_path, monkeypatch):
     deck.write_text(GOOD)
     with pytest.raises(ngspice.BenchError, match="exited"):
         ngspice.run(deck, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Nodes held by .ic during the operating point
+# ----------------------------------------------------------------------------
+
+def held(first):
+    return {"v(vctrl)": [first, first + 0.01, first + 0.02]}
+
+
+def test_held_node_at_its_value_passes():
+    assert ngspice.check_held(held(1.1555), "v(vctrl)", 1.1555, "deck") == pytest.approx(1.1555)
+
+
+@pytest.mark.parametrize("first", [0.5421, 1.7689, 1.1555 + 0.002, 1.1555 - 0.002])
+def test_held_node_elsewhere_raises(first):
+    with pytest.raises(ngspice.BenchError):
+        ngspice.check_held(held(first), "v(vctrl)", 1.1555, "deck")
+
+
+def test_held_node_within_tolerance_passes():
+    ngspice.check_held(held(1.1555 + 0.0005), "v(vctrl)", 1.1555, "deck")
+
+
+def test_only_the_first_sample_is_judged():
+    # the loop moves vctrl after time zero, and that is not a fault
+    ngspice.check_held({"v(vctrl)": [1.1555, 0.9, 1.6]}, "v(vctrl)", 1.1555, "deck")
+
+
+@pytest.mark.parametrize("columns", [{}, {"v(c1top)": [1.1555]}, None, {"v(vctrl)": [float("nan")]}])
+def test_missing_or_garbled_held_node_raises(columns):
+    with pytest.raises(ngspice.BenchError):
+        ngspice.check_held(columns, "v(vctrl)", 1.1555, "deck")

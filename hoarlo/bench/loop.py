@@ -222,6 +222,8 @@ def bias_start_lines(setup):
 
 
 def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save, nodes_file=None):
+    # vctrl is saved in every deck, to show that the operating point held it
+    save = list(save) + ([] if "v(xpll.vctrl)" in save else ["v(xpll.vctrl)"])
     bound = setup.aids or setup.chain_aid is not None
     top = bound_top(setup, name) if bound else setup.work / "hoarlo_pll.spice"
     includes = [setup.header, setup.netlist]
@@ -283,8 +285,8 @@ def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save, nodes_file
 # Simulation
 # ----------------------------------------------------------------------------
 
-def run_ngspice(setup, deck, stop, costs):
-    """Run one deck; raise unless it reached stop with a readable output."""
+def run_ngspice(setup, deck, stop, costs, vctrl):
+    """Run one deck; raise unless it reached stop from vctrl with a readable output."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = ngspice.run(deck, setup.work)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -293,6 +295,7 @@ def run_ngspice(setup, deck, stop, costs):
     if not accepted:
         raise BenchError(f"no accepted time point count in {deck.with_suffix('.log')}")
     time, columns = read_wrdata(setup.work / f"{deck.stem}.txt")
+    ngspice.check_held(columns, "v(xpll.vctrl)", vctrl, deck.name)
     if time[-1] < stop * 0.999:
         raise BenchError(f"{deck.name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
     cost = RunCost(deck.stem, cpu, int(accepted.group(1)))
@@ -337,7 +340,7 @@ def probe(setup, preset, vctrl, name, costs, stop=PROBE_STOP):
     save = ["v(ref_clk)", "v(fb_clk)"]
     save.append(PHASE_NODE if setup.chain_aid is not None else "v(div4_clk)")
     deck = write_deck(setup, name, preset, vctrl, pads, None, stop, save)
-    time, columns, _ = run_ngspice(setup, deck, stop, costs)
+    time, columns, _ = run_ngspice(setup, deck, stop, costs, vctrl)
 
     if setup.chain_aid is not None:
         phase = column(columns, PHASE_NODE, name)
@@ -487,7 +490,7 @@ def start_point(setup, preset, costs):
                           ["v(ready)"], nodes_file=nodes)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            run_ngspice(setup, deck, START_STOP, costs)
+            run_ngspice(setup, deck, START_STOP, costs, preset.vctrl + offset)
         except (BenchError, WaveError) as error:
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             costs.append(RunCost(name, (after.ru_utime - before.ru_utime)
@@ -563,7 +566,7 @@ def step_run(setup, preset, lock, stop, name, save, costs, before):
     aligned = alignment(lock)
     edges = host_edges(HOST_FIRST + aligned.shift, stop, aligned.pulse + before)
     deck = write_deck(setup, name, preset, lock.vctrl, edges, aligned.enable, stop, save)
-    time, columns, cost = run_ngspice(setup, deck, stop, costs)
+    time, columns, cost = run_ngspice(setup, deck, stop, costs, lock.vctrl)
 
     level = setup.vdd / 2
     ref = rising(time, columns, "v(ref_clk)", name, level)

@@ -27,3 +27,21 @@ def run(deck, work):
         if match:
             raise BenchError(f"ngspice reported '{match.group(0).strip()}' on {deck.name}, see {log}")
     return text
+
+
+# A node set by .ic is held only while ngspice's own operating-point methods
+# solve; when they all fail, its transient fallback ("Transient op") may end
+# with the node elsewhere. It did so in the loop bench at slow: vctrl 0.542 V
+# against an .ic value of 1.1555 V, and the probe ran at 2.847 GHz.
+HELD_TOLERANCE = 1e-3
+
+
+def check_held(columns, name, value, deck, tolerance=HELD_TOLERANCE):
+    """Raise unless the first sample of vector name is the value it was held at."""
+    if not isinstance(columns, dict) or name not in columns:
+        raise BenchError(f"{deck} wrote no vector {name}")
+    start = float(columns[name][0])
+    if not abs(start - value) <= tolerance:
+        raise BenchError(f"{deck}: {name} starts at {start:.4f} V, not at its initial "
+                         f"condition of {value:.4f} V; the operating point did not hold it")
+    return start

@@ -297,6 +297,7 @@ def lock_deck(setup, name, code, vctrl, offset):
 
 def lock_run(setup, name, code, vctrl, offset):
     time, columns = run_ngspice(setup, name, lock_deck(setup, name, code, vctrl, offset))
+    ngspice.check_held(columns, "v(vctrl)", vctrl, name)
     check_reference(column(columns, "v(vbg)", name), name)
     stop = (LOCK_CYCLES + 0.5) / F_REF
     if time[-1] < 0.999 * stop:

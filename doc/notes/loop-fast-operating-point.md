@@ -35,3 +35,9 @@ A sweep of the whole-loop probe deck at typical over eight vctrl presets from 1.
 The loop bench now solves the whole loop's operating point once, at the fitted lock point, with detector off and one step of 1 ps, and writes every node's voltage (ngspice wrnodev). Every later whole-loop deck (the probes, and the short or whole run) takes those values as .nodeset lines in place of the bias block's. If that one operating point fails, it is tried again at vctrl 20 mV above, 20 mV below and 40 mV above the lock point, four tries in all, and the bench stops if none converges. The bench also stops if the start point has ready low. The values fix no voltage: each deck still solves its own operating point with vctrl held by its .ic line, so the divider state and the alignment of probe and run still come from one and the same operating point. The reader of the wrnodev file fails on a missing file, an unreadable line or a file without values (tests/test_loop_start.py).
 
 With it, the loop bench on a clean clone at typical (signoff sim, 2026-12-21, schematic) converged the start point at the lock point (1.3428 V, 18.5 s CPU) and both whole-loop probes, the second at 1.3448 V where the bench had stopped before, and printed locked = 1 (short run: start error -0.39 ps, 32 cycles every period, step corrected from -507 to -134 ps).
+
+## 9 Slow: a fallback that drops the held node
+
+In the clean-clone sign-off run of 2026-12-21 the loop bench at slow fitted the oscillator (band 1, 575 MHz/V, lock at 1.1555 V), but its settling probe at 1.1555 V ran at 2.847 GHz and the next at 1.769 V at 3.553 GHz, so no lock point was found. The log shows that dynamic gmin, true gmin and source stepping all failed, and ngspice then used its transient fallback ("Transient op started ... finished successfully"). A copy of the deck that printed the operating point showed vctrl at 0.542 V where its .ic line sets 1.1555 V: the fallback does not hold .ic nodes. The same copy without the bias block's start values (which are typical-corner values) converged by dynamic gmin stepping with vctrl at 1.1555 V.
+
+Every deck of the loop bench now saves vctrl, and the bench stops on a deck whose vctrl at time zero is more than 1 mV from its .ic value; the spur bench checks its lock decks the same way (check_held in hoarlo/bench/ngspice.py, tests in tests/test_bench_ngspice.py). No deck of the typical or fast loop runs, and no spur deck, used the fallback in that sign-off run. The slow corner's start values stay open under lock_every_corner.
