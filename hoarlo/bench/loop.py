@@ -36,11 +36,7 @@ DIVIDE         = 32
 MODULUS_CODE   = 3
 VMID           = 1.25
 CUNIT          = 0.053
-# 25 points a 3.2 GHz cycle. Trapezoidal integration then runs a ring about
-# 0.5% slow, (w h)^2 / 12, where 50 points gave 0.13%; the probes find the
-# lock point in the same decks with the same step, so the runs start in lock
-# all the same, and the short run costs half of what it cost at 6.25 ps.
-MAX_STEP       = 12.5e-12
+MAX_STEP       = 6.25e-12  # 50 points a 3.2 GHz cycle
 AID_MAX_STEP   = 200e-12   # between reference edges the settling run has no fast node
 AID_PROBE_STEP = 20e-12
 AID_TRTOL      = 1         # truncation error tolerance of the settling run, default 7
