@@ -413,6 +413,9 @@ and every such finding has an entry in signoff/pending.
        run lets its step grow to 200 ps. Time-outs are set to at least
        twice each bench's run time under full load, and .ci/run prints its
        wall and CPU time.
-     - The .ci/run output. The loop bench still takes about 40 CPU
-       minutes a corner under full load (about 20 estimated on an idle
-       core), the largest part of the run.
+     - The .ci/run output. Partly met: the clean-clone run of 2026-12-21
+       took 240.5 CPU minutes and 61.3 minutes of wall time on 8 cores,
+       over the 200 CPU minutes aimed at; the loop bench took about 51
+       minutes a corner under full load (41 on a lightly loaded machine)
+       and its time-out is 120 minutes; the vco bench's is 25 minutes for
+       its 10 minutes at slow. Open item signoff_cpu_time.

@@ -47,12 +47,12 @@ The figures below come from schematic simulations (no layout is drawn yet) at th
 | reference_spur (dBc) | at most -35 | -76.9 | -76.8 | -72.2 | spur |
 | output_duty, 10 mismatch samples (%) | 45 to 55 | 48.5 to 51.8 | 48.3 to 52.3 | 48.6 to 51.6 | duty |
 | power_3g2 (mW) | at most 60 | 37.6 | | | power |
-| lock_typical, lock_every_corner | locked | locked: settling run at -3.1 ps static phase, spread 4.7 ps; short run started 0.39 ps off lock, 32 cycles, step corrected from -507 to -134 ps | no verdict, settling run still drifting | settling run locked, short run not run to its end | loop |
+| lock_typical, lock_every_corner | locked | locked: settling run at -3.1 ps static phase, spread 4.7 ps; short run started 0.39 ps off lock, 32 cycles, step corrected from -507 to -134 ps | no value: the settling probe's operating point did not hold vctrl | locked: settling run at -12.1 ps, spread 3.6 ps; short run started 0.10 ps off lock, 32 cycles, step corrected from -511 to -140 ps | loop |
 | divider added jitter, estimate (fs rms) | at most 200 at slow | 31 | 49 (56 kick-scaled) | 23 | div_noise and budget, not the row's model |
 | loop_bandwidth, phase_margin, jitter_3g2, cold_start, relock, model_agreement | | open | open | open | model, not built |
 | logic rows | | open | open | open | logic, not built |
 
-The spur and power figures come from benches spur and power run on 2026-12-21 on the pump of this version. The loop bench was run on this pump at slow and fast on 2026-12-21 without the start values on the bias block that its decks now carry (they change the operating point's path, not its solution). At slow the settling run was still drifting at 1.2 µs (-5.8 ps between the means of its last two 16-cycle halves, against 5 ps), so the bench refused a verdict. At fast the settling run held a spread of 2.9 ps and a drift of -2.39 ps over its last 32 cycles, and its short run was stopped unfinished. At typical the loop bench on a clean clone (signoff sim, typical, 2026-12-21, schematic) printed locked = 1: the settling run locked with static phase -3.06 ps, spread 4.7 ps and drift -3.67 ps over its last 32 cycles, 32 oscillator cycles in each, settled 582 ns after the step; the short run on transistors started 0.39 ps off lock, counted 32 ring cycles in every reference period, and corrected the 0.5 ns step from -507 ps to -134 ps in ten cycles with C1 moving by -3.8 mV, the right sign. The bench took 40.9 CPU minutes on a lightly loaded machine (fit 1.7, settling 12.9, short run 26.3). The whole-loop decks start from one operating point of the whole loop solved at the lock point, because from the bias block's start values alone the operating point failed at some vctrl presets (the note on the operating point of the loop decks, section 8). The runs of the loop bench on the two earlier pumps are given in the note Run time of the loop bench: on the pump with current-mode drives, typical and fast locked with the short run starting within 0.4 ps of lock.
+The spur and power figures come from benches spur and power run on 2026-12-21 on the pump of this version. The loop figures at every corner come from the clean-clone sign-off run of 2026-12-21 (.ci/run on commit e2f1eb3, schematic), whose typical figures repeat those of the bench run alone given next. At fast the loop bench printed locked = 1: the settling run locked with static phase -12.1 ps, spread 3.6 ps and drift -2.37 ps, and the short run started 0.10 ps off lock, counted 32 ring cycles in every reference period and corrected the step from -511 ps to -140 ps, with C1 moving by -6.3 mV. At slow the operating point of the settling probe failed every stepping method, ngspice's transient fallback left vctrl at 0.542 V against its preset of 1.1555 V, and the probes found no lock point; the bench now stops on such a deck (the note on the operating point of the loop decks, section 9), and lock_every_corner stays on the open list. An earlier run at slow, before the bias block's start values, was still drifting at 1.2 µs (-5.8 ps between the means of its last two 16-cycle halves, against 5 ps). At typical the loop bench on a clean clone (signoff sim, typical, 2026-12-21, schematic) printed locked = 1: the settling run locked with static phase -3.06 ps, spread 4.7 ps and drift -3.67 ps over its last 32 cycles, 32 oscillator cycles in each, settled 582 ns after the step; the short run on transistors started 0.39 ps off lock, counted 32 ring cycles in every reference period, and corrected the 0.5 ns step from -507 ps to -134 ps in ten cycles with C1 moving by -3.8 mV, the right sign. The bench took 40.9 CPU minutes on a lightly loaded machine (fit 1.7, settling 12.9, short run 26.3) and 50.8 in the sign-off run with every core busy. That sign-off run took 240.5 CPU minutes and 61.3 minutes of wall time on 8 cores in all, over the 200 CPU minutes aimed at (open item signoff_cpu_time). The whole-loop decks start from one operating point of the whole loop solved at the lock point, because from the bias block's start values alone the operating point failed at some vctrl presets (the note on the operating point of the loop decks, section 8). The runs of the loop bench on the two earlier pumps are given in the note Run time of the loop bench: on the pump with current-mode drives, typical and fast locked with the short run starting within 0.4 ps of lock.
 
 The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop). The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock: probe and run drive the host clock from time zero with the same edge history, so the aligned ref_clk edge has exactly the delay that the probe measured, and a start error over 25 ps fails the bench. loop.locked is the conjunction of settling_locked, settling_count_ok, short_count_ok and short_correction_ok. A verdict is refused on a run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves) or that holds fewer than 32 cycles after it settled. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). No whole run has been made on the present pump.
 

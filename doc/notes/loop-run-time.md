@@ -66,3 +66,9 @@ The figures of the same runs are given in the following table. The short run sta
 With the pump of CMOS steering drives, the settling run at typical (bench loop, typical, 2026-12-21 00:13, schematic) locked at a static phase of +10.0 ps, spread 6.3 ps, drift -3.39 ps, settled 582.5 ns after the step, for 14.6 CPU minutes including its probe. Its short run was stopped unfinished, so loop.locked on that pump was not measured.
 
 With the present pump (isolation cascode under the dn switches), the settling run at typical locked at a static phase of -3.1 ps, spread 4.7 ps, drift -3.7 ps (bench loop, typical, 2026-12-21, schematic), in 14.3 CPU minutes with its probe, and the short run, run alone through the bench's functions with the whole-loop decks at rshunt=1e9, started 0.37 ps off lock, counted 32 ring cycles in every period and corrected with the right sign in 17.6 CPU minutes for its ten cycles plus 3.7 minutes for its two probes. At slow the settling run was still drifting at its end (-5.8 ps between the last two 16-cycle halves), so the bench refused a verdict.
+
+## 5 In the sign-off run, and a coarser step that did not help
+
+In the clean-clone sign-off run of 2026-12-21 (8 cores, all busy) the loop bench took 50.8 CPU minutes at typical and 50.3 at fast (fit 2.5 and 3.8, settling 17.5 and 17.6, short run 30.9 and 28.9), against 40.9 at typical on a lightly loaded machine, and the whole run took 240.5 CPU minutes. The loop bench's time-out went from 90 to 120 minutes, twice its loaded time and more.
+
+A time step of 12.5 ps in place of 6.25 ps was tried to halve the short run (copies of the bench's own functions at typical and fast, 2026-12-21, schematic). It saved nothing: the whole-loop probe at fast took 1585 steps at 99.4 ms against 3081 at 51.8 ms, because each longer step needs more Newton iterations through the ring's and the latches' edges; and at typical both a fit probe and the whole-loop probe stopped with timestep too small in the buffer's HBT (xpll.xbuf.xq1) near 10 ns. The step stays at 6.25 ps, and the sign-off run's CPU time is an open item (signoff_cpu_time).
