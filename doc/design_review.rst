@@ -34,9 +34,11 @@ cover it.
      - 32 reference cycles a search step, then the chosen band and its
        neighbour counted for 64 cycles each, keeping the nearer. Lock stays
        within about 0.27 V of vmid.
-     - Not yet covered. The model bench will print each mode's lock point
-       against vmid at every corner and the logic bench will check the
-       final compare.
+     - Model bench (model) at every corner: the lock point of every mode
+       after the model's own calibration lies between 1.139 and 1.366 V,
+       within 0.12 V of vmid (2026-12-21, model fitted to the schematic).
+       The logic bench checks the search and the final compare in its cold
+       starts (logic).
    * - R2
      - Preset taps taken as fractions of vdda with a fixed trim constant,
        plus Kvco, pump and count errors, spread loop gain over 0.73 to
@@ -45,8 +47,11 @@ cover it.
      - Taps from the temperature-flat reference, pump current within 5%
        over vmid +- 0.3 V, Kvco at the lock point within 8% of the secant,
        500-cycle counts. Worst case +-22% against a +-25% window.
-     - Pump current against vctrl is printed by the pump bench (cp). The
-       rows loop_bandwidth and phase_margin wait for the model.
+     - Pump current against vctrl is printed by the pump bench (cp). Rows
+       loop_bandwidth and phase_margin at every corner (bench model):
+       2.32 to 2.54 MHz and at least 56.05 deg after trim, every mode, with
+       the trim constant lowered to 700 (note Phase margin after trim at
+       the slow corner).
    * - R3
      - Fast corner, vctrl at 2.125 V. An UP switch driven from a 1.2 V high
        leaks, and a tenth of Icp of leakage gives about -34 dBc.
@@ -69,8 +74,11 @@ cover it.
      - Guard bench (guard): the pump is tristated 11.6 ns after the first
        fb_clk edge without a reference, but vctrl moves 332 mV, not about
        30 mV, because dn stays on for a whole period and its charge lands
-       on C2 first (open item guard_excursion). The model case and the
-       logic assertion are not yet covered.
+       on C2 first (open item guard_excursion). Logic bench (logic), cases
+       loss_of_reference and loss_of_reference_count: lor rises 33 fb_clk
+       edges (321.6 ns) after the last reference edge and the model's
+       filter moves -16.0 mV against a limit of 1.1 Icp Tref / Ctot
+       (17.3 mV at code 13).
    * - R5
      - 1.5 us of the whole transistor loop at 3.2 GHz is 240,000 to 960,000
        time steps, 20 to 160 minutes a corner.
@@ -94,8 +102,8 @@ cover it.
      - moderate
      - The bias block gives ready (core running and vdda above 2.2 V),
        which gates the sequencer. ready falling clears every valid bit.
-     - Bias bench (bias): both supply orders and the ready threshold. The
-       logic case with a late ready is not yet covered (logic).
+     - Bias bench (bias): both supply orders and the ready threshold.
+       Logic bench (logic), cases late_ready and ready_drop.
    * - R8
      - The 16x example of the divider-jitter document, from its stated
        inputs, gives 4.76 MHz and 17.6 ps against the published 4.7 MHz
@@ -109,14 +117,17 @@ cover it.
        C1 only through R, leaving over half the offset after 0.2 us.
      - minor
      - Sums corrected. The preset drives the top plate of C1 as well.
-     - Pump bench (cp): preset voltages on vctrl and c1top. The relock row
-       waits for the model.
+     - Pump bench (cp): preset voltages on vctrl and c1top. Row relock at
+       every corner (bench model): 1.02 to 1.80 us for the 12 mode
+       changes.
    * - R10
      - N = 32 at 90 MHz/V would need 317 uA against a 252 uA DAC.
      - minor
      - The model prints the code each mode needs at each corner and fails
        outside 1 to 63.
-     - Not yet covered (model).
+     - Model bench (model): codes 12 to 23 at the three corners, and the
+       model's pump and ring count a code outside its range in
+       assert_failures, which fails the bench when it is not zero.
 
 2 Cases from a second review
 ============================
@@ -160,14 +171,21 @@ gave four more cases. Their state is given in the following table.
      - serious
      - An acquisition time-out clears that mode's valid bit and calibrates
        once; a second failure sets cal_fail.
-     - Not yet covered (logic). Listed in the open items.
+     - Logic bench (logic), cases stale_codes and stale_after_calibration:
+       after the ring's frequency is scaled in the model, a mode change to
+       the stored codes times out, clears the valid bit and calibrates
+       once, and a second failure sets cal_fail (logic.failures = 0,
+       typical parameters, Icarus, 2026-12-21).
    * - S4
      - The lock detector wants an exact count, which a locked loop can miss
        in every window where a div4_clk edge falls inside the gate's skew.
      - moderate
      - Accept the target count +-1 over 32 cycles. pfd_wide still rejects
        a real frequency error of that size.
-     - Not yet covered (logic). Listed in the open items.
+     - Logic bench (logic), cases lock_count_phase0 to lock_count_phase7:
+       gate opening and closing delays of 0.3 and 1.1 ns, swept over eight
+       gate phases, and the logic fault logic_lock_exact (an exact count)
+       caught with 9 failed cases (signoff run --only faults, 2026-12-21).
 
 3 Findings on the first loop
 ============================
@@ -220,8 +238,9 @@ and every such finding has an entry in signoff/pending.
      - The two runs that the specification allows stay in CI. The whole
        run at typical is `make loop-whole`, recorded in runs/.
      - Not yet covered on the present pump: the first whole run is in
-       runs/loop_whole_typical_first.txt, and the run on the repaired pump
-       is open (loop_whole_transistor).
+       runs/loop_whole_typical_first.txt, and a run on the present pump was
+       stopped unfinished after 155 CPU minutes (open item
+       loop_whole_transistor).
    * - F4
      - Up gave more charge than dn for equal pulses, 67 to 82 ps at
        typical and 113 to 175 ps at slow, because the two switch drives
@@ -260,15 +279,19 @@ and every such finding has an entry in signoff/pending.
      - Varactor taps from vbg with an RC filter, a smaller varactor share
        or a finer pump step, and the trim budget closed with measured
        terms.
-     - Not yet covered (model bench: bandwidth and phase margin in every
-       mode and corner). Open item kvco_flatness.
+     - Rows loop_bandwidth and phase_margin in every mode and corner after
+       trim (bench model): 2.32 to 2.54 MHz and 56.05 to 57.86 deg. The
+       local gain at the lock point is still up to 1.12 times the secant at
+       slow, which the trim constant of 700 absorbs; the taps from vbg are
+       not made (open items kvco_flatness and supply_pushing).
    * - F8
      - The varactor taps follow vdda with no bypass, about -430 MHz/V of
        supply pushing in mode 3 (estimate).
      - serious
      - As F7.
-     - Not yet covered (a pushing bench at every corner). Open item
-       supply_pushing.
+     - Push bench (push) at every corner: -347, -370 and -328 MHz/V at
+       typical, slow and fast, 0.70 times Kvco (note on supply pushing).
+       The fix is not made. Open item supply_pushing.
    * - F9
      - The ring tails mirror a diode 40:1 with no filter, so its flicker
        noise reaches all three tails.
@@ -281,8 +304,10 @@ and every such finding has an entry in signoff/pending.
      - serious
      - Impulse sensitivity from 20 to 50 charge kicks and .noise at the
        cycle's bias points, per source.
-     - Not yet covered (model bench: jitter_ps and phase noise by source).
-       Row jitter_3g2 is pending.
+     - Row jitter_3g2 at typical (bench model): 4.61 ps rms, an estimate
+       from simulated sensitivities and device noise, with the ring at
+       3.65 ps and the noise on its bias current at 2.75 ps (doc/jitter.md,
+       phase noise by source in doc/phase_noise_typical.png).
    * - F11
      - The slave latch is not smaller than the master, and the wires
        cwd2p and cwd4p and the level shifter's load and noise are in
@@ -366,7 +391,8 @@ and every such finding has an entry in signoff/pending.
        change inside its setup window gives one mixed cycle.
      - minor
      - Change the modulus only while the detector is held in reset.
-     - Not yet covered (logic bench mode changes). Open item hoarlo_ctrl.
+     - Logic bench (logic): a monitor case (modulus_changes) fails on any
+       change of mod while the lock detector runs, over every mode change.
    * - F20
      - The rppd ring drifts about 4.7% from 0 to 105 C, 0.30 V of vctrl
        at typical and 0.40 V at slow, past the varactors' linear span when

@@ -122,3 +122,26 @@ def test_only_the_first_sample_is_judged():
 def test_missing_or_garbled_held_node_raises(columns):
     with pytest.raises(ngspice.BenchError):
         ngspice.check_held(columns, "v(vctrl)", 1.1555, "deck")
+
+
+# ----------------------------------------------------------------------------
+# Cells of the netlist
+# ----------------------------------------------------------------------------
+def test_check_cells_passes_a_netlist_with_every_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt hoarlo_pfd a b\n.ends\n  .SUBCKT hoarlo_cp c d\n.ends\n")
+    ngspice.check_cells(netlist, ("hoarlo_pfd", "hoarlo_cp"))
+
+
+def test_check_cells_names_the_missing_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt hoarlo_pfd_copy a b\n.ends\n* .subckt hoarlo_cp c d\n")
+    with pytest.raises(ngspice.BenchError, match="hoarlo_pfd"):
+        ngspice.check_cells(netlist, ("hoarlo_pfd",))
+    with pytest.raises(ngspice.BenchError, match="hoarlo_cp"):
+        ngspice.check_cells(netlist, ("hoarlo_cp",))
+
+
+def test_check_cells_without_a_netlist_raises(tmp_path):
+    with pytest.raises(OSError):
+        ngspice.check_cells(tmp_path / "missing.spice", ("hoarlo_pfd",))

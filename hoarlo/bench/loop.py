@@ -30,7 +30,7 @@ REF_RISE       = 100e-12
 REF_HIGH       = 1.6       # open-circuit host swing, 0.8 V at the terminated pad
 HOST_FIRST     = 0.2e-9    # first host edge of a probe
 PHASE_STEP     = 0.5e-9
-STOP           = 1.2e-6
+STOP           = 1.6e-6
 TARGET_HZ      = 3.2e9
 DIVIDE         = 32
 MODULUS_CODE   = 3
@@ -96,7 +96,7 @@ class Setup:
     chain_aid: dict | None = None
     max_step: float = MAX_STEP
     trtol: float | None = None
-    start: tuple = ()          # .nodeset lines from the whole loop's start point
+    start: tuple | None = None  # .nodeset lines of a solved start point, None for BIAS_START
 
 
 @dataclass
@@ -104,6 +104,10 @@ class RunCost:
     name: str
     cpu: float
     steps: int
+
+
+class OperatingPointError(BenchError):
+    """A deck whose operating point failed, or did not hold vctrl at its .ic value."""
 
 
 # ----------------------------------------------------------------------------
@@ -194,9 +198,10 @@ def kick_lines(setup):
             "ikdiv2 xpll.div4p 0 pulse(0 100u 10p 20p 20p 100p 1)"]
 
 
-# Start values near the bias block's solution, as in the vco and duty benches.
-# They fix no voltage, but without them the operating point of the settling
-# probe at typical, with vctrl held by .ic, failed in the delta-Vbe core.
+# Start values near the bias block's solution at typical, as in the vco and
+# duty benches. Without them the settling probe's operating point at typical
+# failed in the delta-Vbe core, and with them the same deck at slow failed
+# every stepping method, so FIRST_GUESSES also tries no start values at all.
 BIAS_START = (
     "vbg=1.2 ib_vco=0.93 ib_buf=0.93 ib_div1=0.75 ib_div2=0.75 ib_lvl=0.75 ib_drv=0.75 ib_cp=0.75",
     "xbias.pc={vdda-1.30} xbias.pg={vdda-0.95} xbias.cd={vdda-1.08} xbias.oa={vdda-1.08}",
@@ -208,11 +213,14 @@ BIAS_START = (
     "xbias.vok={vdda}",
 )
 
+# None for BIAS_START, an empty tuple for no start values
+FIRST_GUESSES = (None, ())
+
 
 def bias_start_lines(setup):
     if "bias" in setup.aids:
         return []
-    if setup.start:
+    if setup.start is not None:
         return list(setup.start)
     lines = []
     for group in BIAS_START:
@@ -285,17 +293,38 @@ def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save, nodes_file
 # Simulation
 # ----------------------------------------------------------------------------
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def operating_point_failed(log):
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError:
+        return False
+    return "operating point could not be simulated" in text
+
+
 def run_ngspice(setup, deck, stop, costs, vctrl):
     """Run one deck; raise unless it reached stop from vctrl with a readable output."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = ngspice.run(deck, setup.work)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    before = child_cpu()
+    try:
+        text = ngspice.run(deck, setup.work)
+    except BenchError as error:
+        if operating_point_failed(setup.work / f"{deck.stem}.log"):
+            raise OperatingPointError(str(error)) from error
+        raise
+    cpu = child_cpu() - before
     accepted = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
     if not accepted:
         raise BenchError(f"no accepted time point count in {deck.with_suffix('.log')}")
     time, columns = read_wrdata(setup.work / f"{deck.stem}.txt")
-    ngspice.check_held(columns, "v(xpll.vctrl)", vctrl, deck.name)
+    column(columns, "v(xpll.vctrl)", deck.name)
+    try:
+        ngspice.check_held(columns, "v(xpll.vctrl)", vctrl, deck.name)
+    except BenchError as error:
+        raise OperatingPointError(str(error)) from error
     if time[-1] < stop * 0.999:
         raise BenchError(f"{deck.name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
     cost = RunCost(deck.stem, cpu, int(accepted.group(1)))
@@ -417,22 +446,44 @@ def fit_oscillator(setup, preset, costs):
     return replace(preset, vctrl=vctrl, kvco=kvco, icp=icp)
 
 
+def started_probe(setup, preset, vctrl, name, costs):
+    """Probe from the setup's start values, then from each first guess while the operating point fails.
+
+    Returns the setup that made the probe, because the run at its vctrl must
+    start from the same values to reach the same operating point.
+    """
+    guesses = [setup.start] + [guess for guess in FIRST_GUESSES if guess != setup.start]
+    failures = []
+    for number, guess in enumerate(guesses):
+        trial = replace(setup, start=guess)
+        deck = name if number == 0 else f"{name}_try{number}"
+        before = child_cpu()
+        try:
+            return trial, probe(trial, preset, vctrl, deck, costs)
+        except OperatingPointError as error:
+            costs.append(RunCost(deck, child_cpu() - before, 0))
+            failures.append(str(error))
+            print(f"# {deck} failed: {error}", file=sys.stderr)
+    raise BenchError(f"no operating point of {name} at vctrl {vctrl:.4f} V: " + "; ".join(failures))
+
+
 def lock_probe(setup, preset, costs, prefix):
     """Open-loop probe of the run's own deck at the lock point, refining vctrl if off frequency.
 
     The probe deck must be the run's own circuit with the same host clock,
     because the operating point sets the divide-by-M state and with it the
     phase of fb_clk, and the receiver's delay depends on its edge history.
+    Returns the setup of the last probe with it.
     """
-    found = probe(setup, preset, preset.vctrl, f"{prefix}probe0", costs)
+    setup, found = started_probe(setup, preset, preset.vctrl, f"{prefix}probe0", costs)
     for index in range(1, PROBES):
         error = TARGET_HZ - found.frequency
         if abs(error) < FREQ_TOLERANCE * TARGET_HZ:
-            return found
+            return setup, found
         vctrl = found.vctrl + error / preset.kvco
-        found = probe(setup, preset, vctrl, f"{prefix}probe{index}", costs)
+        setup, found = started_probe(setup, preset, vctrl, f"{prefix}probe{index}", costs)
     if abs(TARGET_HZ - found.frequency) < FREQ_TOLERANCE * TARGET_HZ:
-        return found
+        return setup, found
     raise BenchError(f"{prefix}: {found.frequency / 1e9:.5f} GHz after {PROBES} probes")
 
 
@@ -470,40 +521,50 @@ def start_ready(values, vdd):
     raise BenchError("the start values have no ready node")
 
 
-def start_point(setup, preset, costs):
-    """Operating point of the whole loop, once, as start values for every later deck.
+def start_point(setup, preset, costs, prefix="", guesses=FIRST_GUESSES):
+    """Operating point of the run's own deck, once, as start values for its later decks.
 
     Newton's method from the bias block's start values alone fails at some
     vctrl presets (trouble in the delta-Vbe core, xbias.xq1, after gmin and
     source stepping; 1 of 8 presets of a sweep at typical, 2026-12-21), while
     from a converged operating point of the same circuit at a nearby vctrl it
-    converges in its first try. The values fix no voltage: every deck still
-    solves its own operating point, with vctrl held by its .ic line.
+    converged in its first try there. At slow the whole loop 2.4 mV from its
+    start point failed from these values and converged from BIAS_START, so
+    every probe falls back to the first guesses (started_probe). The values
+    fix no voltage: every deck still solves its own operating point, with
+    vctrl held by its .ic line.
+
+    Every vctrl offset is tried from each first guess in turn. The settling
+    probe at typical needed BIAS_START, and the same deck at slow failed
+    with it and converged without it.
     """
-    setup = replace(setup, start=())
     pads = host_edges(HOST_FIRST, PROBE_STOP)
     failures = []
-    for index, offset in enumerate(START_OFFSETS):
-        name = f"start{index}"
-        nodes = f"{name}.nodes"
-        deck = write_deck(setup, name, preset, preset.vctrl + offset, pads, None, START_STOP,
-                          ["v(ready)"], nodes_file=nodes)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            run_ngspice(setup, deck, START_STOP, costs, preset.vctrl + offset)
-        except (BenchError, WaveError) as error:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            costs.append(RunCost(name, (after.ru_utime - before.ru_utime)
-                                 + (after.ru_stime - before.ru_stime), 0))
-            failures.append(f"{preset.vctrl + offset:.4f} V: {error}")
-            continue
-        values = start_values(setup.work / nodes)
-        if not start_ready(values, setup.vdd):
-            raise BenchError(f"{name}: the bias block's ready is low at the start point")
-        print(f"# start point at vctrl {preset.vctrl + offset:.4f} V: {len(values)} start values",
-              file=sys.stderr)
-        return replace(setup, start=values)
-    raise BenchError("no operating point of the whole loop: " + "; ".join(failures))
+    index = 0
+    for offset in START_OFFSETS:
+        vctrl = preset.vctrl + offset
+        for guess in guesses:
+            name = f"{prefix}start{index}"
+            index += 1
+            nodes = f"{name}.nodes"
+            trial = replace(setup, start=guess)
+            deck = write_deck(trial, name, preset, vctrl, pads, None, START_STOP,
+                              ["v(ready)"], nodes_file=nodes)
+            before = child_cpu()
+            try:
+                run_ngspice(trial, deck, START_STOP, costs, vctrl)
+            except (BenchError, WaveError) as error:
+                costs.append(RunCost(name, child_cpu() - before, 0))
+                failures.append(f"{vctrl:.4f} V: {error}")
+                print(f"# {name} failed: {error}", file=sys.stderr)
+                continue
+            values = start_values(setup.work / nodes)
+            if not start_ready(values, setup.vdd):
+                raise BenchError(f"{name}: the bias block's ready is low at the start point")
+            print(f"# {prefix}start point at vctrl {vctrl:.4f} V: {len(values)} start values",
+                  file=sys.stderr)
+            return replace(setup, start=values)
+    raise BenchError(f"no operating point of the {prefix}deck: " + "; ".join(failures))
 
 
 # ----------------------------------------------------------------------------
@@ -739,14 +800,15 @@ def main(argv=None):
             # held at 20 ps throughout.
             chained = replace(setup, chain_aid=chain_law(preset), max_step=AID_MAX_STEP,
                               trtol=AID_TRTOL)
-            lock = lock_probe(chained, preset, costs, "settling_")
+            chained = start_point(chained, preset, costs, "settling_")
+            chained, lock = lock_probe(chained, preset, costs, "settling_")
             figures["settling"] = settling(chained, replace(preset, vctrl=lock.vctrl), lock, costs,
                                            args.stop, "settling_")
             minutes["settling"] = cpu_minutes(costs, mark)
         mark = len(costs)
         run = "whole" if args.run == "whole" else "short"
         setup = start_point(setup, preset, costs)
-        lock = lock_probe(setup, preset, costs, f"{run}_")
+        setup, lock = lock_probe(setup, preset, costs, f"{run}_")
         preset = replace(preset, vctrl=lock.vctrl)
         if args.run == "whole":
             figures["whole"] = settling(setup, preset, lock, costs, args.stop, "")

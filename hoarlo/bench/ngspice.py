@@ -29,6 +29,14 @@ def run(deck, work):
     return text
 
 
+def check_cells(netlist, cells):
+    """Raise unless the cell netlist defines every cell of cells."""
+    text = netlist.read_text(errors="replace")
+    for cell in cells:
+        if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, flags=re.I | re.M):
+            raise BenchError(f"the cell netlist holds no {cell}")
+
+
 # A node set by .ic is held only while ngspice's own operating-point methods
 # solve; when they all fail, its transient fallback ("Transient op") may end
 # with the node elsewhere. It did so in the loop bench at slow: vctrl 0.542 V

@@ -9,7 +9,6 @@ the ripple from the detector, pump and filter held at the lock point.
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -372,10 +371,7 @@ def environment_setup():
     for path in (setup.header, setup.netlist):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
-    text = setup.netlist.read_text(errors="replace")
-    for cell in CELLS:
-        if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, flags=re.I | re.M):
-            raise BenchError(f"the cell netlist holds no {cell}")
+    ngspice.check_cells(setup.netlist, CELLS)
     return setup
 
 

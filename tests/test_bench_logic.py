@@ -1,0 +1,145 @@
+# ============================================================================
+# test_bench_logic.py   Output parsing of the logic bench
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+from hoarlo.bench import logic
+from hoarlo.bench.logic import LogicBenchError
+
+CASES = Path(__file__).parent / "cases" / "logic"
+
+
+def text(name):
+    return (CASES / name).read_text()
+
+
+# ----------------------------------------------------------------------------
+# Loop bench
+# ----------------------------------------------------------------------------
+
+def test_pass():
+    failures, failing = logic.parse_loop(text("pass.txt"))
+    assert failures == 0
+    assert failing == {}
+
+
+def test_three_failures_named():
+    failures, failing = logic.parse_loop(text("three_failures.txt"))
+    assert failures == 3
+    assert failing == {"lock_count_phase2": "no lock in mode 3 (last count 257)",
+                       "lock_count_phase3": "no lock in mode 3 (last count 257)"}
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "garbled.txt", "garbled_case.txt",
+                                  "uncounted.txt", "fatal.txt"])
+def test_bad_loop_output_raises(name):
+    with pytest.raises(LogicBenchError):
+        logic.parse_loop(text(name))
+
+
+def test_case_reported_twice_raises():
+    doubled = text("pass.txt").replace("case relock_0_to_1: pass",
+                                       "case relock_0_to_1: pass\ncase relock_0_to_1: pass")
+    with pytest.raises(LogicBenchError):
+        logic.parse_loop(doubled)
+
+
+def test_figure_printed_twice_raises():
+    with pytest.raises(LogicBenchError):
+        logic.parse_loop(text("pass.txt") + "logic.failures = 0\n")
+
+
+# ----------------------------------------------------------------------------
+# Reset test
+# ----------------------------------------------------------------------------
+
+def test_reset_counts():
+    assert logic.parse_reset(text("reset_pass.txt")) == 0
+    assert logic.parse_reset(text("reset_two.txt")) == 2
+
+
+@pytest.mark.parametrize("name", ["reset_garbled.txt", "missing.txt", "fatal.txt"])
+def test_bad_reset_output_raises(name):
+    with pytest.raises(LogicBenchError):
+        logic.parse_reset(text(name))
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def test_non_zero_exit_raises(tmp_path):
+    command = [sys.executable, "-c", "print('logic.failures = 0'); raise SystemExit(1)"]
+    with pytest.raises(LogicBenchError):
+        logic.run_logged(command, tmp_path, "exit.log")
+    assert "logic.failures = 0" in (tmp_path / "exit.log").read_text()
+
+
+def test_zero_exit_returns_output(tmp_path):
+    command = [sys.executable, "-c", "print('logic.failures = 2')"]
+    assert logic.run_logged(command, tmp_path, "run.log").strip() == "logic.failures = 2"
+
+
+def test_compile_error_raises(tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module broken; initial begin $display(\"x\") end endmodule\n")
+    with pytest.raises(LogicBenchError):
+        logic.compile_bench(tmp_path, "broken", [broken])
+
+
+# ----------------------------------------------------------------------------
+# Model known answers and parameter faults
+# ----------------------------------------------------------------------------
+CHECK_SOURCES = ("rtl/*.sv", "model/hoarlo_*.sv", "model/tb_model_check.sv")
+
+
+@pytest.fixture(scope="module")
+def model_check(tmp_path_factory):
+    work = tmp_path_factory.mktemp("model_check")
+    files = logic.source_files(CHECK_SOURCES)
+    program = work / "tb_model_check.vvp"
+    logic.run_logged(["iverilog", "-g2012", "-s", "tb_model_check", "-o", str(program),
+                      *map(str, files)], work, "compile.log")
+    return work, program
+
+
+def run_check(model_check, params):
+    work, program = model_check
+    return logic.run_logged(["vvp", "-n", str(program), f"+params={params}"], work, "check.log")
+
+
+def test_model_known_answers(model_check):
+    output = run_check(model_check, logic.PARAMS)
+    checks = [line for line in output.splitlines() if line.startswith("check ")]
+    assert len(checks) >= 15
+    assert all(line.endswith(": pass") for line in checks), checks
+    assert "model_check.failures = 0" in output.splitlines()
+
+
+def faulty(name):
+    text = logic.PARAMS.read_text().splitlines()
+    if name == "missing_key":
+        return [line for line in text if not line.startswith("lpf_r ")]
+    if name == "garbled_value":
+        return [line.replace("30.7e-12", "3O.7e-12") for line in text]
+    if name == "unknown_key":
+        return text + ["lpf_c3        1.0e-12"]
+    if name == "one_ring_row":
+        rows = [line for line in text if line.split()[:2] == ["ring", "5"]]
+        return [line for line in text if line not in rows[1:]]
+    if name == "repeated_code":
+        return text + ["icp  8   32.0e-6   32.0e-6"]
+    raise ValueError(name)
+
+
+@pytest.mark.parametrize("name", ["missing_key", "garbled_value", "unknown_key", "one_ring_row",
+                                  "repeated_code"])
+def test_faulty_params_stop_the_model(model_check, tmp_path, name):
+    params = tmp_path / f"{name}.params"
+    params.write_text("\n".join(faulty(name)) + "\n")
+    with pytest.raises(LogicBenchError):
+        run_check(model_check, params)
+    assert "hoarlo_params:" in (model_check[0] / "check.log").read_text()

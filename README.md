@@ -1,6 +1,6 @@
 # Hoarlo
 
-Hoarlo is an integer-N charge-pump PLL in IHP SG13G2 that clocks the PHY of a stacked-memory interface. It multiplies a 100 MHz reference, received through 50 ohm, to a differential CML clock of 2.0, 2.4, 2.8 or 3.2 GHz (N = 20, 24, 28 or 32) into 40 fF a side. The analog blocks run from 2.5 V and the CMOS blocks from 1.2 V, both 5% either way, over 0 to 105 °C. Every block is a hand-written SPICE subcircuit on the kit's devices. The logic (SystemVerilog), the real-number model and the drawn divider are not built yet.
+Hoarlo is an integer-N charge-pump PLL in IHP SG13G2 that clocks the PHY of a stacked-memory interface. It multiplies a 100 MHz reference, received through 50 ohm, to a differential CML clock of 2.0, 2.4, 2.8 or 3.2 GHz (N = 20, 24, 28 or 32) into 40 fF a side. The analog blocks run from 2.5 V and the CMOS blocks from 1.2 V, both 5% either way, over 0 to 105 °C. Every analog block is a hand-written SPICE subcircuit on the kit's devices. The control logic, hoarlo_ctrl, is synthesisable SystemVerilog on the reference clock (doc/ctrl.md), and a real-number SystemVerilog model of the analog blocks runs around it in Icarus (doc/model.md). The drawn divider is not built yet.
 
 ## 1 Block diagram
 
@@ -34,6 +34,7 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 | hoarlo_div58 | spice/hoarlo_div58.spice | divide-by-5 to 8 of kit cells, retimed, gated prescaler |
 | hoarlo_cmldrv | spice/hoarlo_cmldrv.spice | CML output driver into 40 fF a side |
 | hoarlo_pll | spice/hoarlo_pll.spice | top level |
+| hoarlo_ctrl | rtl/hoarlo_ctrl.sv and the other files of rtl/ | start-up sequencer, band search, Kvco count and pump trim, lock and loss-of-lock detection, loss of reference, registers |
 
 ## 2 Results
 
@@ -47,14 +48,39 @@ The figures below come from schematic simulations (no layout is drawn yet) at th
 | reference_spur (dBc) | at most -35 | -76.9 | -76.8 | -72.2 | spur |
 | output_duty, 10 mismatch samples (%) | 45 to 55 | 48.5 to 51.8 | 48.3 to 52.3 | 48.6 to 51.6 | duty |
 | power_3g2 (mW) | at most 60 | 37.6 | | | power |
-| lock_typical, lock_every_corner | locked | locked: settling run at -3.1 ps static phase, spread 4.7 ps; short run started 0.39 ps off lock, 32 cycles, step corrected from -507 to -134 ps | no value: the settling probe's operating point did not hold vctrl | locked: settling run at -12.1 ps, spread 3.6 ps; short run started 0.10 ps off lock, 32 cycles, step corrected from -511 to -140 ps | loop |
+| lock_typical, lock_every_corner | locked | locked | locked | locked | loop |
+| loop_bandwidth, after trim, modes 0 to 3 (MHz) | 1.9 to 3.1 | 2.32 to 2.44 | 2.34 to 2.47 | 2.46 to 2.54 | model |
+| phase_margin, after trim, modes 0 to 3 (deg) | at least 55 | 57.85 to 57.86 | 56.05 to 56.35 | 56.96 to 57.06 | model |
+| jitter_3g2, estimate (ps rms) | at most 8 (stretch 6) | 4.61 | | | model |
+| cold_start, modes 0 to 3 (µs) | at most 25 | 16.59 to 17.37 | 16.98 to 17.76 | 16.98 to 17.76 | model |
+| relock, 12 mode changes (µs) | at most 4 | 1.02 to 1.80 | 1.02 to 1.41 | 1.02 to 1.80 | model |
+| model_agreement (%) | at most 20 | open | open | open | loop, comparison not in this version |
 | divider added jitter, estimate (fs rms) | at most 200 at slow | 31 | 49 (56 kick-scaled) | 23 | div_noise and budget, not the row's model |
-| loop_bandwidth, phase_margin, jitter_3g2, cold_start, relock, model_agreement | | open | open | open | model, not built |
-| logic rows | | open | open | open | logic, not built |
+| logic_bench, failed checks | 0 | 0 | | | logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic |
+| logic_routed, logic_slack | | open | | | flow, not built |
 
-The spur and power figures come from benches spur and power run on 2026-12-21 on the pump of this version. The loop figures at every corner come from the clean-clone sign-off run of 2026-12-21 (.ci/run on commit e2f1eb3, schematic), whose typical figures repeat those of the bench run alone given next. At fast the loop bench printed locked = 1: the settling run locked with static phase -12.1 ps, spread 3.6 ps and drift -2.37 ps, and the short run started 0.10 ps off lock, counted 32 ring cycles in every reference period and corrected the step from -511 ps to -140 ps, with C1 moving by -6.3 mV. At slow the operating point of the settling probe failed every stepping method, ngspice's transient fallback left vctrl at 0.542 V against its preset of 1.1555 V, and the probes found no lock point; the bench now stops on such a deck (the note on the operating point of the loop decks, section 9), and lock_every_corner stays on the open list. An earlier run at slow, before the bias block's start values, was still drifting at 1.2 µs (-5.8 ps between the means of its last two 16-cycle halves, against 5 ps). At typical the loop bench on a clean clone (signoff sim, typical, 2026-12-21, schematic) printed locked = 1: the settling run locked with static phase -3.06 ps, spread 4.7 ps and drift -3.67 ps over its last 32 cycles, 32 oscillator cycles in each, settled 582 ns after the step; the short run on transistors started 0.39 ps off lock, counted 32 ring cycles in every reference period, and corrected the 0.5 ns step from -507 ps to -134 ps in ten cycles with C1 moving by -3.8 mV, the right sign. The bench took 40.9 CPU minutes on a lightly loaded machine (fit 1.7, settling 12.9, short run 26.3) and 50.8 in the sign-off run with every core busy. That sign-off run took 240.5 CPU minutes and 61.3 minutes of wall time on 8 cores in all, over the 200 CPU minutes aimed at (open item signoff_cpu_time). The whole-loop decks start from one operating point of the whole loop solved at the lock point, because from the bias block's start values alone the operating point failed at some vctrl presets (the note on the operating point of the loop decks, section 8). The runs of the loop bench on the two earlier pumps are given in the note Run time of the loop bench: on the pump with current-mode drives, typical and fast locked with the short run starting within 0.4 ps of lock.
+The spur and power figures come from benches spur and power run on 2026-12-21 on the pump of this version.
 
-The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop). The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock: probe and run drive the host clock from time zero with the same edge history, so the aligned ref_clk edge has exactly the delay that the probe measured, and a start error over 25 ps fails the bench. loop.locked is the conjunction of settling_locked, settling_count_ok, short_count_ok and short_correction_ok. A verdict is refused on a run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves) or that holds fewer than 32 cycles after it settled. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). No whole run has been made on the present pump.
+The model figures come from the model bench (`signoff sim signoff/hoarlo.toml model --corner CORNER`, 2026-12-21), which measures the blocks on transistors at the corner, fits the real-number model to them and runs the model with the real logic in Icarus (doc/model.md). They are model figures fitted to the schematic. Bandwidth and phase margin come from the loop's equations with the fitted gain at each mode's lock point and the pump current of the code that the model's own calibration chose (codes 20, 17, 14 and 13 at typical, 20, 16, 14 and 12 at slow, 23, 19, 17 and 15 at fast). The trim constant was lowered from 781 to 700 for them, because at 781 a run at slow gave a margin of 55.09 deg, on a trial bias core that is not part of this version (note Phase margin after trim at the slow corner). The jitter is an estimate from simulated sensitivities and device noise (doc/jitter.md): at typical the ring gives 3.65 ps and the noise on the ring's bias current 2.75 ps of it, with the host reference's phase noise assumed as stated there. The bench took 10.5 CPU minutes at typical (5.1 of them for the jitter), 7.1 at slow and 5.5 at fast with three other benches running.
+
+The logic figures come from the logic bench (`signoff sim signoff/hoarlo.toml logic --corner typical`, 2026-12-21, Icarus), which runs 38 cases of benches/logic/tb_hoarlo.sv with the logic around the real-number model and a hand-estimated parameter set of the typical corner (benches/logic/typical.params), and the reset test benches/logic/tb_reset.sv (doc/ctrl.md). The logic fault of the sign-off run, a lock detector that demands exactly the target count, fails 9 of the cases (`signoff run signoff/hoarlo.toml --only faults`, 2026-12-21).
+
+The loop figures come from the loop bench (`signoff sim signoff/hoarlo.toml loop --corner CORNER -j 1`, 2026-12-21, schematic), which locked at every corner. They are listed in the following table.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| settling run: static phase, spread, drift (ps) | -9.22, 2.68, -1.35 | 1.86, 4.64, -1.99 | -14.84, 0.92, -0.28 |
+| settling run: settled after the step (ns) | 632.5 | 642.5 | 572.5 |
+| short run: start error (ps) | -0.39 | 0.22 | 0.10 |
+| short run: ring cycles a reference period | 32 in each | 32 in each | 32 in each |
+| short run: step corrected in ten cycles (ps) | -506.5 to -134.1 | -507.0 to -157.3 | -510.6 to -140.1 |
+| short run: C1 moved (mV) | -3.78 | -2.31 | -6.30 |
+| CPU minutes: fit, settling, short run | 0.99, 12.73, 22.26 | 1.48, 11.92, 22.30 | 1.78, 11.53, 18.28 |
+
+The settling run ends 1.6 µs after the step, because at slow the phase error decays more slowly and a 1.2 µs run was still drifting by 5.7 ps (note Lock of the loop bench at slow). A whole-loop probe whose operating point fails is run again from other start values (the same note). The fast run was made before that fallback existed, and none of its probes needed it.
+
+The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop). The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock: probe and run drive the host clock from time zero with the same edge history, so the aligned ref_clk edge has exactly the delay that the probe measured, and a start error over 25 ps fails the bench. loop.locked is the conjunction of settling_locked, settling_count_ok, short_count_ok and short_correction_ok. A verdict is refused on a run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves) or that holds fewer than 32 cycles after it settled. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). A whole run at typical on the present pump was stopped unfinished after 155 CPU minutes in its main deck (make loop-whole, 2026-12-21), so none is recorded.
 
 The divider's added jitter is an estimate from simulated device noise and sensitivities (bench div_noise and the budget `python3 -m hoarlo.divjitter`, doc/divider_jitter.md), because ngspice has no periodic noise analysis. Those runs fed the divider's bias from a resistor rather than from hoarlo_bias. The figure is not yet the row's, which comes from the model bench on the extracted divider.
 
@@ -77,7 +103,7 @@ div4_top misses at slow: at 7.0 GHz the chain gives the right count of output ed
 
 The project needs `signoff`, the sign-off command installed on the design machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. The limits are in signoff/hoarlo.limits.toml, a locked copy that is never edited.
 
-Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with NumPy, SciPy and pytest (installed from requirements.txt by the make targets). .ci/run installs make and pip from Debian where they are missing, fails at once if ngspice, signoff or the kit is absent, and prints its wall and CPU time.
+Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 for the logic and the real-number model, yosys with its built-in read_slang for the logic's synthesis, and Python 3 with NumPy, SciPy, pytest and matplotlib (installed from requirements.txt by the make targets; matplotlib only draws the phase-noise plot). .ci/run installs make and pip from Debian where they are missing, fails at once if ngspice, Icarus, yosys, signoff or the kit is absent, and prints its wall and CPU time.
 
 The simulator settings that every figure depends on are listed in the following table.
 
@@ -101,18 +127,20 @@ Two commands do all the set-up and work:
 | command | what it does |
 |---|---|
 | `make loop` | installs the Python packages and runs the loop bench at the typical corner (CORNER=slow or fast for the others) |
-| `make test` | installs the Python packages, runs the Python tests, prints the open items and runs `signoff run signoff/hoarlo.toml` whole |
+| `make test` | installs the Python packages, synthesises the logic, runs the Python tests, prints the open items and runs `signoff run signoff/hoarlo.toml` whole |
 
-`make sim BENCH=vco CORNER=slow` runs any one bench at one corner. CI (.ci/run) calls `make test`.
+`make sim BENCH=vco CORNER=slow` runs any one bench at one corner. `make synth` synthesises hoarlo_ctrl with yosys into build/synth/ and fails on any latch or any flop without a reset, and `make logic-check` runs the logic bench alone and fails on any failed case or unknown output (the logic fault of the sign-off run uses it). CI (.ci/run) calls `make test`.
 
 ## 5 Layout of the project
 
 | folder | content |
 |---|---|
 | spice/ | one subcircuit a file |
-| benches/ | ngspice decks of the benches; benches/aids/ holds behavioural bench aids, never part of the IP |
-| hoarlo/ | Python measurements, command benches (hoarlo/bench/) and the divider-jitter budget |
-| tests/ | pytest tests; tests/cases/ holds inputs written for them |
+| rtl/ | the logic, hoarlo_ctrl, one module a file |
+| model/ | the real-number model and its run testbench |
+| benches/ | ngspice decks of the benches, and the logic bench and reset test in benches/logic/; benches/aids/ holds behavioural bench aids, never part of the IP |
+| hoarlo/ | Python measurements, command benches (hoarlo/bench/), the model fit, the loop-noise transfers and the divider-jitter budget |
+| tests/ | pytest tests; tests/cases/ holds inputs written for them, tests/faults/ the planted faults |
 | signoff/ | sign-off configuration, locked limits and the open items |
 | runs/ | recorded results of runs too long for CI (make loop-whole) |
 | doc/ | design notes, the review table (doc/design_review.rst) and one note for each design failure (doc/notes/) |

@@ -40,4 +40,4 @@ With it, the loop bench on a clean clone at typical (signoff sim, 2026-12-21, sc
 
 In the clean-clone sign-off run of 2026-12-21 the loop bench at slow fitted the oscillator (band 1, 575 MHz/V, lock at 1.1555 V), but its settling probe at 1.1555 V ran at 2.847 GHz and the next at 1.769 V at 3.553 GHz, so no lock point was found. The log shows that dynamic gmin, true gmin and source stepping all failed, and ngspice then used its transient fallback ("Transient op started ... finished successfully"). A copy of the deck that printed the operating point showed vctrl at 0.542 V where its .ic line sets 1.1555 V: the fallback does not hold .ic nodes. The same copy without the bias block's start values (which are typical-corner values) converged by dynamic gmin stepping with vctrl at 1.1555 V.
 
-Every deck of the loop bench now saves vctrl, and the bench stops on a deck whose vctrl at time zero is more than 1 mV from its .ic value; the spur bench checks its lock decks the same way (check_held in hoarlo/bench/ngspice.py, tests in tests/test_bench_ngspice.py). No deck of the typical or fast loop runs, and no spur deck, used the fallback in that sign-off run. The slow corner's start values stay open under lock_every_corner.
+Every deck of the loop bench now saves vctrl, and the bench stops on a deck whose vctrl at time zero is more than 1 mV from its .ic value; the spur bench checks its lock decks the same way (check_held in hoarlo/bench/ngspice.py, tests in tests/test_bench_ngspice.py). No deck of the typical or fast loop runs, and no spur deck, used the fallback in that sign-off run. The settling decks then got their own start point, and the probes a fallback to other start values, as described in Lock of the loop bench at slow.

@@ -1,0 +1,132 @@
+# Hoarlo control logic (hoarlo_ctrl)
+
+## 1 Design
+
+hoarlo_ctrl is the synthesisable SystemVerilog logic of the PLL (rtl/). It starts the analog blocks once the bias is ready, finds the oscillator band for the selected mode, measures the oscillator gain and trims the pump current from it, and then watches lock, loss of lock and loss of reference. The host reaches it through a 16-bit register port on ref_clk.
+
+The logic runs on ref_clk. Two other clocks reach it. fb_clk clocks the loss-of-reference watch, and the top bit of the gated prescaler in hoarlo_div58 (at most f/64) clocks a 12-bit extension counter. The four prescaler bits are read only after the counting window has been shut for three reference periods, so they need no synchroniser. ready and the loss-of-reference flag pass through two-flop synchronisers. pfd_wide is sampled first on the falling edge of ref_clk, because in lock it changes just after the rising edge. Every flop has an asynchronous reset.
+
+The blocks of the logic are listed in the following table.
+
+| module | function |
+|---|---|
+| hoarlo_ctrl | sequencer, registers, stored codes and output drive |
+| hoarlo_freqcount | counting window on cnt_en and cnt_clr, count capture |
+| hoarlo_lockdet | lock window check and loss-of-lock history |
+| hoarlo_refwatch | loss-of-reference count in the fb_clk domain |
+| hoarlo_divider | sequential divider of the pump trim |
+| hoarlo_sync | two-flop synchroniser |
+
+## 2 Ports
+
+The ports are listed in the following table.
+
+| port | direction | width | function |
+|---|---|---|---|
+| ref_clk | in | 1 | received reference, 100 MHz |
+| rst_n | in | 1 | asynchronous reset, low active |
+| reg_write, reg_addr, reg_wdata | in | 1, 4, 16 | register write, sampled on ref_clk |
+| reg_rdata | out | 16 | read data of reg_addr, combinational |
+| ready | in | 1 | bias running and vdda above 2.2 V |
+| pfd_wide | in | 1 | last phase error outside the lock window |
+| fb_clk | in | 1 | divider output |
+| cnt_q | in | 4 | gated prescaler bits |
+| pll_en | out | 1 | bias enable |
+| vco_en, drv_en | out | 1 | ring and output driver enables |
+| band | out | 5 | ring band code, band 0 the fastest |
+| icp | out | 6 | pump current code, 4 µA a step |
+| mod | out | 2 | feedback modulus M = 5 + mod |
+| pfd_en, cp_en, guard_en | out | 1 | detector, pump and missing-reference guard enables |
+| preset_en, psel | out | 1, 2 | preset drive and tap (01 0.90 V, 10 1.60 V, 00 and 11 1.25 V) |
+| cnt_en, cnt_clr | out | 1 | prescaler gate and clear |
+| lock, lor | out | 1 | lock and loss-of-reference pins |
+
+## 3 States
+
+Each state drives the outputs as listed in the following table. The status register shows the code in its state field.
+
+| state | status code | enabled | leaves on |
+|---|---|---|---|
+| off | 0 | nothing | enable written 1 |
+| bias | 1 | pll_en | ready |
+| reload | 2 | ring, driver, preset at 1.25 V | 22 cycles, to acquisition with valid codes, else to calibration |
+| calibration (preset, search, refine, Kvco, trim) | 3 | ring, driver, preset, counter | trim in 1 to 63, else failed |
+| acquisition | 4 | detector, pump | lock, or the time-out of 1000 cycles |
+| locked | 5 | detector, pump, guard | loss of lock |
+| failed | 6 | ring, driver, preset at 1.25 V | cal_start |
+| reference lost | 7 | ring, driver, preset at 1.25 V | reference back, then reload |
+
+From every state but off, enable written 0 returns to off. ready falling returns to bias, and the synchronised loss-of-reference flag moves to reference lost. A new mode written in any running state starts a reload at once, and cal_start written in acquisition, lock or the failed state starts a calibration. The modulus output changes two cycles into a reload, while the detector and the lock detector are held, because the divide-by-5 to 8 would otherwise see a modulus change inside its setup window.
+
+## 4 Calibration
+
+The preset holds vctrl and the top plate of C1 at 1.25 V for 30 cycles. A binary search over the five band bits follows, from the top bit down. Each step waits 4 cycles for the ring, then counts div4_clk for 32 reference cycles, and keeps the trial bit while the count is at least the target 32·M. The band found and its neighbour across the target are then counted for 64 cycles each, and the nearer one is kept. Band 0 below the target or band 31 above it ends the calibration in the failed state.
+
+The preset then moves to 0.90 V and to 1.60 V, 30 cycles each before a count of 500 cycles. The difference Δcount of the two counts is stored in register 4, and the pump code is
+
+    icp = round(Ktrim · M / Δcount),   Ktrim = 700 at reset
+
+Δcount is 500 cycles times 0.7 V times Kvco / 4. At 781 the code would hold Icp · Kvco / N at the design value of 100 µA times 250 MHz/V over 28. The reset value is 700, because the local gain at the lock point lies above the secant that Δcount measures (1.12 times at slow) and the varactors add to C2, which left the phase margin at slow 0.09 deg above its limit (note Phase margin after trim at the slow corner). A Δcount of zero or less, or one that needs a code above 63 (the floor of the count difference, Ktrim · M / 63.5), ends in the failed state with cal_fail set and the pump off. After 22 more cycles at 1.25 V the code is stored with its valid bit, cal_done is set and acquisition starts.
+
+The following table gives the steps of a cold start into mode 2. The times are those of the model run of the logic bench (Icarus, real-number model with the hand-estimated typical parameters of benches/logic/typical.params), and the budget column is the plan's.
+
+| step | length | model run | budget |
+|---|---|---|---|
+| bias wait | ready delay, 1 µs in the model | 1.03 µs | 1.0 µs |
+| reload and preset | 22 + 30 cycles | 0.54 µs | |
+| band search | 5 counts of about 43 cycles | 2.15 µs | 3.6 µs with refine |
+| refine | 2 counts of about 75 cycles | 1.50 µs | |
+| Kvco counts | 2 counts of about 537 cycles | 10.74 µs | 10.4 µs |
+| trim | 22 cycles | 0.23 µs | |
+| acquisition to lock | | 1.17 µs | 2.5 µs |
+| total | | 17.36 µs | 17.8 µs |
+
+## 5 Lock, loss of lock and loss of reference
+
+During acquisition and lock the counter counts div4_clk over 32 reference cycles, back to back. Lock is declared when a window counts 32·M within one count either way and pfd_wide stayed low throughout it. The one count of tolerance is needed because the prescaler gate opens and closes with unequal delays, which adds or drops one div4_clk edge depending on the gate phase. Loss of lock is 4 wide cycles in the last 8. It sets the sticky lol bit and returns to acquisition, or to calibration when recal_on_lol is set. An acquisition that runs out its 1000 cycles on stored codes clears the mode's valid bit and calibrates once. If it runs out again after that calibration, cal_fail is set.
+
+The loss-of-reference watch counts fb_clk edges with no reference edge between them. After 32 or 33 edges it raises lost, which clears the lock pin and sets the lor pin asynchronously, because ref_clk has stopped. The guard, enabled while locked, stops the pump at the first fb_clk edge that finds dn still set. lost stays high until the reference domain has seen it, so the sticky lor bit is always set. When the reference returns, the sequencer passes through reference lost and a reload, and relocks from the stored codes.
+
+A ready that falls while the PLL is enabled clears every valid bit and restarts from the bias wait. ready also falls after the host writes enable 0, and that keeps the codes, because the acquisition time-out catches any that went stale while the PLL was off.
+
+The following table gives the figures of the loss and relock cases. They come from the model runs named, in Icarus with the hand-estimated typical parameters.
+
+| figure | model run | value |
+|---|---|---|
+| relock after a mode change, 12 ordered pairs | tb_model_run, run relock | 1.02 to 1.80 µs |
+| cold start, modes 0 to 3 | tb_model_run, run cold | 16.98 to 17.76 µs |
+| lor after the last reference edge | logic bench, loss_of_reference and loss_of_reference_count | 321.6 ns, 33 fb_clk edges |
+| filter charge moved during the loss of reference | logic bench, loss_of_reference | -16.0 mV, against Icp · Tref / Ctot = 15.7 mV at code 13 and a limit of 1.1 times that |
+
+## 6 Registers
+
+The registers are 16 bits wide and written on ref_clk. Reads are combinational from reg_addr, and unused bits and addresses read 0. They are listed in the following table.
+
+| address | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | ctrl | enable[0], mode[2:1], cal_start[3], recal_on_lol[4] | 0 | read and write; cal_start reads 1 until its calibration begins |
+| 1 | status | lock[0], lol[1], lor[2], cal_done[3], cal_fail[4], state[7:5] | 0 | lol and lor are sticky and cleared by writing 1; lor also reads the live flag |
+| 2 | band | band[4:0], override[7] | 0 | read and write; with override set the ring takes band[4:0] |
+| 3 | icp | icp[5:0], override[7] | 0 | read and write; with override set the pump takes icp[5:0] |
+| 4 | kvco | Δcount of the last trim | 0 | read only |
+| 5 | count | last count of any window | 0 | read only |
+| 6 | ktrim | trim constant | 700 | read and write |
+| 8 to 11 | code of mode 0 to 3 | band[4:0], icp[13:8], valid[15] | 0 | read and write; written by each calibration |
+
+With the band override set, a calibration skips the search and measures Kvco on the override band.
+
+## 7 Verification
+
+The logic bench (benches/logic/tb_hoarlo.sv) closes the logic's loops around the real-number model with the typical parameters and checks 38 cases. They cover a cold start into each mode, the 12 ordered mode changes from stored codes, register writes and reads, the band and pump overrides, the lock count over 8 gate phases with gate delays of 0.3 and 1.1 ns, loss and return of the reference, loss of lock with and without recal_on_lol, stale codes after a 6% frequency drift, calibrations that cannot succeed (no band reaches the target, and Δcount below the floor at a tenth of the gain), a late ready, a ready that falls while locked, and the modulus changing only while the detector is held. The reset test (benches/logic/tb_reset.sv) starts with every input and both clocks unknown. From the point where the inputs are defined, still in reset, it counts the output bits that are X or Z at any clock edge, through a start-up with a late ready and a read of every register address.
+
+The following table gives the results of `signoff sim signoff/hoarlo.toml logic --corner typical` (Icarus 13.0, model).
+
+| figure | value | limit |
+|---|---|---|
+| logic.failures | 0 | 0 |
+| logic.unknown_outputs | 0 | 0 |
+| CPU time of compilation and both benches in Icarus | 8.0 s | |
+
+With the lock detector made to demand the exact target count (tests/faults/logic_lock_exact.patch), the bench reports 9 failures, 6 of them in the gate phase sweep.
+
+`make synth` maps hoarlo_ctrl to the generic cells of Yosys and fails on any latch or flop without an asynchronous reset. It gives 2390 cells, 373 of them flops, and no latch.

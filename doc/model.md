@@ -1,0 +1,131 @@
+# Hoarlo real-number model
+
+## 1 Design
+
+The model (model/) is SystemVerilog that runs in Icarus with the real hoarlo_ctrl inside it. Each analog block is a module of its own that follows the equations below, with the parameters read from one file per corner. Time is in seconds with femtosecond resolution. The ring is an integrated phase, and the model schedules one event for every fourth ring cycle (one div4_clk period), never one for every ring edge. The filter is solved in closed form between changes of the pump drive, so the model takes no time step of its own.
+
+The modules are listed in the following table.
+
+| module | block |
+|---|---|
+| hoarlo_model | top level: hoarlo_ctrl, the blocks below and the lock assertion |
+| hoarlo_params | parameter file reader and ring table |
+| hoarlo_refrx | reference receiver |
+| hoarlo_bias | bias ready |
+| hoarlo_pfd | phase detector, lock window and missing-reference guard |
+| hoarlo_cp | pump current per code and preset drive |
+| hoarlo_lpf | filter R, C1 and C2 |
+| hoarlo_ring | ring oscillator |
+| hoarlo_div4 | CML divide-by-4 and level shifter |
+| hoarlo_div58 | divide-by-5 to 8 and gated prescaler |
+
+## 2 Equations
+
+**Receiver and bias.** ref_clk rises refrx_delay_s after ref_in falls, because the receiver inverts. ready rises ready_delay_s after pll_en, and falls at once with pll_en.
+
+**Ring.** Each band b has a table of frequency against vctrl, linear between its rows and continued beyond the end rows along the end segments. With the hooks s_f (freq_scale) and s_g (gain_scale),
+
+    f(t) = s_f · ( f_b(1.25 V) + s_g · ( f_b(vctrl(t)) - f_b(1.25 V) ) )
+
+After a band change, the frequency moves linearly from the old band's to the new band's over ring_settle_s. The phase in cycles is the integral of f. Inside one table segment f is linear in vctrl, and the integral follows exactly from the filter's closed form. Across a row of the table, while a band settles, or where f would reach zero, it is integrated by Simpson's rule on steps of at most 1 ns.
+
+**Divide-by-4.** div4_clk rises div_delay_s after every fourth ring cycle and falls two ring cycles later. div_delay_s is the whole delay from the ring edge to fb_clk, so the divide-by-5 to 8 adds none of its own.
+
+**Divide-by-5 to 8.** A 3-bit counter on div4_clk loads 3 - mod after state 7, so it divides by M = 5 + mod, and mod is read only at the load. fb_clk is the retimed decode of states 5 to 7. The prescaler gate is a latch that is open while div4_clk is low. cnt_en reaches it after gate_open_delay_s on its rising edge and gate_close_delay_s on its falling edge (both 0 by default), and the gated clock drives a 4-bit ripple counter that cnt_clr clears.
+
+**Phase detector.** up is set by ref_clk and dn by fb_clk, and both are cleared pfd_reset_s after the later edge. pfd_wide takes the value |t_up - t_dn| > pfd_window_s 0.1 ns after the later edge. With guard_en set, an fb_clk edge that finds dn still set clears both at once and the next ref_clk edge is ignored. The phase error t_ref - t_fb pairs each edge with the nearest edge of the other clock within half a reference period, whether or not the detector is enabled.
+
+**Pump and preset.** With ready and cp_en set, the pump current is
+
+    I = up · I_up(icp) - dn · I_dn(icp)
+
+where I_up and I_dn are the listed codes, linear between them, and 0 at code 0. A net pulse shorter than the dead zone deadzone_s delivers no charge (0 by default). With preset_en set, vctrl and the top plate of C1 both settle exponentially to the tap (1.25 V, or 1.25 V ∓ 0.35 V for psel 01 and 10) with the time constant preset_tau_s.
+
+**Filter.** R in series with C1 from vctrl to ground, and C2 from vctrl to ground. With d = vctrl - c1top, Ct = C1 + C2 and τ = R · C1 · C2 / Ct, a constant current I from the start of a segment (v0, u0) gives, s seconds later,
+
+    d(s)     = d∞ + (d0 - d∞) · exp(-s / τ),   d∞ = I · R · C1 / Ct
+    vctrl(s) = ( C2 · v0 + C1 · u0 + I · s + C1 · d(s) ) / Ct
+    c1top(s) = ( C2 · v0 + C1 · u0 + I · s - C2 · d(s) ) / Ct
+
+A new segment starts at every change of the pump current or the preset.
+
+## 3 Assertions
+
+The model counts the failures below in dut.assert_failures, and each one prints an error.
+
+| block | failure |
+|---|---|
+| ring | band code unknown while the ring is enabled |
+| pump | icp code unknown, or code 0 (outside the trim range 1 to 63), while the pump is enabled |
+| divide-by-5 to 8 | modulus unknown at the load |
+| top level | lock high more than 3 reference cycles after the phase error has left pfd_window_s 4 times in 8 |
+
+A calibration that needs a pump code outside 1 to 63 is the logic's to catch. It sets cal_fail, and the model run then finds no lock and stops with an error.
+
+## 4 Parameters
+
+The parameter file holds one `key value` line for each scalar and '#' comments. The scalars are listed in the following table, with the values of benches/logic/typical.params, which is a hand estimate from the block notes and not a measurement. The model bench writes a measured file at each corner.
+
+| key | unit | meaning | typical estimate |
+|---|---|---|---|
+| corner | | corner name | typical |
+| vdda | V | analog supply | 2.5 |
+| pfd_reset_s | s | detector reset pulse | 496 ps |
+| pfd_window_s | s | lock window of pfd_wide | 470 ps |
+| refrx_delay_s | s | receiver delay | 260 ps |
+| div_delay_s | s | ring edge to fb_clk | 500 ps |
+| lpf_r | Ω | filter R | 12.1 kΩ |
+| lpf_c1 | F | filter C1 | 30.7 pF |
+| lpf_c2 | F | filter C2 | 2.36 pF |
+| preset_tau_s | s | preset time constant | 51 ns |
+| ready_delay_s | s | bias ready after pll_en | 1.0 µs |
+| ring_settle_s | s | band change settling | 20 ns |
+
+Two kinds of table rows complete the file. `ring BAND VCTRL FREQ_HZ` gives a point of a band's tuning curve, at least two for each of the 32 bands. `icp CODE UP_A DN_A` gives the up and dn currents of a code, and codes 1, 8, 16, 32 and 63 must be listed. An unknown key, a repeated key or row, a missing key, a value that does not parse and a non-positive filter value or negative delay stop the run with a message naming the line.
+
+The hooks in the following table let a testbench move a block away from its parameters.
+
+| hook | default | effect |
+|---|---|---|
+| dut.ring.freq_scale | 1.0 | scales every ring frequency (temperature drift) |
+| dut.ring.gain_scale | 1.0 | scales the tuning about 1.25 V |
+| dut.div58.gate_open_delay_s, gate_close_delay_s | 0 | delays of cnt_en's edges into the prescaler gate |
+| dut.cp.deadzone_s | 0 | dead zone of the pump |
+| dut.bias.supply_low | 0 | holds ready low, as a low vdda does |
+| dut.lpf.preload(V) | | sets both filter plates to V |
+| dut.pfd.phase_error_s | | last phase error (read only) |
+
+## 5 Runs
+
+model/tb_model_run.sv makes the runs that the model bench reads. It is compiled and run as follows.
+
+    iverilog -g2012 -o model.vvp rtl/*.sv model/hoarlo_*.sv model/tb_model_run.sv
+    vvp -n model.vvp +params=FILE +run=cold|relock|step
+
+The runs are listed in the following table, with their CPU time on the typical estimate (Icarus 13.0).
+
+| run | content | prints | CPU time |
+|---|---|---|---|
+| cold | reset and a cold start into each mode | cold_start_us, icp_code, band_code, dcount and lock_vctrl for each mode | 1.7 s |
+| relock | a cold start, one calibrating pass through the modes, then 12 timed mode changes | relock_us FROM TO | 2.2 s |
+| step | lock in mode 3 for 400 cycles, then a 0.5 ns step of the reference (+band= and +icp= set overrides) | phase CYCLE SECONDS for 10 cycles before and 120 after | 0.6 s |
+
+Every run ends with `assert_failures N`. A run that finds no lock within 6000 reference cycles stops with $fatal.
+
+## 6 Known-answer checks
+
+model/tb_model_check.sv drives each block on its own and compares it with an answer worked out from the parameter file, printing `check NAME: pass` or `FAIL` and `model_check.failures = N`. The checks are listed in the following table. tests/test_bench_logic.py runs them on the typical estimate, and also feeds the reader five faulty parameter files, each of which must stop the run.
+
+| check | known answer |
+|---|---|
+| receiver_delay | ref_clk rises refrx_delay_s after ref_in falls |
+| pump_current | code 10 gives +40 µA on up and -40 µA on dn, 0 with both or with the pump off |
+| filter_charge | 100 µA for 200 ns from 1.0 V raises the level by I·t/Ct, and vctrl - c1top reaches I·R·C1/Ct, then decays to 0 |
+| preset_taps | both plates reach 0.90, 1.60 and 1.25 V |
+| ring_band6_vmid, ring_band6_high_tap, ring_band9_low_tap | 4 over the div4_clk period equals the table row |
+| ring_freq_scale, ring_gain_scale | the row frequencies scaled by 0.9, and the tuning about 1.25 V by 0.5 |
+| div4_duty | div4_clk high for half its period |
+| divide_5_to_8 | fb_clk period of 5 to 8 div4_clk periods, high for 3 |
+| prescaler_count | 21 gated edges leave 5 in the 4-bit count, and cnt_clr clears it |
+| pfd_reference_ahead, pfd_feedback_ahead | pulse widths of the lead plus pfd_reset_s, phase error of -1 and +0.2 ns, pfd_wide set only for the 1 ns error |
+| pfd_guard | a second fb_clk edge with dn set clears dn after one fb_clk period, and the next reference edge sets no up |

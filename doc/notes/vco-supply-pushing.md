@@ -1,0 +1,39 @@
+# Oscillator supply pushing
+
+## 1 Failure
+
+The oscillator's frequency at the 3.2 GHz point falls by 328 to 370 MHz for every volt that vdda rises, about 0.7 times its Kvco at the same point. Slow changes of vdda therefore move the ring much as changes of vctrl would (Review of the first loop, finding F8, which estimated -430 MHz/V).
+
+The push bench (benches/push.sp) runs the circuit of the vco bench: hoarlo_vco with hoarlo_vcobuf, the emitter-follower replicas of the divider and driver inputs, and hoarlo_bias supplying both bias currents. vctrl is held by a source to ground. At each corner the bench steps the band at vmid until the 3.2 GHz point lies nearest vmid, as the loop bench does, and finds that point by the secant method to within 0.03%. It then runs vctrl 50 mV either side of the point at nominal vdda, and vdda 25 mV either side of nominal at the point. Each run starts from its own operating point, kicks the ring and times three periods from the fifth to the eighth rising crossing. Every run after the first has the same step limit, 50 steps a period at 3.58 GHz, with trap integration. Pushing is the slope over the 50 mV of vdda, with its sign, and Kvco the slope over the 0.1 V of vctrl.
+
+The results are listed in the following table (bench push at each corner, 2026-12-21, schematic, with a trial core of unit arrays in hoarlo_bias that is not part of this version).
+
+| corner | band | vctrl | f at vdda - 25 mV | f at vdda + 25 mV | pushing | Kvco | pushing / Kvco |
+|---|---|---|---|---|---|---|---|
+| typical | 6 | 1.2928 V | 3.20903 GHz | 3.19166 GHz | -347.4 MHz/V | 498.2 MHz/V | -0.697 |
+| slow | 2 | 1.3786 V | 3.20922 GHz | 3.19098 GHz | -364.8 MHz/V | 501.4 MHz/V | -0.728 |
+| fast | 11 | 1.2931 V | 3.20831 GHz | 3.19191 GHz | -328.0 MHz/V | 480.5 MHz/V | -0.683 |
+
+Runs of the same bench on the bias block of this version, whose core has one device a side (2026-12-21, schematic), gave -347.0, -369.8 and -328.2 MHz/V at typical, slow and fast, within 1.4% of the table.
+
+The figure depends little on the bench's window and step. Copies of the bench at typical with one of them changed gave -343.5 MHz/V with the step limit halved, -346.8 MHz/V over nine periods and -347.6 MHz/V over periods 40 to 50 (about 13 to 16 ns), where the start-up drift has moved the point by 13 mV. These copies are not kept.
+
+The bench takes 7 or 8 transient runs and 28 to 39 s of CPU time a corner on the shared design machine. The slow corner costs the most, because its operating points fall back to gmin stepping.
+
+## 2 Cause
+
+The varactor gates are biased through 49 kohm from taps at 0.7, 0.8, 0.9 and 1.0 times vdda, and the varactors' drain and source sit on vctrl. A rise of vdda raises every gate by 0.7 to 1.0 times as much, which has the effect of a fall of vctrl by about 0.85 times the step. In a diagnostic copy of the typical run with the top of the tap divider and the top tap held at nominal vdda by a separate source (not kept), the pushing was +17.1 MHz/V, so the taps account for about -364 MHz/V and the rest of the circuit for a small positive term.
+
+The bench gives the pushing at low frequency, and the ring follows faster ripple only in part. The following runs were copies of the bench's circuit at typical, band 6 and 1.2923 V, with vdda driven by a step or a sine (2026-12-21, schematic, not kept). After a 25 mV step of vdda with a 50 ps edge, the frequency moved by about -20 MHz/V within the first nanosecond and by -244 MHz/V, 70% of the static figure, 22 to 30 ns after the step. The average varactor gate voltage followed the step within a nanosecond, so the slow part of the response does not come from the gate bias alone, and its cause was not isolated. The response to a 10 mV sine on vdda is listed in the following table, as the amplitude of the frequency's swing per volt of ripple and its phase against the ripple.
+
+| ripple | taps | pushing | phase | sideband for 1 mV |
+|---|---|---|---|---|
+| 25 MHz | on vdda | 186 MHz/V | 137 degrees | -49 dBc |
+| 100 MHz | on vdda | 156 MHz/V | 96 degrees | -62 dBc |
+| 100 MHz | held | 111 MHz/V | 96 degrees | -65 dBc |
+
+The static figure would give -55 dBc for 1 mV of 100 MHz ripple.
+
+## 3 Fix
+
+Not made. Finding F7 of the review names the fix: take the varactor gate taps from vbg, never from vdda, through an RC filter of kit parts. That removes the static term of about -364 MHz/V. It removes only about a third of the pushing at 100 MHz, so the fix must be judged with ripple on vdda at the reference frequency as well as with this bench.
