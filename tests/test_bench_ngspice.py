@@ -1,11 +1,12 @@
 # ============================================================================
 # test_bench_ngspice.py   Batch runner of the command benches
 # ============================================================================
+import dataclasses
 import os
 
 import pytest
 
-from hoarlo.bench import ngspice
+from hoarlo.bench import loop, ngspice
 
 GOOD = """* good
 v1 a 0 dc 1
@@ -145,3 +146,77 @@ def test_check_cells_names_the_missing_cell(tmp_path):
 def test_check_cells_without_a_netlist_raises(tmp_path):
     with pytest.raises(OSError):
         ngspice.check_cells(tmp_path / "missing.spice", ("hoarlo_pfd",))
+
+
+# ----------------------------------------------------------------------------
+# Setup from the bench environment
+# ----------------------------------------------------------------------------
+def bench_environment(monkeypatch, folder):
+    header = folder / "header.spice"
+    header.write_text("* header\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(".subckt hoarlo_bias a b\n.ends\n")
+    for name, value in (("SIGNOFF_CORNER", "slow"), ("SIGNOFF_VDD", "1.14"), ("SIGNOFF_VDDA", "2.375"),
+                        ("SIGNOFF_HEADER", str(header)), ("SIGNOFF_NETLIST", str(netlist)),
+                        ("SIGNOFF_DIR", str(folder))):
+        monkeypatch.setenv(name, value)
+    return header, netlist
+
+
+def test_environment_gives_the_setup(monkeypatch, tmp_path):
+    header, netlist = bench_environment(monkeypatch, tmp_path)
+    setup = ngspice.environment_setup(("hoarlo_bias",), folder="jitter")
+    assert setup == ngspice.Setup("slow", 1.14, 2.375, header, netlist, tmp_path / "jitter")
+    assert setup.work.is_dir()
+    assert ngspice.environment_setup().work == tmp_path
+    assert setup.moved(tmp_path / "model") == ngspice.Setup("slow", 1.14, 2.375, header, netlist,
+                                                            tmp_path / "model")
+
+
+def test_environment_fills_a_larger_setup(monkeypatch, tmp_path):
+    @dataclasses.dataclass
+    class Larger(ngspice.Setup):
+        aids: set = dataclasses.field(default_factory=set)
+
+    bench_environment(monkeypatch, tmp_path)
+    setup = ngspice.environment_setup(kind=Larger, aids={"vco"})
+    assert (setup.corner, setup.vdda, setup.aids) == ("slow", 2.375, {"vco"})
+    assert type(setup.moved(tmp_path)) is ngspice.Setup
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDA", "SIGNOFF_HEADER",
+                                  "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_environment_without_a_variable_raises(monkeypatch, tmp_path, name):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.delenv(name)
+    with pytest.raises(ngspice.BenchError, match=name):
+        ngspice.environment_setup()
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", "one"), ("SIGNOFF_VDDA", ""),
+                                         ("SIGNOFF_HEADER", "missing.spice"),
+                                         ("SIGNOFF_NETLIST", "missing.spice")])
+def test_environment_with_a_bad_value_raises(monkeypatch, tmp_path, name, value):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv(name, value)
+    with pytest.raises(ngspice.BenchError):
+        ngspice.environment_setup()
+
+
+def test_environment_without_a_cell_raises(monkeypatch, tmp_path):
+    bench_environment(monkeypatch, tmp_path)
+    with pytest.raises(ngspice.BenchError, match="hoarlo_cp"):
+        ngspice.environment_setup(("hoarlo_bias", "hoarlo_cp"))
+
+
+def test_loop_bench_setup_from_the_environment(monkeypatch, tmp_path):
+    bench_environment(monkeypatch, tmp_path)
+    setup = loop.environment_setup(["vco"])
+    assert isinstance(setup, loop.Setup)
+    assert (setup.vdd, setup.vdda, setup.aids, setup.work) == (1.14, 2.375, {"vco"}, tmp_path)
+    assert all((tmp_path / name).is_file() for name in loop.SNAPSHOT)
+    with pytest.raises(ngspice.BenchError, match="no bench aid"):
+        loop.environment_setup(["vco", "pump"])
+    monkeypatch.setenv("SIGNOFF_CORNER", "hot")
+    with pytest.raises(ngspice.BenchError, match="hot"):
+        loop.environment_setup([])

@@ -10,7 +10,7 @@ import pytest
 
 from hoarlo import loopnoise
 from hoarlo.bench import jitter
-from hoarlo.bench.ngspice import BenchError
+from hoarlo.bench.ngspice import BenchError, Setup
 from hoarlo.waves import WaveError
 
 CASES = Path(__file__).parent / "cases" / "jitter"
@@ -19,9 +19,52 @@ CASES = Path(__file__).parent / "cases" / "jitter"
 # ----------------------------------------------------------------------------
 # Noise files
 # ----------------------------------------------------------------------------
+# one device with two flicker parts, 3 and 4 nV/rtHz at 1 kHz, and a resistor
+NOISE = [
+    ("frequency",                         [1e3, 1e4, 1e5]),
+    ("onoise_spectrum",                   [5e-9, 2e-9, 1e-9]),
+    ("onoise_n.xa.nsg13_hv_nmos",         [4e-9, 1.5e-9, 6e-10]),
+    ("onoise_n.xa.nsg13_hv_nmos_flicker", [3e-9, 3e-9 / math.sqrt(10), 3e-10]),
+    ("onoise_n.xa.nsg13_hv_nmos_flicker", [4e-9, 4e-9 / math.sqrt(10), 4e-10]),
+    ("onoise_n.xr.nr1_body 1/f noise",    [1e-9, 1e-9 / math.sqrt(10), 1e-10]),
+]
 
-def test_raw_reader_keeps_every_vector():
-    vectors = jitter.read_noise_raw(CASES / "noise_good.raw")
+# broken forms of the NOISE file: (line, replacement), None to drop it
+BROKEN = {
+    "truncated": [(-2, None), (-1, None)],
+    "garbled":   [("\t1.500000000000000e-09", "\t1.5e-09x")],
+    "count":     [("No. Variables: 6", "No. Variables: 7")],
+}
+
+
+def write_raw(path, vectors):
+    """An ngspice ascii raw file of noise densities, in the layout ngspice writes."""
+    points = len(vectors[0][1])
+    lines = ["Title: hoarlo jitter case", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(vectors)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'voltage-density' if index else f'frequency grid={points}'}"
+              for index, (name, _) in enumerate(vectors)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[0][1][point]:.15e}")
+        lines += [f"\t{values[point]:.15e}" for _, values in vectors[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_file(folder, broken=None):
+    """The NOISE file in folder, or one of its BROKEN forms."""
+    path = folder / f"noise_{broken or 'good'}.raw"
+    write_raw(path, NOISE)
+    lines = path.read_text().splitlines()
+    for line, replacement in BROKEN.get(broken, []):
+        index = line if isinstance(line, int) else lines.index(line)
+        lines[index] = replacement
+    path.write_text("".join(f"{line}\n" for line in lines if line is not None))
+    return path
+
+
+def test_raw_reader_keeps_every_vector(tmp_path):
+    vectors = jitter.read_noise_raw(noise_file(tmp_path))
     names = [name for name, _ in vectors]
     assert names[:2] == ["frequency", "onoise_spectrum"]
     assert names.count("onoise_n.xa.nsg13_hv_nmos_flicker") == 2
@@ -30,8 +73,8 @@ def test_raw_reader_keeps_every_vector():
     assert vectors[1][1] == pytest.approx([5e-9, 2e-9, 1e-9], rel=1e-9, abs=0)
 
 
-def test_flicker_parts_add_in_power_by_device():
-    frequency, total, flicker = jitter.noise_vectors(CASES / "noise_good.raw")
+def test_flicker_parts_add_in_power_by_device(tmp_path):
+    frequency, total, flicker = jitter.noise_vectors(noise_file(tmp_path))
     assert frequency == pytest.approx([1e3, 1e4, 1e5], rel=1e-9, abs=0)
     assert total == pytest.approx([5e-9, 2e-9, 1e-9], rel=1e-9, abs=0)
     assert set(flicker) == {"onoise_n.xa.nsg13_hv_nmos", "onoise_n.xr.nr1_body 1/f noise"}
@@ -40,11 +83,16 @@ def test_flicker_parts_add_in_power_by_device():
     assert flicker["onoise_n.xr.nr1_body 1/f noise"][0] == pytest.approx(1e-9, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("name", ["noise_truncated.raw", "noise_garbled.raw", "noise_count.raw",
-                                  "absent.raw", "density_negative.txt"])
-def test_bad_raw_files_raise(name):
+@pytest.mark.parametrize("broken", sorted(BROKEN))
+def test_broken_raw_files_raise(tmp_path, broken):
     with pytest.raises(BenchError):
-        jitter.noise_vectors(CASES / name)
+        jitter.noise_vectors(noise_file(tmp_path, broken))
+
+
+@pytest.mark.parametrize("path", [CASES / "absent.raw", CASES / "density_negative.txt"])
+def test_missing_or_foreign_files_raise(path):
+    with pytest.raises(BenchError):
+        jitter.noise_vectors(path)
 
 
 def test_negative_density_raises():
@@ -53,7 +101,7 @@ def test_negative_density_raises():
 
 
 def test_garbled_ring_run_raises():
-    setup = jitter.Setup("typical", 1.2, 2.5, CASES / "none", CASES / "none", CASES)
+    setup = Setup("typical", 1.2, 2.5, CASES / "none", CASES / "none", CASES)
     with pytest.raises(WaveError):
         jitter.ring_frequency(setup, "ring_garbled")
 
@@ -63,19 +111,6 @@ def test_echoed_values():
     for text in ("", "pump_up_current = nan\n", "pump_up_current = 5.5e-05x\n"):
         with pytest.raises(BenchError):
             jitter.echoed(text, "pump_up_current", "pump")
-
-
-def write_raw(path, vectors):
-    """An ngspice ascii raw file of noise densities, in the layout ngspice writes."""
-    points = len(vectors[0][1])
-    lines = ["Title: hoarlo jitter case", "Date: none", "Plotname: Noise Spectral Density Curves",
-             "Flags: real", f"No. Variables: {len(vectors)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage-density" for index, (name, _) in enumerate(vectors)]
-    lines.append("Values:")
-    for point in range(points):
-        lines.append(f" {point}\t{vectors[0][1][point]:.15e}")
-        lines += [f"\t{values[point]:.15e}" for _, values in vectors[1:]]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def test_ring_noise_weights_from_frozen_points(tmp_path):
@@ -222,28 +257,6 @@ def test_estimate_takes_the_trimmed_loop():
     slower = jitter.estimate(measured, icp=25e-6)
     assert slower["bandwidth_hz"] < 0.7 * base["bandwidth_hz"]
     assert slower["sources_ps"]["ring"] > base["sources_ps"]["ring"]
-
-
-def test_environment_must_be_complete(monkeypatch, tmp_path):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDA", "SIGNOFF_HEADER",
-                 "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(BenchError):
-        jitter.environment_setup()
-
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt hoarlo_bias a b\n.ends\n")
-    for name, value in (("SIGNOFF_CORNER", "typical"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VDDA", "2.5"),
-                        ("SIGNOFF_HEADER", str(header)), ("SIGNOFF_NETLIST", str(netlist)),
-                        ("SIGNOFF_DIR", str(tmp_path))):
-        monkeypatch.setenv(name, value)
-    with pytest.raises(BenchError):
-        jitter.environment_setup()
-    monkeypatch.setenv("SIGNOFF_VDD", "one")
-    with pytest.raises(BenchError):
-        jitter.environment_setup()
 
 
 def test_command_fails_without_its_environment(monkeypatch, capsys):

@@ -10,7 +10,6 @@ transient. The host reference's phase noise is an assumption.
 
 import argparse
 import math
-import os
 import re
 import resource
 import sys
@@ -76,16 +75,6 @@ REF_10K_DBC    = -130.0
 
 CELLS = ("hoarlo_bias", "hoarlo_refrx", "hoarlo_pfd", "hoarlo_cp", "hoarlo_lpf",
          "hoarlo_vcobuf", "hoarlo_cmldiv2", "hoarlo_cmldrv")
-
-
-@dataclass
-class Setup:
-    corner: str
-    vdd: float
-    vdda: float
-    header: Path
-    netlist: Path
-    work: Path
 
 
 class Runs:
@@ -1021,29 +1010,6 @@ def estimate(measured, icp=None, kvco=None, r=None, c1=None, c2=None, n=DIVIDE, 
 # Command
 # ----------------------------------------------------------------------------
 
-def environment_setup(folder=None):
-    """Setup from a signoff bench's environment, run in SIGNOFF_DIR or in folder under it."""
-    try:
-        setup = Setup(
-            corner=os.environ["SIGNOFF_CORNER"],
-            vdd=float(os.environ["SIGNOFF_VDD"]),
-            vdda=float(os.environ["SIGNOFF_VDDA"]),
-            header=Path(os.environ["SIGNOFF_HEADER"]),
-            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-            work=Path(os.environ["SIGNOFF_DIR"]) / (folder or ""),
-        )
-    except KeyError as error:
-        raise BenchError(f"environment variable {error.args[0]} is not set") from error
-    except ValueError as error:
-        raise BenchError(f"a supply in the environment is not a number: {error}") from error
-    for path in (setup.header, setup.netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    ngspice.check_cells(setup.netlist, CELLS)
-    setup.work.mkdir(parents=True, exist_ok=True)
-    return setup
-
-
 def plot(result, path, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -1081,7 +1047,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        setup = environment_setup()
+        setup = ngspice.environment_setup(CELLS)
         measured = measure(setup)
         result = estimate(measured, icp=args.icp)
         if args.plot:

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import os
 import re
 import resource
 import sys
@@ -85,13 +84,7 @@ PRESETS = {
 
 
 @dataclass
-class Setup:
-    corner: str
-    vdd: float
-    vdda: float
-    header: Path
-    netlist: Path
-    work: Path
+class Setup(ngspice.Setup):
     aids: set = field(default_factory=set)
     chain_aid: dict | None = None
     max_step: float = MAX_STEP
@@ -726,26 +719,12 @@ def short_run(setup, preset, lock, costs, prefix):
 # ----------------------------------------------------------------------------
 
 def environment_setup(aids):
-    try:
-        setup = Setup(
-            corner=os.environ["SIGNOFF_CORNER"],
-            vdd=float(os.environ["SIGNOFF_VDD"]),
-            vdda=float(os.environ["SIGNOFF_VDDA"]),
-            header=Path(os.environ["SIGNOFF_HEADER"]),
-            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-            work=Path(os.environ["SIGNOFF_DIR"]),
-            aids=set(aids),
-        )
-    except KeyError as error:
-        raise BenchError(f"environment variable {error.args[0]} is not set") from error
+    setup = ngspice.environment_setup(kind=Setup, aids=set(aids))
     if setup.corner not in PRESETS:
         raise BenchError(f"no preset codes for corner {setup.corner}")
     unknown = setup.aids - set(BLOCKS)
     if unknown:
         raise BenchError(f"no bench aid for {', '.join(sorted(unknown))}")
-    for path in (setup.header, setup.netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
 
     # the netlists are read once, so every deck of the run sees the same circuit
     for name in SNAPSHOT:

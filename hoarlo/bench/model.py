@@ -755,16 +755,16 @@ def fit_model(setup, codes=()):
 def step_response(setup, folder="model", band=None, icp=None):
     """The model's response to the 0.5 ns reference step at setup's corner, as (cycle, phase_s).
 
-    setup needs corner, vdd, vdda, header, netlist and work, as the loop
-    and jitter benches' Setup have them. The decks go to a folder of their
-    own under work, so that their names meet none of the caller's. A band
-    or pump code given overrides the one the model's calibration picks, and
-    the pump code is then measured along with the fit's own codes. phase_s
-    is the detector's ref_clk edge less its fb_clk edge.
+    setup is any bench's ngspice.Setup, the loop bench's included. The
+    decks go to a folder of their own under work, so that their names meet
+    none of the caller's. A band or pump code given overrides the one the
+    model's calibration picks, and the pump code is then measured along
+    with the fit's own codes. phase_s is the detector's ref_clk edge less
+    its fb_clk edge.
     """
     work = Path(setup.work) / folder
     work.mkdir(parents=True, exist_ok=True)
-    own = jitter.Setup(setup.corner, setup.vdd, setup.vdda, Path(setup.header), Path(setup.netlist), work)
+    own = setup.moved(work)
     _, params, program = fit_model(own, () if icp is None else (icp,))
     plusargs = [f"+{name}={value}" for name, value in (("band", band), ("icp", icp)) if value is not None]
     result = run_model(own.work, program, params, "step", plusargs)
@@ -800,7 +800,7 @@ def jitter_estimate(setup, icp, kvco):
     """Integrated jitter of mode 3 from the jitter estimate, at the trimmed pump current and fitted Kvco."""
     folder = setup.work / "jitter"
     folder.mkdir(exist_ok=True)
-    estimate_setup = jitter.Setup(setup.corner, setup.vdd, setup.vdda, setup.header, setup.netlist, folder)
+    estimate_setup = setup.moved(folder)
     measured = jitter.measure(estimate_setup, workers=WORKERS)
     result = jitter.estimate(measured, icp=icp, kvco=kvco)
     for name, value in result["sources_ps"].items():
@@ -820,7 +820,7 @@ def main(argv=None):
 
     minutes = {}
     try:
-        setup = jitter.environment_setup()
+        setup = ngspice.environment_setup(jitter.CELLS)
         blocks, params, program = fit_model(setup)
         minutes["fit"] = cpu_seconds() / 60
 

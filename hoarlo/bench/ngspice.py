@@ -1,8 +1,11 @@
 # ============================================================================
 # ngspice.py   Batch ngspice runs for the command benches
 # ============================================================================
+import os
 import re
 import subprocess
+from dataclasses import dataclass
+from pathlib import Path
 
 # ngspice exits 0 after some of these, so its log is read as well
 FAILURES = (r"timestep too small", r"simulation\(s\) aborted", r"^\s*error", r"could not find",
@@ -11,6 +14,20 @@ FAILURES = (r"timestep too small", r"simulation\(s\) aborted", r"^\s*error", r"c
 
 class BenchError(RuntimeError):
     """A simulation that failed or left no usable output."""
+
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    vdda: float
+    header: Path
+    netlist: Path
+    work: Path
+
+    def moved(self, work):
+        """The same corner and netlists, with the decks in work."""
+        return Setup(self.corner, self.vdd, self.vdda, Path(self.header), Path(self.netlist), Path(work))
 
 
 def run(deck, work):
@@ -35,6 +52,34 @@ def check_cells(netlist, cells):
     for cell in cells:
         if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, flags=re.I | re.M):
             raise BenchError(f"the cell netlist holds no {cell}")
+
+
+def environment_setup(cells=(), folder=None, kind=Setup, **extra):
+    """A kind of Setup from a signoff bench's environment, run in SIGNOFF_DIR or in folder under it.
+
+    The netlist must define every cell of cells, and extra goes to kind's
+    own fields.
+    """
+    try:
+        setup = kind(
+            corner=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            vdda=float(os.environ["SIGNOFF_VDDA"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            work=Path(os.environ["SIGNOFF_DIR"]) / (folder or ""),
+            **extra,
+        )
+    except KeyError as error:
+        raise BenchError(f"environment variable {error.args[0]} is not set") from error
+    except ValueError as error:
+        raise BenchError(f"a supply in the environment is not a number: {error}") from error
+    for path in (setup.header, setup.netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    check_cells(setup.netlist, cells)
+    setup.work.mkdir(parents=True, exist_ok=True)
+    return setup
 
 
 # A node set by .ic is held only while ngspice's own operating-point methods

@@ -8,9 +8,7 @@ the ripple from the detector, pump and filter held at the lock point.
 """
 
 import math
-import os
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -58,16 +56,6 @@ BAND_GUESS = {"typical": 5, "slow": 2, "fast": 8}
 
 CELLS = ("hoarlo_bias", "hoarlo_pfd", "hoarlo_cp", "hoarlo_lpf",
          "hoarlo_vcobuf", "hoarlo_cmldiv2", "hoarlo_cmldrv", "sg13g2_inv_1")
-
-
-@dataclass
-class Setup:
-    corner: str
-    vdd: float
-    vdda: float
-    header: Path
-    netlist: Path
-    work: Path
 
 
 # ----------------------------------------------------------------------------
@@ -356,28 +344,9 @@ def locked_ripple(setup, code, vctrl):
 # Command
 # ----------------------------------------------------------------------------
 
-def environment_setup():
-    try:
-        setup = Setup(
-            corner=os.environ["SIGNOFF_CORNER"],
-            vdd=float(os.environ["SIGNOFF_VDD"]),
-            vdda=float(os.environ["SIGNOFF_VDDA"]),
-            header=Path(os.environ["SIGNOFF_HEADER"]),
-            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-            work=Path(os.environ["SIGNOFF_DIR"]),
-        )
-    except KeyError as error:
-        raise BenchError(f"environment variable {error.args[0]} is not set") from error
-    for path in (setup.header, setup.netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    ngspice.check_cells(setup.netlist, CELLS)
-    return setup
-
-
 def main():
     try:
-        setup = environment_setup()
+        setup = ngspice.environment_setup(CELLS)
         band, at_vmid = find_band(setup)
         vctrl, kvco = lock_point(setup, band, at_vmid)
         code = int(np.clip(round(ICP_DESIGN * DIVIDE / kvco / ICP_STEP), 1, 63))
