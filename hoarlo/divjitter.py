@@ -22,8 +22,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import integrate, optimize
+from scipy import integrate
 
+from hoarlo.loopnoise import closed_loop_bandwidth
 from hoarlo.waves import WaveError, crossings, read_wrdata
 
 REF_FREQUENCY = 100e6
@@ -375,15 +376,7 @@ class Loop:
         return self.n * forward / (self.n * s + forward)
 
     def bandwidth(self):
-        """Frequency where |H| falls to N / sqrt(2), above any peaking."""
-        grid = np.geomspace(1e2, 1e11, 2000)
-        relative = np.abs(self.transfer(grid)) / self.n - 1 / math.sqrt(2)
-        below = np.nonzero((relative[:-1] > 0) & (relative[1:] <= 0))[0]
-        if below.size == 0:
-            raise ValueError("loop transfer never falls to -3 dB between 100 Hz and 100 GHz")
-        start = below[-1]
-        return optimize.brentq(lambda f: abs(self.transfer(f)) / self.n - 1 / math.sqrt(2),
-                               grid[start], grid[start + 1], xtol=1e-3)
+        return closed_loop_bandwidth(self.transfer, self.n, high=1e11)
 
     def power_integral(self, low, high):
         """Integral of |H(jf)|^2 over [low, high] in hertz."""

@@ -68,15 +68,19 @@ class Loop:
         return 2 * np.pi * self.kvco / s * divider * self.high_pass(frequency)
 
     def bandwidth(self):
-        """Frequency where |H| / N falls to 1 / sqrt(2), above any peaking."""
-        grid = np.geomspace(1e2, 1e10, 2000)
-        relative = np.abs(self.low_pass(grid)) / self.n - 1 / math.sqrt(2)
-        falls = np.nonzero((relative[:-1] > 0) & (relative[1:] <= 0))[0]
-        if falls.size == 0:
-            raise LoopError("the loop never falls to -3 dB between 100 Hz and 10 GHz")
-        start = falls[-1]
-        return optimize.brentq(lambda f: abs(self.low_pass(f)) / self.n - 1 / math.sqrt(2),
-                               grid[start], grid[start + 1], xtol=1e-3)
+        return closed_loop_bandwidth(self.low_pass, self.n)
+
+
+def closed_loop_bandwidth(transfer, n, high=1e10):
+    """Frequency where |transfer| / n falls to 1 / sqrt(2), above any peaking, below high."""
+    grid = np.geomspace(1e2, high, 2000)
+    relative = np.abs(transfer(grid)) / n - 1 / math.sqrt(2)
+    falls = np.nonzero((relative[:-1] > 0) & (relative[1:] <= 0))[0]
+    if falls.size == 0:
+        raise LoopError(f"the loop never falls to -3 dB between 100 Hz and {high / 1e9:g} GHz")
+    start = falls[-1]
+    return optimize.brentq(lambda f: abs(transfer(f)) / n - 1 / math.sqrt(2),
+                           grid[start], grid[start + 1], xtol=1e-3)
 
 
 def frequency_grid(low=BAND_LOW, high=BAND_HIGH, points=1200):
