@@ -351,6 +351,13 @@ module hoarlo_ctrl (
     logic        start_cal;
     logic        mode_change;
     logic        meas_ready;
+    logic        counting;
+    logic [9:0]  count_wait;
+    logic [8:0]  count_window;
+    logic        counted;
+    logic [4:0]  refine_band;
+    logic [15:0] refine_count;
+    logic        refine_fail;
 
     assign loop_running = state == S_ACQUIRE || state == S_LOCKED;
     assign meas_ready   = !meas_busy && !meas_start && !meas_done;
@@ -368,6 +375,21 @@ module hoarlo_ctrl (
 
     assign divide_numerator   = 20'(ktrim) * 20'(modulus) + 20'(kvco_value[15:1]);
     assign divide_denominator = kvco_value;
+
+    // Every count of the band search and the Kvco step waits, then counts one
+    // window. The taps wait longer than a band change, because the preset
+    // moves vctrl and C1 by 0.35 V.
+    assign counting     = state == S_SEARCH || state == S_REFINE || state == S_KVCO;
+    assign count_wait   = state == S_KVCO ? PRESET_CYCLES : RING_SETTLE_CYCLES;
+    assign count_window = state == S_SEARCH ? SEARCH_WINDOW
+                        : state == S_REFINE ? REFINE_WINDOW : KVCO_WINDOW;
+    assign counted      = measuring && meas_done;
+
+    // a kept end band that still misses the target fails the calibration
+    assign refine_band  = meas_error < first_error ? band_code : search_code;
+    assign refine_count = meas_error < first_error ? meas_count : first_count;
+    assign refine_fail  = (refine_band == 5'd0 && refine_count < target)
+                       || (refine_band == 5'd31 && refine_count > target);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -438,6 +460,17 @@ module hoarlo_ctrl (
                 meas_abort      <= 1'b1;
                 event_cal_begin <= 1'b1;
             end else begin
+                // count step of the band search and Kvco states
+                if (counting && !measuring && timer == count_wait) begin
+                    meas_start  <= 1'b1;
+                    meas_length <= count_window;
+                    measuring   <= 1'b1;
+                end
+                if (counting && counted) begin
+                    measuring <= 1'b0;
+                    timer     <= '0;
+                end
+
                 case (state)
                     S_OFF: begin
                         if (enable)
@@ -507,15 +540,7 @@ module hoarlo_ctrl (
                     end
 
                     S_SEARCH: begin
-                        if (!measuring) begin
-                            if (timer == RING_SETTLE_CYCLES) begin
-                                meas_start  <= 1'b1;
-                                meas_length <= SEARCH_WINDOW;
-                                measuring   <= 1'b1;
-                            end
-                        end else if (meas_done) begin
-                            measuring <= 1'b0;
-                            timer     <= '0;
+                        if (counted) begin
                             if (search_bit == 5'b00001) begin
                                 state       <= S_REFINE;
                                 band_code   <= search_kept;
@@ -531,15 +556,7 @@ module hoarlo_ctrl (
                     // The chosen band and its neighbour across the target are
                     // counted over 64 cycles, and the nearer one is kept.
                     S_REFINE: begin
-                        if (!measuring) begin
-                            if (timer == RING_SETTLE_CYCLES) begin
-                                meas_start  <= 1'b1;
-                                meas_length <= REFINE_WINDOW;
-                                measuring   <= 1'b1;
-                            end
-                        end else if (meas_done) begin
-                            measuring <= 1'b0;
-                            timer     <= '0;
+                        if (counted) begin
                             if (!second_step) begin
                                 first_count <= meas_count;
                                 first_error <= meas_error;
@@ -548,42 +565,20 @@ module hoarlo_ctrl (
                                 second_step <= 1'b1;
                             end else begin
                                 second_step <= 1'b0;
-                                if (meas_error < first_error) begin
-                                    if ((band_code == 5'd0 && meas_count < target)
-                                        || (band_code == 5'd31 && meas_count > target)) begin
-                                        state          <= S_FAIL;
-                                        event_cal_fail <= 1'b1;
-                                    end else begin
-                                        state <= S_KVCO;
-                                        tap   <= TAP_LOW;
-                                    end
+                                band_code   <= refine_band;
+                                if (refine_fail) begin
+                                    state          <= S_FAIL;
+                                    event_cal_fail <= 1'b1;
                                 end else begin
-                                    band_code <= search_code;
-                                    if ((search_code == 5'd0 && first_count < target)
-                                        || (search_code == 5'd31 && first_count > target)) begin
-                                        state          <= S_FAIL;
-                                        event_cal_fail <= 1'b1;
-                                    end else begin
-                                        state <= S_KVCO;
-                                        tap   <= TAP_LOW;
-                                    end
+                                    state <= S_KVCO;
+                                    tap   <= TAP_LOW;
                                 end
                             end
                         end
                     end
 
-                    // The taps need a longer wait than a band change, because
-                    // the preset moves vctrl and C1 by 0.35 V.
                     S_KVCO: begin
-                        if (!measuring) begin
-                            if (timer == PRESET_CYCLES) begin
-                                meas_start  <= 1'b1;
-                                meas_length <= KVCO_WINDOW;
-                                measuring   <= 1'b1;
-                            end
-                        end else if (meas_done) begin
-                            measuring <= 1'b0;
-                            timer     <= '0;
+                        if (counted) begin
                             if (!second_step) begin
                                 first_count <= meas_count;
                                 tap         <= TAP_HIGH;
