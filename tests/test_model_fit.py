@@ -166,8 +166,8 @@ def test_params_writer_refuses_incomplete(tmp_path):
         modelfit.write_params(tmp_path / "x.params", params)
 
 
-def test_params_reader_takes_the_hand_file():
-    params = modelfit.read_params(CASES / "hand.params")
+def test_params_reader_takes_the_logic_bench_file():
+    params = modelfit.read_params(CASES / "typical.params")
     assert params.scalars["lpf_r"] == 12100
     assert params.icp[63] == (252.0e-6, 252.0e-6)
     assert len(params.ring) == 32 * 13

@@ -76,7 +76,7 @@ FILTER_TOP     = 1e8
 
 # Not measured here. The window is the delay of the detector's lock-window
 # path (design note of hoarlo_pfd); the rest are the planning estimates of
-# the hand-made parameter file.
+# the logic bench's parameter file.
 PFD_WINDOW_S   = 4.7e-10
 PRESET_TAU_S   = 5.1e-8
 READY_DELAY_S  = 1.0e-6

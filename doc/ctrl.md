@@ -68,7 +68,7 @@ The preset then moves to 0.90 V and to 1.60 V, 30 cycles each before a count of 
 
 Δcount is 500 cycles times 0.7 V times Kvco / 4. At 781 the code would hold Icp · Kvco / N at the design value of 100 µA times 250 MHz/V over 28. The reset value is 700, because the local gain at the lock point lies above the secant that Δcount measures (1.12 times at slow) and the varactors add to C2, which left the phase margin at slow 0.09 deg above its limit (note Phase margin after trim at the slow corner). A Δcount of zero or less, or one that needs a code above 63 (the floor of the count difference, Ktrim · M / 63.5), ends in the failed state with cal_fail set and the pump off. After 22 more cycles at 1.25 V the code is stored with its valid bit, cal_done is set and acquisition starts.
 
-The following table gives the steps of a cold start into mode 2. The times are those of the model run of the logic bench (Icarus, real-number model with the hand-estimated typical parameters of benches/logic/typical.params), and the budget column is the plan's.
+The following table gives the steps of a cold start into mode 2. The times are those of the model run of the logic bench (Icarus, real-number model with the typical parameters of benches/logic/typical.params, computed from closed forms and the block benches' figures), and the budget column is the plan's.
 
 | step | length | model run | budget |
 |---|---|---|---|
@@ -89,7 +89,7 @@ The loss-of-reference watch counts fb_clk edges with no reference edge between t
 
 A ready that falls while the PLL is enabled clears every valid bit and restarts from the bias wait. ready also falls after the host writes enable 0, and that keeps the codes, because the acquisition time-out catches any that went stale while the PLL was off.
 
-The following table gives the figures of the loss and relock cases. They come from the model runs named, in Icarus with the hand-estimated typical parameters.
+The following table gives the figures of the loss and relock cases. They come from the model runs named, in Icarus with the same typical parameters.
 
 | figure | model run | value |
 |---|---|---|

@@ -64,7 +64,7 @@ A calibration that needs a pump code outside 1 to 63 is the logic's to catch. It
 
 ## 4 Parameters
 
-The parameter file holds one `key value` line for each scalar and '#' comments. The scalars are listed in the following table, with the values of benches/logic/typical.params, which is a hand estimate from the block notes and not a measurement. The model bench writes a measured file at each corner.
+The parameter file holds one `key value` line for each scalar and '#' comments. The scalars are listed in the following table, with the values of benches/logic/typical.params, which are computed from closed forms, the block notes and the block benches' figures and are not measured. The model bench writes a measured file at each corner.
 
 | key | unit | meaning | typical estimate |
 |---|---|---|---|
