@@ -206,33 +206,17 @@ def test_reads_settled_track_point():
     assert capacitance * 1e15 == pytest.approx(30, rel=0.01)
 
 
-def test_missing_noise_file_raises():
-    with pytest.raises(divjitter.NoiseFileError, match="does not exist"):
-        divjitter.read_noise_file(CASES / "absent.txt")
-
-
-def test_empty_noise_file_raises():
-    with pytest.raises(divjitter.NoiseFileError, match="empty"):
-        divjitter.read_noise_file(CASES / "empty.txt")
-
-
-def test_garbled_noise_file_raises():
-    with pytest.raises(divjitter.NoiseFileError, match="not numbers"):
-        divjitter.read_noise_file(CASES / "garbled.txt")
-
-
-def test_noise_file_without_impedance_raises():
-    with pytest.raises(divjitter.NoiseFileError, match="zq"):
-        divjitter.read_noise_file(CASES / "no_impedance.txt")
-
-
 @pytest.mark.parametrize("case, message", [
+    ("absent.txt",              "does not exist"),
+    ("empty.txt",               "empty"),
+    ("garbled.txt",             "not numbers"),
+    ("no_impedance.txt",        "zq"),
     ("nan_density.txt",         "not finite"),
     ("frequency_backwards.txt", "does not rise"),
     ("vd_changing.txt",         "vd and holding must be constant"),
     ("holding_changing.txt",    "vd and holding must be constant"),
 ])
-def test_inconsistent_noise_file_raises(case, message):
+def test_missing_or_inconsistent_noise_file_raises(case, message):
     with pytest.raises(divjitter.NoiseFileError, match=message):
         divjitter.read_noise_file(CASES / case)
 
