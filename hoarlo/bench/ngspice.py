@@ -1,5 +1,5 @@
 # ============================================================================
-# ngspice.py   Batch ngspice runs for the command benches
+# ngspice.py   Set-up and batch ngspice runs of the command benches
 # ============================================================================
 import os
 import re
