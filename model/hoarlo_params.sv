@@ -30,11 +30,18 @@ module hoarlo_params;
   real   ring_freq   [0:BANDS-1][0:RING_TABLE-1];
   int    ring_points [0:BANDS-1];
 
+  // ring table of the other end of the temperature range, on the same rows
+  real   drift_vctrl  [0:BANDS-1][0:RING_TABLE-1];
+  real   drift_freq   [0:BANDS-1][0:RING_TABLE-1];
+  int    drift_points [0:BANDS-1];
+  bit    drift_loaded = 1'b0;
+
   real   icp_up      [0:CODES-1];
   real   icp_dn      [0:CODES-1];
   bit    icp_listed  [0:CODES-1];
 
   string path;
+  string drift_path;
   bit    loaded = 1'b0;
 
   // --------------------------------------------------------------------------
@@ -237,24 +244,43 @@ module hoarlo_params;
     return k;
   endfunction
 
-  function automatic real ring_slope(input int band, input int k);
-    return (ring_freq[band][k+1] - ring_freq[band][k]) /
-           (ring_vctrl[band][k+1] - ring_vctrl[band][k]);
-  endfunction
-
-  function automatic real ring_table(input int band, input real vctrl);
-    int k = ring_segment(band, vctrl);
-    return ring_freq[band][k] + ring_slope(band, k) * (vctrl - ring_vctrl[band][k]);
-  endfunction
-
   // --------------------------------------------------------------------------
   // Load at time 0
   // --------------------------------------------------------------------------
+  // The reader fills the main tables, so the drift file is read first and
+  // its ring rows are moved aside before the main file is read.
   initial begin
     string fault;
+    string drift_corner;
+    real   drift_vdda;
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "hoarlo_params: no +params=FILE given");
+    if ($value$plusargs("drift_params=%s", drift_path)) begin
+      read_file(drift_path, fault);
+      if (fault != "") $fatal(1, "hoarlo_params: %s", fault);
+      drift_corner = corner;
+      drift_vdda   = vdda;
+      for (int b = 0; b < BANDS; b++) begin
+        drift_points[b] = ring_points[b];
+        for (int k = 0; k < ring_points[b]; k++) begin
+          drift_vctrl[b][k] = ring_vctrl[b][k];
+          drift_freq[b][k]  = ring_freq[b][k];
+        end
+      end
+      drift_loaded = 1'b1;
+    end
     read_file(path, fault);
+    if (fault == "" && drift_loaded) begin
+      if (drift_corner != corner || drift_vdda != vdda)
+        fault = $sformatf("%s: corner or vdda differs from %s", drift_path, path);
+      for (int b = 0; b < BANDS && fault == ""; b++) begin
+        if (drift_points[b] != ring_points[b])
+          fault = $sformatf("%s: band %0d has other ring rows than %s", drift_path, b, path);
+        for (int k = 0; k < ring_points[b] && fault == ""; k++)
+          if (drift_vctrl[b][k] != ring_vctrl[b][k])
+            fault = $sformatf("%s: band %0d has other ring rows than %s", drift_path, b, path);
+      end
+    end
     if (fault != "") $fatal(1, "hoarlo_params: %s", fault);
     loaded = 1'b1;
   end

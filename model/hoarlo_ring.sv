@@ -5,7 +5,8 @@
 `timescale 1s / 1fs
 
 // f(t) = freq_scale * (f_band(vmid) + gain_scale * (f_band(vctrl(t)) - f_band(vmid)))
-// with f_band linear in vctrl between table rows. The phase in cycles is the
+// with f_band linear in vctrl between table rows, and each row
+// (1 - drift_share) * main row + drift_share * drift row. The phase in cycles is the
 // integral of f(t), exact where vctrl stays inside one table segment and by
 // Simpson's rule on sub-steps of at most 1 ns elsewhere.
 
@@ -29,6 +30,7 @@ module hoarlo_ring (
   // hooks
   real  freq_scale  = 1.0;
   real  gain_scale  = 1.0;
+  real  drift_share = 0.0;   // 0 at the main table's temperature, 1 at the drift table's
   real  freq_hz     = 0.0;
 
   real  phase       = 0.0;
@@ -62,10 +64,24 @@ module hoarlo_ring (
   // --------------------------------------------------------------------------
   // Frequency
   // --------------------------------------------------------------------------
+  function automatic real row_freq(input int code, input int k);
+    return (1.0 - drift_share) * params.ring_freq[code][k] + drift_share * params.drift_freq[code][k];
+  endfunction
+
+  function automatic real row_slope(input int code, input int k);
+    return (row_freq(code, k+1) - row_freq(code, k)) /
+           (params.ring_vctrl[code][k+1] - params.ring_vctrl[code][k]);
+  endfunction
+
+  function automatic real table_freq(input int code, input real vctrl);
+    int k = params.ring_segment(code, vctrl);
+    return row_freq(code, k) + row_slope(code, k) * (vctrl - params.ring_vctrl[code][k]);
+  endfunction
+
   function automatic real band_freq(input int code, input real vctrl);
     real centre;
-    centre = params.ring_table(code, VMID);
-    return freq_scale * (centre + gain_scale * (params.ring_table(code, vctrl) - centre));
+    centre = table_freq(code, VMID);
+    return freq_scale * (centre + gain_scale * (table_freq(code, vctrl) - centre));
   endfunction
 
   function automatic real settling(input real t);
@@ -93,13 +109,13 @@ module hoarlo_ring (
     real slope;
     k      = params.ring_segment(band_now, vctrl);
     last   = params.ring_points[band_now] - 2;
-    centre = params.ring_table(band_now, VMID);
-    slope  = params.ring_slope(band_now, k);
+    centre = table_freq(band_now, VMID);
+    slope  = row_slope(band_now, k);
     seg_low    = (k == 0) ? -1.0e9 : params.ring_vctrl[band_now][k];
     seg_high   = (k == last) ? 1.0e9 : params.ring_vctrl[band_now][k+1];
     seg_slope  = freq_scale * gain_scale * slope;
     seg_offset = freq_scale * ((1.0 - gain_scale) * centre +
-                 gain_scale * (params.ring_freq[band_now][k] - slope * params.ring_vctrl[band_now][k]));
+                 gain_scale * (row_freq(band_now, k) - slope * params.ring_vctrl[band_now][k]));
     segment    = k;
   endtask
 
@@ -210,8 +226,12 @@ module hoarlo_ring (
     controls();
   end
 
-  always @(freq_scale or gain_scale) begin
+  always @(freq_scale or gain_scale or drift_share) begin
     advance($realtime);
+    if (drift_share != 0.0 && !(params.drift_loaded && drift_share > 0.0 && drift_share <= 1.0)) begin
+      failures++;
+      $error("hoarlo_ring: drift_share %g without a drift table or outside 0 to 1", drift_share);
+    end
     segment = -1;
     -> wake;
   end

@@ -230,6 +230,30 @@ module tb_model_check;
     report(name, compare("frequency", 4.0 / div4_period(64), expected, 1.0e-6 * expected));
   endtask
 
+  function automatic real drift_row_freq(input int code, input real vctrl_row);
+    for (int k = 0; k < params.drift_points[code]; k++)
+      if (near(params.drift_vctrl[code][k], vctrl_row, 1.0e-9)) return params.drift_freq[code][k];
+    $fatal(1, "tb_model_check: band %0d of the drift table has no row at %.3f V", code, vctrl_row);
+  endfunction
+
+  task automatic ring_drift(input string name, input int code, input logic [1:0] tap,
+                            input real vctrl_row, input real share);
+    real expected;
+    if (!params.drift_loaded) begin
+      report(name, "no drift table given (+drift_params=FILE)");
+      return;
+    end
+    band = 5'(code);
+    psel = tap;
+    ring.freq_scale  = 1.0;
+    ring.gain_scale  = 1.0;
+    ring.drift_share = share;
+    #1.0e-6;
+    expected = (1.0 - share) * row_freq(code, vctrl_row) + share * drift_row_freq(code, vctrl_row);
+    report(name, compare("frequency", 4.0 / div4_period(64), expected, 1.0e-6 * expected));
+    ring.drift_share = 0.0;
+  endtask
+
   task automatic check_ring;
     string reason;
     real   period;
@@ -240,6 +264,7 @@ module tb_model_check;
     ring_frequency("ring_band6_high_tap", 6, 2'b10, VMID + 0.35, 1.0, 1.0);
     ring_frequency("ring_freq_scale", 6, 2'b00, VMID, 0.9, 1.0);
     ring_frequency("ring_gain_scale", 6, 2'b10, VMID + 0.35, 1.0, 0.5);
+    ring_drift("ring_drift_share", 6, 2'b10, VMID + 0.35, 0.3);
     ring_frequency("ring_band9_low_tap", 9, 2'b01, VMID - 0.35, 1.0, 1.0);
 
     period = div4_period(64);

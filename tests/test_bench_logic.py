@@ -106,13 +106,27 @@ def model_check(tmp_path_factory):
     return work, program
 
 
-def run_check(model_check, params):
+def run_check(model_check, params, drift=None):
     work, program = model_check
-    return logic.run_logged(["vvp", "-n", str(program), f"+params={params}"], work, "check.log")
+    extra = [] if drift is None else [f"+drift_params={drift}"]
+    return logic.run_logged(["vvp", "-n", str(program), f"+params={params}", *extra], work, "check.log")
 
 
-def test_model_known_answers(model_check):
-    output = run_check(model_check, logic.PARAMS)
+def drift_table(lines, scale=0.95):
+    """The parameter file with every ring frequency scaled, as a ring table of the other temperature end."""
+    rows = []
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["ring"]:
+            line = f"ring {words[1]} {words[2]} {float(words[3]) * scale:.7e}"
+        rows.append(line)
+    return rows
+
+
+def test_model_known_answers(model_check, tmp_path):
+    drift = tmp_path / "drift.params"
+    drift.write_text("\n".join(drift_table(logic.PARAMS.read_text().splitlines())) + "\n")
+    output = run_check(model_check, logic.PARAMS, drift)
     checks = [line for line in output.splitlines() if line.startswith("check ")]
     assert len(checks) >= 15
     assert all(line.endswith(": pass") for line in checks), checks
@@ -143,3 +157,19 @@ def test_faulty_params_stop_the_model(model_check, tmp_path, name):
     with pytest.raises(LogicBenchError):
         run_check(model_check, params)
     assert "hoarlo_params:" in (model_check[0] / "check.log").read_text()
+
+
+def test_model_check_needs_the_drift_table(model_check):
+    output = run_check(model_check, logic.PARAMS)
+    assert "check ring_drift_share: FAIL no drift table given (+drift_params=FILE)" in output.splitlines()
+    assert "model_check.failures = 1" in output.splitlines()
+
+
+def test_drift_table_on_other_rows_stops_the_model(model_check, tmp_path):
+    text = logic.PARAMS.read_text().splitlines()
+    rows = [line for line in text if line.split()[:2] == ["ring", "5"]]
+    drift = tmp_path / "drift.params"
+    drift.write_text("\n".join(drift_table([line for line in text if line != rows[-1]])) + "\n")
+    with pytest.raises(LogicBenchError):
+        run_check(model_check, logic.PARAMS, drift)
+    assert "band 5 has other ring rows" in (model_check[0] / "check.log").read_text()

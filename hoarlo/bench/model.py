@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from hoarlo import modelfit
-from hoarlo.bench import jitter, ngspice
+from hoarlo.bench import jitter, ngspice, temphold
 from hoarlo.bench.loop import receiver_delays
 from hoarlo.bench.ngspice import BenchError
 from hoarlo.bench.spur import varactor_lines
@@ -145,10 +145,13 @@ def band_alters(band, vdd):
     return [f"alter vband{bit} dc={vdd if (band >> bit) & 1 else 0:g}" for bit in range(5)]
 
 
-def ring_deck(setup, vco, name, jobs):
-    """One deck that runs its ring jobs one after the other, each from its own operating point."""
+def ring_deck(setup, vco, name, jobs, temp=None):
+    """One deck that runs its ring jobs one after the other, each from its own operating point.
+
+    A temperature given overrides the header's, on a line after it.
+    """
     lines = [f"hoarlo model {name}", *jitter.supply_lines(setup, f".include {vco}"),
-             *jitter.bias_lines(RING_LOADED), "",
+             *([] if temp is None else [f".temp {temp:g}"]), *jitter.bias_lines(RING_LOADED), "",
              f"vctl vctrl 0 {jobs[0].vctrl:.6f}",
              *jitter.level_lines("band", jobs[0].band, 5, setup.vdd),
              *oscillator_lines(),
@@ -238,7 +241,7 @@ def run_parallel(tasks):
         return [future.result() for future in futures]
 
 
-def run_rings(setup, vco, jobs, prefix, extra=()):
+def run_rings(setup, vco, jobs, prefix, extra=(), temp=None):
     """Ring jobs in WORKERS decks beside the extra tasks; jobs that need it run again.
 
     Returns the (band, vctrl, frequency) points and the results of the extra tasks.
@@ -251,7 +254,7 @@ def run_rings(setup, vco, jobs, prefix, extra=()):
             break
         groups = [pending[index::WORKERS] for index in range(WORKERS)]
         decks = [(f"{prefix}{attempt}{index}", group) for index, group in enumerate(groups) if group]
-        tasks = [lambda name=name, group=group: run_ring_deck(setup, name, ring_deck(setup, vco, name, group))
+        tasks = [lambda name=name, group=group: run_ring_deck(setup, name, ring_deck(setup, vco, name, group, temp))
                  for name, group in decks]
         done = run_parallel(tasks + (list(extra) if attempt == 0 else []))
         if attempt == 0:
@@ -834,6 +837,12 @@ def main(argv=None):
             blocks.pump.update(measure_codes(setup, jitter.Runs(setup, 1), chosen, "chosen"))
         rows = mode_figures(blocks, cold)
         minutes["model"] = cpu_seconds() / 60 - minutes["fit"]
+
+        hold = None
+        if setup.corner in temphold.CORNERS:
+            mark = cpu_seconds()
+            hold = temphold.temperature_hold(setup, blocks)
+            minutes["temp_hold"] = (cpu_seconds() - mark) / 60
     except (BenchError, WaveError, ModelFitError, LoopError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -866,6 +875,12 @@ def main(argv=None):
     for row in rows:
         print(f"pm_deg = {row['loop'].phase_margin_deg:.2f}")
     print(f"assert_failures = {cold.assert_failures + relock.assert_failures}")
+    if hold is not None:
+        for mode in range(MODES):
+            print(f"ring_temp_drift_pct = {hold['drift'][mode] * 100:.3f}")
+        print(f"temp_hold_phase_ps = {max(sweep.phase_ps for sweep in hold['sweeps']):.1f}")
+        print(f"temp_hold_margin_mv = {hold['margin_mv']:.1f}")
+        print(f"temp_hold_ok = {hold['ok']}")
 
     status = 0
     if setup.corner == "typical" and not args.no_jitter:

@@ -23,9 +23,11 @@ The modules are listed in the following table.
 
 **Receiver and bias.** ref_clk rises refrx_delay_s after ref_in falls, because the receiver inverts. ready rises ready_delay_s after pll_en, and falls at once with pll_en.
 
-**Ring.** Each band b has a table of frequency against vctrl, linear between its rows and continued beyond the end rows along the end segments. With the hooks s_f (freq_scale) and s_g (gain_scale),
+**Ring.** Each band b has a table of frequency against vctrl, linear between its rows and continued beyond the end rows along the end segments. With the hooks s_f (freq_scale), s_g (gain_scale) and x (drift_share),
 
-    f(t) = s_f · ( f_b(1.25 V) + s_g · ( f_b(vctrl(t)) - f_b(1.25 V) ) )
+    f(t) = s_f · ( F_b(1.25 V) + s_g · ( F_b(vctrl(t)) - F_b(1.25 V) ) ),   F_b = (1 - x) · f_b + x · f'_b
+
+where f'_b is the band's table at the other end of the temperature range (the drift table). Both tables hold rows at the same vctrl, so F_b is linear between the same rows.
 
 After a band change, the frequency moves linearly from the old band's to the new band's over ring_settle_s. The phase in cycles is the integral of f. Inside one table segment f is linear in vctrl, and the integral follows exactly from the filter's closed form. Across a row of the table, while a band settles, or where f would reach zero, it is integrated by Simpson's rule on steps of at most 1 ns.
 
@@ -55,7 +57,7 @@ The model counts the failures below in dut.assert_failures, and each one prints 
 
 | block | failure |
 |---|---|
-| ring | band code unknown while the ring is enabled |
+| ring | band code unknown while the ring is enabled, or drift_share outside 0 to 1 or without a drift table |
 | pump | icp code unknown, or code 0 (outside the trim range 1 to 63), while the pump is enabled |
 | divide-by-5 to 8 | modulus unknown at the load |
 | top level | lock high more than 3 reference cycles after the phase error has left pfd_window_s 4 times in 8 |
@@ -83,12 +85,15 @@ The parameter file holds one `key value` line for each scalar and '#' comments. 
 
 Two kinds of table rows complete the file. `ring BAND VCTRL FREQ_HZ` gives a point of a band's tuning curve, at least two for each of the 32 bands. `icp CODE UP_A DN_A` gives the up and dn currents of a code, and codes 1, 8, 16, 32 and 63 must be listed. An unknown key, a repeated key or row, a missing key, a value that does not parse and a non-positive filter value or negative delay stop the run with a message naming the line.
 
+A second file, given by `+drift_params=FILE`, holds the ring table at the other end of the temperature range. It is read and checked like the main file, and only its ring rows are used. It must name the same corner and vdda and hold rows at the same vctrl in every band, or the run stops.
+
 The hooks in the following table let a testbench move a block away from its parameters.
 
 | hook | default | effect |
 |---|---|---|
 | dut.ring.freq_scale | 1.0 | scales every ring frequency (temperature drift) |
 | dut.ring.gain_scale | 1.0 | scales the tuning about 1.25 V |
+| dut.ring.drift_share | 0.0 | share of the drift table in the ring table, 0 to 1 (die temperature) |
 | dut.div58.gate_open_delay_s, gate_close_delay_s | 0 | delays of cnt_en's edges into the prescaler gate |
 | dut.cp.deadzone_s | 0 | dead zone of the pump |
 | dut.bias.supply_low | 0 | holds ready low, as a low vdda does |
@@ -112,9 +117,13 @@ The runs are listed in the following table, with their CPU time on the typical e
 
 Every run ends with `assert_failures N`. A run that finds no lock within 6000 reference cycles stops with $fatal.
 
+model/tb_model_temp.sv makes the temperature sweeps of section 7. It is compiled with `-s tb_model_temp` in place of tb_model_run.sv and run as follows, with x = 0 to calibrate at the main file's temperature and 1 at the drift file's.
+
+    vvp -n temp.vvp +params=FILE +drift_params=FILE +from=0|1
+
 ## 6 Known-answer checks
 
-model/tb_model_check.sv drives each block on its own and compares it with an answer worked out from the parameter file, printing `check NAME: pass` or `FAIL` and `model_check.failures = N`. The checks are listed in the following table. tests/test_bench_logic.py runs them on the typical estimate, and also feeds the reader five faulty parameter files, each of which must stop the run.
+model/tb_model_check.sv drives each block on its own and compares it with an answer worked out from the parameter file, printing `check NAME: pass` or `FAIL` and `model_check.failures = N`. The checks are listed in the following table. tests/test_bench_logic.py runs them on the typical estimate with a drift table of 0.95 times its ring rows, and also feeds the reader five faulty parameter files and a drift table that lacks a row, each of which must stop the run.
 
 | check | known answer |
 |---|---|
@@ -124,6 +133,7 @@ model/tb_model_check.sv drives each block on its own and compares it with an ans
 | preset_taps | both plates reach 0.90, 1.60 and 1.25 V |
 | ring_band6_vmid, ring_band6_high_tap, ring_band9_low_tap | 4 over the div4_clk period equals the table row |
 | ring_freq_scale, ring_gain_scale | the row frequencies scaled by 0.9, and the tuning about 1.25 V by 0.5 |
+| ring_drift_share | at drift_share 0.3, 0.7 times the main row plus 0.3 times the drift row; fails when no drift table is given |
 | div4_duty | div4_clk high for half its period |
 | divide_5_to_8 | fb_clk period of 5 to 8 div4_clk periods, high for 3 |
 | prescaler_count | 21 gated edges leave 5 in the 4-bit count, and cnt_clr clears it |
