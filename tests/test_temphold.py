@@ -155,3 +155,26 @@ def test_deck_logs_must_state_the_override(tmp_path):
         temphold.check_temperature(tmp_path, "vmid", 0.0)
     with pytest.raises(BenchError):
         temphold.check_temperature(tmp_path, "shape", 0.0)
+
+
+def test_shifted_rows_slide_the_table_along_vctrl():
+    rows = [(0, 0.5, 1.0e9), (0, 1.0, 2.0e9), (0, 1.5, 3.0e9), (1, 0.5, 4.0e9), (1, 1.5, 5.0e9)]
+    up = dict(((band, vctrl), f) for band, vctrl, f in temphold.shifted_rows(rows, 0.25))
+    assert up[(0, 0.5)] == pytest.approx(1.0e9)
+    assert up[(0, 1.0)] == pytest.approx(1.5e9)
+    assert up[(0, 1.5)] == pytest.approx(2.5e9)
+    assert up[(1, 1.5)] == pytest.approx(4.75e9)
+    down = dict(((band, vctrl), f) for band, vctrl, f in temphold.shifted_rows(rows, -0.25))
+    assert down[(0, 0.5)] == pytest.approx(1.5e9)
+    assert down[(0, 1.5)] == pytest.approx(3.0e9)
+    assert temphold.shifted_rows(rows, 0.0) == sorted(rows)
+
+
+def test_lost_temperature_both_ways():
+    lost = sweep(lost=0.169)
+    assert temphold.lost_temp(lost, (0.0, 105.0)) == pytest.approx(17.745)
+    assert temphold.lost_temp(lost, (105.0, 0.0)) == pytest.approx(87.255)
+    assert temphold.lost_temp(sweep(), (0.0, 105.0)) is None
+    assert temphold.state(lost, (0.0, 105.0)) == "lock lost at 17.7 C"
+    assert temphold.state(sweep(lol=1), (0.0, 105.0)) == "lol set"
+    assert temphold.state(sweep(), (0.0, 105.0)) == "held"

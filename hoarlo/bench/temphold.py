@@ -2,6 +2,7 @@
 # temphold.py   Lock held across the die temperature range
 # ============================================================================
 
+import argparse
 import math
 import os
 import re
@@ -11,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+import numpy as np
 from scipy import optimize
 
 from hoarlo import modelfit
@@ -26,6 +28,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CORNERS      = ("slow", "fast")
 TEMP_LOW     = 0.0
 TEMP_HIGH    = 105.0
+TEMP_MID     = 52.5         # a tracking tap's trial is anchored here
 DRIFT_GUESS  = -4.5e-4      # per K, band 6 of the rppd ring (note on the ring's drift)
 WINDOW_EDGE  = 0.5          # V, window of vctrl from either rail
 FOLDER       = "temphold"
@@ -221,6 +224,13 @@ def hold_figures(sweeps, vdda):
     return int(held), min(margins)
 
 
+def lost_temp(sweep, temps):
+    """Die temperature where lock fell, from the drift share (0 at temps[0], 1 at temps[1])."""
+    if sweep.lost < 0:
+        return None
+    return temps[0] + sweep.lost * (temps[1] - temps[0])
+
+
 def far_point(curve, band, mode):
     """vctrl where band reaches the mode's frequency on curve, or None beyond the fitted span."""
     target = modelfit.divide(mode) * modelfit.F_REF
@@ -251,6 +261,12 @@ def tap_drift(sweep, curves, temps):
     return -(finish - begin) * (TEMP_HIGH - TEMP_LOW) / (temps[end] - temps[start])
 
 
+def state(sweep, temps):
+    if sweep.lost >= 0:
+        return f"lock lost at {lost_temp(sweep, temps):.1f} C"
+    return "held" if sweep.held else "lol set"
+
+
 def temperature_hold(setup, blocks):
     """Fit the ring at the other end, run the sweeps both ways; return the printed figures."""
     own_temp = corner_temp()
@@ -271,7 +287,7 @@ def temperature_hold(setup, blocks):
         drift = tap_drift(sweep, curves, temps)
         print(f"# temperature hold mode {sweep.mode} from {start:g} C: band {sweep.band}, code {sweep.icp}, "
               f"vctrl {sweep.lock_v:.4f} to {sweep.end_v:.4f} V (range {sweep.min_v:.4f} to "
-              f"{sweep.max_v:.4f}), {'held' if sweep.held else f'lost at share {sweep.lost:.3f}'}, "
+              f"{sweep.max_v:.4f}), {state(sweep, temps)}, "
               f"lol {sweep.lol}, phase error up to {sweep.phase_ps:.1f} ps, margin "
               f"{margin(sweep, setup.vdda) * 1e3:.1f} mV, tap drift to cancel "
               + ("beyond the fitted span" if drift is None else f"{drift * 1e3:+.0f} mV over 0 to 105 C"),
@@ -284,3 +300,73 @@ def temperature_hold(setup, blocks):
         cold, hot = (at[0], at[1]) if temps[0] < temps[1] else (at[1], at[0])
         drifts[mode] = (hot - cold) / cold
     return {"ok": ok, "margin_mv": least * 1e3, "sweeps": sweeps, "drift": drifts}
+
+
+# ----------------------------------------------------------------------------
+# Trial of a varactor tap that follows the die temperature
+# ----------------------------------------------------------------------------
+
+def shifted_rows(rows, delta):
+    """Ring rows of a tap moved by delta: each band's table slid delta along vctrl.
+
+    The varactors see vctrl less the tap, so a tap higher by delta needs
+    vctrl higher by delta for the same frequency. Beyond the end rows the
+    table is held at the end value, where the varactors are at the end of
+    their range.
+    """
+    bands = {}
+    for band, vctrl, frequency in rows:
+        bands.setdefault(band, []).append((vctrl, frequency))
+    shifted = []
+    for band, points in sorted(bands.items()):
+        vctrl, frequency = (np.array(column) for column in zip(*sorted(points)))
+        moved = np.interp(vctrl - delta, vctrl, frequency)
+        shifted += [(band, float(v), float(f)) for v, f in zip(vctrl, moved)]
+    return shifted
+
+
+def tap_trial(work, own, other, temps, drift):
+    """Sweeps both ways with the tap moving drift V from 0 to 105 C, at its present value at TEMP_MID."""
+    work.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for source, temp in zip((own, other), temps):
+        params = modelfit.read_params(source)
+        delta = drift * (temp - TEMP_MID) / (TEMP_HIGH - TEMP_LOW)
+        params = replace(params, ring=shifted_rows(params.ring, delta))
+        path = work / f"tap{drift * 1e3:+.0f}mV_{temp:g}C.params"
+        modelfit.write_params(path, params, [f"{source.name} with the varactor tap {delta * 1e3:+.1f} mV "
+                                             f"off its value at {TEMP_MID:g} C"])
+        paths.append(path)
+    program = compile_sweep(work)
+    return [sweep for start in (0, 1) for sweep in run_sweep(work, program, *paths, start)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hoarlo.bench.temphold",
+                                     description="temperature hold with a varactor tap that follows the die")
+    parser.add_argument("own", type=Path, help="parameter file of the corner's own temperature")
+    parser.add_argument("other", type=Path, help="parameter file of the other end")
+    parser.add_argument("--temps", type=float, nargs=2, required=True, help="temperatures of both files (C)")
+    parser.add_argument("--drift", type=float, nargs="+", required=True,
+                        help="tap change from 0 to 105 C (V), one trial each")
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+    try:
+        vdda = modelfit.read_params(args.own).scalars["vdda"]
+        for drift in args.drift:
+            sweeps = tap_trial(args.out / f"tap{drift * 1e3:+.0f}mV", args.own, args.other, args.temps, drift)
+            ok, least = hold_figures(sweeps, vdda)
+            for sweep in sweeps:
+                print(f"# tap {drift * 1e3:+.0f} mV, mode {sweep.mode} from "
+                      f"{args.temps[int(sweep.start)]:g} C: band {sweep.band}, vctrl {sweep.lock_v:.4f} to "
+                      f"{sweep.end_v:.4f} V, {state(sweep, args.temps)}, "
+                      f"margin {margin(sweep, vdda) * 1e3:.1f} mV")
+            print(f"tap_drift_mv = {drift * 1e3:.0f}, temp_hold_ok = {ok}, temp_hold_margin_mv = {least * 1e3:.1f}")
+    except (BenchError, ModelFitError, OSError) as error:
+        print(f"temperature hold trial failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -139,3 +139,33 @@ model/tb_model_check.sv drives each block on its own and compares it with an ans
 | prescaler_count | 21 gated edges leave 5 in the 4-bit count, and cnt_clr clears it |
 | pfd_reference_ahead, pfd_feedback_ahead | pulse widths of the lead plus pfd_reset_s, phase error of -1 and +0.2 ns, pfd_wide set only for the 1 ns error |
 | pfd_guard | a second fb_clk edge with dn set clears dn after one fb_clk period, and the next reference edge sets no up |
+
+## 7 Temperature hold
+
+The ring slows as the die warms, so a loop calibrated at one end of 0 to 105 °C must follow the drift with vctrl alone until it is calibrated again. The slow and fast corners lie at the ends of the range (105 °C and 0 °C), and at those two corners the model bench fits the ring a second time at the other end. The ring decks are the same, with the corner's header, supplies and models and a `.temp` line after the header, for every band at vmid and for the corner's whole bands at every point. A whole band is the band nearest a mode's frequency at vmid at the corner's own temperature, measured at eight points from 0.5 V to vdda - 0.5 V. The bench stops unless ngspice ran each analysis of those decks at the override. The pump, filter and delays keep their fit at the corner's own temperature, so the two parameter files differ only in their ring tables. As in the fit at the corner's own temperature, a band that is not whole takes the vctrl term of its period from the nearest whole bands, at both ends. The bands calibrated at the other end are of that kind, so their sweeps rest on that interpolation.
+
+model/tb_model_temp.sv then starts each mode from reset with drift_share at 0 or 1, which calibrates the loop at that end. It waits 200 reference cycles in lock, moves drift_share to the other end in 10000 equal steps, one each reference cycle, and holds 500 more cycles. A sweep holds when lock is high at every reference edge, the sticky lol bit stays clear and vctrl stays inside 0.5 V to vdda - 0.5 V. A sweep ends at the first reference edge that finds lock low, because the filter then runs to a rail.
+
+The sweep crosses 105 K in 100 µs, about 1 K/µs. A die warms far more slowly. Silicon under a heat flux of 100 W/cm² warms by about 0.7 K in 100 µs (diffusivity 0.88 cm²/s, heat capacity 1.63 J/(cm³·K)), and a packaged die follows its ambient over seconds. In a type-2 loop a steady frequency ramp leaves a phase error that grows with the ramp rate, while vctrl follows the static tuning curve at any rate the loop tracks, so the fast sweep is the harder case and gives the same vctrl range.
+
+The bench prints the figures in the following table, and a comment line for each sweep.
+
+| figure | meaning |
+|---|---|
+| temp_hold_ok | 1 when all eight sweeps (four modes, calibrated at either end) held |
+| temp_hold_margin_mv | least distance of vctrl from the window's edges over the sweeps, up to the loss of lock where lock fell |
+| temp_hold_phase_ps | largest phase error over the sweeps |
+| ring_temp_drift_pct | change from 0 to 105 °C of each mode's band at vmid, modes 0 to 3 |
+
+The results of `signoff sim signoff/hoarlo.toml model --corner CORNER` (2026-12-21, model fitted to the schematic) are listed in the following table. The hold is not met. The sweeps that lost lock asked their band for a frequency beyond the end of its tuning at the far temperature (note Lock lost across the temperature range).
+
+| corner | calibrated at | held | least margin | largest phase error while held |
+|---|---|---|---|---|
+| slow | 105 °C | modes 0 to 3 | 329 mV | 36 ps |
+| slow | 0 °C | mode 1 (0, 2 and 3 lost lock at 71, 48 and 54 °C) | 90 mV | 19 ps |
+| fast | 0 °C | modes 0 to 3 | 461 mV | 10 ps |
+| fast | 105 °C | modes 0, 1 and 3 (2 lost lock at 18 °C) | 170 mV | 38 ps |
+
+The bands of modes 0 to 3 move by -3.94, -4.41, -5.02 and -5.70% from 0 to 105 °C at slow and by -3.47 to -4.43% at fast (ring_temp_drift_pct). The hold adds 7.8 CPU minutes at slow and 13.6 at fast to the bench, whose time-out is now 60 minutes (note Model bench time with the temperature hold).
+
+`python3 -m hoarlo.bench.temphold OWN OTHER --temps T1 T2 --drift D ... --out FOLDER` repeats the sweeps on a bench run's two parameter files, with both ring tables slid along vctrl as if the varactor tap changed by D from 0 to 105 °C and kept its present value at 52.5 °C. The varactors see vctrl less the tap, so the slide is exact for the varactors, while the band's highest frequency stays where it is.
