@@ -24,7 +24,7 @@ Each failed sweep asks its band for a frequency beyond the end of the band's tun
 | slow | 3 | 105 °C | at most 3.128 GHz | 3.2 GHz |
 | fast | 13 | 0 °C | at least 2.818 GHz | 2.8 GHz |
 
-The failed bands were calibrated at the other end and are not whole bands, so their vctrl term comes from the nearest whole bands (bands 14 alone for band 15, 4 and 8 for band 6, 1 and 4 for band 3, 11 and 15 for band 13), while their vmid points are measured at both ends. An RC ring's period takes the same varactor term in every band, so the reaches above should hold to well under the 1.2% by which band 15 falls short. The bands move by 3.9 to 5.7% from 0 to 105 °C at slow and 3.5 to 4.4% at fast (ring_temp_drift_pct, at vmid). A band offers only about 4 to 5% of tuning from vmid to its flat end, and the calibration may leave the lock point up to half a band step from vmid, on the side that the drift then uses. Calibrated at the other end, the same corners held every mode, with the lock points moving 0.31 to 0.38 V the other way.
+The failed bands were calibrated at the other end and are not whole bands, so their vctrl term comes from the nearest whole bands (bands 14 alone for band 15, 4 and 8 for band 6, 1 and 4 for band 3, 11 and 15 for band 13), while their vmid points are measured at both ends. The reaches above rest on that interpolation, and no run with these bands whole at both ends was made. The bands move by 3.9 to 5.7% from 0 to 105 °C at slow and 3.5 to 4.4% at fast (ring_temp_drift_pct, at vmid). A band offers only about 4 to 5% of tuning from vmid to its flat end, and the calibration may leave the lock point up to half a band step from vmid, on the side that the drift then uses. Calibrated at the other end, the same corners held every mode, with the lock points moving 0.31 to 0.38 V the other way.
 
 ## 3 Fix
 
