@@ -23,9 +23,11 @@ The modules are listed in the following table.
 
 **Receiver and bias.** ref_clk rises refrx_delay_s after ref_in falls, because the receiver inverts. ready rises ready_delay_s after pll_en, and falls at once with pll_en.
 
-**Ring.** Each band b has a table of frequency against vctrl, linear between its rows and continued beyond the end rows along the end segments. With the hooks s_f (freq_scale) and s_g (gain_scale),
+**Ring.** Each band b has a table of frequency against vctrl, linear between its rows and continued beyond the end rows along the end segments. With the hooks s_f (freq_scale), s_g (gain_scale) and x (drift_share),
 
-    f(t) = s_f · ( f_b(1.25 V) + s_g · ( f_b(vctrl(t)) - f_b(1.25 V) ) )
+    f(t) = s_f · ( F_b(1.25 V) + s_g · ( F_b(vctrl(t)) - F_b(1.25 V) ) ),   F_b = (1 - x) · f_b + x · f'_b
+
+where f'_b is the band's table at the other end of the temperature range (the drift table). Both tables hold rows at the same vctrl, so F_b is linear between the same rows.
 
 After a band change, the frequency moves linearly from the old band's to the new band's over ring_settle_s. The phase in cycles is the integral of f. Inside one table segment f is linear in vctrl, and the integral follows exactly from the filter's closed form. Across a row of the table, while a band settles, or where f would reach zero, it is integrated by Simpson's rule on steps of at most 1 ns.
 
@@ -55,7 +57,7 @@ The model counts the failures below in dut.assert_failures, and each one prints 
 
 | block | failure |
 |---|---|
-| ring | band code unknown while the ring is enabled |
+| ring | band code unknown while the ring is enabled, or drift_share outside 0 to 1 or without a drift table |
 | pump | icp code unknown, or code 0 (outside the trim range 1 to 63), while the pump is enabled |
 | divide-by-5 to 8 | modulus unknown at the load |
 | top level | lock high more than 3 reference cycles after the phase error has left pfd_window_s 4 times in 8 |
@@ -83,12 +85,15 @@ The parameter file holds one `key value` line for each scalar and '#' comments. 
 
 Two kinds of table rows complete the file. `ring BAND VCTRL FREQ_HZ` gives a point of a band's tuning curve, at least two for each of the 32 bands. `icp CODE UP_A DN_A` gives the up and dn currents of a code, and codes 1, 8, 16, 32 and 63 must be listed. An unknown key, a repeated key or row, a missing key, a value that does not parse and a non-positive filter value or negative delay stop the run with a message naming the line.
 
+A second file, given by `+drift_params=FILE`, holds the ring table at the other end of the temperature range. It is read and checked like the main file, and only its ring rows are used. It must name the same corner and vdda and hold rows at the same vctrl in every band, or the run stops.
+
 The hooks in the following table let a testbench move a block away from its parameters.
 
 | hook | default | effect |
 |---|---|---|
 | dut.ring.freq_scale | 1.0 | scales every ring frequency (temperature drift) |
 | dut.ring.gain_scale | 1.0 | scales the tuning about 1.25 V |
+| dut.ring.drift_share | 0.0 | share of the drift table in the ring table, 0 to 1 (die temperature) |
 | dut.div58.gate_open_delay_s, gate_close_delay_s | 0 | delays of cnt_en's edges into the prescaler gate |
 | dut.cp.deadzone_s | 0 | dead zone of the pump |
 | dut.bias.supply_low | 0 | holds ready low, as a low vdda does |
@@ -112,9 +117,13 @@ The runs are listed in the following table, with their CPU time on the typical e
 
 Every run ends with `assert_failures N`. A run that finds no lock within 6000 reference cycles stops with $fatal.
 
+model/tb_model_temp.sv makes the temperature sweeps of section 7. It is compiled with `-s tb_model_temp` in place of tb_model_run.sv and run as follows, with x = 0 to calibrate at the main file's temperature and 1 at the drift file's.
+
+    vvp -n temp.vvp +params=FILE +drift_params=FILE +from=0|1
+
 ## 6 Known-answer checks
 
-model/tb_model_check.sv drives each block on its own and compares it with an answer worked out from the parameter file, printing `check NAME: pass` or `FAIL` and `model_check.failures = N`. The checks are listed in the following table. tests/test_bench_logic.py runs them on the typical estimate, and also feeds the reader five faulty parameter files, each of which must stop the run.
+model/tb_model_check.sv drives each block on its own and compares it with an answer worked out from the parameter file, printing `check NAME: pass` or `FAIL` and `model_check.failures = N`. The checks are listed in the following table. tests/test_bench_logic.py runs them on the typical estimate with a drift table of 0.95 times its ring rows, and also feeds the reader five faulty parameter files and a drift table that lacks a row, each of which must stop the run.
 
 | check | known answer |
 |---|---|
@@ -124,8 +133,39 @@ model/tb_model_check.sv drives each block on its own and compares it with an ans
 | preset_taps | both plates reach 0.90, 1.60 and 1.25 V |
 | ring_band6_vmid, ring_band6_high_tap, ring_band9_low_tap | 4 over the div4_clk period equals the table row |
 | ring_freq_scale, ring_gain_scale | the row frequencies scaled by 0.9, and the tuning about 1.25 V by 0.5 |
+| ring_drift_share | at drift_share 0.3, 0.7 times the main row plus 0.3 times the drift row; fails when no drift table is given |
 | div4_duty | div4_clk high for half its period |
 | divide_5_to_8 | fb_clk period of 5 to 8 div4_clk periods, high for 3 |
 | prescaler_count | 21 gated edges leave 5 in the 4-bit count, and cnt_clr clears it |
 | pfd_reference_ahead, pfd_feedback_ahead | pulse widths of the lead plus pfd_reset_s, phase error of -1 and +0.2 ns, pfd_wide set only for the 1 ns error |
 | pfd_guard | a second fb_clk edge with dn set clears dn after one fb_clk period, and the next reference edge sets no up |
+
+## 7 Temperature hold
+
+The ring slows as the die warms, so a loop calibrated at one end of 0 to 105 °C must follow the drift with vctrl alone until it is calibrated again. The slow and fast corners lie at the ends of the range (105 °C and 0 °C), and at those two corners the model bench fits the ring a second time at the other end. The ring decks are the same, with the corner's header, supplies and models and a `.temp` line after the header, for every band at vmid and for the corner's whole bands at every point. A whole band is the band nearest a mode's frequency at vmid at the corner's own temperature, measured at eight points from 0.5 V to vdda - 0.5 V. The bench stops unless ngspice ran each analysis of those decks at the override. The pump, filter and delays keep their fit at the corner's own temperature, so the two parameter files differ only in their ring tables. As in the fit at the corner's own temperature, a band that is not whole takes the vctrl term of its period from the nearest whole bands, at both ends. The bands calibrated at the other end are of that kind, so their sweeps rest on that interpolation.
+
+model/tb_model_temp.sv then starts each mode from reset with drift_share at 0 or 1, which calibrates the loop at that end. It waits 200 reference cycles in lock, moves drift_share to the other end in 10000 equal steps, one each reference cycle, and holds 500 more cycles. A sweep holds when lock is high at every reference edge, the sticky lol bit stays clear and vctrl stays inside 0.5 V to vdda - 0.5 V. A sweep ends at the first reference edge that finds lock low, because the filter then runs to a rail.
+
+The sweep crosses 105 K in 100 µs, about 1 K/µs. A die warms far more slowly. Silicon under a heat flux of 100 W/cm² warms by about 0.7 K in 100 µs (diffusivity 0.88 cm²/s, heat capacity 1.63 J/(cm³·K)), and a packaged die follows its ambient over seconds. In a type-2 loop a steady frequency ramp leaves a phase error that grows with the ramp rate, while vctrl follows the static tuning curve at any rate the loop tracks, so the fast sweep is the harder case and gives the same vctrl range.
+
+The bench prints the figures in the following table, and a comment line for each sweep.
+
+| figure | meaning |
+|---|---|
+| temp_hold_ok | 1 when all eight sweeps (four modes, calibrated at either end) held |
+| temp_hold_margin_mv | least distance of vctrl from the window's edges over the sweeps, up to the loss of lock where lock fell |
+| temp_hold_phase_ps | largest phase error over the sweeps |
+| ring_temp_drift_pct | change from 0 to 105 °C of each mode's band at vmid, modes 0 to 3 |
+
+The results of `signoff sim signoff/hoarlo.toml model --corner CORNER` (2026-12-21, model fitted to the schematic) are listed in the following table. The hold is not met. The sweeps that lost lock asked their band for a frequency beyond the end of its tuning at the far temperature (note Lock lost across the temperature range).
+
+| corner | calibrated at | held | least margin | largest phase error while held |
+|---|---|---|---|---|
+| slow | 105 °C | modes 0 to 3 | 329 mV | 36 ps |
+| slow | 0 °C | mode 1 (0, 2 and 3 lost lock at 71, 48 and 54 °C) | 90 mV | 19 ps |
+| fast | 0 °C | modes 0 to 3 | 461 mV | 10 ps |
+| fast | 105 °C | modes 0, 1 and 3 (2 lost lock at 18 °C) | 170 mV | 38 ps |
+
+The bands of modes 0 to 3 move by -3.94, -4.41, -5.02 and -5.70% from 0 to 105 °C at slow and by -3.47 to -4.43% at fast (ring_temp_drift_pct). The hold adds 7.8 CPU minutes at slow and 13.6 at fast to the bench, whose time-out is now 60 minutes (note Model bench time with the temperature hold).
+
+`python3 -m hoarlo.bench.temphold OWN OTHER --temps T1 T2 --drift D ... --out FOLDER` repeats the sweeps on a bench run's two parameter files, with both ring tables slid along vctrl as if the varactor tap changed by D from 0 to 105 °C and kept its present value at 52.5 °C. The varactors see vctrl less the tap, so the slide is exact for the varactors, while the band's highest frequency stays where it is.
