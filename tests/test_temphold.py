@@ -131,8 +131,8 @@ def test_tap_drift_known_answer_both_ways():
 
 
 def test_model_ring_deck_takes_a_temperature(tmp_path):
-    from hoarlo.bench import jitter, model
-    setup = jitter.Setup("slow", 1.14, 2.375, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    from hoarlo.bench import model, ngspice
+    setup = ngspice.Setup("slow", 1.14, 2.375, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     job = model.RingJob("vmid00", 0, 1.25, 3.0e9, 3.6e9)
     plain = model.ring_deck(setup, tmp_path / "vco.spice", "deck", [job])
     cold = model.ring_deck(setup, tmp_path / "vco.spice", "deck", [job], 0.0)
