@@ -10,6 +10,7 @@ from hoarlo import modelfit
 from hoarlo.bench import jitter, model
 from hoarlo.bench.ngspice import BenchError
 from hoarlo.modelfit import ModelFitError
+from hoarlo.waves import WaveError
 
 CHAIN_NODES = ("vcop", "vcon", "divp", "divn", "div2p", "div2n", "div4p", "div4n")
 
@@ -22,7 +23,7 @@ class Measured:
     ring: tuple          # (vctrl, frequency) points of the band
     lock_vctrl: float
     receiver: float
-    divider: float
+    divider: float | BenchError   # the reason, where the run gave no delay
 
 
 # ----------------------------------------------------------------------------
@@ -30,17 +31,25 @@ class Measured:
 # ----------------------------------------------------------------------------
 
 def divider_delay(time, columns, vdd, name):
-    """Ring crossing to fb_clk through the whole divider, from a transistor loop run's vectors."""
-    renamed = {}
-    for node in CHAIN_NODES:
-        if f"v(xpll.{node})" not in columns:
-            raise BenchError(f"{name} wrote no vector v(xpll.{node})")
-        renamed[f"v({node})"] = columns[f"v(xpll.{node})"]
-    for node in ("v(div4_clk)", "v(fb_clk)"):
-        if node not in columns:
-            raise BenchError(f"{name} wrote no vector {node}")
-        renamed[node] = columns[node]
-    return model.chain_delay(time, renamed, vdd, name) + model.retime_delay(time, renamed, vdd, name)
+    """Ring crossing to fb_clk through the whole divider, from a transistor loop run's vectors.
+
+    A run whose edges cannot be traced gives the BenchError in place of the
+    delay, so that the run's own figures stand and only the model's fit fails.
+    """
+    try:
+        renamed = {}
+        for node in CHAIN_NODES:
+            if f"v(xpll.{node})" not in columns:
+                raise BenchError(f"{name} wrote no vector v(xpll.{node})")
+            renamed[f"v({node})"] = columns[f"v(xpll.{node})"]
+        for node in ("v(div4_clk)", "v(fb_clk)"):
+            if node not in columns:
+                raise BenchError(f"{name} wrote no vector {node}")
+            renamed[node] = columns[node]
+        return (model.chain_delay(time, renamed, vdd, name)
+                + model.retime_delay(time, renamed, vdd, name))
+    except (BenchError, WaveError, ValueError) as error:
+        return BenchError(f"divider delay from {name}: {error}")
 
 
 # ----------------------------------------------------------------------------
@@ -72,6 +81,8 @@ def pump_rows(icp, currents):
 
 def fit(setup, measured, folder="model"):
     """Parameter file and compiled model at setup's corner; only the pump, filter and reset are measured here."""
+    if isinstance(measured.divider, Exception):
+        raise measured.divider
     work = Path(setup.work) / folder
     work.mkdir(parents=True, exist_ok=True)
     own = jitter.Setup(setup.corner, setup.vdd, setup.vdda, Path(setup.header), Path(setup.netlist), work)
