@@ -181,3 +181,17 @@ def test_settling_aid_pushes_with_vdda_against_its_gain():
     assert law["vsupply"] == 2.5
     assert law["kpush"] == pytest.approx(-0.70 * 520e6)
     assert law["fzero"] == pytest.approx((3.2e9 + 520e6 * (1.25 - 1.345)) * (1 + 6 * 0.053))
+
+
+def test_divider_delay_known_answer_from_loop_vectors():
+    from tests.test_model_fit import chain_columns, square
+
+    period = 1 / 3.2e9
+    time = np.arange(0, 24e-9, 1e-12)
+    stages = [25e-12, 60e-12, 80e-12, 150e-12]
+    retime = 0.3e-9
+    columns = {key.replace("v(", "v(xpll.") if key != "v(div4_clk)" else key: value
+               for key, value in chain_columns(time, stages, period).items()}
+    columns["v(fb_clk)"] = square(time, 32 * period, 0.1e-9 + sum(stages) + retime)
+    delay = loopmodel.divider_delay(time, columns, 1.2, "short_loop")
+    assert delay == pytest.approx(sum(stages) + retime, abs=3e-12)
