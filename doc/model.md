@@ -129,3 +129,22 @@ model/tb_model_check.sv drives each block on its own and compares it with an ans
 | prescaler_count | 21 gated edges leave 5 in the 4-bit count, and cnt_clr clears it |
 | pfd_reference_ahead, pfd_feedback_ahead | pulse widths of the lead plus pfd_reset_s, phase error of -1 and +0.2 ns, pfd_wide set only for the 1 ns error |
 | pfd_guard | a second fb_clk edge with dn set clears dn after one fb_clk period, and the next reference edge sets no up |
+
+## 7 Comparison with the transistor loop
+
+The loop bench fits the model at its own corner and compares its response to the 0.5 ns reference step with that of the short run, the ten reference cycles on transistors that start in lock. The model runs the step run of section 5 with the short run's band and pump code held (+band and +icp), and nothing is taken from another bench or from an earlier run. The bench measures only what it does not already have, through the model bench's own fit functions, as listed in the following table.
+
+| parameter | source in the loop bench |
+|---|---|
+| ring table of the short run's band | the two gain probes of the oscillator fit (vctrl 50 mV either side of the guessed lock point) |
+| ring table of every other band | scaled from that band by 1 + 0.053 · band, not measured and not used by the run |
+| pump current of the short run's code | the model bench's pump deck, at vmid |
+| pump currents of codes 1, 8, 16, 32 and 63 | scaled from that code, not measured and not used by the run |
+| filter R, C1 and C2 | the model bench's filter deck, at the short run's vctrl |
+| pfd_reset_s | the detector deck of the jitter estimate |
+| refrx_delay_s | the short run's lock probe |
+| div_delay_s | the short run's own waveforms, ring to div4_clk and div4_clk to fb_clk |
+
+Each response is the phase error (fb_clk less ref_clk) of the ten cycles after the step, less that of the last cycle before it. Cycle 1 is the first reference edge that the step has moved, in both runs. loop.step_error_pct is the largest difference between the model's and the short run's responses over the ten cycles, in percent of the step, and the model_agreement limit is 20%. The same figure between the short run and the settling run on the phase-domain aid is printed as short_correction_error_pct. It checks the size of the transistor loop's correction against the aid's prediction, and the loop bench's verdict loop.locked requires it to be at most 20%.
+
+The short run also prints the ring's frequency drift before the step (short_ring_drift_mhz), as the frequency over the last window before the step less that over the window before it. Each window is 10 ns long, or half the time from 2 ns after the ring's kick to the step when that is shorter (short_drift_window_ns). The drift comes from the ring's tail bias, which settles only after the ring starts.
