@@ -148,3 +148,20 @@ The loop bench fits the model at its own corner and compares its response to the
 Each response is the phase error (fb_clk less ref_clk) of the ten cycles after the step, less that of the last cycle before it. Cycle 1 is the first reference edge that the step has moved, in both runs. loop.step_error_pct is the largest difference between the model's and the short run's responses over the ten cycles, in percent of the step, and the model_agreement limit is 20%. The same figure between the short run and the settling run on the phase-domain aid is printed as short_correction_error_pct. It checks the size of the transistor loop's correction against the aid's prediction, and the loop bench's verdict loop.locked requires it to be at most 20%.
 
 The short run also prints the ring's frequency drift before the step (short_ring_drift_mhz), as the frequency over the last window before the step less that over the window before it. Each window is 10 ns long, or half the time from 2 ns after the ring's kick to the step when that is shorter (short_drift_window_ns). The drift comes from the ring's tail bias, which settles only after the ring starts.
+
+The loop bench at typical gave the responses in the following table (bench loop, typical, 2026-12-21, schematic, model fitted in the same run). The model was fitted with band 6, pump code 14 (59.02 µA up, 58.30 µA dn), 518.9 MHz/V, R 12.06 kΩ, C1 30.74 pF, C2 2.749 pF, reset 485 ps, receiver 259 ps and divider 679 ps.
+
+| cycle | model | settling aid | short run (transistors) |
+|---|---|---|---|
+| 1 | -500.0 ps | -506.0 ps | -506.1 ps |
+| 2 | -486.3 ps | -491.2 ps | -488.9 ps |
+| 3 | -461.6 ps | -464.5 ps | -457.0 ps |
+| 4 | -429.2 ps | -430.3 ps | -416.5 ps |
+| 5 | -391.9 ps | -389.9 ps | -370.8 ps |
+| 6 | -351.8 ps | -348.2 ps | -322.3 ps |
+| 7 | -310.5 ps | -304.6 ps | -273.2 ps |
+| 8 | -269.5 ps | -262.1 ps | -224.7 ps |
+| 9 | -229.5 ps | -220.9 ps | -178.0 ps |
+| 10 | -191.2 ps | -181.1 ps | -133.7 ps |
+
+loop.step_error_pct was 11.52% (57.5 ps at cycle 10) and short_correction_error_pct 9.49% (47.4 ps at cycle 10), with loop.locked = 1. The ring fell by 3.05 MHz between the last two 10 ns windows before the step (3.19871 GHz over the last one), so the transistor loop corrects faster than the model and the aid partly because the ring drifts (Ring drift at the start of the short run). The model part took 0.87 of the run's 60.8 CPU minutes. The bench was not run at slow and fast with the comparison.
