@@ -164,4 +164,4 @@ The loop bench at typical gave the responses in the following table (bench loop,
 | 9 | -229.5 ps | -220.9 ps | -178.0 ps |
 | 10 | -191.2 ps | -181.1 ps | -133.7 ps |
 
-loop.step_error_pct was 11.52% (57.5 ps at cycle 10) and short_correction_error_pct 9.49% (47.4 ps at cycle 10), with loop.locked = 1. The ring fell by 3.05 MHz between the last two 10 ns windows before the step (3.19871 GHz over the last one), so the transistor loop corrects faster than the model and the aid partly because the ring drifts (Ring drift at the start of the short run). The model part took 0.87 of the run's 60.8 CPU minutes. The bench was not run at slow and fast with the comparison.
+loop.step_error_pct was 11.52% (57.5 ps at cycle 10) and short_correction_error_pct 9.49% (47.4 ps at cycle 10), with loop.locked = 1. The ring fell by 3.05 MHz between the last two 10 ns windows before the step (3.19871 GHz over the last one), so the transistor loop corrects faster than the model and the aid partly because the ring drifts (Ring drift at the start of the short run). The model part took 0.87 of the run's 60.8 CPU minutes. A run at slow was stopped before its short run, and fast was not run, so the comparison has no figures at those corners yet.
