@@ -21,31 +21,36 @@ To keep the pump inside its vdda budget at the fast corner, the extra sink of th
 
 ## 2 Results
 
-The cp bench sweeps vctrl from 0.5 V to vdda - 0.5 V with one side on at a time at code 25, and with both sides on at code 12. The match is up less dn over their mean, read every 125 mV. The results of the cp bench on 2026-12-21 (schematic, runs cp_typical, cp_slow and cp_fast2) are listed in the following table, with the pump before the change in parentheses.
+The cp bench sweeps vctrl from 0.5 V to vdda - 0.5 V with one side on at a time at code 25, and with both sides on at code 12. The match is up less dn over their mean, read every 125 mV. The results of the cp bench on 2026-12-21 (schematic, runs cp_typical2, cp_slow2 and cp_fast3) are listed in the following table, with the pump before the change in parentheses.
 
 | figure | typical | slow | fast | target |
 |---|---|---|---|---|
-| match_pct, worst of codes 12 and 25 | 0.17 | 0.28 | FAST_MATCH | within ±5 |
-| match_25_pct | 0.17 | 0.28 | FAST_M25 | |
-| match_12_pct | 0.07 | 0.04 | FAST_M12 | |
-| icp_match_pct, vmid ± 0.3 V | 0.001 (1.13) | 0.005 (1.07) | FAST_IMP (1.31) | |
-| icp_match_window_pct, five points | 0.17 (1.83) | 0.28 (3.94) | FAST_IMW (2.33) | |
-| icp_up_ua, icp_dn_ua | 104.02, 104.02 | 91.33, 91.33 | FAST_IUD | |
-| charge_skew_ps | 1.7 (1.2) | 6.2 (6.1) | FAST_SKEW (-2.9) | within ±20 |
-| pulse_margin_ps | 276 (276) | 373 (373) | FAST_PM (147) | at least 100 |
-| idda_ua | 490.5 (495) | 412.1 (418) | FAST_IDDA (579) | at most 600 |
+| match_pct, worst of codes 12 and 25 | 0.17 | 0.28 | 0.29 | within ±5 |
+| match_25_pct | 0.17 | 0.28 | 0.29 | |
+| match_12_pct | 0.07 | 0.04 | 0.13 | |
+| icp_match_pct, vmid ± 0.3 V | 0.001 (1.13) | 0.005 (1.07) | 0.001 (1.31) | |
+| icp_match_window_pct, five points | 0.17 (1.83) | 0.28 (3.94) | 0.29 (2.33) | |
+| icp_up_ua, icp_dn_ua | 104.02, 104.02 (105.2, 104.0) | 91.33, 91.33 (92.3, 91.3) | 118.58, 118.58 (120.1, 118.6) | |
+| charge_skew_ps | 1.7 (1.2) | 6.2 (6.1) | -2.9 (-2.9) | within ±20 |
+| pulse_margin_ps | 276 (276) | 373 (373) | 147 (147) | at least 100 |
+| idda_ua | 490.5 (495) | 412.1 (418) | 576.4 (579) | at most 600 |
 
-The typical and slow runs also swept code 63 with both sides on. There the up side leaves its compliance as vctrl rises, and the match at the top of the window is -21.5% at typical and -36.6% at slow (note on the full-scale compliance of the pump). That sweep was removed from the bench for its run time. The code 1 match is 0.14% at slow over the window (a private copy of the bench's dc sweeps, step 125 mV, 2026-12-21).
+The typical and slow runs also swept code 63 with both sides on. There the up side leaves its compliance as vctrl rises, and the match at the top of the window is -21.5% at typical and -36.6% at slow (note on the full-scale compliance of the pump). That sweep was removed from the bench for its run time. The bench now takes 366 s of CPU at typical and 369 s at slow, and 383 s of elapsed time at fast, against 214 to 242 s before, all on a machine loaded at about ten processes on eight cores. One more sweep from scratch and slower starts of the sweeps account for the difference. The code 1 match is 0.14% at slow over the window (a private copy of the bench's dc sweeps, step 125 mV, 2026-12-21).
 
 The loop gain of the replica loop was read from an .ac run of a private deck with a 0 V source in series with the amplifier's rep input, with the bias block replaced by sources at the voltages it gives at that corner (ib_cp and vbg). The results are listed in the following table.
 
 | corner, code | vctrl (V) | crossover (MHz) | phase margin (deg) | gain at 1 kHz (dB) |
 |---|---|---|---|---|
+| typical, 1 | 0.5 | 0.29 | 83.9 | 49.1 |
+| typical, 1 | 1.25 | 0.74 | 77.6 | 57.3 |
+| typical, 1 | 2.0 | 0.63 | 79.1 | 56.0 |
+| typical, 25 | 0.5 | 0.28 | 89.4 | 48.9 |
+| typical, 25 | 1.25 | 0.75 | 89.1 | 57.4 |
+| typical, 25 | 2.0 | 0.61 | 89.1 | 55.5 |
 | fast, 1 | 0.5 | 0.39 | 83.1 | 51.7 |
 | fast, 1 | 2.125 | 0.84 | 78.1 | 58.4 |
 | fast, 63 | 0.5 | 0.33 | 89.3 | 48.0 |
 | fast, 63 | 1.25 | 1.03 | 89.2 | 60.2 |
-AC_ROWS
 
 The operating point of the .ac run at fast, code 1 and vmid did not converge, so that case has no figure. At code 63 and the top of the window the loop has no gain, because the up side is out of compliance.
 
