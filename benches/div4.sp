@@ -91,9 +91,10 @@ xff4     q4  qb4  div4_clk  qb4  vddd  vddd  0  sg13g2_dfrbp_1
 xgate    gclk  div4_clk  0  vddd  0  sg13g2_lgcp_1
 cwclk    div4_clk  0  23f
 
-* Gear integration, because trap stops this deck with "timestep too small"
-* at HBTs of the bias core and the buffer.
-.option method=gear
+* Tight tolerances, because with ngspice's defaults one Newton iterate after
+* an input crossing drove a bias output device to NaN and the run stopped
+* with "timestep too small", with trap and with gear.
+.option method=trap reltol=1e-4 chgtol=1e-15
 
 * ----------------------------------------------------------------------------
 * Frequency sweep
