@@ -22,7 +22,7 @@ Each setting below was tried on the first point (1.0 GHz) of the failing deck at
 
 | setting | fast and hot at low supply | ss with res and cap bcs |
 |---|---|---|
-| gear (committed) | stops at 0.274 ns | stops at 2.834 ns |
+| gear (previous setting) | stops at 0.274 ns | stops at 2.834 ns |
 | trap | stops at 0.274 ns | stops at 0.834 ns |
 | gear, itl4=100 | stops at 0.274 ns | stops at 2.834 ns |
 | trap, itl4=100 | stops at 0.274 ns | stops at 0.834 ns |
@@ -40,16 +40,17 @@ Each setting below was tried on the first point (1.0 GHz) of the failing deck at
 | gear, reltol=1e-4, chgtol=1e-15 | runs | runs |
 | trap, reltol=1e-4, chgtol=1e-15 | runs | runs |
 
-The whole benches were then run with `.option method=trap reltol=1e-4 chgtol=1e-15` by `signoff sim` (schematic, 2026-12-21), one at a time on a machine running seven to ten other simulations. The div4 runs are listed in the following table, with the figures of gear from the same corner where a run gave them.
+The whole benches were then run with `.option method=trap reltol=1e-4 chgtol=1e-15` by `signoff sim` (schematic, 2026-12-21), one at a time on a machine running seven to ten other simulations. The div4 runs are listed in the following table.
 
 | corner | div4_toggle | div4_top (GHz) | stage currents at 3.2 GHz (mA) | div4_clk duty at 3.2 GHz (%) | CPU minutes |
 |---|---|---|---|---|---|
 | typical | 1 | 7.5 (end of sweep) | 1.0706, 1.0730 | 52.03 | 7.0 |
 | slow | 1 | 5.80 | 0.7478, 0.7485 | 52.35 | 6.0 |
+| fast | 1 | 8.93 (end of sweep) | 1.3497, 1.3524 | 52.40 | 7.3 |
 | fast and hot at low supply | 1 | 7.5 (end of sweep) | 1.0043, 1.0054 | 52.46 | 8.0 |
 | ss with res and cap bcs | 1 | 5.80 | 0.9691, 0.9703 | 51.91 | 5.9 |
 
-At typical, the note Timestep too small in the div4 bench records 1.071 mA a stage and 52.0% with gear, and the README's runs 7.5 GHz. At slow the sweep ends at 5.80 GHz as it did with gear, with the same output period of 3.957 input periods at 7.0 GHz. At ss with res and cap bcs it ends there as well, at 3.989 input periods. Both crossings had given no value with gear.
+At typical, the note Timestep too small in the div4 bench records 1.071 mA a stage and 52.0% with gear at typical and 1.350 mA and 52.4% at fast, and the sign-off figures give 7.5 and 8.93 GHz. At slow the sweep ends at 5.80 GHz as it did with gear, with the same output period of 3.957 input periods at 7.0 GHz. At ss with res and cap bcs it ends there as well, at 3.989 input periods. Both crossings had given no value with gear.
 
 The other block benches at typical are listed in the following table, with gear's figures from earlier runs.
 
