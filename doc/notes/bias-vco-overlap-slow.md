@@ -16,8 +16,15 @@ The other 61 band points agree within 0.2 %, and most within 0.03 %. The three p
 
 ## 2 Cause
 
-The cause is not found. The operating point of that deck holds the bias in its normal state with either core (vbg 1.2082 against 1.2100 V, ib_vco 0.9424 against 0.9427 V), and a single ring run at vctrl 0.5 V gives the same frequency with either (3.1060 against 3.1059 GHz). Note that in that run the band code was not applied, so the failing bands themselves were not rerun. Isolated points that jump by a few percent suggest the measurement rather than the ring, for example a crossing that falls after the run's fixed stop time, where a failed measurement keeps its old value, but this is not shown.
+The ring's frequency is unchanged, and the bench miscounts its crossings. The vco deck at slow, band 23 and vctrl 0.5 V, run again with the bench's own step and stop time, gives the results in the following table.
+
+| bias | fifth rising crossing | eighth | twelfth | crossings 5 to 8 | crossings 8 to 12 |
+|---|---|---|---|---|---|
+| earlier | 2.534 ns | 4.573 ns | 7.292 ns | 1.4713 GHz | 1.4713 GHz |
+| present | 0.561 ns | 2.535 ns | 5.254 ns | 1.5196 GHz | 1.4713 GHz |
+
+With the present bias the kick gives extra zero crossings of the differential output within the first nanosecond, so the fifth rising crossing still lies in the start-up transient and the period from the fifth to the eighth comes out short. The operating point of the bias is the same with either core (vbg 1.2082 against 1.2100 V, ib_vco 0.9424 against 0.9427 V), and its small difference is enough to change how the kicked ring starts.
 
 ## 3 Open
 
-No fix is made. The bias change must not be taken into a version whose vco bench misses at slow until the cause is known.
+The vco bench times the ring from the fifth rising crossing after the kick, which assumes that the first four belong to the start. That assumption fails here, so the bench must skip the start by time or by amplitude rather than by count. The bench is not changed in this version, and vco_band_overlap at slow misses with the present bias until it is.
