@@ -14,7 +14,7 @@ Every stop came 20 to 85 ps after a zero crossing of the input sines (0.274 ns a
 
 The div4 bench now runs `.option method=trap reltol=1e-4 chgtol=1e-15`. With the tighter relative and charge tolerances no iterate left the model's range in any run of the bench. The setting was chosen by these runs, not derived from the mechanism, so another deck or corner can still meet such an iterate. Trap is kept because the oscillator's frequency accuracy at 50 steps a cycle needs it. No circuit and no stimulus was changed, and the bench's time-out was raised from 15 to 20 minutes.
 
-The same setting was tried on the other block benches at typical and is not kept there, because it costs too much CPU time. The power bench (the whole top level) took 16.8 CPU minutes against 8.1 with gear, over half its 20-minute time-out, and div58 took 7.4 against about 2.5. The bias, refrx, div58 and power benches therefore keep gear with ngspice's default tolerances, and the oscillator, duty, pump, spur and loop runs keep trap with the defaults. One setting for every transient bench is not found.
+The same setting was tried on the other block benches at typical and is not kept there, because it costs too much CPU time. The power bench (the whole top level) took 16.8 CPU minutes against 8.1 with gear, over half its 20-minute time-out, and div58 took 7.4 against 1.9. The bias, refrx, div58 and power benches therefore keep gear with ngspice's default tolerances, and the oscillator, duty, pump, spur and loop runs keep trap with the defaults. One setting for every transient bench is not found.
 
 ## 4 Verification
 
@@ -52,11 +52,11 @@ The whole benches were then run with `.option method=trap reltol=1e-4 chgtol=1e-
 
 At typical, the note Timestep too small in the div4 bench records 1.071 mA a stage and 52.0% with gear at typical and 1.350 mA and 52.4% at fast, and the sign-off figures give 7.5 and 8.93 GHz. At slow the sweep ends at 5.80 GHz as it did with gear, with the same output period of 3.957 input periods at 7.0 GHz. At ss with res and cap bcs it ends there as well, at 3.989 input periods. Both crossings had given no value with gear.
 
-The other block benches at typical are listed in the following table. The gear runs of power and refrx were made alongside, under the same load, and the other gear figures come from earlier runs.
+The other block benches at typical are listed in the following table. The gear runs of power, refrx and div58 were made alongside, under the same load, and the other gear figures come from earlier runs.
 
 | bench | figures with trap, reltol=1e-4, chgtol=1e-15 | with gear | CPU minutes, trap and tolerances | CPU minutes, gear |
 |---|---|---|---|---|
 | bias | vbg 1.2018 V, ib_mean 49.927 µA, ready_vdda 2.1955 V | 1.2018 V, 49.927 µA, 2.1957 V | 2.2 | 1.3 |
 | power | 37.56 mW | 37.56 mW | 16.8 | 8.1 |
-| div58 | every ratio and duty, runt_ok 1, fb_min_pulse 2.475 ns, prescaler_ok 1 | the same | 7.4 | about 2.5 |
+| div58 | every ratio and duty, runt_ok 1, fb_min_pulse 2.475 ns, prescaler_ok 1, iddd 173.95 µA | the same, iddd 175.89 µA | 7.4 | 1.9 |
 | refrx | refrx_quiet 0, duty 46.70 to 50.10%, delays 0.72, 0.32, 0.48 and 0.27 ns | 0, 46.64 to 50.10%, 0.70, 0.32, 0.47 and 0.26 ns | 4.0 | 2.5 |
