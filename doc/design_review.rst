@@ -2,9 +2,9 @@
 .. design_review.rst   Review findings and the runs that cover them
 .. ============================================================================
 
-=========================
+==========================
 Hoarlo design review table
-=========================
+==========================
 
 1 Findings on the plan
 ======================
@@ -260,45 +260,58 @@ and every such finding has an entry in signoff/pending.
      - The replica-biased amplifier of the specification was not built;
        up exceeded dn by 4.65% at 0.5 V at slow.
      - serious
-     - Not built yet. The up source is still a mirror of a DAC copy.
-     - Pump bench (cp): up and dn match within 1.4% at vmid +- 0.3 V and
-       4.0% over the window at every corner. The amplifier is open
-       (pump_replica_amplifier).
+     - A replica of the dn path (DAC copy, isolation cascode, held-on switch)
+       and of the up path meet at node rep, and a single-stage amplifier with
+       NMOS and PMOS input pairs drives the gate of both up sources until rep
+       equals vctrl. A Miller capacitor from rep to vbp gives the replica loop
+       a phase margin of 78 to 89 deg (note on the replica amplifier of the
+       pump).
+     - Pump bench (cp) row pump_match at every corner: up less dn within +0.17,
+       +0.28 and +0.29% over 0.5 V to vdda - 0.5 V at codes 12 and 25 at
+       typical, slow and fast against 5% (signoff sim, 2026-12-21, schematic).
+       Code 63 leaves compliance at the top of the window (open item
+       pump_full_scale_compliance).
    * - F6
      - The pump drew 1.48 mA from vdda against 0.6 mA, 0.9 mA of it in
        the two drive tails, and one instance name was used twice.
      - moderate
      - Follows from F4.
-     - Pump bench (cp) row pump_vdda_current at every corner: 495, 418
-       and 579 uA at typical, slow and fast against 600 uA.
+     - Pump bench (cp) row pump_vdda_current at every corner: 490.5, 412.1 and
+       576.4 uA at typical, slow and fast against 600 uA with the replica
+       amplifier (signoff sim, 2026-12-21, schematic).
    * - F7
      - Kvco at 3.2 GHz is 505 MHz/V, twice the plan's, and the local slope
        misses the secant by -19.6% at slow and +19.5% at fast, so the
        loop-gain spread gives 1.67 to 3.33 MHz.
      - serious
-     - Varactor taps from vbg with an RC filter, a smaller varactor share
-       or a finer pump step, and the trim budget closed with measured
-       terms.
-     - Rows loop_bandwidth and phase_margin in every mode and corner after
-       trim (bench model): 2.32 to 2.54 MHz and 56.05 to 57.86 deg. The
-       local gain at the lock point is still up to 1.12 times the secant at
-       slow, which the trim constant of 700 absorbs; the taps from vbg are
-       not made (open items kvco_flatness and supply_pushing).
+     - The varactor gates take their taps from a copy of the vbg-derived ring
+       bias current into an rppd ladder, each tap behind an RC filter, and the
+       varactors are a comb of hv PMOS segments spread over the window.
+     - Oscillator bench (vco) at every corner: local slope against the secant
+       -4.6% at typical, -9.0% at fast and -32.0% at slow against 8% (open item
+       kvco_flatness). Rows loop_bandwidth and phase_margin in every mode and
+       corner after trim (bench model).
    * - F8
      - The varactor taps follow vdda with no bypass, about -430 MHz/V of
        supply pushing in mode 3 (estimate).
      - serious
-     - As F7.
-     - Push bench (push) at every corner: -347, -370 and -328 MHz/V at
-       typical, slow and fast, 0.70 times Kvco (note on supply pushing).
-       The fix is not made. Open item supply_pushing.
+     - As F7. The taps are vbg times a resistor ratio, never a fraction of
+       vdda.
+     - Push bench (push) and the project row vco_supply_pushing (-100 to 100
+       MHz/V): -8.3, -56.7 and -6.0 MHz/V at typical, slow and fast, against
+       -347, -370 and -328 MHz/V before (signoff sim, 2026-12-21, schematic).
+       The response to 100 MHz ripple is not run on the new taps (open item
+       supply_ripple_100mhz).
    * - F9
      - The ring tails mirror a diode 40:1 with no filter, so its flicker
        noise reaches all three tails.
      - moderate
-     - RC filter of kit parts on the mirror gate.
-     - Not yet covered (the ring's phase-noise estimate). Open item
-       tail_mirror_noise.
+     - The tail mirror's gate line is filtered by 20 kohm of rppd and 10 pF of
+       cmim (about 0.3 us).
+     - The jitter estimate of the model bench at typical: the noise on the
+       ring's bias current gives 1.33 ps of 4.14 ps against 2.75 ps of 4.61 ps
+       before (signoff sim, 2026-12-21, schematic, estimate). The tap chain's
+       own noise is not a source yet (open item tap_chain_noise).
    * - F10
      - No phase-noise or jitter estimate of the ring exists.
      - serious
@@ -315,7 +328,10 @@ and every such finding has an entry in signoff/pending.
      - serious
      - Smaller slave devices with a tail at least the master's, every
        load counted, the level shifter in the noise bench.
-     - Not yet covered (div_noise bench and budget). Open item
+     - Not yet covered. A trial kept in the history met it (slave tail 0.42 mA
+       against the master's 0.38 mA, wires and level shifter in the noise
+       bench, 67 fs at slow by the budget), but its level shifter change broke
+       the power deck's operating point and was not taken. Open item
        slave_latch_size.
    * - F12
      - The div4 bench passed only to 5.125 GHz and drove the divider from
@@ -331,35 +347,48 @@ and every such finding has an entry in signoff/pending.
      - The div4 bench stopped at typical with "timestep too small" at
        xbias.xq1 while nothing in the bias moved, a solver artefact.
      - moderate
-     - The block benches (bias, refrx, div4, div58, power) use gear
-       integration with the sparse solver, which runs every div4 point at
-       every corner. No circuit was changed. The oscillator, duty, pump,
-       spur and loop runs keep trap for frequency accuracy, so one setting
-       for every bench is still open.
-     - Rows div4_toggle and div4_top at every corner. Open item
+     - The div4 bench runs trap with reltol=1e-4 and chgtol=1e-15. The stops
+       were a NaN from the PSP model of the bias output device xbias.xmo_div2
+       in one Newton iterate, which ngspice never leaves. No circuit or
+       stimulus was changed. The other block benches keep gear, because the
+       tighter setting cost the power bench 16.8 CPU minutes against 8.1, and
+       the oscillator, duty, pump, spur and loop runs keep trap.
+     - Rows div4_toggle and div4_top at every corner, and the div4 bench at the
+       two corner crossings that had stopped (signoff sim, 2026-12-21,
+       schematic, note Solver setting of the transient benches). Open item
        solver_setting.
    * - F14
      - The ready filter hangs on the core gate line, so the comparator's
        trip kicks vbg by +35 mV the way it switched.
      - serious
-     - Feed the filter from a buffered or cascoded line.
-     - Not yet covered (bias bench with vdda ramped through the
-       threshold at every corner). Open item bias_ready_kick.
+     - The ready filter's source has its own gate line, fed from a copy of the
+       core's start-up diode current and a matched PMOS diode, so the
+       comparator's trip no longer loads the core.
+     - Bias bench (bias), vdda ramped through the monitor's threshold both ways
+       at every corner: row bias_ready_kick (at most 5 mV), 0.51, 1.28 and 2.06
+       mV at typical, slow and fast against 33.0 mV on the earlier circuit, and
+       at most 2.02 mV in the mismatch samples that ran (signoff sim,
+       2026-12-21, schematic).
    * - F15
      - vbg has a sigma of 35 to 49 mV under mismatch because the core
        pair is one instance against one, and ready stays low in about 9%
        of parts at slow.
      - serious
-     - Unit HBT arrays in the core, a lower trip ratio or a trim.
-     - Not yet covered (bias bench, 10 mismatch samples at every corner).
-       Open item bias_vbg_mismatch.
+     - Each side of the delta-Vbe core is eight separate npn13G2 instances
+       (eight Nx=1 against eight Nx=8), so the area mismatch averages over
+       eight draws a side.
+     - Bias bench (bias), 10 fixed-seed mismatch samples at every corner: row
+       bias_ready. Ready rose in all 27 samples that ran, with a vbg sigma of
+       7.4, 9.3 and 7.3 mV at typical, slow and fast against 38 to 49 mV
+       before; 3 samples stop in the solver (open item bias_sample_stop).
    * - F16
      - The specification names rsil ring loads; the ring uses rppd.
      - deviation
      - Kept and listed, with its analysis in the datasheet and a run of
        the temperature hold.
-     - Open item ring_loads_rppd. The temperature hold is not yet covered
-       (model).
+     - Open item ring_loads_rppd. The temperature hold runs in the model bench
+       at slow and fast (row temperature_hold) and is not met (note Lock lost
+       across the temperature range).
    * - F17
      - Mutations of the measurement code left every test passing: the
        log scan for "timestep too small", the abs in the worst-deviation
@@ -400,16 +429,27 @@ and every such finding has an entry in signoff/pending.
      - serious
      - The lock point's allowed distance from vmid, the band step and a
        drift-tracking varactor tap set together.
-     - Not yet covered (temperature hold in the model). Open item
-       temperature_hold.
+     - Model bench (model) at slow and fast, with the real bias and each
+       corner's own models and supplies: the ring is fitted at 0 and 105 C, the
+       loop calibrated at each end and swept to the other in 100 us, and row
+       temperature_hold prints temp_hold_ok and temp_hold_margin_mv. Not met on
+       the ring before its taps came from vbg (2026-12-21, model fitted to the
+       schematic): 4 of 16 sweeps lost lock. In the model a varactor tap that
+       falls by 250 to 500 mV over the range holds every sweep. Open item
+       hoarlo:spec:temperature_hold.
    * - F21
      - The short run checks only the count and the sign of the swing on
        C1, which the pump sets alone. The settling aid takes no vdda.
      - serious
-     - Check the size of the short run's correction against the settling
-       aid's prediction, and give the aid vdda.
-     - Not yet covered (loop bench figure short_correction_error_pct).
-       Open item short_correction_size.
+     - The loop bench compares the size of the short run's phase correction
+       with the settling aid's prediction for the same ten cycles
+       (short_correction_error_pct, at most 20% of the step), and the aid takes
+       vdda through a pushing term.
+     - Loop bench (loop): short_correction_error_pct is part of loop.locked,
+       9.49% at typical on the circuits before the bias, pump and oscillator
+       repairs (signoff sim, 2026-12-21, schematic). The aid's vdda term is
+       zero with vdda held, and no whole and split runs on one commit are
+       recorded (open item short_correction_supply).
    * - F22
      - The level shifters in front of the pump passed a 520 ps pulse at
        slow as 327 ps on up and 525 ps on dn, and the PFD reset width was
@@ -445,3 +485,106 @@ and every such finding has an entry in signoff/pending.
        minutes a corner under full load (41 on a lightly loaded machine)
        and its time-out is 120 minutes; the vco bench's is 25 minutes for
        its 10 minutes at slow. Open item signoff_cpu_time.
+
+4 Findings on the logic, the model and the corners
+==================================================
+
+The design with the logic and the real-number model was read against the
+specification and the plan, and runs were made where a finding needed a
+figure (a clean-clone CI run, the model's step run at typical and slow, a
+ring run with vctrl held, the model bench's filter deck at slow, the div4
+bench at its two failing crossings, and ten slips applied to copies of the
+logic). Each finding and the test or run that covers it are listed in the
+following table. "Not yet covered" names the part that will cover it, and
+every such finding has an entry in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Slow, mode 1: the margin of 56.05 deg sits at the filter's own
+       ceiling of 56.87 deg (1 + C1/C2 = 11.3 with the varactors), and the
+       divider delay of 1.0 ns and the preset taps measured at the corner
+       take it to 55.04 deg in mode 3.
+     - serious
+     - C2 comes down so that 1 + C1/C2 with the vctrl load is at least 16
+       at every corner, R and C1 are set again for 2.5 MHz, and the loop
+       figures take the divider and detector-to-pump delays as
+       exp(-s tau) and the taps measured at the corner.
+     - Not yet covered. Open item phase_margin_headroom.
+   * - G2
+     - Calibrate mode 3, disable, let the ring drift, enable: the stored
+       band is caught only by the 1000-cycle acquisition time-out, about
+       27.3 us against 25 us.
+     - moderate
+     - A start from stored codes checks the stored band with a short count
+       at vmid, or the valid bits clear on disable.
+     - Not yet covered. Open item stale_codes_on_enable.
+   * - G3
+     - A time-out after a fresh calibration leaves cal_done and the mode's
+       valid bit set beside cal_fail.
+     - moderate
+     - Store the codes and set cal_done only when lock is reached after a
+       fresh calibration.
+     - Not yet covered. Open item calibration_registers.
+   * - G4
+     - The preset time constant, ready delay, ring settling and detector
+       window in the model are planning values, and the logic bench runs
+       on one parameter file computed for the typical corner.
+     - moderate
+     - The model bench measures them at its corner, and the logic bench
+       runs on the model bench's fits at typical and at slow.
+     - Not yet covered. Open item model_timing.
+   * - G5
+     - A reference lost while the ring is off or in the bias wait is never
+       flagged, the guard is off during acquisition, and the loop bench
+       picks its pump code by its own rule.
+     - moderate
+     - A reference watch that runs while the ring is off, the guard
+       enabled in acquisition, the loop bench's code from the logic's trim
+       law, and a case count in the logic bench's reader.
+     - Not yet covered. Open item reference_watch.
+   * - G6
+     - A clean-clone CI run took 72.3 minutes and 325 CPU minutes, with the
+       loop bench's chain of decks setting the wall time.
+     - serious
+     - Independent runs of the loop bench side by side, repeated work
+       trimmed, no row, corner, sample or case dropped.
+     - The .ci/run output. Not met. Open item signoff_cpu_time.
+   * - G7
+     - Files said that a person made an estimate.
+     - minor
+     - Each file names the closed form or the bench figures behind it.
+     - benches/logic/typical.params, its copies among the model-fit test
+       cases, the logic bench's no_corners text, hoarlo/bench/model.py,
+       doc/ctrl.md, doc/model.md and the README describe the typical
+       parameters as computed from closed forms, design values and the
+       block benches' figures. The parameter file itself is still the one
+       that G4 replaces.
+   * - G8
+     - The logic bench checks that lock came, not what calibration
+       computed, so a trim code one step off passes every case.
+     - moderate
+     - Check the stored pump code against the trim law from the run's own
+       counts, every register's read-back and both edges of the lock
+       window.
+     - Not yet covered. Open item calibration_checks.
+   * - G9
+     - The short run starts with the ring still drifting (tail bias
+       settling after the ring starts, about 9 MHz with a 15 ns time
+       constant), so its correction looks about 1.3 times faster than the
+       loop's.
+     - serious
+     - Start every ring run from a settled tail bias, with a printed check
+       of the drift between the last two 10 ns windows.
+     - Partly covered. The loop bench prints short_ring_drift_mhz and
+       step_error_pct (note Ring drift at the start of the short run).
+       Start values with ib_vco held at its settled value changed nothing,
+       so a settled start state is still to be made. Open item
+       short_run_ring_drift.
