@@ -260,25 +260,20 @@ and every such finding has an entry in signoff/pending.
      - The replica-biased amplifier of the specification was not built;
        up exceeded dn by 4.65% at 0.5 V at slow.
      - serious
-     - A replica of the dn path (DAC copy, isolation cascode, held-on switch)
-       and of the up path meet at node rep, and a single-stage amplifier with
-       NMOS and PMOS input pairs drives the gate of both up sources until rep
-       equals vctrl. A Miller capacitor from rep to vbp gives the replica loop
-       a phase margin of 78 to 89 deg (note on the replica amplifier of the
-       pump).
-     - Pump bench (cp) row pump_match at every corner: up less dn within +0.17,
-       +0.28 and +0.29% over 0.5 V to vdda - 0.5 V at codes 12 and 25 at
-       typical, slow and fast against 5% (signoff sim, 2026-12-21, schematic).
-       Code 63 leaves compliance at the top of the window (open item
-       pump_full_scale_compliance).
+     - Not built in this version. The up source is still a mirror of a DAC
+       copy. A trial of a replica branch with an amplifier on the up sources'
+       gate, kept in the history, met the match but its replica loop settled
+       too slowly after a code change (open item pump_replica_amplifier).
+     - Pump bench (cp): up and dn match within 1.4% at vmid +- 0.3 V and 4.0%
+       over the window at every corner. The amplifier is open
+       (pump_replica_amplifier).
    * - F6
      - The pump drew 1.48 mA from vdda against 0.6 mA, 0.9 mA of it in
        the two drive tails, and one instance name was used twice.
      - moderate
      - Follows from F4.
-     - Pump bench (cp) row pump_vdda_current at every corner: 490.5, 412.1 and
-       576.4 uA at typical, slow and fast against 600 uA with the replica
-       amplifier (signoff sim, 2026-12-21, schematic).
+     - Pump bench (cp) row pump_vdda_current at every corner: 495, 418 and 579
+       uA at typical, slow and fast against 600 uA.
    * - F7
      - Kvco at 3.2 GHz is 505 MHz/V, twice the plan's, and the local slope
        misses the secant by -19.6% at slow and +19.5% at fast, so the

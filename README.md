@@ -21,13 +21,13 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 
 | cell | file | function |
 |---|---|---|
-| hoarlo_bias | spice/hoarlo_bias.spice | delta-Vbe core with start-up, vbg, seven 50 µA outputs, ready |
+| hoarlo_bias | spice/hoarlo_bias.spice | delta-Vbe core of eight unit HBT instances a side with start-up, vbg, seven 50 µA outputs, ready behind a filter on its own gate line |
 | hoarlo_refrx | spice/hoarlo_refrx.spice | 50 ohm termination, AC coupling, self-biased receiver with hysteresis |
 | hoarlo_pfd | spice/hoarlo_pfd.spice | tristate PFD of kit flip-flops, lock-window flag, missing-reference guard |
-| hoarlo_cp | spice/hoarlo_cp.spice | current-steering pump, two matched CMOS switch drives, 6-bit DAC, preset ladder, level shifters |
+| hoarlo_cp | spice/hoarlo_cp.spice | current-steering pump, replica-biased amplifier on the up sources, two matched CMOS switch drives, 6-bit DAC, preset ladder, level shifters |
 | hoarlo_lpf | spice/hoarlo_lpf.spice | R = 12.1 kohm, C1 = 30.7 pF, C2 = 2.36 pF |
-| hoarlo_ring_stage | spice/hoarlo_ring_stage.spice | npn13G2 ring stage with varactors and 5-bit band bank |
-| hoarlo_vco | spice/hoarlo_vco.spice | three ring stages and the tail mirror |
+| hoarlo_ring_stage | spice/hoarlo_ring_stage.spice | npn13G2 ring stage with a comb of hv PMOS varactors and a 5-bit band bank |
+| hoarlo_vco | spice/hoarlo_vco.spice | three ring stages, the tail mirror behind an RC filter, and the varactor taps from a copy of the vbg-derived bias current |
 | hoarlo_vcobuf | spice/hoarlo_vcobuf.spice | CML buffers to the divider and to the driver |
 | hoarlo_cmldiv2 | spice/hoarlo_cmldiv2.spice | HBT CML master-slave divide-by-2, used twice |
 | hoarlo_lvlshift | spice/hoarlo_lvlshift.spice | CML divide-by-4 output to 1.2 V CMOS |
@@ -64,7 +64,7 @@ The spur and power figures come from benches spur and power run on 2026-12-21 on
 
 The model figures come from the model bench (`signoff sim signoff/hoarlo.toml model --corner CORNER`, 2026-12-21), which measures the blocks on transistors at the corner, fits the real-number model to them and runs the model with the real logic in Icarus (doc/model.md). They are model figures fitted to the schematic. Bandwidth and phase margin come from the loop's equations with the fitted gain at each mode's lock point and the pump current of the code that the model's own calibration chose (codes 20, 17, 14 and 13 at typical, 20, 16, 14 and 12 at slow, 23, 19, 17 and 15 at fast). The trim constant was lowered from 781 to 700 for them, because at 781 a run at slow gave a margin of 55.09 deg, on a trial bias core that is not part of this version (note Phase margin after trim at the slow corner). The jitter is an estimate from simulated sensitivities and device noise (doc/jitter.md): at typical the ring gives 3.65 ps and the noise on the ring's bias current 2.75 ps of it, with the host reference's phase noise assumed as stated there. The bench took 10.5 CPU minutes at typical (5.1 of them for the jitter), 7.1 at slow and 5.5 at fast with three other benches running.
 
-The logic figures come from the logic bench (`signoff sim signoff/hoarlo.toml logic --corner typical`, 2026-12-21, Icarus), which runs 38 cases of benches/logic/tb_hoarlo.sv with the logic around the real-number model and a hand-estimated parameter set of the typical corner (benches/logic/typical.params), and the reset test benches/logic/tb_reset.sv (doc/ctrl.md). The logic fault of the sign-off run, a lock detector that demands exactly the target count, fails 9 of the cases (`signoff run signoff/hoarlo.toml --only faults`, 2026-12-21).
+The logic figures come from the logic bench (`signoff sim signoff/hoarlo.toml logic --corner typical`, 2026-12-21, Icarus), which runs 38 cases of benches/logic/tb_hoarlo.sv with the logic around the real-number model and a parameter set of the typical corner computed from closed forms, design values and the block benches' figures (benches/logic/typical.params), and the reset test benches/logic/tb_reset.sv (doc/ctrl.md). The logic fault of the sign-off run, a lock detector that demands exactly the target count, fails 9 of the cases (`signoff run signoff/hoarlo.toml --only faults`, 2026-12-21).
 
 The loop figures come from the loop bench (`signoff sim signoff/hoarlo.toml loop --corner CORNER -j 1`, 2026-12-21, schematic), which locked at every corner. They are listed in the following table.
 
@@ -111,7 +111,8 @@ The simulator settings that every figure depends on are listed in the following 
 |---|---|---|
 | set num_threads=1 | every deck | one core a run, so that CI's runs share the machine evenly |
 | trap integration, at least 50 steps a cycle (200 for duty) | vco, duty, cp, spur and loop runs | the oscillator's frequency error of trap at 50 steps a cycle is about 0.1%, and gear moved the lowest band edge by -0.53% |
-| gear integration | bias, refrx, div4, div58 and power benches | trap stopped the div4 bench with "timestep too small" at HBTs of the bias core and the buffer, with the sparse solver and with KLU; no circuit was changed for it |
+| trap integration with reltol=1e-4 and chgtol=1e-15 | div4 bench | with the default tolerances one Newton iterate shortly after an input crossing drove the PSP model of the bias output device xbias.xmo_div2 to NaN, which ngspice never leaves, and the run stopped with "timestep too small" with trap at typical and with gear at two corner crossings (note Solver setting of the transient benches); no circuit or stimulus was changed |
+| gear integration | bias, refrx, div58 and power benches | with the div4 bench's tolerances the power bench took 16.8 CPU minutes at typical against 8.1 with gear, and div58 7.4 against 1.9 |
 | the sparse solver (ngspice's default) | every deck | KLU breaks .noise and did not cure the div4 bench |
 | rshunt=1e12, and 1e9 in the loop decks without bench aids | spur and loop decks | with vctrl held at its preset the operating point failed in the bias core, at fast without a shunt and at typical in the whole transistor loop with 1 Tohm; 1 Gohm leaks 1.3 nA from vctrl, about 0.2 ps of static phase, and is kept out of decks with bench aids, whose phase and state nodes it drains |
 | .nodeset start values on the bias block | vco, duty and loop decks with bench aids | the operating point of the delta-Vbe core failed from the solver's zero start in some decks (duty seed 11 at slow, the loop's settling probe at typical); a start value fixes no voltage |
