@@ -711,19 +711,20 @@ def model_params(setup, blocks):
 # Model runs in Icarus
 # ----------------------------------------------------------------------------
 
-def compile_model(work):
-    sources = []
-    for pattern in SOURCES:
+def compile_model(work, sources=SOURCES, top=None, name="model"):
+    """Compiled model with its testbench; top picks one testbench where several are given."""
+    files = []
+    for pattern in sources:
         found = sorted(ROOT.glob(pattern))
         if not found:
             raise BenchError(f"no model source matches {pattern}")
-        sources += [str(path) for path in found]
-    target = work / "model.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), *sources], cwd=work,
-                            capture_output=True, text=True)
-    (work / "model_compile.log").write_text(result.stdout + result.stderr)
+        files += [str(path) for path in found]
+    target = work / f"{name}.vvp"
+    command = ["iverilog", "-g2012", *(["-s", top] if top else []), "-o", str(target), *files]
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    (work / f"{name}_compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not target.is_file():
-        raise BenchError(f"iverilog failed on the model, see {work / 'model_compile.log'}")
+        raise BenchError(f"iverilog failed on the {name}, see {work / f'{name}_compile.log'}")
     return target
 
 

@@ -180,19 +180,7 @@ def parse_sweeps(text):
 
 
 def compile_sweep(work):
-    sources = []
-    for pattern in SOURCES:
-        found = sorted(ROOT.glob(pattern))
-        if not found:
-            raise BenchError(f"no model source matches {pattern}")
-        sources += [str(path) for path in found]
-    target = work / "temphold.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "tb_model_temp", "-o", str(target), *sources],
-                            cwd=work, capture_output=True, text=True)
-    (work / "temphold_compile.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not target.is_file():
-        raise BenchError(f"iverilog failed on the temperature sweep, see {work / 'temphold_compile.log'}")
-    return target
+    return model.compile_model(work, SOURCES, "tb_model_temp", "temphold")
 
 
 def run_sweep(work, program, own, other, start):
