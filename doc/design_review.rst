@@ -283,9 +283,10 @@ and every such finding has an entry in signoff/pending.
        bias current into an rppd ladder, each tap behind an RC filter, and the
        varactors are a comb of hv PMOS segments spread over the window.
      - Oscillator bench (vco) at every corner: local slope against the secant
-       -4.6% at typical, -9.0% at fast and -32.0% at slow against 8% (open item
-       kvco_flatness). Rows loop_bandwidth and phase_margin in every mode and
-       corner after trim (bench model).
+       -5.8% at typical, +7.1% at slow and -9.0% at fast against 8%, missed at
+       fast (signoff sim, 2026-12-21, schematic, open item kvco_flatness). Rows
+       loop_bandwidth and phase_margin in every mode and corner after trim
+       (bench model).
    * - F8
      - The varactor taps follow vdda with no bypass, about -430 MHz/V of
        supply pushing in mode 3 (estimate).
