@@ -12,7 +12,7 @@ A trial pump with the replica branch and its amplifier (a replica of the dn path
 
 ## 2 Cause
 
-The replica loop crosses over at 0.2 to 1 MHz (.ac runs of the trial with the bias block replaced by sources at its own ib_cp and vbg voltages), so after a code change vbp settles over microseconds. The up current follows vbp, and the dn current moves too because the replica shares the DAC's gate line. The loop of the whole PLL changes the code in the trim and at every relock, and the relock row allows 4 us, so a pump whose current settles over microseconds after a code change is a real fault and not a bench artefact.
+The replica loop crosses over at 0.2 to 1 MHz (.ac runs of the trial with the bias block replaced by sources at its own ib_cp and vbg voltages), so after a code change vbp settles over microseconds. The up current follows vbp. The dn current moved too at typical, and that path was not traced. The loop of the whole PLL changes the code in the trim and at every relock, and the relock row allows 4 us, so a pump whose current settles over microseconds after a code change is a real fault and not a bench artefact.
 
 ## 3 Fix
 
