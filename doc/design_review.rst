@@ -152,9 +152,12 @@ gave four more cases. Their state is given in the following table.
      - The ring loads are rppd, not rsil. The drift at the mode 3 point is
        -0.045 %/K, 4.7% or 0.30 V of vctrl from 0 to 105 C, inside the
        tuning left after calibration. No compensating varactor is used.
-     - Drift runs of the oscillator at 0, 25 and 105 C (doc/notes,
-       ring drift note). The bench that calibrates at one end and holds
-       lock to the other is not yet covered (logic and model).
+     - Drift runs of the oscillator at 0, 25 and 105 C (ring drift note), and
+       the model bench at slow and fast, which fits the ring at both ends of 0
+       to 105 C, calibrates at each end and sweeps to the other (row
+       temperature_hold). Not met: 5 of 16 sweeps lose lock (sign-off run of
+       2026-12-21, model fitted to the schematic). Open item
+       hoarlo:spec:temperature_hold.
    * - S2
      - With the reference stopped, a self-biased receiver sits at its
        threshold and can toggle on noise, so loss of reference is never
@@ -428,10 +431,11 @@ and every such finding has an entry in signoff/pending.
      - Model bench (model) at slow and fast, with the real bias and each
        corner's own models and supplies: the ring is fitted at 0 and 105 C, the
        loop calibrated at each end and swept to the other in 100 us, and row
-       temperature_hold prints temp_hold_ok and temp_hold_margin_mv. Not met on
-       the ring before its taps came from vbg (2026-12-21, model fitted to the
-       schematic): 4 of 16 sweeps lost lock. In the model a varactor tap that
-       falls by 250 to 500 mV over the range holds every sweep. Open item
+       temperature_hold prints temp_hold_ok and temp_hold_margin_mv. Not met
+       (sign-off run of 2026-12-21, model fitted to the schematic): 5 of 16
+       sweeps lose lock, slow calibrated at 0 C in modes 1 to 3 and fast
+       calibrated at 105 C in modes 2 and 3. A varactor tap that falls by 400
+       to 500 mV over the range would cancel the drift in the model. Open item
        hoarlo:spec:temperature_hold.
    * - F21
      - The short run checks only the count and the sign of the swing on
