@@ -155,9 +155,8 @@ gave four more cases. Their state is given in the following table.
      - Drift runs of the oscillator at 0, 25 and 105 C (ring drift note), and
        the model bench at slow and fast, which fits the ring at both ends of 0
        to 105 C, calibrates at each end and sweeps to the other (row
-       temperature_hold). Not met: 5 of 16 sweeps lose lock (sign-off run of
-       2026-12-21, model fitted to the schematic). Open item
-       hoarlo:spec:temperature_hold.
+       temperature_hold). Not met: 4 of 16 sweeps lose lock (2026-12-21, model
+       fitted to the schematic). Open item hoarlo:spec:temperature_hold.
    * - S2
      - With the reference stopped, a self-biased receiver sits at its
        threshold and can toggle on noise, so loss of reference is never
@@ -282,35 +281,34 @@ and every such finding has an entry in signoff/pending.
        misses the secant by -19.6% at slow and +19.5% at fast, so the
        loop-gain spread gives 1.67 to 3.33 MHz.
      - serious
-     - The varactor gates take their taps from a copy of the vbg-derived ring
-       bias current into an rppd ladder, each tap behind an RC filter, and the
-       varactors are a comb of hv PMOS segments spread over the window.
-     - Oscillator bench (vco) at every corner: local slope against the secant
-       -5.8% at typical, +7.1% at slow and -9.0% at fast against 8%, missed at
-       fast (signoff sim, 2026-12-21, schematic, open item kvco_flatness). Rows
-       loop_bandwidth and phase_margin in every mode and corner after trim
-       (bench model).
+     - Varactor taps from vbg with an RC filter, a smaller varactor share
+       or a finer pump step, and the trim budget closed with measured
+       terms.
+     - Rows loop_bandwidth and phase_margin in every mode and corner after trim
+       (bench model): 2.32 to 2.54 MHz and 56.05 to 57.86 deg. The taps from
+       vbg are not in this version (open items kvco_flatness and
+       supply_pushing). A trial kept in the history took the taps from a copy
+       of the vbg-derived ring bias with hv PMOS varactors and gave a local
+       slope of -5.8%, +7.1% and -9.0% of the secant at typical, slow and fast,
+       but was not taken (open item supply_pushing).
    * - F8
      - The varactor taps follow vdda with no bypass, about -430 MHz/V of
        supply pushing in mode 3 (estimate).
      - serious
-     - As F7. The taps are vbg times a resistor ratio, never a fraction of
-       vdda.
-     - Push bench (push) and the project row vco_supply_pushing (-100 to 100
-       MHz/V): -8.3, -56.7 and -6.0 MHz/V at typical, slow and fast, against
-       -347, -370 and -328 MHz/V before (signoff sim, 2026-12-21, schematic).
-       The response to 100 MHz ripple is not run on the new taps (open item
-       supply_ripple_100mhz).
+     - As F7.
+     - Push bench (push) at every corner: -347, -370 and -328 MHz/V at typical,
+       slow and fast, 0.70 times Kvco (note on supply pushing). The fix is not
+       in this version; the oscillator trial kept in the history pushed -7.6,
+       -54.7 and -4.8 MHz/V. Open item supply_pushing.
    * - F9
      - The ring tails mirror a diode 40:1 with no filter, so its flicker
        noise reaches all three tails.
      - moderate
-     - The tail mirror's gate line is filtered by 20 kohm of rppd and 10 pF of
-       cmim (about 0.3 us).
-     - The jitter estimate of the model bench at typical: the noise on the
-       ring's bias current gives 1.33 ps of 4.14 ps against 2.75 ps of 4.61 ps
-       before (signoff sim, 2026-12-21, schematic, estimate). The tap chain's
-       own noise is not a source yet (open item tap_chain_noise).
+     - RC filter of kit parts on the mirror gate.
+     - Not yet covered (the ring's phase-noise estimate). The oscillator trial
+       kept in the history filtered the tail gate and cut the bias share of the
+       jitter estimate from 2.75 to 1.33 ps at typical (estimate). Open item
+       tail_mirror_noise.
    * - F10
      - No phase-noise or jitter estimate of the ring exists.
      - serious
@@ -360,26 +358,22 @@ and every such finding has an entry in signoff/pending.
      - The ready filter hangs on the core gate line, so the comparator's
        trip kicks vbg by +35 mV the way it switched.
      - serious
-     - The ready filter's source has its own gate line, fed from a copy of the
-       core's start-up diode current and a matched PMOS diode, so the
-       comparator's trip no longer loads the core.
-     - Bias bench (bias), vdda ramped through the monitor's threshold both ways
-       at every corner: row bias_ready_kick (at most 5 mV), 0.51, 1.28 and 2.06
-       mV at typical, slow and fast against 33.0 mV on the earlier circuit, and
-       at most 2.02 mV in the mismatch samples that ran (signoff sim,
-       2026-12-21, schematic).
+     - Feed the filter from a buffered or cascoded line.
+     - Not yet covered in this version. A bias trial kept in the history fed
+       the filter from its own gate line and cut the kick to 0.5 to 2.1 mV in a
+       bias bench with vdda ramped both ways at every corner, but was not taken
+       (open item bias_ready_kick).
    * - F15
      - vbg has a sigma of 35 to 49 mV under mismatch because the core
        pair is one instance against one, and ready stays low in about 9%
        of parts at slow.
      - serious
-     - Each side of the delta-Vbe core is eight separate npn13G2 instances
-       (eight Nx=1 against eight Nx=8), so the area mismatch averages over
-       eight draws a side.
-     - Bias bench (bias), 10 fixed-seed mismatch samples at every corner: row
-       bias_ready. Ready rose in all 27 samples that ran, with a vbg sigma of
-       7.4, 9.3 and 7.3 mV at typical, slow and fast against 38 to 49 mV
-       before; 3 samples stop in the solver (open item bias_sample_stop).
+     - Unit HBT arrays in the core, a lower trip ratio or a trim.
+     - Not yet covered in this version. The bias trial kept in the history
+       built the core of eight unit instances a side, with a vbg sigma of 7.3
+       to 9.3 mV and ready high in the 27 of 30 mismatch samples that ran, but
+       the cp bench's operating point at fast and the spur bench's lock deck at
+       slow failed with it (open item bias_vbg_mismatch).
    * - F16
      - The specification names rsil ring loads; the ring uses rppd.
      - deviation
@@ -432,24 +426,20 @@ and every such finding has an entry in signoff/pending.
        corner's own models and supplies: the ring is fitted at 0 and 105 C, the
        loop calibrated at each end and swept to the other in 100 us, and row
        temperature_hold prints temp_hold_ok and temp_hold_margin_mv. Not met
-       (sign-off run of 2026-12-21, model fitted to the schematic): 5 of 16
-       sweeps lose lock, slow calibrated at 0 C in modes 1 to 3 and fast
-       calibrated at 105 C in modes 2 and 3. A varactor tap that falls by 400
-       to 500 mV over the range would cancel the drift in the model. Open item
-       hoarlo:spec:temperature_hold.
+       (2026-12-21, model fitted to the schematic): 4 of 16 sweeps lose lock,
+       slow calibrated at 0 C in modes 0, 2 and 3 and fast calibrated at 105 C
+       in mode 2. In the model a varactor tap that falls by 250 to 500 mV over
+       the range holds every sweep. Open item hoarlo:spec:temperature_hold.
    * - F21
      - The short run checks only the count and the sign of the swing on
        C1, which the pump sets alone. The settling aid takes no vdda.
      - serious
-     - The loop bench compares the size of the short run's phase correction
-       with the settling aid's prediction for the same ten cycles
-       (short_correction_error_pct, at most 20% of the step), and the aid takes
-       vdda through a pushing term.
-     - Loop bench (loop): short_correction_error_pct is part of loop.locked,
-       9.49% at typical on the circuits before the bias, pump and oscillator
-       repairs (signoff sim, 2026-12-21, schematic). The aid's vdda term is
-       zero with vdda held, and no whole and split runs on one commit are
-       recorded (open item short_correction_supply).
+     - Check the size of the short run's correction against the settling
+       aid's prediction, and give the aid vdda.
+     - Not yet covered in this version (open item short_correction_size). A
+       loop bench trial kept in the history printed short_correction_error_pct,
+       9.49% at typical, and gave the aid a vdda term, but was not run to the
+       end at slow and fast.
    * - F22
      - The level shifters in front of the pump passed a 520 ps pulse at
        slow as 327 ps on up and 525 ps on dn, and the PFD reset width was
@@ -583,8 +573,8 @@ every such finding has an entry in signoff/pending.
      - serious
      - Start every ring run from a settled tail bias, with a printed check
        of the drift between the last two 10 ns windows.
-     - Partly covered. The loop bench prints short_ring_drift_mhz and
-       step_error_pct (note Ring drift at the start of the short run).
-       Start values with ib_vco held at its settled value changed nothing,
-       so a settled start state is still to be made. Open item
+     - Not yet covered. A loop bench trial kept in the history printed the
+       short run's drift, -3.05 MHz between the last two 10 ns windows at
+       typical, and start values with ib_vco held at its settled value changed
+       nothing, so a settled start state is still to be made. Open item
        short_run_ring_drift.
