@@ -157,15 +157,15 @@ The bench prints the figures in the following table, and a comment line for each
 | temp_hold_phase_ps | largest phase error over the sweeps |
 | ring_temp_drift_pct | change from 0 to 105 °C of each mode's band at vmid, modes 0 to 3 |
 
-The results of the sign-off run of 2026-12-21 (clean clone, bench model at slow and fast, model fitted to the schematic of the ring with PMOS varactors and taps from vbg) are listed in the following table. The hold is not met. The sweeps that lost lock asked their band for a frequency beyond the end of its tuning at the far temperature (note Lock lost across the temperature range).
+The results of `signoff sim signoff/hoarlo.toml model --corner CORNER` (2026-12-21, model fitted to the schematic) are listed in the following table. The hold is not met. The sweeps that lost lock asked their band for a frequency beyond the end of its tuning at the far temperature (note Lock lost across the temperature range).
 
 | corner | calibrated at | held | least margin | largest phase error while held |
 |---|---|---|---|---|
-| slow | 105 °C | modes 0 to 3 | 86 mV | 82 ps |
-| slow | 0 °C | mode 0 (1, 2 and 3 lost lock at 82, 98 and 102 °C) | 28 mV | 105 ps |
-| fast | 0 °C | modes 0 to 3 | 315 mV | 15 ps |
-| fast | 105 °C | modes 0 and 1 (2 and 3 lost lock at 31 and 12 °C) | 61 mV | 38 ps |
+| slow | 105 °C | modes 0 to 3 | 329 mV | 36 ps |
+| slow | 0 °C | mode 1 (0, 2 and 3 lost lock at 71, 48 and 54 °C) | 90 mV | 19 ps |
+| fast | 0 °C | modes 0 to 3 | 461 mV | 10 ps |
+| fast | 105 °C | modes 0, 1 and 3 (2 lost lock at 18 °C) | 170 mV | 38 ps |
 
-The bands of modes 0 to 3 move by -4.59, -5.28, -5.74 and -6.48% from 0 to 105 °C at slow and by -3.97, -4.17, -4.66 and -5.07% at fast (ring_temp_drift_pct). The hold took 7.3 CPU minutes at slow and 11.3 at fast in that run, and the bench's time-out is 60 minutes (note Model bench time with the temperature hold). An earlier run on the ring with NMOS varactors and taps from vdda lost 4 of the 16 sweeps.
+The bands of modes 0 to 3 move by -3.94, -4.41, -5.02 and -5.70% from 0 to 105 °C at slow and by -3.47 to -4.43% at fast (ring_temp_drift_pct). The hold adds 7.8 CPU minutes at slow and 13.6 at fast to the bench, whose time-out is now 60 minutes (note Model bench time with the temperature hold).
 
 `python3 -m hoarlo.bench.temphold OWN OTHER --temps T1 T2 --drift D ... --out FOLDER` repeats the sweeps on a bench run's two parameter files, with both ring tables slid along vctrl as if the varactor tap changed by D from 0 to 105 °C and kept its present value at 52.5 °C. The varactors see vctrl less the tap, so the slide is exact for the varactors, while the band's highest frequency stays where it is.
