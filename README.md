@@ -21,13 +21,13 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 
 | cell | file | function |
 |---|---|---|
-| hoarlo_bias | spice/hoarlo_bias.spice | delta-Vbe core of eight unit HBT instances a side with start-up, vbg, seven 50 µA outputs, ready behind a filter on its own gate line |
+| hoarlo_bias | spice/hoarlo_bias.spice | delta-Vbe core with start-up, vbg, seven 50 µA outputs, ready |
 | hoarlo_refrx | spice/hoarlo_refrx.spice | 50 ohm termination, AC coupling, self-biased receiver with hysteresis |
 | hoarlo_pfd | spice/hoarlo_pfd.spice | tristate PFD of kit flip-flops, lock-window flag, missing-reference guard |
-| hoarlo_cp | spice/hoarlo_cp.spice | current-steering pump, replica-biased amplifier on the up sources, two matched CMOS switch drives, 6-bit DAC, preset ladder, level shifters |
+| hoarlo_cp | spice/hoarlo_cp.spice | current-steering pump, two matched CMOS switch drives, 6-bit DAC, preset ladder, level shifters |
 | hoarlo_lpf | spice/hoarlo_lpf.spice | R = 12.1 kohm, C1 = 30.7 pF, C2 = 2.36 pF |
-| hoarlo_ring_stage | spice/hoarlo_ring_stage.spice | npn13G2 ring stage with a comb of hv PMOS varactors and a 5-bit band bank |
-| hoarlo_vco | spice/hoarlo_vco.spice | three ring stages, the tail mirror behind an RC filter, and the varactor taps from a copy of the vbg-derived bias current |
+| hoarlo_ring_stage | spice/hoarlo_ring_stage.spice | npn13G2 ring stage with varactors and 5-bit band bank |
+| hoarlo_vco | spice/hoarlo_vco.spice | three ring stages and the tail mirror |
 | hoarlo_vcobuf | spice/hoarlo_vcobuf.spice | CML buffers to the divider and to the driver |
 | hoarlo_cmldiv2 | spice/hoarlo_cmldiv2.spice | HBT CML master-slave divide-by-2, used twice |
 | hoarlo_lvlshift | spice/hoarlo_lvlshift.spice | CML divide-by-4 output to 1.2 V CMOS |
@@ -64,6 +64,8 @@ The spur and power figures come from benches spur and power run on 2026-12-21 on
 
 The model figures come from the model bench (`signoff sim signoff/hoarlo.toml model --corner CORNER`, 2026-12-21), which measures the blocks on transistors at the corner, fits the real-number model to them and runs the model with the real logic in Icarus (doc/model.md). They are model figures fitted to the schematic. Bandwidth and phase margin come from the loop's equations with the fitted gain at each mode's lock point and the pump current of the code that the model's own calibration chose (codes 20, 17, 14 and 13 at typical, 20, 16, 14 and 12 at slow, 23, 19, 17 and 15 at fast). The trim constant was lowered from 781 to 700 for them, because at 781 a run at slow gave a margin of 55.09 deg, on a trial bias core that is not part of this version (note Phase margin after trim at the slow corner). The jitter is an estimate from simulated sensitivities and device noise (doc/jitter.md): at typical the ring gives 3.65 ps and the noise on the ring's bias current 2.75 ps of it, with the host reference's phase noise assumed as stated there. The bench took 10.5 CPU minutes at typical (5.1 of them for the jitter), 7.1 at slow and 5.5 at fast with three other benches running.
 
+The temperature hold, a row of the project's own (temperature_hold), runs in the model bench at slow and fast (`signoff sim signoff/hoarlo.toml model --corner slow` and `--corner fast`, 2026-12-21, model fitted to the schematic, doc/model.md, section 7). The bench fits the ring again at the other end of 0 to 105 °C with the corner's own models and supplies, calibrates each mode at either end and sweeps the die temperature to the other end in 100 µs, far faster than a die heats. Calibrated at 105 °C at slow and at 0 °C at fast every mode held, with vctrl at least 329 and 461 mV inside its window. Calibrated at 0 °C at slow, modes 0, 2 and 3 lost lock on the way to 105 °C, and calibrated at 105 °C at fast, mode 2 lost lock on the way to 0 °C, because the band could not reach the mode's frequency at the far end (note Lock lost across the temperature range). The row is not met and stands in signoff/pending. With the hold the model bench took 19.3 CPU minutes at slow and 23.0 at fast on a fully loaded machine, and its time-out is 60 minutes.
+
 The logic figures come from the logic bench (`signoff sim signoff/hoarlo.toml logic --corner typical`, 2026-12-21, Icarus), which runs 38 cases of benches/logic/tb_hoarlo.sv with the logic around the real-number model and a parameter set of the typical corner computed from closed forms, design values and the block benches' figures (benches/logic/typical.params), and the reset test benches/logic/tb_reset.sv (doc/ctrl.md). The logic fault of the sign-off run, a lock detector that demands exactly the target count, fails 9 of the cases (`signoff run signoff/hoarlo.toml --only faults`, 2026-12-21).
 
 The loop figures come from the loop bench (`signoff sim signoff/hoarlo.toml loop --corner CORNER -j 1`, 2026-12-21, schematic), which locked at every corner. They are listed in the following table.
@@ -97,7 +99,17 @@ The rows of the project's own are run by CI at every corner and are listed in th
 | div58_runt, no fb_clk pulse shorter than a div4_clk period | 1 | 1 | 1 | 1 | div58 |
 | div58_prescaler, gated prescaler count | 1 | 1 | 1 | 1 | div58 |
 
-div4_top misses at slow: at 7.0 GHz the chain gives the right count of output edges, but its output period is 3.957 input periods against 4 within 0.2%, so the unbroken sweep ends at 5.80 GHz. The slow corner's own need, 1.25 times its 3.63 GHz top band, is 4.53 GHz, which div4_toggle holds. The row stays on the open list. The other block benches (bias, pfd, guard, cmldrv) print their figures when run alone (`make sim BENCH=guard CORNER=slow`), and the design notes in doc/notes/ give theirs with the runs that made them.
+div4_top misses at slow. Both CML stages divide exactly by 4 at 7.0 GHz, but the level shifter's cross-coupled pair holds both of its nodes part-way, so div4_clk swings only from 0.52 to 1.15 V and its period settles slowly (note div4_top at the slow corner). The slow corner's own need, 1.25 times its 3.63 GHz top band, is 4.53 GHz, which div4_toggle holds. The row stays on the open list. The other block benches (bias, pfd, guard, cmldrv) print their figures when run alone (`make sim BENCH=guard CORNER=slow`), and the design notes in doc/notes/ give theirs with the runs that made them.
+
+Five repairs were built and run on 2026-12-21 but are not part of this version. They are kept in the history, each with the runs and the reason in signoff/pending and doc/notes/, and are listed in the following table.
+
+| repair | what its runs showed | why it is not taken |
+|---|---|---|
+| bias core of eight unit HBTs a side, ready filter on its own gate line | vbg sigma 7.3 to 9.3 mV, ready kick 0.5 to 2.1 mV (bench bias) | in the sign-off run of the merged trials the cp bench's operating point at fast and the spur bench's lock deck at slow failed |
+| varactor taps from the vbg-derived ring bias, hv PMOS varactors, filtered tail gate | pushing -7.6, -54.7 and -4.8 MHz/V (bench push), all oscillator, duty and model rows met in the sign-off run of the merged trials | with the present bias core one duty sample at typical has no operating point |
+| replica-biased amplifier of the pump | up and dn within 0.29% over the window at every corner (bench cp) | its replica loop settles over microseconds after a code change (note Replica amplifier of the pump too slow for a code change) |
+| smaller slave latch loads and a faster level shifter in the divider | div4_top met at every corner, 67 fs at slow by the budget (estimate) | the power bench's operating point failed with the new level shifter (note div4_top at the slow corner) |
+| model comparison and correction size in the loop bench | step_error_pct 11.52% and short_correction_error_pct 9.49% at typical (bench loop) | not run to the end at slow and fast on these circuits |
 
 ## 3 Tools
 
