@@ -240,9 +240,10 @@ and every such finding has an entry in signoff/pending.
      - The two runs that the specification allows stay in CI. The whole
        run at typical is `make loop-whole`, recorded in runs/.
      - Not yet covered on the present pump: the first whole run is in
-       runs/loop_whole_typical_first.txt, and a run on the present pump was
-       stopped unfinished after 155 CPU minutes (open item
-       loop_whole_transistor).
+       runs/loop_whole_typical_first.txt, and two runs on the present pump were
+       stopped unfinished, the later one after 214 CPU minutes in its main deck
+       beside eight other simulations (make loop-whole, 2026-12-21). Open item
+       loop_whole_transistor.
    * - F4
      - Up gave more charge than dn for equal pulses, 67 to 82 ps at
        typical and 113 to 175 ps at slow, because the two switch drives
