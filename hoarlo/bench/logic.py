@@ -8,9 +8,10 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
+
+from hoarlo.bench import ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -48,13 +49,7 @@ def source_files(patterns):
 
 def run_logged(command, work, log_name):
     """Run command in work with its output in log_name; return the output, or raise."""
-    log = work / log_name
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise LogicBenchError(f"{Path(command[0]).name} exited with {result.returncode}, see {log}")
-    return text
+    return ngspice.run_logged(command, work, log_name, LogicBenchError)
 
 
 def compile_bench(work, name, files):

@@ -729,18 +729,13 @@ def compile_model(work, sources=SOURCES, top=None, name="model"):
 
 
 def run_model(work, program, params, run, plusargs=()):
-    log = work / f"model_{run}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["vvp", "-n", str(program), f"+params={params}", f"+run={run}",
-                                 *plusargs],
-                                cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"the model's {run} run exited with {result.returncode}, see {log}")
+    log_name = f"model_{run}.log"
+    text = ngspice.run_logged(["vvp", "-n", str(program), f"+params={params}", f"+run={run}", *plusargs],
+                              work, log_name)
     try:
         return modelfit.parse_model_output(text, run)
     except ModelFitError as error:
-        raise BenchError(f"{error}, see {log}") from error
+        raise BenchError(f"{error}, see {work / log_name}") from error
 
 
 def fit_model(setup, codes=()):

@@ -46,6 +46,17 @@ def run(deck, work):
     return text
 
 
+def run_logged(command, work, log_name, error=BenchError):
+    """Run command in work with its output in log_name; return the output, or raise error."""
+    log = work / log_name
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise error(f"{Path(command[0]).name} exited with {result.returncode}, see {log}")
+    return text
+
+
 def check_cells(netlist, cells):
     """Raise unless the cell netlist defines every cell of cells."""
     text = netlist.read_text(errors="replace")

@@ -6,7 +6,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -16,7 +15,7 @@ import numpy as np
 from scipy import optimize
 
 from hoarlo import modelfit
-from hoarlo.bench import jitter, model
+from hoarlo.bench import jitter, model, ngspice
 from hoarlo.bench.ngspice import BenchError
 from hoarlo.modelfit import ModelFitError
 
@@ -184,13 +183,8 @@ def compile_sweep(work):
 
 
 def run_sweep(work, program, own, other, start):
-    log = work / f"temphold_from{start}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["vvp", "-n", str(program), f"+params={own}", f"+drift_params={other}",
-                                 f"+from={start}"], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"the temperature sweep exited with {result.returncode}, see {log}")
+    text = ngspice.run_logged(["vvp", "-n", str(program), f"+params={own}", f"+drift_params={other}",
+                               f"+from={start}"], work, f"temphold_from{start}.log")
     return parse_sweeps(text)
 
 
