@@ -751,28 +751,6 @@ def fit_model(setup, codes=()):
     return blocks, path, compile_model(setup.work)
 
 
-def step_response(setup, folder="model", band=None, icp=None):
-    """The model's response to the 0.5 ns reference step at setup's corner, as (cycle, phase_s).
-
-    setup is any bench's ngspice.Setup, the loop bench's included. The
-    decks go to a folder of their own under work, so that their names meet
-    none of the caller's. A band or pump code given overrides the one the
-    model's calibration picks, and the pump code is then measured along
-    with the fit's own codes. phase_s is the detector's ref_clk edge less
-    its fb_clk edge.
-    """
-    work = Path(setup.work) / folder
-    work.mkdir(parents=True, exist_ok=True)
-    own = setup.moved(work)
-    _, params, program = fit_model(own, () if icp is None else (icp,))
-    plusargs = [f"+{name}={value}" for name, value in (("band", band), ("icp", icp)) if value is not None]
-    result = run_model(own.work, program, params, "step", plusargs)
-    for name, wanted, table in (("band", band, result.band_code), ("pump code", icp, result.icp_code)):
-        if wanted is not None and table.get(3) != wanted:
-            raise BenchError(f"the model's step run locked with {name} {table.get(3)}, not {wanted}")
-    return result.phase
-
-
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
