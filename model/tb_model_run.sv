@@ -14,30 +14,11 @@ module tb_model_run;
   localparam int  STEP_BEFORE   = 10;
   localparam int  STEP_AFTER    = 120;
 
-  logic        ref_in    = 1'b0;
-  logic        rst_n;
-  logic        reg_write = 1'b0;
-  logic [3:0]  reg_addr  = 4'd0;
-  logic [15:0] reg_wdata = 16'd0;
-  logic [15:0] reg_rdata;
-  logic        lock;
-  logic        lor;
-  logic        clk_div4;
+  `include "model_host.svh"
+  `include "model_tasks.svh"
 
   real         ref_delay_s = 0.0;
   string       run;
-
-  hoarlo_model dut (
-    .ref_in    (ref_in),
-    .rst_n     (rst_n),
-    .reg_write (reg_write),
-    .reg_addr  (reg_addr),
-    .reg_wdata (reg_wdata),
-    .reg_rdata (reg_rdata),
-    .lock      (lock),
-    .lor       (lor),
-    .clk_div4  (clk_div4)
-  );
 
   // --------------------------------------------------------------------------
   // Reference, 100 MHz, every edge moved by ref_delay_s
@@ -54,29 +35,6 @@ module tb_model_run;
     end
   end
 
-  // --------------------------------------------------------------------------
-  // Register access on the falling edge of ref_clk
-  // --------------------------------------------------------------------------
-  real write_time_s;
-
-  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-    @(negedge dut.ref_clk);
-    reg_write = 1'b1;
-    reg_addr  = address;
-    reg_wdata = data;
-    @(posedge dut.ref_clk);
-    write_time_s = $realtime;
-    @(negedge dut.ref_clk);
-    reg_write = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
-    @(negedge dut.ref_clk);
-    reg_addr = address;
-    @(negedge dut.ref_clk);
-    data = reg_rdata;
-  endtask
-
   function automatic logic [15:0] control(input int mode);
     return 16'h0001 | (16'(mode) << 1);
   endfunction
@@ -84,15 +42,6 @@ module tb_model_run;
   // --------------------------------------------------------------------------
   // Waits bounded by reference cycles
   // --------------------------------------------------------------------------
-  task automatic wait_lock(input string what);
-    int cycles = 0;
-    while (lock !== 1'b1) begin
-      @(posedge dut.ref_clk or posedge lock);
-      if (lock !== 1'b1 && ++cycles > LOCK_LIMIT)
-        $fatal(1, "tb_model_run: no lock within %0d reference cycles (%s)", LOCK_LIMIT, what);
-    end
-  endtask
-
   task automatic wait_drop(input string what);
     int cycles = 0;
     while (lock !== 1'b0) begin
@@ -100,14 +49,6 @@ module tb_model_run;
       if (lock !== 1'b0 && ++cycles > DROP_LIMIT)
         $fatal(1, "tb_model_run: lock still high %0d cycles after %s", DROP_LIMIT, what);
     end
-  endtask
-
-  task automatic reset_logic;
-    rst_n = 1'b0;
-    repeat (4) @(posedge dut.ref_clk);
-    @(negedge dut.ref_clk);
-    rst_n = 1'b1;
-    repeat (2) @(posedge dut.ref_clk);
   endtask
 
   task automatic report_lock(input int mode);

@@ -16,30 +16,11 @@ module tb_model_temp;
   // error, so this is the harsher case.
   localparam int  SWEEP_CYCLES  = 10000;
 
-  logic        ref_in    = 1'b0;
-  logic        rst_n;
-  logic        reg_write = 1'b0;
-  logic [3:0]  reg_addr  = 4'd0;
-  logic [15:0] reg_wdata = 16'd0;
-  logic [15:0] reg_rdata;
-  logic        lock;
-  logic        lor;
-  logic        clk_div4;
+  `include "model_host.svh"
+  `include "model_tasks.svh"
 
   real         from_share;
   real         to_share;
-
-  hoarlo_model dut (
-    .ref_in    (ref_in),
-    .rst_n     (rst_n),
-    .reg_write (reg_write),
-    .reg_addr  (reg_addr),
-    .reg_wdata (reg_wdata),
-    .reg_rdata (reg_rdata),
-    .lock      (lock),
-    .lor       (lor),
-    .clk_div4  (clk_div4)
-  );
 
   // --------------------------------------------------------------------------
   // Reference, 100 MHz
@@ -50,43 +31,6 @@ module tb_model_temp;
       #(REF_PERIOD_S / 2.0) ref_in = 1'b0;
     end
   end
-
-  // --------------------------------------------------------------------------
-  // Register access on the falling edge of ref_clk
-  // --------------------------------------------------------------------------
-  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-    @(negedge dut.ref_clk);
-    reg_write = 1'b1;
-    reg_addr  = address;
-    reg_wdata = data;
-    @(negedge dut.ref_clk);
-    reg_write = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
-    @(negedge dut.ref_clk);
-    reg_addr = address;
-    @(negedge dut.ref_clk);
-    data = reg_rdata;
-  endtask
-
-  task automatic reset_logic;
-    rst_n = 1'b0;
-    repeat (4) @(posedge dut.ref_clk);
-    @(negedge dut.ref_clk);
-    rst_n = 1'b1;
-    repeat (2) @(posedge dut.ref_clk);
-  endtask
-
-  task automatic wait_lock(input int mode);
-    int cycles = 0;
-    while (lock !== 1'b1) begin
-      @(posedge dut.ref_clk or posedge lock);
-      if (lock !== 1'b1 && ++cycles > LOCK_LIMIT)
-        $fatal(1, "tb_model_temp: no lock within %0d reference cycles (mode %0d, drift_share %g)",
-               LOCK_LIMIT, mode, from_share);
-    end
-  endtask
 
   // --------------------------------------------------------------------------
   // One sweep: calibrate at from_share, sweep to to_share, hold
@@ -109,7 +53,7 @@ module tb_model_temp;
     dut.ring.drift_share = from_share;
     reset_logic();
     write_register(4'd0, 16'h0001 | (16'(mode) << 1));
-    wait_lock(mode);
+    wait_lock($sformatf("mode %0d, drift_share %g", mode, from_share));
     repeat (SETTLE_CYCLES) @(posedge dut.ref_clk);
     lock_vctrl  = dut.vctrl;
     vctrl_min   = lock_vctrl;

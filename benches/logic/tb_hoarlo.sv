@@ -35,27 +35,7 @@ module tb_hoarlo;
     // ========================================================================
     // Model and host
     // ========================================================================
-    logic        ref_in;
-    logic        rst_n;
-    logic        reg_write;
-    logic [3:0]  reg_addr;
-    logic [15:0] reg_wdata;
-    logic [15:0] reg_rdata;
-    logic        lock;
-    logic        lor;
-    logic        clk_div4;
-
-    hoarlo_model dut (
-        .ref_in    (ref_in),
-        .rst_n     (rst_n),
-        .reg_write (reg_write),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_rdata (reg_rdata),
-        .lock      (lock),
-        .lor       (lor),
-        .clk_div4  (clk_div4)
-    );
+    `include "model_host.svh"
 
     bit          ref_running;
     logic        tick;

@@ -56,7 +56,7 @@ def compile_bench(work, name, files):
     program = work / f"{name}.vvp"
     if program.exists():
         program.unlink()
-    run_logged(["iverilog", "-g2012", "-o", str(program), *map(str, files)], work,
+    run_logged(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(program), *map(str, files)], work,
                f"{name}_compile.log")
     if not program.is_file():
         raise LogicBenchError(f"iverilog wrote no {program.name}")

@@ -720,7 +720,8 @@ def compile_model(work, sources=SOURCES, top=None, name="model"):
             raise BenchError(f"no model source matches {pattern}")
         files += [str(path) for path in found]
     target = work / f"{name}.vvp"
-    command = ["iverilog", "-g2012", *(["-s", top] if top else []), "-o", str(target), *files]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), *(["-s", top] if top else []),
+               "-o", str(target), *files]
     result = subprocess.run(command, cwd=work, capture_output=True, text=True)
     (work / f"{name}_compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not target.is_file():
@@ -742,13 +743,18 @@ def fit_model(setup, codes=()):
     """Measure the blocks, write the parameter file and compile the model; return both paths."""
     blocks = measure_blocks(setup, codes)
     params, comments = model_params(setup, blocks)
-    path = setup.work / f"{setup.corner}.params"
+    path = write_checked_params(setup.work / f"{setup.corner}.params", params, comments)
+    return blocks, path, compile_model(setup.work)
+
+
+def write_checked_params(path, params, comments):
+    """Write a parameter file and read it back; return its path."""
     try:
         modelfit.write_params(path, params, comments)
         modelfit.read_params(path)
     except ModelFitError as error:
         raise BenchError(f"parameter file: {error}") from error
-    return blocks, path, compile_model(setup.work)
+    return path
 
 
 # ----------------------------------------------------------------------------

@@ -105,13 +105,8 @@ def write_pair(setup, blocks, other, own_temp, temp):
     for curve, at, name in ((blocks.curve, own_temp, "own"), (other, temp, "other")):
         params, comments = model.model_params(setup, replace(blocks, curve=curve))
         comments = [f"Ring table at {at:g} C, the {name} end of the temperature hold.", *comments]
-        path = setup.work / f"{setup.corner}_{at:g}C.params"
-        try:
-            modelfit.write_params(path, params, comments)
-            modelfit.read_params(path)
-        except ModelFitError as error:
-            raise BenchError(f"parameter file: {error}") from error
-        paths.append(path)
+        paths.append(model.write_checked_params(setup.work / f"{setup.corner}_{at:g}C.params", params,
+                                                comments))
     return paths
 
 
