@@ -204,20 +204,28 @@ def lock_point(setup, band, at_vmid):
 # Detector, pump and filter in lock
 # ----------------------------------------------------------------------------
 
+# Varactor segments of hoarlo_ring_stage: tap (V), coupling cmim side, PMOS
+# width, junction area and perimeter, well estimate of one segment.
+VARACTOR_SEGMENTS = (
+    (1.55, "8.0u",  "5.2u", "1.77p", "11.08u", 6e-15),
+    (1.75, "8.0u",  "5.2u", "1.77p", "11.08u", 6e-15),
+    (1.95, "8.0u",  "5.2u", "1.77p", "11.08u", 6e-15),
+    (2.2,  "10.4u", "8.8u", "2.99p", "18.28u", 9e-15),
+)
+
+
 def varactor_lines():
     """Replica of the 24 varactor branches that hang on vctrl inside hoarlo_vco."""
     lines = ["* oscillator varactors seen from vctrl, ring nodes at their common mode",
-             "vring ring 0 {vdda - 0.2}",
-             "vvg0 vg0 0 {0.7 * vdda}",
-             "vvg1 vg1 0 {0.8 * vdda}",
-             "vvg2 vg2 0 {0.9 * vdda}",
-             "vvg3 vg3 0 {vdda}"]
-    for segment in range(4):
+             "vring ring 0 {vdda - 0.2}"]
+    for segment, (tap, cap, width, area, perimeter, well) in enumerate(VARACTOR_SEGMENTS):
         lines += [
-            f"xvcc{segment} ring gv{segment} cap_cmim w=7.4u l=7.4u m=6",
+            f"vvg{segment} vg{segment} 0 {tap:g}",
+            f"xvcc{segment} ring gv{segment} cap_cmim w={cap} l={cap} m=6",
             f"xvrg{segment} gv{segment} vg{segment} 0 rhigh w=0.5u l=15u m=6",
-            f"xvvr{segment} vctrl gv{segment} vctrl 0 sg13_hv_nmos w=4.5u l=1u ng=1 "
-            "as=1.53p ad=1.53p ps=9.68u pd=9.68u m=6",
+            f"xvvr{segment} gv{segment} vctrl gv{segment} gv{segment} sg13_hv_pmos w={width} l=1u ng=1 "
+            f"as={area} ad={area} ps={perimeter} pd={perimeter} m=6",
+            f"cvw{segment} gv{segment} 0 {6 * well:g}",
         ]
     return lines
 
