@@ -139,16 +139,15 @@ let const.vlogic = v(vddd)
 * ----------------------------------------------------------------------------
 * Jobs 0 to 63 are the 32 bands at both window ends, jobs 64 to 90 the
 * gain points of bands 0, 16 and 31. Every run times three periods from
-* the first to the fourth rising crossing of the differential output after
+* the second to the fifth rising crossing of the differential output after
 * it first reaches 90% of its peak in the run. The start is skipped by
 * amplitude and not by a count of crossings, because the kick can give
-* extra small crossings in the first nanosecond. The window starts within
-* one cycle of full swing. The slower drift of the tail bias after the
-* start (0.1 to 0.25% over 10 to 40 ns) is not waited for.
+* extra small crossings in the first nanosecond. The first full-swing
+* period is skipped too, because it can still be 0.2% short.
 *
 * fup bounds the frequency from above and sets the step limit, so a run
 * has at least 50 steps a period. flow bounds it from below and sets the
-* stop time, 7.5 periods of flow. A run that lacks the fourth crossing is
+* stop time, 7.5 periods of flow. A run that lacks the fifth crossing is
 * run again three periods longer. Where a bound is a prediction (1/f
 * extrapolated over the band code, the high-to-low ratio of the band
 * before) it carries a margin, and a run that comes out faster than fup is
@@ -236,8 +235,8 @@ while job < 91
     let ta = 0
     let tb = 0
     meas tran tgrown when vd=$&grown rise=1 > /dev/null
-    meas tran ta when vd=0 rise=1 td=$&tgrown > /dev/null
-    meas tran tb when vd=0 rise=4 td=$&tgrown > /dev/null
+    meas tran ta when vd=0 rise=2 td=$&tgrown > /dev/null
+    meas tran tb when vd=0 rise=5 td=$&tgrown > /dev/null
     if tgrown <= 0
       echo "Error: no swing level in job $&job"
       quit 1

@@ -25,6 +25,40 @@ The ring's frequency is unchanged, and the bench miscounts its crossings. The vc
 
 With the present bias the kick gives extra zero crossings of the differential output within the first nanosecond, so the fifth rising crossing still lies in the start-up transient and the period from the fifth to the eighth comes out short. The operating point of the bias is the same with either core (vbg 1.2082 against 1.2100 V, ib_vco 0.9424 against 0.9427 V), and its small difference is enough to change how the kicked ring starts.
 
-## 3 Open
+## 3 Fix
 
-The vco bench times the ring from the fifth rising crossing after the kick, which assumes that the first four belong to the start. That assumption fails here, so the bench must skip the start by time or by amplitude rather than by count. The bench is not changed in this version, and vco_band_overlap at slow misses with the present bias until it is.
+The vco and duty benches now skip the start by amplitude. Each frequency run takes the peak of the differential ring output over the run and finds the first time the output rises through 90% of it. The small crossings of the kick never reach that level, so the rule holds at any band and corner without a count of start-up crossings. The vco bench times three periods from the second to the fifth rising zero crossing after that time, because the first full-swing period can still be 0.2% short. The duty bench only uses its frequency runs to choose the band and vctrl, and times them from the first to the fourth crossing. Its four measured duty periods start in the middle of the first period of that window. The stop time (7.5 periods at the run's lower bound), the step limit (50 steps a period at its upper bound) and trap integration are unchanged. A run that lacks its last crossing is run again three periods longer, and a run with no swing above 0.1 V stops the bench with an error.
+
+The rule was checked on 40 ns runs of the vco bench's circuit at four points, with a step limit of 1/50 of a bound above each frequency. The results are listed in the following table, against the mean of the last ten periods before 40 ns.
+
+| corner, band, vctrl | last ten periods | first to fourth crossing | second to fifth crossing (vco bench) | fifth to eighth after the kick | three periods from 5, 10, 20, 30 ns |
+|---|---|---|---|---|---|
+| slow, 23, 0.5 V | 1.45652 GHz | -0.011% | -0.010% | -0.011% | -0.009, -0.003, -0.003, +0.000% |
+| typical, 0, 0.5 V | 3.68216 GHz | -0.009% | -0.025% | -0.017% | -0.005, +0.002, +0.005, +0.002% |
+| typical, 6, 1.345 V | 3.13270 GHz | +0.062% | -0.001% | -0.001% | +0.001, +0.004, +0.004, -0.001% |
+| fast, 31, 0.5 V | 1.80682 GHz | -0.007% | -0.015% | -0.015% | -0.003, -0.000, -0.001, +0.003% |
+
+The vco bench's window ends 5.9 to 6.7 periods after the start, inside the stop time. In these runs the window reads within 0.025% of the period at 40 ns, and from 5 ns on the frequency moves by less than 0.01%. The drift of the ring after its start in Review of the logic and model, finding G9 (0.13% at typical, band 6 and vctrl 1.345 V, settling from about 60 ns on an earlier design), does not show at these points within 40 ns. A drift with a time constant well above 40 ns is not covered by these runs, and the bench does not wait for one.
+
+## 4 Results
+
+The vco bench with the new rule gives the figures in the following table (`signoff sim signoff/hoarlo.toml vco`, at each corner, 2026-12-21, schematic). The three points of section 1 now read 1.4561, 1.3306 and 1.2754 GHz at slow, each below the band before it.
+
+| figure | slow | typical | fast |
+|---|---|---|---|
+| fmin_ghz (vco_low_edge, at most 1.9) | 1.2238 | 1.4863 | 1.8064 |
+| fmax_ghz (vco_high_edge, at least 3.4) | 3.5421 | 4.3843 | 5.397 |
+| least overlap_pct (vco_band_overlap, at least 3) | 3.6517 | 4.3629 | 5.1065 |
+| greatest overlap_pct | 9.8072 | 12.337 | 14.95 |
+| kvco_b00 (MHz/V) | 545.14 | 759.91 | 1012.5 |
+| kvco_dev_b00_pct | 3.8341 | -5.8221 | -9.0319 |
+| kvco_b16 (MHz/V) | 162.86 | 219.89 | 298.2 |
+| kvco_dev_b16_pct | 5.8 | -3.5978 | 6.7541 |
+| kvco_b31 (MHz/V) | 81.078 | 107.79 | 145.63 |
+| kvco_dev_b31_pct | 7.135 | -4.6291 | 8.3553 |
+| transient runs, time steps | 91, 38,729 | 91, 38,815 | 91, 38,958 |
+| CPU time | 8.9 min | 6.4 min | 7.0 min |
+
+Every row is met at every corner. No run was repeated, for its step limit or for a missing crossing (the bench prints both as one count). The time steps match the earlier rule's (38,677 at slow in Oscillator bench run time, section 5), so the cost is unchanged. The machine was shared with other simulations during every run.
+
+A first version of the rule timed the vco bench from the first to the fourth crossing (bench vco at each corner, 2026-12-21, schematic). It gave the same band edges within 0.002 GHz and the same least overlaps within 0.01 points, but kvco_dev_b00_pct moved from +6.15 to -5.82 at typical, because the first full-swing period reads up to 0.2% high at some points and not at others. At slow, a run of the same day on the earlier bias core with the earlier rule gave 1.2241 GHz, 3.5432 GHz and 3.6582 %, and its bands 23, 27 and 29 at vctrl 0.5 V agree with the present ones within 0.2 %.
