@@ -1,0 +1,27 @@
+# Floating nodes of the pump and the lost operating points
+
+## 1 Failure
+
+With the bias core of eight unit HBT instances a side, two decks lost their operating point (schematic, 2026-12-21). At fast, the cp bench's dc sweep with up held on failed at its first point (vctrl 0.5 V) after dynamic and true gmin stepping, source stepping and the transient operating point, with "trouble with xbias.xq1a", and the bench ran past its time-out. At slow, the spur bench's lock deck fell back to ngspice's transient operating point, which does not hold the .ic on vctrl, and vctrl started at 0.630 V against 1.3238 V.
+
+## 2 Cause
+
+Three nodes of hoarlo_cp have no DC path but the leakage of off transistors while the preset is off. They are pe0 and pt, the tail of the preset buffer between its enable switch xmpe, its current source xmpt and its input pair, and n4, the midpoint of the tap-select stack whose two switches are both off at code 00. Every other code leaves the midpoint of another stack floating in the same way.
+
+In the cp deck at fast (up on, vctrl 0.5 V), dynamic gmin stepping reached 1e-12 S and then failed on its last step, where the shunt on every node is removed. With 1e-12 S left on every node (gshunt) the operating point converged, and against the solution without it pe0 moved by 1.34 V, pt by 0.71 V and n4 by 0.48 V. No other node moved by more than 4 mV. With every node set from that solution by .nodeset, the same deck converged in a few iterations, so the solution itself is well defined. Only the path to it through the floating nodes fails. Which deck fails depends on the path, which is why the earlier bias core passed and start values on the bias block helped one sweep but not the next. The node named in the message is not the one at fault.
+
+## 3 Fix
+
+Each tap-select midpoint is tied back to its own tap by a third switch whenever the switch on the vtap side is off (xmsl3, xmsh3, xmsm5, xmsm6). No path from a tap to vtap is added, and at every code each midpoint is held either by vtap or by its tap. Two small NMOS (xmpz0, xmpz1) hold pe0 and pt at vss while the preset is off. Both sit on qbp, so they are off while the preset runs. The bias core is unchanged.
+
+## 4 Verification
+
+The runs are listed in the following table (schematic, 2026-12-22).
+
+| run | before | after |
+|---|---|---|
+| cp deck at fast, op at vctrl 0.5 V, both off, up on and dn on | fails (both off, up on) | converges in each state |
+| cp bench at fast (`signoff sim signoff/hoarlo.toml cp --corner fast`) | operating point lost | all three sweeps run, charge_skew_ps -2.92, pulse_margin_ps 146.8, idda_ua 578.8, 4.5 CPU minutes |
+| spur lock deck at slow (band 1, vctrl 1.3238 V, code 15), initial transient solution | transient op, vctrl 0.630 V | dynamic gmin stepping, vctrl 1.32376 V |
+
+The cp figures at fast are those of the earlier bias core in the same bench (-2.9 ps, 147 ps, 579 µA).
