@@ -68,7 +68,10 @@ xq_c5    lc5 lc5 0 0 npn13G2 selft=0
 xq_c6    lc6 lc6 0 0 npn13G2 selft=0
 vforce   c7 0 PWL(0 0.5 20u 0.5 21u {vtop})
 
-.option method=gear
+* With gear and the default tolerances, 3 of 30 mismatch samples stopped
+* with timestep too small while a core started on a vdda ramp or at the
+* monitor's trip. This is the div4 bench's setting, and every sample runs.
+.option method=trap reltol=1e-4 chgtol=1e-15
 .control
 set num_threads=1
 let kick_fall_mv = 0

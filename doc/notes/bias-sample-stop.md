@@ -14,12 +14,19 @@ The other 27 samples run to the end. The earlier circuit, with one core instance
 
 ## 2 Cause
 
-The cause is not found. In fast sample 3 the solver had been taking steps of about 10 ns while the core turned itself on (start-up gate sgb at 1.71 V, na rising through 0.65 V, nd through 0.62 V, vbg through 0.31 V), and then failed to converge at any step.
+The stop is a NaN in one Newton iterate, the same hazard as in the div4 bench (note Solver setting of the transient benches). The deck of fast sample 3, cut at 2.8 µs, stops at 2.690 µs as in the bench. Run with invalid-operation traps enabled after its operating point, it stops first in the kit's PSP model (psp103.osdi), taking the logarithm of -2.49 in the core mirror device xmp3 of copy B, whose core is starting on the vdda ramp. Every later trap follows from that NaN. Once an iterate is NaN every node is NaN, and the unit transistor xq1a is only the first NaN node that ngspice lists. A change of the integration method, the step limit, reltol or gmin moves the time points, so the iterate is either met or dodged, which is why each of them alone let the cut deck run on.
 
-The same deck, cut at 2.8 µs, runs past that point with any one of these changes: trap in place of gear, a 5 ns step limit, reltol of 1e-4, or gmin of 1e-10. Each of them only changes the solver's path, so the stop depends on that path rather than on a fixed state of the circuit. Earlier runs found that every setting tried stopped in some sample, so no setting is shown to be free of it, and the samples were not rerun with any of them.
+In the same sample the start-up gate sgb goes to -0.10 V between 2.25 and 2.39 µs, while vdda passes 0.65 to 1.0 V and every device on sgb is below threshold. This was not traced further, and the run with the setting below shows no stop there.
 
-One observation is unexplained. In fast sample 3 the start-up gate sgb goes to -0.10 V between 2.25 and 2.39 µs, while vdda passes 0.65 to 1.0 V and every device on sgb is below threshold. No device on that node can drive it below ground, so the value comes from the models or the solver at that bias.
+## 3 Fix
 
-## 3 Open
+No circuit was changed. The bias bench now runs the div4 bench's setting, `.option method=trap reltol=1e-4 chgtol=1e-15`, in place of gear with the default tolerances. The mismatch runs with it are listed in the following table (`signoff sim signoff/hoarlo.toml bias --corner CORNER --samples 10 -j 1`, schematic, 2026-12-22, CPU minutes of the whole run on a loaded machine).
 
-No circuit was changed for the solver. The bench now stops with an error when its transient ends early, because a stopped run had gone on to print figures from its truncated vectors (ready_low = 0 and kick_mv = 0 in the run of the earlier circuit at fast).
+| corner | samples that ran | ready_low | kick_mv | vbg_v | CPU minutes |
+|---|---|---|---|---|---|
+| typical | 10 of 10 | 0 in every sample | 2.27 to 2.35 | 1.1911 to 1.2123 | 10.5 |
+| fast | 10 of 10 | 0 in every sample | 2.61 to 2.69 | 1.1863 to 1.2062 | 11.3 |
+
+Samples 7 and 8 at typical and sample 3 at fast, which stopped with gear, run to the end. The earlier runs with gear took 6.7 and 6.9 CPU minutes for the same ten samples, so the setting costs about 1.6 times as much. Each sample takes about 1.1 CPU minutes, well inside the bench's 10-minute time-out. With trap the kicks read about 2.3 to 2.7 mV in every sample, against 0.4 to 2.1 mV with gear, still under the 5 mV bound. As in the div4 bench, the setting was chosen by these runs and not derived from the mechanism.
+
+The bench stops with an error when its transient ends early, because a stopped run had gone on to print figures from its truncated vectors (ready_low = 0 and kick_mv = 0 in the run of the earlier circuit at fast).
