@@ -25,8 +25,9 @@ No circuit was changed. The bias bench now runs the div4 bench's setting, `.opti
 | corner | samples that ran | ready_low | kick_mv | vbg_v | CPU minutes |
 |---|---|---|---|---|---|
 | typical | 10 of 10 | 0 in every sample | 2.27 to 2.35 | 1.1911 to 1.2123 | 10.5 |
+| slow | 10 of 10 | 0 in every sample | 1.64 to 1.73 | 1.1968 to 1.2225 | 10.4 |
 | fast | 10 of 10 | 0 in every sample | 2.61 to 2.69 | 1.1863 to 1.2062 | 11.3 |
 
-Samples 7 and 8 at typical and sample 3 at fast, which stopped with gear, run to the end. The earlier runs with gear took 6.7 and 6.9 CPU minutes for the same ten samples, so the setting costs about 1.6 times as much. Each sample takes about 1.1 CPU minutes, well inside the bench's 10-minute time-out. With trap the kicks read about 2.3 to 2.7 mV in every sample, against 0.4 to 2.1 mV with gear, still under the 5 mV bound. As in the div4 bench, the setting was chosen by these runs and not derived from the mechanism.
+Samples 7 and 8 at typical and sample 3 at fast, which stopped with gear, run to the end. The earlier runs with gear took 6.7, 7.5 and 6.9 CPU minutes for the same ten samples at typical, slow and fast, so the setting costs about 1.4 to 1.6 times as much, and the three corners together about 32 CPU minutes. Each sample takes about 1.1 CPU minutes, well inside the bench's 10-minute time-out. With trap the kicks read 1.6 to 2.7 mV, against 0.4 to 2.1 mV with gear, still under the 5 mV bound. The highest rising trip at slow is 2.279 V, 96 mV under 2.375 V. As in the div4 bench, the setting was chosen by these runs and not derived from the mechanism.
 
 The bench stops with an error when its transient ends early, because a stopped run had gone on to print figures from its truncated vectors (ready_low = 0 and kick_mv = 0 in the run of the earlier circuit at fast).
