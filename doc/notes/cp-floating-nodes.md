@@ -24,7 +24,7 @@ The runs are listed in the following table (schematic, 2026-12-22).
 | cp bench at fast (`signoff sim signoff/hoarlo.toml cp --corner fast`) | operating point lost | all three sweeps run, charge_skew_ps -2.92, pulse_margin_ps 146.8, idda_ua 578.8, 4.5 CPU minutes |
 | spur lock deck at slow (band 1, vctrl 1.3238 V, code 15), initial transient solution | transient op, vctrl 0.630 V | dynamic gmin stepping, vctrl 1.32376 V |
 
-The cp bench and the whole spur bench were then run on the committed pump at each corner named below (`signoff sim signoff/hoarlo.toml BENCH --corner CORNER -j 1`, schematic, 2026-12-22). Every operating point converged without the transient fallback, and the results are listed in the following table.
+The cp, spur and power benches were then run on the committed pump at each corner named below (`signoff sim signoff/hoarlo.toml BENCH --corner CORNER -j 1`, schematic, 2026-12-22). Every operating point converged without the transient fallback, and the results are listed in the following table.
 
 | bench, corner | figures | CPU minutes |
 |---|---|---|
@@ -32,5 +32,7 @@ The cp bench and the whole spur bench were then run on the committed pump at eac
 | cp, slow | charge_skew_ps 5.89, pulse_margin_ps 373.4, idda_ua 418.0, icp_match_window_pct 3.91 | 3.9 |
 | cp, fast | charge_skew_ps -2.92, pulse_margin_ps 146.8, idda_ua 578.8, icp_match_window_pct 2.33 | 4.5 |
 | spur, slow | spur_dbc -74.48 (band 1, vlock 1.3238 V, code 15, four lock runs) | 9.2 |
+| spur, typical | spur_dbc -72.21 (band 5, vlock 1.2190 V, code 15, four lock runs) | 8.1 |
+| power, typical | total_mw 37.67 (idda 14.754 mA) | 7.7 |
 
-The cp figures are those of the earlier bias core in the same bench to within the printed digits (1.2, 6.1 and -2.9 ps, 276, 373 and 147 ps, 495, 418 and 579 µA).
+The cp figures are those of the earlier bias core in the same bench to within the printed digits (1.2, 6.1 and -2.9 ps, 276, 373 and 147 ps, 495, 418 and 579 µA), and the power figure is that of the earlier design (37.6 mW). The preset step itself was not run again. On enable, the preset tail now starts from vss.
