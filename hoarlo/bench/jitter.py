@@ -74,7 +74,7 @@ REF_FLOOR_DBC  = -150.0
 REF_10K_DBC    = -130.0
 
 CELLS = ("hoarlo_bias", "hoarlo_refrx", "hoarlo_pfd", "hoarlo_cp", "hoarlo_lpf",
-         "hoarlo_vcobuf", "hoarlo_cmldiv2", "hoarlo_cmldrv")
+         "hoarlo_vcobuf", "hoarlo_cmldiv2", "hoarlo_lvlshift", "hoarlo_cmldrv")
 
 
 class Runs:
