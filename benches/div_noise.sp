@@ -55,6 +55,11 @@ rmstn    mst_srcn  xdut.master_qn  1m noisy=0
 * Noise input and charge kicks at the slave output q
 iinj     vss  q  dc 0 ac 1 pulse(0 0 10n 1p 1p 2p 100n)
 
+* Start values in a stored state of the slave. With hoarlo_lvlshift as the
+* load, the hold point at typical sat at the balanced point with every nudge
+* below. Where gmin stepping drops them, the nudges still apply.
+.nodeset v(q)={vdda-0.35} v(qb)={vdda}
+
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------

@@ -59,7 +59,7 @@ The div4 bench (benches/div4.sp) drives hoarlo_vcobuf as the ring does, from a s
 
 Each point sets both masters with a current kick and settles for 6.3 input periods. The count of rising edges of div4_clk then starts at its first rising edge and runs for 22 input periods, so that its end lies midway between two edges of an exact division (note *Count window of the div4 bench*). A point passes when the count is exactly 6 and the mean period is within 0.2% of 4 input periods. The inputs are 1.0, 2.0 and 3.2 GHz, followed by 0.8 (when above 3.26 GHz), 1.0, 1.125, 1.25, 1.4 and 1.6 times the corner's top band, and then 7.0 and 7.5 GHz where they lie above 1.6 times the band. The sweep stops at the first point that fails. The top band is that of the vco bench of 2026-12-20 (4.509, 3.627 and 5.584 GHz at typical, slow and fast). The bench tells the corners apart by vdda and returns div4_ok = 0 and div4_top_ratio = 0 at any other supply. div4_ok is 1 when every point up to 1.25 times the top band, and never less than 5.1 GHz (div4_fneed_ghz), passes. div4_fmax_ghz is the highest input of the unbroken sweep, and div4_top_ratio is that input over the top band.
 
-The committed deck runs with gear integration, for the reason given in *Timestep too small in the div4 bench*. With the present cells that deck stops at slow in its first point (note *Slave latch of hoarlo_cmldiv2 and its loads*, section 3), so the runs below were made with its option line set to `.option method=trap reltol=1e-4 chgtol=1e-15` and nothing else changed (`signoff sim signoff/hoarlo.toml div4 --corner CORNER -j 1`, 2026-12-21, schematic). The typical and slow runs were made before the count window was changed, with a fixed window of 24 input periods after the lead-in, and every one of their points showed exactly 6 edges. Their figures are listed in the following table. Currents, duty cycle and swing are taken at 3.2 GHz.
+The deck runs `.option method=trap reltol=1e-4 chgtol=1e-15` (note *Solver setting of the transient benches*). The figures of the present cells at each corner are listed in the following table (`signoff sim signoff/hoarlo.toml div4 --corner CORNER -j 1`, 2026-12-22, schematic). Currents, duty cycle and swing are taken at 3.2 GHz.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -79,6 +79,6 @@ The committed deck runs with gear integration, for the reason given in *Timestep
 | div1_swing_v | 0.363 | 0.352 | 0.361 |
 | div2_swing_v | 0.353 | 0.349 | 0.352 |
 
-The highest duty cycle is that of the highest point. At every corner the chain divides exactly at every input up to the end of its sweep, so its limit with the buffer in front was not found. With its 150 µA followers the level shifter draws 0.32 mA from vdda at typical against 0.11 mA before, and each divider stage draws 0.07 mA more with its 0.42 mA slave (1.14 against 1.07 mA), about 0.9 mW more in all at typical. The runs took 6.5 CPU minutes (slow), 7.6 (typical) and 6.4 (fast) on a fully loaded machine.
+The highest duty cycle is that of the highest point. At every corner the chain divides exactly at every input up to the end of its sweep, so its limit with the buffer in front was not found. With its 150 µA followers the level shifter draws 0.32 mA from vdda at typical against 0.11 mA before, and each divider stage draws 0.07 mA more with its 0.42 mA slave (1.14 against 1.07 mA), about 0.9 mW more in all at typical. The power bench gives 38.39 mW at typical against 37.56 mW with the first version (note *Power bench operating point with the present level shifter*). The runs took 5.4 CPU minutes (slow), 6.3 (typical) and 6.4 (fast) on a fully loaded machine. The same figures came from the runs of 2026-12-21, made with the same option line and, at typical and slow, with the earlier fixed count window, where every point showed exactly 6 edges.
 
 The first version of the cell, with the gear deck, gave div4_fmax_ghz of 7.214, 5.803 and 8.934 GHz at typical, slow and fast on the sweep that then ended at 1.6 times the top band (bench div4, 2026-12-20, schematic), and 5.80 GHz at slow once 7.0 and 7.5 GHz were added (note *div4_top at the slow corner*).

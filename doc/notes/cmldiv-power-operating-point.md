@@ -23,7 +23,7 @@ Copies of the deck that solve only the transient operating point were run with t
 
 The deck finds the same solution whenever it converges. The ring does not oscillate at DC, so the divider chain feeds equal inputs to the level shifter, and za and zb sit together at 0.70 V (0.67 V with the earlier pair), a balanced point of the pair that is far from a singular Jacobian at every width. The bleed, an lv NMOS of 0.15/4 µm from za to ground with its gate on ib_lvl (about 1 µA by its size against the 2/1 µm mirror diode, not measured), moved the pair to a resolved state (za 0.08 V, zb 1.16 V) and still failed at 0.35 and 0.5 µm. The same bleed on both za and zb, which keeps the balanced point, converged at 0.3 and 0.5 µm and failed at 0.4 µm. Start values of za 1.2 V and zb 0 V let the 0.3 µm deck converge, to the balanced point, and the bias block's start values of the vco bench did not. The plain operating point without .ic converges at 0.3 µm.
 
-A resistor of 1 Tohm from every node to ground (`.option rshunt=1e12`) made every width tried converge. The same resistors on the nodes of hoarlo_bias alone converged at 0.3 µm but failed at 0.4 and 0.5 µm, and those on hoarlo_cp alone converged at 0.3 µm. On the logic cells alone or on the CML cells alone they did not help at 0.3 µm. The poor conditioning is therefore spread over the top level, which has nodes held at DC only by the leakage of devices that are off, and is not confined to one block. The node named in the message is the first NaN node in ngspice's list (note *Solver setting of the transient benches*).
+A resistor of 1 Tohm from every node to ground (`.option rshunt=1e12`) made every width tried converge. The same resistors on the nodes of hoarlo_bias alone converged at 0.3 µm but failed at 0.4 and 0.5 µm, and those on hoarlo_cp alone converged at 0.3 µm. On the logic cells alone or on the CML cells alone they did not help at 0.3 µm. A pump whose tap-select midpoints and preset tail are tied while the preset is off, which is not part of this version, converged at 0.4 and 0.5 µm without the shunt and failed at 0.3 µm. The poor conditioning is therefore spread over the top level, which has nodes held at DC only by the leakage of devices that are off, and is not confined to one block. The node named in the message is the first NaN node in ngspice's list (note *Solver setting of the transient benches*).
 
 ## 3 Fix
 
