@@ -21,3 +21,12 @@ The slave's differential resistance there is -205 Ω, so a nudge of up to 20 µA
 ## 3 Fix
 
 benches/div_noise.sp now gives start values in a stored state of the slave, `.nodeset v(q)={vdda-0.35} v(qb)={vdda}`, and keeps the nudges for the corner where gmin stepping drops the start values (note *Hold point of the divider noise bench*). With them the hold point at typical is solved at vd = -0.342 V with no nudge and -0.326 to -0.359 V with every nudge. The budget still rejects a hold point that is more than 20% off the swing.
+
+## 4 Verification
+
+The runs with the start values are listed in the following table (schematic, 2026-12-22).
+
+| run | result | CPU minutes |
+|---|---|---|
+| `signoff sim signoff/hoarlo.toml model --corner typical -j 1` | loop_bandwidth 2.316 to 2.436 MHz, phase_margin 57.85 to 57.86 deg, jitter_3g2 4.608 ps, cold_start 16.98 to 17.37 µs, relock 1.02 to 1.80 µs; the divider adds 45.0 fs at the output by the budget (estimate) | 13.2 |
+| `signoff sim signoff/hoarlo.toml div_noise --corner slow -j 1` | div4_jitter_fs 66.91, div_kick_ratio 1.514, div4_jitter_kick_fs 82.35, the same as without the start values | 3.9 |
