@@ -27,6 +27,8 @@ A resistor of 1 Tohm from every node to ground (`.option rshunt=1e12`) made ever
 
 ## 3 Fix
 
-The power deck now runs `.option method=gear rshunt=1e12`, the shunt that the spur, model and loop decks already carry for an operating point with vctrl held. It draws at most 2.5 pA from a node. No circuit was changed for it. The div4 and div_noise benches hold no node by .ic and keep their settings.
+The power deck now runs `.option method=gear rshunt=1e12`, the shunt that the spur, model and loop decks already carry for an operating point with vctrl held. It draws at most 2.5 pA from a node. No circuit was changed for it. The div4 and div_noise benches hold no node by .ic and get no shunt.
 
-With the fix the power bench gives 38.39 mW at typical (`signoff sim signoff/hoarlo.toml power --corner typical -j 1`, 2026-12-22, schematic, 7.9 CPU minutes), against 37.56 mW with the earlier divider and level shifter. Of the 0.83 mW, the level shifter's 150 µA followers and each stage's 0.42 mA slave account for about 0.9 mW by the div4 bench's currents.
+With the fix the power bench gives 38.39 mW at typical (`signoff sim signoff/hoarlo.toml power --corner typical -j 1`, 2026-12-22, schematic, 7.9 CPU minutes), against 37.56 mW with the earlier divider and level shifter. The rise of 0.83 mW agrees with the 0.9 mW that the div4 bench's currents give for the level shifter's 150 µA followers and the 0.42 mA slaves.
+
+The shunt alone is not enough for every bias core. With the bias core of eight unit HBTs a side (note *Operating points of the bias and oscillator trials*, not part of this version) in place of the present one, the power deck with the shunt failed as in section 1 at typical. With that core and the pump whose tap-select midpoints and preset tail are tied, it converged and gave 38.36 mW (bench power, typical, 2026-12-22, schematic, 7.2 CPU minutes). Both runs were made on scratch copies of this version.
