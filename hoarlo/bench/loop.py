@@ -53,6 +53,13 @@ SHORT_TAIL     = 2e-9      # past the last reference edge, for its fb_clk edge
 START_STOP     = 1e-12     # the start-point run: its operating point and one step
 START_OFFSETS  = (0.0, 0.02, -0.02, 0.04)  # vctrl of the start-point tries, from the lock point
 HELD_NODES     = ("xpll.vctrl", "xpll.c1top")  # set by .ic in every deck
+DRIFT_WINDOW   = 10e-9     # ring frequency windows before the step of the short run
+RING_START     = 2e-9      # the ring swings fully this long after its kick
+LEAST_WINDOW   = 4e-9
+AGREEMENT      = 20.0      # percent of the step, as model_agreement
+# Supply pushing over Kvco at the 3.2 GHz point (push bench, -0.683 to
+# -0.728 over the corners), for the settling aid's vdda term
+PUSHING_RATIO  = -0.70
 
 # loop gain of the design: 100 uA at 250 MHz/V and N = 28
 ICP_DESIGN  = 100e-6 * 250e6 / 28
@@ -73,6 +80,7 @@ class Preset:
     vctrl: float
     kvco: float
     icp: int = 0
+    ring: tuple = ()   # (vctrl, frequency) points measured in the band
 
 
 # First guesses only: the probes search the band and fit the lock point.
@@ -436,7 +444,8 @@ def fit_oscillator(setup, preset, costs):
     icp = int(np.clip(round(ICP_DESIGN * DIVIDE / kvco / ICP_STEP), 1, 63))
     print(f"# oscillator: band {band}, {kvco / 1e6:.1f} MHz/V, lock at {vctrl:.4f} V, "
           f"icp code {icp}", file=sys.stderr)
-    return replace(preset, vctrl=vctrl, kvco=kvco, icp=icp)
+    return replace(preset, vctrl=vctrl, kvco=kvco, icp=icp,
+                   ring=((low.vctrl, low.frequency), (high.vctrl, high.frequency)))
 
 
 def started_probe(setup, preset, vctrl, name, costs):
@@ -647,8 +656,11 @@ def start_figures(setup, run, prefix):
     return error
 
 
-def settling(setup, preset, lock, costs, stop, prefix):
-    """Phase step of the loop run to stop, judged over its last 32 cycles."""
+def settling(setup, preset, lock, costs, stop, prefix, traces=None):
+    """Phase step of the loop run to stop, judged over its last 32 cycles.
+
+    traces, if given, receives the response of the first ten cycles after the step.
+    """
     save = ["v(ref_clk)", "v(fb_clk)", "v(xpll.vctrl)"]
     if setup.chain_aid is not None:
         save.append(PHASE_NODE)
@@ -658,6 +670,8 @@ def settling(setup, preset, lock, costs, stop, prefix):
     run = step_run(setup, preset, lock, stop, name, save, costs, STEP_CYCLES)
     write_phase(setup.work / f"{prefix}phase_error.txt", run.record)
     start = start_figures(setup, run, prefix)
+    if traces is not None:
+        traces[prefix] = loopmeas.step_response(run.record, run.step_time, SHORT_CYCLES)
     result = loopmeas.lock_state(run.record, run.step_time)
 
     # oscillator cycles in each of the last 32 feedback periods
@@ -679,13 +693,21 @@ def settling(setup, preset, lock, costs, stop, prefix):
             "step_cost_ms": run.cost.cpu / run.cost.steps * 1e3}
 
 
-def short_run(setup, preset, lock, costs, prefix):
-    """Ten reference cycles after the step: start, cycle count and correction sign."""
+def short_run(setup, preset, lock, costs, prefix, traces=None):
+    """Ten reference cycles after the step: start, cycle count, correction sign and ring drift.
+
+    traces, if given, receives the step response of the ten cycles and the
+    divider's delay, which the model's fit reads.
+    """
+    from hoarlo.bench import loopmodel
+
     aligned = alignment(lock)
     stop = aligned.fb_edge + (SHORT_BEFORE + SHORT_CYCLES - 1) * REF_PERIOD + SHORT_TAIL
     name = f"{prefix}loop"
+    chain = [f"v(xpll.{node})" for node in loopmodel.CHAIN_NODES if node not in ("vcop", "vcon")]
     run = step_run(setup, preset, lock, stop, name,
-                   ["v(ref_clk)", "v(fb_clk)", "v(xpll.c1top)", "v(xpll.vcop)", "v(xpll.vcon)"],
+                   ["v(ref_clk)", "v(fb_clk)", "v(xpll.c1top)", "v(xpll.vcop)", "v(xpll.vcon)",
+                    *chain, "v(div4_clk)"],
                    costs, SHORT_BEFORE)
     write_phase(setup.work / f"{prefix}phase_error.txt", run.record)
     start = start_figures(setup, run, prefix)
@@ -699,9 +721,22 @@ def short_run(setup, preset, lock, costs, prefix):
 
     # every feedback period from the aligned edge on
     ring = column(run.columns, "v(xpll.vcop)", name) - column(run.columns, "v(xpll.vcon)", name)
+    ring_edges = crossings(run.time, ring, 0.0, "rise")
     fb = run.fb_edges[run.fb_edges >= aligned.fb_edge - REF_PERIOD / 4]
-    counts = loopmeas.cycle_counts(crossings(run.time, ring, 0.0, "rise"), fb)
+    counts = loopmeas.cycle_counts(ring_edges, fb)
     count_ok = loopmeas.counts_ok(counts, DIVIDE, SHORT_BEFORE + SHORT_CYCLES - 1)
+
+    # ring frequency drift before the step, in windows of up to 10 ns after the ring starts
+    window = min(DRIFT_WINDOW, (run.step_time - RING_START) / 2)
+    if window < LEAST_WINDOW:
+        raise BenchError(f"{prefix}: the step at {run.step_time * 1e9:.2f} ns leaves no two "
+                         f"{LEAST_WINDOW * 1e9:g} ns windows after the ring starts")
+    drift, frequency = loopmeas.ring_drift(ring_edges, run.step_time, window)
+    print(f"# {prefix}: ring {frequency / 1e9:.5f} GHz over the {window * 1e9:.2f} ns before the "
+          f"step, {drift / 1e6:+.3f} MHz from the window before", file=sys.stderr)
+    if traces is not None:
+        traces[prefix] = loopmeas.step_response(record, run.step_time, SHORT_CYCLES)
+        traces["divider"] = loopmodel.divider_delay(run.time, run.columns, setup.vdd, name)
 
     # C1 holds the integral of the pump charge, free of the ripple on vctrl
     c1top = column(run.columns, "v(xpll.c1top)", name)
@@ -711,6 +746,7 @@ def short_run(setup, preset, lock, costs, prefix):
             "count_max": int(counts.max()), "count_ok": int(count_ok),
             "first_error_ps": errors[0] * 1e12, "last_error_ps": errors[-1] * 1e12,
             "c1top_mv": swing * 1e3, "correction_ok": int(corrected),
+            "ring_drift_mhz": drift / 1e6, "drift_window_ns": window * 1e9,
             "step_cost_ms": run.cost.cpu / run.cost.steps * 1e3}
 
 
@@ -732,11 +768,39 @@ def environment_setup(aids):
     return setup
 
 
-def chain_law(preset):
-    """Parameters of the phase-domain aid from the fitted oscillator line."""
+def show_responses(first_name, first, second_name, second, worst):
+    print(f"# step response, ps a cycle after the step ({first_name} / {second_name}, "
+          f"widest at cycle {worst + 1}):", file=sys.stderr)
+    for cycle, (one, other) in enumerate(zip(first, second), 1):
+        print(f"#   {cycle:2d}  {one * 1e12:8.1f}  {other * 1e12:8.1f}", file=sys.stderr)
+
+
+def model_agreement(setup, preset, lock, traces):
+    """The model's response to the step against the short run's, in percent of the step.
+
+    The model is fitted at the corner from the bench's own probes and short
+    run and from the pump, filter and detector decks of the model bench, and
+    runs with the short run's band and pump code.
+    """
+    from hoarlo.bench import loopmodel
+
+    pads = host_edges(HOST_FIRST, PROBE_STOP)
+    _, delays = receiver_delays(pads, lock.ref_edges, PROBE_STOP, "short_ lock probe")
+    measured = loopmodel.Measured(preset.band, preset.icp, preset.ring, lock.vctrl,
+                                  float(delays[-1]), traces["divider"])
+    phase = loopmodel.step_phase(setup, measured)
+    response = loopmeas.model_response(phase, SHORT_CYCLES)
+    agreement, worst = loopmeas.response_difference(response, traces["short_"], PHASE_STEP)
+    show_responses("model", response, "short run", traces["short_"], worst)
+    return agreement
+
+
+def chain_law(preset, vdda):
+    """Parameters of the phase-domain aid from the fitted oscillator line, fitted at vdda."""
     at_vmid = TARGET_HZ + preset.kvco * (VMID - preset.vctrl)
     return {"fzero": at_vmid * (1 + CUNIT * preset.band), "cunit": CUNIT,
-            "kvco": preset.kvco, "vmid": VMID, "div4on": 0}
+            "kvco": preset.kvco, "vmid": VMID, "vsupply": vdda,
+            "kpush": PUSHING_RATIO * preset.kvco, "div4on": 0}
 
 
 def show(prefix, figures):
@@ -761,6 +825,8 @@ def main(argv=None):
     costs = []
     figures = {}
     minutes = {}
+    traces = {}
+    agreement = None
     status = 0
     try:
         setup = environment_setup([name for name in args.aids.split(",") if name])
@@ -777,12 +843,12 @@ def main(argv=None):
             # truncation-error tolerance keeps it short through the pump pulses:
             # with the default the phase error strayed by up to 35 ps from a run
             # held at 20 ps throughout.
-            chained = replace(setup, chain_aid=chain_law(preset), max_step=AID_MAX_STEP,
+            chained = replace(setup, chain_aid=chain_law(preset, setup.vdda), max_step=AID_MAX_STEP,
                               trtol=AID_TRTOL)
             chained = start_point(chained, preset, costs, "settling_")
             chained, lock = lock_probe(chained, preset, costs, "settling_")
             figures["settling"] = settling(chained, replace(preset, vctrl=lock.vctrl), lock, costs,
-                                           args.stop, "settling_")
+                                           args.stop, "settling_", traces)
             minutes["settling"] = cpu_minutes(costs, mark)
         mark = len(costs)
         run = "whole" if args.run == "whole" else "short"
@@ -792,23 +858,42 @@ def main(argv=None):
         if args.run == "whole":
             figures["whole"] = settling(setup, preset, lock, costs, args.stop, "")
         else:
-            figures["short"] = short_run(setup, preset, lock, costs, "short_")
+            figures["short"] = short_run(setup, preset, lock, costs, "short_", traces)
+            correction, worst = loopmeas.response_difference(traces["short_"], traces["settling_"],
+                                                             PHASE_STEP)
+            show_responses("settling aid", traces["settling_"], "short run", traces["short_"], worst)
+            figures["short"]["correction_error_pct"] = correction
         minutes[run] = cpu_minutes(costs, mark)
     except (BenchError, WaveError, loopmeas.LoopError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         status = 1
 
+    # the model fitted here and run with the short run's codes, against the short run
+    if status == 0 and args.run == "split":
+        before = child_cpu()
+        try:
+            agreement = model_agreement(setup, preset, lock, traces)
+        except (BenchError, WaveError, ValueError, OSError) as error:
+            print(f"loop bench failed in the model comparison: {error}", file=sys.stderr)
+            status = 1
+            agreement = None
+        costs.append(RunCost("model", child_cpu() - before, 0))
+        minutes["model"] = costs[-1].cpu / 60
+
     verdict = figures.get("whole", {}).pop("locked", None)
     for run, values in figures.items():
         show(label if run == "whole" else f"{label}{run}_", values)
-    if status == 0 and args.run == "split":
+    if agreement is not None:
+        print(f"{label}step_error_pct = {agreement:.4f}")
+    if "short" in figures and "correction_error_pct" in figures["short"]:
         # the two runs that stand in for the whole loop: the settling run locked,
         # and on transistors a start in lock, 32 cycles in every reference
-        # cycle and a correction of the right sign
+        # cycle and a correction of the right sign and of the settling run's size
         settled, short = figures["settling"], figures["short"]
         started = loopmeas.started_in_lock(short["start_error_ps"] * 1e-12)
         locked = (settled["locked"] and settled["count_ok"] and started
-                  and short["count_ok"] and short["correction_ok"])
+                  and short["count_ok"] and short["correction_ok"]
+                  and short["correction_error_pct"] <= AGREEMENT)
         print(f"{label}locked = {int(bool(locked))}")
         if not started:
             print(f"loop bench failed: the short run started {short['start_error_ps']:.1f} ps "

@@ -169,3 +169,39 @@ The results of `signoff sim signoff/hoarlo.toml model --corner CORNER` (2026-12-
 The bands of modes 0 to 3 move by -3.94, -4.41, -5.02 and -5.70% from 0 to 105 °C at slow and by -3.47 to -4.43% at fast (ring_temp_drift_pct). The hold adds 7.8 CPU minutes at slow and 13.6 at fast to the bench, whose time-out is now 60 minutes (note Model bench time with the temperature hold).
 
 `python3 -m hoarlo.bench.temphold OWN OTHER --temps T1 T2 --drift D ... --out FOLDER` repeats the sweeps on a bench run's two parameter files, with both ring tables slid along vctrl as if the varactor tap changed by D from 0 to 105 °C and kept its present value at 52.5 °C. The varactors see vctrl less the tap, so the slide is exact for the varactors, while the band's highest frequency stays where it is.
+
+## 8 Comparison with the transistor loop
+
+The loop bench fits the model at its own corner and compares its response to the 0.5 ns reference step with that of the short run, the ten reference cycles on transistors that start in lock. The model runs the step run of section 5 with the short run's band and pump code held (+band and +icp), and nothing is taken from another bench or from an earlier run. The bench measures only what it does not already have, through the model bench's own fit functions, as listed in the following table.
+
+| parameter | source in the loop bench |
+|---|---|
+| ring table of the short run's band | the two gain probes of the oscillator fit (vctrl 50 mV either side of the guessed lock point) |
+| ring table of every other band | scaled from that band by 1 + 0.053 · band, not measured and not used by the run |
+| pump current of the short run's code | the model bench's pump deck, at vmid |
+| pump currents of codes 1, 8, 16, 32 and 63 | scaled from that code, not measured and not used by the run |
+| filter R, C1 and C2 | the model bench's filter deck, at the short run's vctrl |
+| pfd_reset_s | the detector deck of the jitter estimate |
+| refrx_delay_s | the short run's lock probe |
+| div_delay_s | the short run's own waveforms, ring to div4_clk and div4_clk to fb_clk |
+
+Each response is the phase error (fb_clk less ref_clk) of the ten cycles after the step, less that of the last cycle before it. Cycle 1 is the first reference edge that the step has moved, in both runs. loop.step_error_pct is the largest difference between the model's and the short run's responses over the ten cycles, in percent of the step, and the model_agreement limit is 20%. The same figure between the short run and the settling run on the phase-domain aid is printed as short_correction_error_pct. It checks the size of the transistor loop's correction against the aid's prediction, and the loop bench's verdict loop.locked requires it to be at most 20%.
+
+The short run also prints the ring's frequency drift before the step (short_ring_drift_mhz), as the frequency over the last window before the step less that over the window before it. Each window is 10 ns long, or half the time from 2 ns after the ring's kick to the step when that is shorter (short_drift_window_ns). The drift comes from the ring's tail bias, which settles only after the ring starts.
+
+The loop bench at typical gave the responses in the following table (bench loop, typical, 2026-12-21, schematic, model fitted in the same run). The model was fitted with band 6, pump code 14 (59.02 µA up, 58.30 µA dn), 518.9 MHz/V, R 12.06 kΩ, C1 30.74 pF, C2 2.749 pF, reset 485 ps, receiver 259 ps and divider 679 ps.
+
+| cycle | model | settling aid | short run (transistors) |
+|---|---|---|---|
+| 1 | -500.0 ps | -506.0 ps | -506.1 ps |
+| 2 | -486.3 ps | -491.2 ps | -488.9 ps |
+| 3 | -461.6 ps | -464.5 ps | -457.0 ps |
+| 4 | -429.2 ps | -430.3 ps | -416.5 ps |
+| 5 | -391.9 ps | -389.9 ps | -370.8 ps |
+| 6 | -351.8 ps | -348.2 ps | -322.3 ps |
+| 7 | -310.5 ps | -304.6 ps | -273.2 ps |
+| 8 | -269.5 ps | -262.1 ps | -224.7 ps |
+| 9 | -229.5 ps | -220.9 ps | -178.0 ps |
+| 10 | -191.2 ps | -181.1 ps | -133.7 ps |
+
+loop.step_error_pct was 11.52% (57.5 ps at cycle 10) and short_correction_error_pct 9.49% (47.4 ps at cycle 10), with loop.locked = 1. The ring fell by 3.05 MHz between the last two 10 ns windows before the step (3.19871 GHz over the last one), so the transistor loop corrects faster than the model and the aid partly because the ring drifts (Ring drift at the start of the short run). The model part took 0.87 of the run's 60.8 CPU minutes. A run at slow was stopped before its short run, and fast was not run, so the comparison has no figures at those corners yet.
