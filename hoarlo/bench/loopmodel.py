@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hoarlo import modelfit
-from hoarlo.bench import jitter, model
+from hoarlo.bench import jitter, model, ngspice
 from hoarlo.bench.ngspice import BenchError
 from hoarlo.modelfit import ModelFitError
 from hoarlo.waves import WaveError
@@ -85,7 +85,7 @@ def fit(setup, measured, folder="model"):
         raise measured.divider
     work = Path(setup.work) / folder
     work.mkdir(parents=True, exist_ok=True)
-    own = jitter.Setup(setup.corner, setup.vdd, setup.vdda, Path(setup.header), Path(setup.netlist), work)
+    own = ngspice.Setup.moved(setup, work)
     runs = jitter.Runs(own, 1)
 
     runs.run("filter", model.filter_deck(own, "filter", measured.lock_vctrl))
