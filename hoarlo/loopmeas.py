@@ -21,6 +21,7 @@ LOCK_SPREAD = 25e-12
 LOCK_OFFSET = 100e-12
 LOCK_DRIFT  = 5e-12
 START_LIMIT = 25e-12
+DRIFT_LIMIT = 0.2e6
 DIVIDE      = 32
 
 
@@ -282,6 +283,13 @@ def ring_drift(edges, end, window):
     cycles = np.interp([end - 2 * window, end - window, end], edges, np.arange(edges.size))
     early, late = np.diff(cycles) / window
     return float(late - early), float(late)
+
+
+def ring_settled(drift, limit=DRIFT_LIMIT):
+    """True when the ring's frequency moved by no more than limit between two windows."""
+    if not np.isfinite(drift):
+        raise LoopError("ring drift is not finite")
+    return abs(drift) <= limit
 
 
 def model_response(phase, cycles):

@@ -7,6 +7,7 @@ import pytest
 from hoarlo import loopmeas, modelfit
 from hoarlo.bench import loop, loopmodel
 from hoarlo.bench.ngspice import BenchError
+from hoarlo.waves import WaveError
 
 PERIOD = 10e-9
 STEP = 0.5e-9
@@ -195,3 +196,51 @@ def test_divider_delay_known_answer_from_loop_vectors():
     columns["v(fb_clk)"] = square(time, 32 * period, 0.1e-9 + sum(stages) + retime)
     delay = loopmodel.divider_delay(time, columns, 1.2, "short_loop")
     assert delay == pytest.approx(sum(stages) + retime, abs=3e-12)
+
+
+# ----------------------------------------------------------------------------
+# Ring drift from the ring's own nodes, and the settled-start check
+# ----------------------------------------------------------------------------
+
+def ring_columns(f0, slope, stop, step=1e-12):
+    """vcop and vcon of a ring whose frequency is f0 + slope * t, swinging 0.6 V apart."""
+    time = np.arange(0, stop + step / 2, step)
+    phase = 2 * np.pi * (f0 * time + slope * time ** 2 / 2)
+    return time, {"v(xpll.vcop)": 2.1 + 0.3 * np.sin(phase), "v(xpll.vcon)": 2.1 - 0.3 * np.sin(phase)}
+
+
+@pytest.mark.parametrize("slope", [-0.02e15, 0.01e15])
+def test_drift_from_the_ring_nodes_follows_a_known_ramp(slope):
+    # 10 ns windows: the drift is slope * 10 ns, -0.2 and +0.1 MHz
+    time, columns = ring_columns(3.2e9, slope, 40e-9)
+    edges = loop.ring_edges(time, columns, "short_loop")
+    assert np.diff(edges) == pytest.approx(1 / 3.2e9, rel=1e-3)
+    drift, late = loopmeas.ring_drift(edges, 35e-9, 10e-9)
+    assert drift == pytest.approx(slope * 10e-9, abs=2e3)
+    assert late == pytest.approx(3.2e9 + slope * 30e-9, abs=2e3)
+
+
+def test_drift_from_the_ring_nodes_refuses_a_missing_node():
+    time, columns = ring_columns(3.2e9, 0.0, 30e-9)
+    del columns["v(xpll.vcon)"]
+    with pytest.raises(WaveError, match="vcon"):
+        loop.ring_edges(time, columns, "short_loop")
+
+
+def test_drift_from_swapped_ring_nodes_keeps_its_sign():
+    # vcop and vcon swapped: the falling edges serve, and a falling ring still drifts down
+    time, columns = ring_columns(3.2e9, -0.02e15, 40e-9)
+    swapped = {"v(xpll.vcop)": columns["v(xpll.vcon)"], "v(xpll.vcon)": columns["v(xpll.vcop)"]}
+    drift, _ = loopmeas.ring_drift(loop.ring_edges(time, swapped, "short_loop"), 35e-9, 10e-9)
+    assert drift == pytest.approx(-0.2e6, abs=2e3)
+
+
+@pytest.mark.parametrize("drift, settled", [(0.1e6, True), (-0.1e6, True), (0.2e6, True),
+                                            (0.25e6, False), (-0.25e6, False), (-3.05e6, False)])
+def test_settled_ring_within_the_drift_limit_either_way(drift, settled):
+    assert loopmeas.ring_settled(drift) is settled
+
+
+def test_settled_check_refuses_a_drift_that_is_not_a_number():
+    with pytest.raises(loopmeas.LoopError, match="not finite"):
+        loopmeas.ring_settled(float("nan"))
