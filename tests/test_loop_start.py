@@ -510,3 +510,36 @@ def test_short_run_refuses_a_step_without_two_settled_windows(monkeypatch, tmp_p
         short_figures(monkeypatch, tmp_path, 0.0, 9e-9)
     with pytest.raises(BenchError, match="no two 10 ns windows"):
         short_figures(monkeypatch, tmp_path, 0.0, 14e-9, state=False)
+
+
+# ----------------------------------------------------------------------------
+# Probe length and alignment by start
+# ----------------------------------------------------------------------------
+
+def fake_probe_run(setup, deck, stop, costs, vctrl):
+    """Clocks of a probe: fb_clk every 10 ns from 1 ns, ref_clk 300 ps after each host edge."""
+    time = np.arange(0, stop + 0.5e-12, 1e-12)
+
+    def clock(first):
+        return np.where(((time - first) % 10e-9 < 5e-9) & (time >= first), 1.2, 0.0)
+
+    columns = {"v(fb_clk)": clock(1e-9), "v(ref_clk)": clock(loop.HOST_FIRST + 0.3e-9),
+               "v(div4_clk)": np.where((time * 0.8e9) % 1 < 0.5, 1.2, 0.0),
+               loop.PHASE_NODE: time * 3.2e9, "v(xpll.vctrl)": np.full(time.size, vctrl)}
+    return time, columns, None
+
+
+@pytest.mark.parametrize("chain, state, stop, after", [
+    (None, None, loop.PROBE_STOP, loop.ALIGN_AFTER),
+    ({"kvco": 5e8}, None, loop.PROBE_STOP, loop.ALIGN_AFTER),
+    (None, loop.State((), 1.3448, 1.3447), loop.SETTLED_STOP, loop.SETTLED_ALIGN),
+])
+def test_probe_length_and_alignment_follow_its_start(monkeypatch, tmp_path, chain, state, stop, after):
+    setup = Setup("typical", 1.2, 2.5, tmp_path / "h", tmp_path / "n", tmp_path, chain_aid=chain,
+                  state=state, start=SOLVED)
+    monkeypatch.setattr(loop, "run_ngspice", fake_probe_run)
+    monkeypatch.setattr(loop, "write_deck", lambda *args, **kwargs: tmp_path / "probe.sp")
+    found = loop.probe(setup, Preset(band=6, vctrl=1.3448, kvco=520e6, icp=14), 1.3448, "probe", [])
+    assert (found.stop, found.align_after) == (stop, after)
+    assert found.frequency == pytest.approx(3.2e9, rel=1e-3)
+    assert loop.alignment(found).fb_edge == pytest.approx(11e-9 if after < 11e-9 else 21e-9, abs=1e-11)

@@ -64,7 +64,7 @@ RING_NODES     = ("v(xpll.vcop)", "v(xpll.vcon)")
 # back within 1.2 mV of where it was saved.
 FOLLOWERS      = ("xpll.xlpf.", "xpll.xcp.")
 DRIFT_WINDOW   = 10e-9     # ring frequency windows before the step of the short run
-STATE_START    = 1e-9      # first time a run from a saved state is read from
+STATE_START    = 0.5e-9    # first time a run from a saved state is read from
 AGREEMENT      = 20.0      # percent of the step, as model_agreement
 # Supply pushing over Kvco at the 3.2 GHz point (push bench, -0.683 to
 # -0.728 over the corners), for the settling aid's vdda term
@@ -389,8 +389,8 @@ class Probe:
 def probe(setup, preset, vctrl, name, costs):
     """Open loop at one vctrl, detector held off: frequency and both clocks' edges."""
     level = setup.vdd / 2
-    settled = setup.state is not None
-    stop = SETTLED_STOP if settled else PROBE_STOP
+    from_state = setup.state is not None
+    stop = SETTLED_STOP if from_state else PROBE_STOP
     pads = host_edges(HOST_FIRST, stop)
 
     # The aid's fb_clk edge is about 200 ps wide, and the settling run's step
@@ -423,7 +423,7 @@ def probe(setup, preset, vctrl, name, costs):
     print(f"# {name}: receiver delays {' '.join(f'{delay * 1e12:.0f}' for delay in delays)} ps",
           file=sys.stderr)
     return Probe(vctrl, frequency, fb_edges, ref_edges, owner, stop,
-                 SETTLED_ALIGN if settled else ALIGN_AFTER)
+                 SETTLED_ALIGN if from_state else ALIGN_AFTER)
 
 
 def receiver_delays(pads, ref_edges, stop, name):
