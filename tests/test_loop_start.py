@@ -491,25 +491,25 @@ def fake_step_run(slope, fb_after):
 def short_figures(monkeypatch, tmp_path, slope, fb_after, state=True):
     setup = Setup("typical", 1.2, 2.5, tmp_path / "h", tmp_path / "n", tmp_path,
                   state=loop.State((), 1.3448, 1.3447) if state else None)
-    monkeypatch.setattr(loop, "alignment", lambda lock: loop.Alignment(0.0, 0, 0, fb_after + 10e-9, 0.0))
+    monkeypatch.setattr(loop, "alignment", lambda lock: loop.Alignment(0.0, 0, 0, fb_after, 0.0))
     monkeypatch.setattr(loop, "step_run", fake_step_run(slope, fb_after))
     return loop.short_run(setup, Preset(band=6, vctrl=1.3448, kvco=520e6, icp=14), None, [], "short_")
 
 
 @pytest.mark.parametrize("slope", [-0.03e15, 0.015e15])
-def test_short_run_prints_the_drift_of_a_known_ramp(monkeypatch, tmp_path, slope):
-    figures = short_figures(monkeypatch, tmp_path, slope, 14e-9)
+def test_short_run_prints_the_drift_before_the_aligned_edge(monkeypatch, tmp_path, slope):
+    figures = short_figures(monkeypatch, tmp_path, slope, 22e-9)
     assert figures["ring_drift_mhz"] == pytest.approx(slope * 10e-9 / 1e6, abs=0.002)
     assert figures["drift_window_ns"] == 10
     assert figures["count_ok"] == 1
     assert loopmeas.ring_settled(figures["ring_drift_mhz"] * 1e6) is (abs(slope) * 10e-9 <= 0.2e6)
 
 
-def test_short_run_refuses_a_step_without_two_settled_windows(monkeypatch, tmp_path):
+def test_short_run_refuses_an_aligned_edge_without_two_settled_windows(monkeypatch, tmp_path):
     with pytest.raises(BenchError, match="no two 10 ns windows"):
-        short_figures(monkeypatch, tmp_path, 0.0, 9e-9)
+        short_figures(monkeypatch, tmp_path, 0.0, 19e-9)
     with pytest.raises(BenchError, match="no two 10 ns windows"):
-        short_figures(monkeypatch, tmp_path, 0.0, 14e-9, state=False)
+        short_figures(monkeypatch, tmp_path, 0.0, 22e-9, state=False)
 
 
 # ----------------------------------------------------------------------------

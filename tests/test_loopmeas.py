@@ -450,13 +450,12 @@ def test_probe_from_a_state_aligns_late_enough_for_two_drift_windows():
     late = loop.Probe(early.vctrl, early.frequency, early.fb_edges, early.ref_edges,
                       early.ref_pulses, loop.SETTLED_STOP, loop.SETTLED_ALIGN)
     assert loop.alignment(early).fb_edge == pytest.approx(14.0e-9)
-    assert loop.alignment(late).fb_edge == pytest.approx(14.0e-9)
+    assert loop.alignment(late).fb_edge == pytest.approx(24.0e-9)
     assert loop.alignment(probe_edges(2.0e-9, delays)).fb_edge == pytest.approx(12.0e-9)
     moved = probe_edges(2.0e-9, delays)
     moved.align_after = loop.SETTLED_ALIGN
     assert loop.alignment(moved).fb_edge == pytest.approx(22.0e-9)
-    # the run's step lies one period and the phase step after the aligned edge, less a quarter
-    assert loop.SETTLED_ALIGN + PERIOD + loop.PHASE_STEP - PERIOD / 4 >= 2 * loop.DRIFT_WINDOW + loop.STATE_START
+    assert loop.SETTLED_ALIGN >= 2 * loop.DRIFT_WINDOW + loop.STATE_START
     assert loop.SETTLED_STOP > loop.SETTLED_ALIGN + PERIOD
 
 

@@ -43,8 +43,8 @@ PROBE_SETTLE   = 8e-9      # start of the frequency window
 PROBE_STOP     = 19e-9     # past the first fb_clk edge after ALIGN_AFTER
 ALIGN_AFTER    = 8e-9      # earliest fb_clk edge a run is aligned to
 LEAD_IN        = 60e-9     # ring run with vctrl held ahead of the lock probe and the run
-SETTLED_STOP   = 24e-9     # lock probe from the lead-in's state
-SETTLED_ALIGN  = 13e-9     # leaves two drift windows before the short run's step
+SETTLED_STOP   = 32e-9     # lock probe from the lead-in's state
+SETTLED_ALIGN  = 20.5e-9   # leaves two drift windows before the detector's first edges
 ENABLE_GAP     = 2e-9      # least clear time either side of the detector enable
 FIT_SPAN       = 0.1       # vctrl step of the gain probe
 PROBES         = 4
@@ -833,13 +833,15 @@ def short_run(setup, preset, lock, costs, prefix, traces=None):
     counts = loopmeas.cycle_counts(edges, fb)
     count_ok = loopmeas.counts_ok(counts, DIVIDE, SHORT_BEFORE + SHORT_CYCLES - 1)
 
-    # ring frequency drift over the two windows before the step
-    if setup.state is None or run.step_time - 2 * DRIFT_WINDOW < STATE_START:
-        raise BenchError(f"{prefix}: the step at {run.step_time * 1e9:.2f} ns leaves no two "
-                         f"{DRIFT_WINDOW * 1e9:g} ns windows of a settled ring before it")
-    drift, frequency = loopmeas.ring_drift(edges, run.step_time, DRIFT_WINDOW)
+    # Ring drift over the two windows before the aligned edges, which the
+    # detector compares first. Their pump pulse moved vctrl by 1.5 mV at
+    # typical with no phase error, which is the loop's own action, not drift.
+    if setup.state is None or aligned.fb_edge - 2 * DRIFT_WINDOW < STATE_START:
+        raise BenchError(f"{prefix}: the aligned edge at {aligned.fb_edge * 1e9:.2f} ns leaves no "
+                         f"two {DRIFT_WINDOW * 1e9:g} ns windows of a settled ring before it")
+    drift, frequency = loopmeas.ring_drift(edges, aligned.fb_edge, DRIFT_WINDOW)
     print(f"# {prefix}: ring {frequency / 1e9:.5f} GHz over the {DRIFT_WINDOW * 1e9:g} ns before "
-          f"the step, {drift / 1e6:+.3f} MHz from the window before", file=sys.stderr)
+          f"the aligned edge, {drift / 1e6:+.3f} MHz from the window before", file=sys.stderr)
     if traces is not None:
         traces[prefix] = loopmeas.step_response(record, run.step_time, SHORT_CYCLES)
         traces["divider"] = loopmodel.divider_delay(run.time, run.columns, setup.vdd, name)
@@ -1011,7 +1013,8 @@ def main(argv=None):
             status = 1
         if not steady:
             print(f"loop bench failed: the short run's ring moved {short['ring_drift_mhz']:+.3f} MHz "
-                  f"between the last two {DRIFT_WINDOW * 1e9:g} ns windows before the step, more "
+                  f"between the last two {DRIFT_WINDOW * 1e9:g} ns windows before the detector's "
+                  f"first edges, more "
                   f"than {loopmeas.DRIFT_LIMIT / 1e6:g} MHz, so it did not start in lock",
                   file=sys.stderr)
             status = 1

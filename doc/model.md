@@ -187,7 +187,7 @@ The loop bench fits the model at its own corner and compares its response to the
 
 Each response is the phase error (fb_clk less ref_clk) of the ten cycles after the step, less that of the last cycle before it. Cycle 1 is the first reference edge that the step has moved, in both runs. loop.step_error_pct is the largest difference between the model's and the short run's responses over the ten cycles, in percent of the step, and the model_agreement limit is 20%. The same figure between the short run and the settling run on the phase-domain aid is printed as short_correction_error_pct. It checks the size of the transistor loop's correction against the aid's prediction, and the loop bench's verdict loop.locked requires it to be at most 20%.
 
-The short run also prints the ring's frequency drift before the step (short_ring_drift_mhz), as the frequency over the last window before the step less that over the window before it. Each window is 10 ns long, or half the time from 2 ns after the ring's kick to the step when that is shorter (short_drift_window_ns). The drift comes from the ring's tail bias, which settles only after the ring starts.
+The ring's tail bias settles only after the ring starts, so the short run and its lock probe start from the last point of a 60 ns lead-in with the detector off (note Saved start state of the loop decks). The short run prints the ring's frequency drift before the step (short_ring_drift_mhz), as the frequency over the last 10 ns before the step less that over the 10 ns before them. The bench fails, with loop.locked 0, when the drift exceeds 0.2 MHz (note Ring drift at the start of the short run).
 
 The loop bench at typical gave the responses in the following table (bench loop, typical, 2026-12-21, schematic, model fitted in the same run). The model was fitted with band 6, pump code 14 (59.02 µA up, 58.30 µA dn), 518.9 MHz/V, R 12.06 kΩ, C1 30.74 pF, C2 2.749 pF, reset 485 ps, receiver 259 ps and divider 679 ps.
 

@@ -19,6 +19,23 @@ The trial used the ring deck of the jitter estimate (hoarlo_vco with hoarlo_vcob
 
 ib_vco is 0.930837 V in the DC operating point and 0.930845 V when settled in oscillation, so the operating point already holds it at its running value. The ring's start pushes it up by about 1.6 mV, and it then decays with a time constant of about 13 ns. The drift falls below 0.2 MHz a window only about 55 ns after the ring starts, while the short run's step reaches the detector about 16 to 26 ns after it.
 
-## 3 Fix
+## 3 Drift in the whole loop
 
-Not made. A start value for ib_vco cannot remove a disturbance that the ring's own start makes. Either the short run and its lock probe start from a full transient state of a settled run at the same corner, band and vctrl (every node, the ring's phase and the divider states included), or both get a lead-in of about 60 ns before the detector is enabled. The lead-in adds about 40 ns at 6.25 ps to each of the two or three decks, about 6,400 steps each, which is about 3 CPU minutes a deck on an idle core and twice that under full load. Both must be measured again once the ring's tail filter is in, because the filter sets this time constant.
+The whole transistor loop drifts in the same way. The short run's deck with the detector off and the host clock idle was run for 80 ns from its operating point (bench loop decks, 2026-12-22, schematic), at typical (band 6, code 14, vctrl 1.3448 V) and at slow (band 1, code 12, vctrl 1.1555 V). The drift between consecutive 10 ns windows is given in the following table by the end of the later window.
+
+| window end | typical | slow |
+|---|---|---|
+| 22 ns | -4.247 MHz | -4.608 MHz |
+| 32 ns | -2.018 MHz | -2.506 MHz |
+| 42 ns | -0.940 MHz | -1.369 MHz |
+| 52 ns | -0.441 MHz | -0.736 MHz |
+| 62 ns | -0.191 MHz | -0.374 MHz |
+| 72 ns | -0.119 MHz | -0.202 MHz |
+
+The drift halves about every 10 ns, a time constant of about 13 ns at typical and 15 to 16 ns at slow. vctrl also relaxes towards c1top after the ring's start has pushed it up by about 0.7 mV, which adds about -0.03 MHz a window late in the run.
+
+## 4 Fix
+
+The lock probe and the short run now start from the last point of a lead-in, a 60 ns run of the same deck at the fit's lock point (note Saved start state of the loop decks). The lead-in's frequency over its last 10 ns and the fitted gain give the lock probe's vctrl. The run is aligned to the first fb_clk edge at least 13 ns after its start, so the step comes at least 21 ns after it, and the ring has run at least 81 ns when the step reaches the detector, five time constants at slow.
+
+The short run prints the drift between the last two 10 ns windows before the step (short_ring_drift_mhz), and the bench fails with loop.locked 0 when it exceeds 0.2 MHz. With the drift halving each window, 0.2 MHz leaves at most about 0.4 MHz still to settle, which adds about 2 ps at fb_clk over the ten cycles (0.4 MHz over 16 ns), 0.4% of the 0.5 ns step and a fifth of the lock probe's frequency tolerance of 0.96 MHz. The earlier start left about 6 MHz to settle.
