@@ -189,19 +189,21 @@ Each response is the phase error (fb_clk less ref_clk) of the ten cycles after t
 
 The ring's tail bias settles only after the ring starts, so the short run and its lock probe start from the last point of a 60 ns lead-in with the detector off (note Saved start state of the loop decks). The short run prints the ring's frequency drift before the step (short_ring_drift_mhz), as the frequency over the last 10 ns before the step less that over the 10 ns before them. The bench fails, with loop.locked 0, when the drift exceeds 0.2 MHz (note Ring drift at the start of the short run).
 
-The loop bench at typical gave the responses in the following table (bench loop, typical, 2026-12-21, schematic, model fitted in the same run). The model was fitted with band 6, pump code 14 (59.02 µA up, 58.30 µA dn), 518.9 MHz/V, R 12.06 kΩ, C1 30.74 pF, C2 2.749 pF, reset 485 ps, receiver 259 ps and divider 679 ps.
+The loop bench gave the responses in the following table (bench loop, typical and slow, 2026-12-22, schematic, model fitted in the same run). Those two runs started from the lead-in's state but still read the drift over the two windows before the step, and both failed that check on the detector's first pump pulse (note First pump pulse of the short run). The model was fitted at typical with band 6, pump code 14 (59.02 µA up, 58.30 µA dn), 518.8 MHz/V, R 12.07 kΩ, C1 30.74 pF, C2 2.743 pF, reset 485 ps, receiver 259 ps and divider 679 ps, and at slow with band 1, code 12 (44.59 and 44.11 µA), R 13.44 kΩ, C1 33.83 pF, C2 3.286 pF, reset 679 ps, receiver 335 ps and divider 935 ps.
 
-| cycle | model | settling aid | short run (transistors) |
-|---|---|---|---|
-| 1 | -500.0 ps | -506.0 ps | -506.1 ps |
-| 2 | -486.3 ps | -491.2 ps | -488.9 ps |
-| 3 | -461.6 ps | -464.5 ps | -457.0 ps |
-| 4 | -429.2 ps | -430.3 ps | -416.5 ps |
-| 5 | -391.9 ps | -389.9 ps | -370.8 ps |
-| 6 | -351.8 ps | -348.2 ps | -322.3 ps |
-| 7 | -310.5 ps | -304.6 ps | -273.2 ps |
-| 8 | -269.5 ps | -262.1 ps | -224.7 ps |
-| 9 | -229.5 ps | -220.9 ps | -178.0 ps |
-| 10 | -191.2 ps | -181.1 ps | -133.7 ps |
+| cycle | model, typical | aid, typical | short run, typical | model, slow | aid, slow | short run, slow |
+|---|---|---|---|---|---|---|
+| 1 | -500.0 ps | -504.7 ps | -513.0 ps | -500.0 ps | -505.3 ps | -512.0 ps |
+| 2 | -486.3 ps | -489.9 ps | -506.6 ps | -490.3 ps | -495.3 ps | -510.2 ps |
+| 3 | -461.5 ps | -462.8 ps | -487.6 ps | -472.0 ps | -473.2 ps | -497.0 ps |
+| 4 | -429.1 ps | -428.3 ps | -459.8 ps | -446.9 ps | -443.3 ps | -476.5 ps |
+| 5 | -391.7 ps | -388.4 ps | -426.7 ps | -416.9 ps | -408.6 ps | -451.0 ps |
+| 6 | -351.6 ps | -346.7 ps | -389.8 ps | -383.6 ps | -372.2 ps | -421.4 ps |
+| 7 | -310.3 ps | -302.8 ps | -351.2 ps | -348.1 ps | -333.0 ps | -389.5 ps |
+| 8 | -269.2 ps | -260.5 ps | -312.3 ps | -311.5 ps | -292.1 ps | -356.3 ps |
+| 9 | -229.2 ps | -218.2 ps | -273.7 ps | -274.7 ps | -251.5 ps | -322.4 ps |
+| 10 | -191.0 ps | -179.6 ps | -236.4 ps | -238.4 ps | -211.8 ps | -288.8 ps |
 
-loop.step_error_pct was 11.52% (57.5 ps at cycle 10) and short_correction_error_pct 9.49% (47.4 ps at cycle 10), with loop.locked = 1. The ring fell by 3.05 MHz between the last two 10 ns windows before the step (3.19871 GHz over the last one), so the transistor loop corrects faster than the model and the aid partly because the ring drifts (Ring drift at the start of the short run). The model part took 0.87 of the run's 60.8 CPU minutes. A run at slow was stopped before its short run, and fast was not run, so the comparison has no figures at those corners yet.
+loop.step_error_pct was 9.07% at typical and 10.08% at slow, and short_correction_error_pct 11.35% and 15.40%, all at cycle 10. The short run started 0.55 and 0.31 ps off lock and counted 32 ring cycles in every period. With a settled start the transistor loop corrects more slowly than the model and the aid, where the drifting start of the earlier bench made it look faster (11.52% at typical, 2026-12-21). About 12 ps of the gap is there from the first cycle after the step, and it grows to about 45 to 50 ps by the tenth. The cause of that growth was not traced.
+
+Over the two windows before the first compared edges, the typical run gives a drift of +0.023 MHz. Its aligned edge at 21.802 ns is also the one that the present bench picks, and the present bench's decks at typical differ from this run's only in the lock probe's length (32 ns against 24 ns, the probe having read 3.20022 GHz against a tolerance of 0.96 MHz), so with that check loop.locked is 1. This was worked out from the run's vectors, not run again. The slow run was aligned at 18.355 ns, which leaves two windows of only 8.93 ns after the start (drift -0.101 MHz). The present bench aligns it 10 ns later, so the slow figures of the present bench were not measured. The fast corner has no figures of the comparison yet.

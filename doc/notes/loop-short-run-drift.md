@@ -36,6 +36,8 @@ The drift halves about every 10 ns, a time constant of about 13 ns at typical an
 
 ## 4 Fix
 
-The lock probe and the short run now start from the last point of a lead-in, a 60 ns run of the same deck at the fit's lock point (note Saved start state of the loop decks). The lead-in's frequency over its last 10 ns and the fitted gain give the lock probe's vctrl. The run is aligned to the first fb_clk edge at least 13 ns after its start, so the step comes at least 21 ns after it, and the ring has run at least 81 ns when the step reaches the detector, five time constants at slow.
+The lock probe and the short run now start from the last point of a lead-in, a 60 ns run of the same deck at the fit's lock point (note Saved start state of the loop decks). The lead-in's frequency over its last 10 ns and the fitted gain give the lock probe's vctrl. The run is aligned to the first fb_clk edge at least 20.5 ns after its start, so the ring has run at least 80.5 ns when the detector compares its first edges, five time constants at slow.
 
-The short run prints the drift between the last two 10 ns windows before the step (short_ring_drift_mhz), and the bench fails with loop.locked 0 when it exceeds 0.2 MHz. With the drift halving each window, 0.2 MHz leaves at most about 0.4 MHz still to settle, which adds about 2 ps at fb_clk over the ten cycles (0.4 MHz over 16 ns), 0.4% of the 0.5 ns step and a fifth of the lock probe's frequency tolerance of 0.96 MHz. The earlier start left about 6 MHz to settle.
+The short run prints the drift between the last two 10 ns windows before those first edges (short_ring_drift_mhz), and the bench fails with loop.locked 0 when it exceeds 0.2 MHz. With the drift halving each window, 0.2 MHz leaves at most about 0.4 MHz still to settle, which adds about 2 ps at fb_clk over the ten cycles (0.4 MHz over 16 ns), 0.4% of the 0.5 ns step and a fifth of the lock probe's frequency tolerance of 0.96 MHz. The earlier start left about 6 MHz to settle.
+
+The windows end at the first compared edges and not at the step, because the pump pulse of those edges is the loop's own action (note First pump pulse of the short run).
