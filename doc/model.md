@@ -204,6 +204,6 @@ The loop bench gave the responses in the following table (bench loop, typical an
 | 9 | -229.2 ps | -218.2 ps | -273.7 ps | -274.7 ps | -251.5 ps | -322.4 ps |
 | 10 | -191.0 ps | -179.6 ps | -236.4 ps | -238.4 ps | -211.8 ps | -288.8 ps |
 
-loop.step_error_pct was 9.07% at typical and 10.08% at slow, and short_correction_error_pct 11.35% and 15.40%, all at cycle 10. The short run started 0.55 and 0.31 ps off lock and counted 32 ring cycles in every period. With a settled start the transistor loop corrects more slowly than the model and the aid, where the drifting start of the earlier bench made it look faster (11.52% at typical, 2026-12-21). About 12 ps of the gap is there from the first cycle after the step, and it grows to about 45 to 50 ps by the tenth. The cause of that growth was not traced.
+loop.step_error_pct was 9.07% at typical and 10.08% at slow, and short_correction_error_pct 11.35% and 15.40%, all at cycle 10. The short run started 0.55 and 0.31 ps off lock and counted 32 ring cycles in every period. With a settled start the transistor loop corrects more slowly than the model and the aid, where the drifting start of the earlier bench made it look faster (11.52% at typical, 2026-12-21). About 12 ps of the gap is there from the first cycle after the step, and it grows to about 45 to 50 ps by the tenth. Most of the first 12 ps is the receiver's. It passes the 0.5 ns host step to ref_clk as 510.9 ps at typical and 511.5 ps at slow and adds 2.6 and 4.5 ps in the next period, because its delay follows the length of the period before, while the model steps its reference by exactly 0.5 ns behind a fixed receiver delay. The cause of the growth after the first cycle was not traced.
 
 Over the two windows before the first compared edges, the typical run gives a drift of +0.023 MHz. Its aligned edge at 21.802 ns is also the one that the present bench picks, and the present bench's decks at typical differ from this run's only in the lock probe's length (32 ns against 24 ns, the probe having read 3.20022 GHz against a tolerance of 0.96 MHz), so with that check loop.locked is 1. This was worked out from the run's vectors, not run again. The slow run was aligned at 18.355 ns, which leaves two windows of only 8.93 ns after the start (drift -0.101 MHz). The present bench aligns it 10 ns later, so the slow figures of the present bench were not measured. The fast corner has no figures of the comparison yet.
