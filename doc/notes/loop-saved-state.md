@@ -20,4 +20,4 @@ The nodes of the loop filter and of the pump get their saved values as `.nodeset
 
 With vctrl moved by 9 mV in this way, the ring ran 4.86 MHz faster than the continuation at the saved vctrl (540 MHz/V), and its drift between 10 ns windows was -0.118, -0.078 and -0.050 MHz at 71, 75 and 79.5 ns after the ring's start, against -0.104, -0.060 and -0.028 MHz without the move. ib_vco agreed within 1 µV.
 
-At slow the operating point of a deck started from the saved state goes through dynamic gmin stepping, which costs about 6 CPU minutes a deck (bench loop, slow, 2026-12-22, schematic). It did so with vctrl at its saved value as well, and with the bias block's nodes given start values only, so neither the moved vctrl nor the bias core alone is the cause. At typical it converged at once.
+At slow the operating point of a deck started from the saved state goes through dynamic gmin stepping, which costs about 6 CPU minutes a deck (bench loop, slow, 2026-12-22, schematic). It did so with vctrl at its saved value as well, with the bias block's nodes given start values only, and with no `.ic` on the nodes that the deck's sources drive, so none of those is the cause. At typical it converged at once.
