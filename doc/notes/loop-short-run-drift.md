@@ -41,3 +41,19 @@ The lock probe and the short run now start from the last point of a lead-in, a 6
 The short run prints the drift between the last two 10 ns windows before those first edges (short_ring_drift_mhz), and the bench fails with loop.locked 0 when it exceeds 0.2 MHz. With the drift halving each window, 0.2 MHz leaves at most about 0.4 MHz still to settle, which adds about 2 ps at fb_clk over the ten cycles (0.4 MHz over 16 ns), 0.4% of the 0.5 ns step and a fifth of the lock probe's frequency tolerance of 0.96 MHz. The earlier start left about 6 MHz to settle.
 
 The windows end at the first compared edges and not at the step, because the pump pulse of those edges is the loop's own action (note First pump pulse of the short run).
+
+## 5 Results
+
+The loop bench runs of 2026-12-22 at typical and slow (schematic) started from the lead-in and are listed in the following table. They were made while the windows still ended at the step, so the printed short_ring_drift_mhz holds the first pump pulse. The drift before the first compared edges was taken from the same runs' vectors with the bench's own functions.
+
+| figure | typical | slow |
+|---|---|---|
+| lead-in, last 10 ns | 3.19424 GHz | 3.19482 GHz |
+| lead-in, drift into its last window | -0.248 MHz | -0.467 MHz |
+| lock probe | 1.3540 V, 3.20022 GHz | 1.1646 V, 3.19966 GHz |
+| aligned edge | 21.802 ns | 18.355 ns |
+| drift before the first compared edges | +0.023 MHz (10 ns windows) | -0.101 MHz (8.93 ns windows) |
+| printed drift, windows ending at the step | +0.369 MHz | +0.454 MHz |
+| short_start_error_ps | 0.55 | 0.31 |
+
+At slow the aligned edge left room for windows of 8.93 ns only, and the present bench aligns that run 10 ns later.
