@@ -75,8 +75,10 @@ Ikick   outp 0  pulse(0 200u 10p 20p 20p 100p 1)
 * The operating point skips the plain Newton start and goes straight to gmin
 * stepping. That start drove an HBT self-heating node to NaN at slow while
 * self-heating was on, and the option was kept after every npn13G2 got
-* selft=0.
-.option method=trap noopiter
+* selft=0. The 1 Tohm shunt on every node is the one the whole-chip decks
+* carry. Without it, on the unit-array bias core and the present divider,
+* the operating point lost every stepping method in 3 of 30 mismatch samples.
+.option method=trap noopiter rshunt=1e12
 .control
 set num_threads=1
 
