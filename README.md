@@ -82,7 +82,7 @@ The loop figures come from the loop bench (`signoff sim signoff/hoarlo.toml loop
 
 The settling run ends 1.6 µs after the step, because at slow the phase error decays more slowly and a 1.2 µs run was still drifting by 5.7 ps (note Lock of the loop bench at slow). A whole-loop probe whose operating point fails is run again from other start values (the same note). The fast run was made before that fallback existed, and none of its probes needed it.
 
-The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop). The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock: probe and run drive the host clock from time zero with the same edge history, so the aligned ref_clk edge has exactly the delay that the probe measured, and a start error over 25 ps fails the bench. loop.locked is the conjunction of settling_locked, settling_count_ok, short_count_ok and short_correction_ok. A verdict is refused on a run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves) or that holds fewer than 32 cycles after it settled. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). Two whole runs at typical on the present pump were stopped unfinished (make loop-whole, 2026-12-21), the later one after 214 CPU minutes in its main deck beside eight other simulations, so none is recorded.
+The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop). The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock: probe and run drive the host clock from time zero with the same edge history, so the aligned ref_clk edge has exactly the delay that the probe measured, and a start error over 25 ps fails the bench. loop.locked is the conjunction of settling_locked, settling_count_ok, short_count_ok and short_correction_ok. A verdict is refused on a run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves) or that holds fewer than 32 cycles after it settled. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). Three whole runs at typical on the pump before its preset nodes were tied were stopped unfinished (make loop-whole, 2026-12-21 and 2026-12-22), the longest after 214 CPU minutes in its main deck beside eight other simulations, so none is recorded. At about 60 ms a step the main deck needs over 4 CPU hours.
 
 The divider's added jitter is an estimate from simulated device noise and sensitivities (bench div_noise and the budget `python3 -m hoarlo.divjitter`, doc/divider_jitter.md), because ngspice has no periodic noise analysis. Those runs fed the divider's and the level shifter's bias from resistors rather than from hoarlo_bias, and loaded the stage with its 8 fF top-level wire and hoarlo_lvlshift (67 fs at slow, 82 fs after the kick check; bench div_noise, slow, 2026-12-22, schematic, estimate). The figure is not yet the row's, which comes from the model bench on the extracted divider.
 
