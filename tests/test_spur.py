@@ -145,3 +145,58 @@ def test_short_record_raises():
 def test_no_spur_from_nothing(amplitude, kvco):
     with pytest.raises(spur.SpurError):
         spur.spur_dbc(amplitude, kvco, F_REF)
+
+
+# ----------------------------------------------------------------------------
+# Lock deck tried again where its operating point lost vctrl
+# ----------------------------------------------------------------------------
+def lock_runs(monkeypatch, held_at):
+    """Stand-in lock runs that hold vctrl only at the given values."""
+    from hoarlo.bench import ngspice, spur as spur_bench
+    tried = []
+
+    def lock_run(setup, name, code, vctrl, offset):
+        tried.append((name, round(vctrl, 6)))
+        if round(vctrl, 6) not in held_at:
+            raise ngspice.HoldError(f"{name}: v(vctrl) not held")
+        return complex(vctrl, 0), offset
+
+    monkeypatch.setattr(spur_bench, "lock_run", lock_run)
+    return spur_bench, tried
+
+
+def test_held_lock_run_keeps_the_first_hold(monkeypatch):
+    spur_bench, tried = lock_runs(monkeypatch, {1.3238})
+    assert spur_bench.held_lock_run(None, "lock0", 15, 1.3238, 2e-12) == (complex(1.3238, 0), 2e-12)
+    assert tried == [("lock0", 1.3238)]
+
+
+@pytest.mark.parametrize("held", [1.3248, 1.3228])
+def test_held_lock_run_nudges_vctrl_either_way(monkeypatch, held):
+    spur_bench, tried = lock_runs(monkeypatch, {held})
+    phasor, _ = spur_bench.held_lock_run(None, "lock1", 15, 1.3238, 0.0)
+    assert phasor.real == pytest.approx(held)
+    assert tried[0] == ("lock1", 1.3238)
+    assert tried[-1][0].startswith("lock1_nudge")
+
+
+def test_held_lock_run_fails_when_no_try_holds(monkeypatch):
+    from hoarlo.bench.ngspice import BenchError
+    spur_bench, tried = lock_runs(monkeypatch, set())
+    with pytest.raises(BenchError, match="not held"):
+        spur_bench.held_lock_run(None, "lock2", 15, 1.3238, 0.0)
+    assert len(tried) == 3
+
+
+def test_other_failures_are_not_tried_again(monkeypatch):
+    from hoarlo.bench import ngspice, spur as spur_bench
+    calls = []
+
+    def lock_run(setup, name, code, vctrl, offset):
+        calls.append(name)
+        raise ngspice.BenchError(f"{name} stopped at 80.0 ns of 165.0 ns")
+
+    monkeypatch.setattr(spur_bench, "lock_run", lock_run)
+    with pytest.raises(ngspice.BenchError, match="stopped"):
+        spur_bench.held_lock_run(None, "lock0", 15, 1.3238, 0.0)
+    assert calls == ["lock0"]

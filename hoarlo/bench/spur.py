@@ -41,6 +41,7 @@ LOCK_STEP     = 50e-12     # 200 points a reference cycle
 EDGE          = 100e-12
 DRIVE_R       = 200
 PHASE_RUNS    = 4
+HOLD_NUDGES   = (0.0, 1e-3, -1e-3)  # vctrl of a lock deck tried again (V)
 
 # loop gain of the design, 100 uA at 250 MHz/V and N = 28, held by the trim
 ICP_DESIGN    = 100e-6 * 250e6 / 28
@@ -308,6 +309,25 @@ def lock_run(setup, name, code, vctrl, offset):
     return phasor, slope
 
 
+def held_lock_run(setup, name, code, vctrl, offset):
+    """lock_run, tried again at a nudged vctrl where the operating point lost its hold.
+
+    The lock deck's operating point with vctrl held is poorly conditioned: at
+    slow it converged at 1.323758 V and failed every stepping method at
+    1.323755 V on the same circuit. A millivolt moves the ripple by far less
+    than the bench resolves.
+    """
+    failures = []
+    for index, nudge in enumerate(HOLD_NUDGES):
+        tried = name if index == 0 else f"{name}_nudge{index}"
+        try:
+            return lock_run(setup, tried, code, vctrl + nudge, offset)
+        except ngspice.HoldError as error:
+            failures.append(str(error))
+            print(f"# {error}", file=sys.stderr)
+    raise BenchError("; ".join(failures))
+
+
 def nearest_pair(history):
     """Two runs nearest zero drift, one on each side of it where there are such."""
     below = [run for run in history if run[1] < 0]
@@ -331,7 +351,7 @@ def locked_ripple(setup, code, vctrl):
             if s2 == s1:
                 raise BenchError(f"fb_clk offsets {o1 * 1e12:.1f} and {o2 * 1e12:.1f} ps gave the same drift")
             offset = o2 - s2 * (o2 - o1) / (s2 - s1)
-        phasor, slope = lock_run(setup, f"lock{run}", code, vctrl, offset)
+        phasor, slope = held_lock_run(setup, f"lock{run}", code, vctrl, offset)
         history.append((offset, slope, phasor))
         # A net charge q a cycle adds about q / (pi C2) at the reference, and
         # q is s T (C1 + C2). Below 5% of the ripple it moves the spur by less
