@@ -150,14 +150,14 @@ def test_no_spur_from_nothing(amplitude, kvco):
 # ----------------------------------------------------------------------------
 # Lock deck tried again where its operating point lost vctrl
 # ----------------------------------------------------------------------------
-def lock_runs(monkeypatch, held_at):
-    """Stand-in lock runs that hold vctrl only at the given values."""
+def lock_runs(monkeypatch, held_with):
+    """Stand-in lock runs that hold vctrl only with the given gmin values."""
     from hoarlo.bench import ngspice, spur as spur_bench
     tried = []
 
-    def lock_run(setup, name, code, vctrl, offset):
-        tried.append((name, round(vctrl, 6)))
-        if round(vctrl, 6) not in held_at:
+    def lock_run(setup, name, code, vctrl, offset, gmin=None):
+        tried.append((name, gmin))
+        if gmin not in held_with:
             raise ngspice.HoldError(f"{name}: v(vctrl) not held")
         return complex(vctrl, 0), offset
 
@@ -166,18 +166,16 @@ def lock_runs(monkeypatch, held_at):
 
 
 def test_held_lock_run_keeps_the_first_hold(monkeypatch):
-    spur_bench, tried = lock_runs(monkeypatch, {1.3238})
+    spur_bench, tried = lock_runs(monkeypatch, {None, 1e-11})
     assert spur_bench.held_lock_run(None, "lock0", 15, 1.3238, 2e-12) == (complex(1.3238, 0), 2e-12)
-    assert tried == [("lock0", 1.3238)]
+    assert tried == [("lock0", None)]
 
 
-@pytest.mark.parametrize("held", [1.3248, 1.3228])
-def test_held_lock_run_nudges_vctrl_either_way(monkeypatch, held):
-    spur_bench, tried = lock_runs(monkeypatch, {held})
+def test_held_lock_run_tries_the_larger_gmin(monkeypatch):
+    spur_bench, tried = lock_runs(monkeypatch, {1e-11})
     phasor, _ = spur_bench.held_lock_run(None, "lock1", 15, 1.3238, 0.0)
-    assert phasor.real == pytest.approx(held)
-    assert tried[0] == ("lock1", 1.3238)
-    assert tried[-1][0].startswith("lock1_nudge")
+    assert phasor.real == pytest.approx(1.3238)
+    assert tried == [("lock1", None), ("lock1_gmin1", 1e-11)]
 
 
 def test_held_lock_run_fails_when_no_try_holds(monkeypatch):
@@ -185,14 +183,14 @@ def test_held_lock_run_fails_when_no_try_holds(monkeypatch):
     spur_bench, tried = lock_runs(monkeypatch, set())
     with pytest.raises(BenchError, match="not held"):
         spur_bench.held_lock_run(None, "lock2", 15, 1.3238, 0.0)
-    assert len(tried) == 3
+    assert len(tried) == 2
 
 
 def test_other_failures_are_not_tried_again(monkeypatch):
     from hoarlo.bench import ngspice, spur as spur_bench
     calls = []
 
-    def lock_run(setup, name, code, vctrl, offset):
+    def lock_run(setup, name, code, vctrl, offset, gmin=None):
         calls.append(name)
         raise ngspice.BenchError(f"{name} stopped at 80.0 ns of 165.0 ns")
 
@@ -200,3 +198,13 @@ def test_other_failures_are_not_tried_again(monkeypatch):
     with pytest.raises(ngspice.BenchError, match="stopped"):
         spur_bench.held_lock_run(None, "lock0", 15, 1.3238, 0.0)
     assert calls == ["lock0"]
+
+
+def test_lock_deck_sets_gmin_only_when_asked():
+    from hoarlo.bench import ngspice, spur as spur_bench
+    setup = ngspice.Setup("slow", 1.14, 2.375, Path("header.spice"), Path("cells.spice"), Path("."))
+    plain = [line for line in spur_bench.lock_deck(setup, "lock0", 15, 1.3238, 0.0) if line.startswith(".option")]
+    raised = [line for line in spur_bench.lock_deck(setup, "lock0", 15, 1.3238, 0.0, 1e-11)
+              if line.startswith(".option")]
+    assert plain == [".option method=trap rshunt=1e12"]
+    assert raised == [".option method=trap rshunt=1e12 gmin=1e-11"]

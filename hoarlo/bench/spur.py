@@ -41,7 +41,7 @@ LOCK_STEP     = 50e-12     # 200 points a reference cycle
 EDGE          = 100e-12
 DRIVE_R       = 200
 PHASE_RUNS    = 4
-HOLD_NUDGES   = (0.0, 1e-3, -1e-3)  # vctrl of a lock deck tried again (V)
+HOLD_GMIN     = (None, 1e-11)      # gmin of a lock deck's tries, ngspice's own first (S)
 
 # loop gain of the design, 100 uA at 250 MHz/V and N = 28, held by the trim
 ICP_DESIGN    = 100e-6 * 250e6 / 28
@@ -125,7 +125,7 @@ def oscillator_deck(setup, name, band, vctrl):
         "ikick outp 0 pulse(0 200u 10p 20p 20p 100p 1)",
         # 1 Tohm from every node to ground, the size of gmin: at fast, the operating
         # point with vctrl held fails in the bias core without it
-        ".option method=trap rshunt=1e12",
+        ".option method=trap rshunt=1e12" + (f" gmin={gmin:g}" if gmin else ""),
         "",
         ".control",
         "set num_threads=1",
@@ -231,7 +231,7 @@ def varactor_lines():
     return lines
 
 
-def lock_deck(setup, name, code, vctrl, offset):
+def lock_deck(setup, name, code, vctrl, offset, gmin=None):
     stop = (LOCK_CYCLES + 0.5) / F_REF
     first = 5e-9
     return [
@@ -276,7 +276,7 @@ def lock_deck(setup, name, code, vctrl, offset):
         f".ic v(vctrl)={vctrl:.6f} v(c1top)={vctrl:.6f}",
         # 1 Tohm from every node to ground, the size of gmin: at fast, the operating
         # point with vctrl held fails in the bias core without it
-        ".option method=trap rshunt=1e12",
+        ".option method=trap rshunt=1e12" + (f" gmin={gmin:g}" if gmin else ""),
         "",
         ".control",
         "set num_threads=1",
@@ -291,8 +291,8 @@ def lock_deck(setup, name, code, vctrl, offset):
     ]
 
 
-def lock_run(setup, name, code, vctrl, offset):
-    time, columns = run_ngspice(setup, name, lock_deck(setup, name, code, vctrl, offset))
+def lock_run(setup, name, code, vctrl, offset, gmin=None):
+    time, columns = run_ngspice(setup, name, lock_deck(setup, name, code, vctrl, offset, gmin))
     ngspice.check_held(columns, "v(vctrl)", vctrl, name)
     check_reference(column(columns, "v(vbg)", name), name)
     stop = (LOCK_CYCLES + 0.5) / F_REF
@@ -310,18 +310,19 @@ def lock_run(setup, name, code, vctrl, offset):
 
 
 def held_lock_run(setup, name, code, vctrl, offset):
-    """lock_run, tried again at a nudged vctrl where the operating point lost its hold.
+    """lock_run, tried again with a larger gmin where the operating point lost its hold.
 
     The lock deck's operating point with vctrl held is poorly conditioned: at
-    slow it converged at 1.323758 V and failed every stepping method at
-    1.323755 V on the same circuit. A millivolt moves the ripple by far less
-    than the bench resolves.
+    slow every stepping method converged at 1.323758 V and failed at 1.323755
+    V and at 1.324755 V on the same circuit, and gmin = 1e-11 S converged
+    there. 1e-11 S across a junction draws 10 pA a volt, far below the pump's
+    leakage.
     """
     failures = []
-    for index, nudge in enumerate(HOLD_NUDGES):
-        tried = name if index == 0 else f"{name}_nudge{index}"
+    for index, gmin in enumerate(HOLD_GMIN):
+        tried = name if index == 0 else f"{name}_gmin{index}"
         try:
-            return lock_run(setup, tried, code, vctrl + nudge, offset)
+            return lock_run(setup, tried, code, vctrl, offset, gmin)
         except ngspice.HoldError as error:
             failures.append(str(error))
             print(f"# {error}", file=sys.stderr)

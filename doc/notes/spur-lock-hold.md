@@ -10,4 +10,4 @@ The two decks differ only in the held vctrl, 1.323755 V in the failing run and 1
 
 ## 3 Fix
 
-A lock deck whose operating point does not hold vctrl is run again with vctrl 1 mV above and then 1 mV below the lock point. The spur comes from the ripple, which a millivolt of vctrl moves by far less than the bench resolves. Any other failure of the deck still stops the bench, and so does a deck that holds vctrl at none of the three values.
+A lock deck whose operating point does not hold vctrl is run again with gmin raised from ngspice's 1e-12 S to 1e-11 S. A copy of the failing deck converged that way after dynamic gmin stepping with vctrl held at 1.323755 V, where it had failed with vctrl moved 1 mV up as well. At 1e-11 S a junction draws 10 pA a volt, far below the pump's own leakage and the drift that the bench resolves. Any other failure of the deck still stops the bench, and so does a deck that holds vctrl with neither value.
