@@ -125,7 +125,7 @@ def oscillator_deck(setup, name, band, vctrl):
         "ikick outp 0 pulse(0 200u 10p 20p 20p 100p 1)",
         # 1 Tohm from every node to ground, the size of gmin: at fast, the operating
         # point with vctrl held fails in the bias core without it
-        ".option method=trap rshunt=1e12" + (f" gmin={gmin:g}" if gmin else ""),
+        ".option method=trap rshunt=1e12",
         "",
         ".control",
         "set num_threads=1",
