@@ -125,9 +125,10 @@ The simulator settings that every figure depends on are listed in the following 
 | trap integration with reltol=1e-4 and chgtol=1e-15 | div4 and bias benches | with the default tolerances one Newton iterate drove the PSP model to NaN, which ngspice never leaves, and the run stopped with "timestep too small": in the div4 bench the bias output device xbias.xmo_div2 shortly after an input crossing, in the bias bench the core mirror device of a starting copy in 3 of 30 mismatch samples (notes Solver setting of the transient benches and Bias bench stops in mismatch samples); no circuit or stimulus was changed, and the bias bench takes about 1.5 times gear's CPU time with it |
 | gear integration | refrx, div58 and power benches | with the div4 bench's tolerances the power bench took 16.8 CPU minutes at typical against 8.1 with gear, and div58 7.4 against 1.9 |
 | the sparse solver (ngspice's default) | every deck | KLU breaks .noise and did not cure the div4 bench |
-| rshunt=1e12, and 1e9 in the loop decks without bench aids | spur, model, power and loop decks | the whole chip's operating point with vctrl held is poorly conditioned; it failed at fast without a shunt and at typical in the whole transistor loop with 1 Tohm, and in the power deck it converged or failed with small changes of unrelated devices (note Power bench operating point with the present level shifter); 1 Gohm leaks 1.3 nA from vctrl, about 0.2 ps of static phase, and is kept out of decks with bench aids, whose phase and state nodes it drains |
+| rshunt=1e12, and 1e9 in the loop decks without bench aids | spur, model, power, duty and loop decks | the whole chip's operating point with vctrl held is poorly conditioned; it failed at fast without a shunt and at typical in the whole transistor loop with 1 Tohm, and in the power deck it converged or failed with small changes of unrelated devices (note Power bench operating point with the present level shifter); 1 Gohm leaks 1.3 nA from vctrl, about 0.2 ps of static phase, and is kept out of decks with bench aids, whose phase and state nodes it drains |
 | .nodeset start values on the bias block | vco, duty and loop decks with bench aids | the operating point of the delta-Vbe core failed from the solver's zero start in some decks (duty seed 11 at slow, the loop's settling probe at typical); a start value fixes no voltage |
 | .nodeset start values on every node, from one operating point of the whole loop | whole-loop decks of the loop bench | from the bias block's start values alone the whole loop's operating point failed at 1 of 8 vctrl presets at typical and needed gmin stepping at the other 7; from a converged operating point at a nearby vctrl it converges in its first Newton try |
+| gmin=1e-11 on a second try | spur bench's lock deck where its operating point lost vctrl | at slow the lock deck failed every stepping method with vctrl held 3 µV away from a value that converged, and converged with gmin at 1e-11 S (note Spur lock deck losing vctrl at slow) |
 | .nodeset on the slave outputs | div_noise deck, also run by the model bench | the hold point sat on the latch's balanced point at typical with every nudge (note Hold point of the divider noise bench with the level shifter as load) |
 | selft=0 on every npn13G2 | every cell and bench | the kit HBT's self-heating node went to NaN in the first Newton iterations of the divider and duty benches; the hottest device dissipates about 3 mW, and the thermal node showed 1.8 K at typical in the divider before the change |
 
