@@ -199,26 +199,59 @@ xcis     giso   vss    cap_cmim w=15u l=15u
 cwdac    ndac   vss    10f
 
 * ----------------------------------------------------------------------------
-* up current, DAC copy and mirror
+* Replica of the dn side
 * ----------------------------------------------------------------------------
+* A DAC copy, isolation cascode and switch carry the dn current into rep,
+* which the amplifier below holds at vctrl.
 xmu0     u0     g0     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
-xmuc0    vbp    vcn    u0     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
+xmuc0    rdac   vcn    u0     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
 xmu1     u1     g1     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
-xmuc1    vbp    vcn    u1     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
+xmuc1    rdac   vcn    u1     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
 xmu2     u2     g2     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
-xmuc2    vbp    vcn    u2     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmuc2    rdac   vcn    u2     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
 xmu3     u3     g3     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
-xmuc3    vbp    vcn    u3     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
+xmuc3    rdac   vcn    u3     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
 xmu4     u4     g4     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
-xmuc4    vbp    vcn    u4     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
+xmuc4    rdac   vcn    u4     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
 xmu5     u5     g5     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
-xmuc5    vbp    vcn    u5     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+xmuc5    rdac   vcn    u5     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+xmrio    rdn    giso   rdac   vss  sg13_hv_nmos w=40u   l=0.45u as=1.36e-11 ad=1.36e-11 ps=8.068e-05 pd=8.068e-05 ; copy of xmiso
+xmrsd    rep    vdda   rdn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; copy of xmsdo, held on
+cwrdac   rdac   vss    10f
 
+* ----------------------------------------------------------------------------
+* up source and its replica
+* ----------------------------------------------------------------------------
 * cascode density equals the vcp diode at code 25
 xmpu     xu0    vbp    vdda   vdda sg13_lv_pmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 m=16
-xmpuc    vbp    vcp    xu0    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=25
+xmpuc    rup    vcp    xu0    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=25
+xmrsu    rep    vss    rup    rup  sg13_hv_pmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; copy of xmsuo, held on
 xmup     xu1    vbp    vdda   vdda sg13_lv_pmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 m=16
 xmupc    nup    vcp    xu1    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=25
+
+* ----------------------------------------------------------------------------
+* Replica amplifier
+* ----------------------------------------------------------------------------
+* vbp rises with rep - vctrl. NMOS and PMOS pairs in parallel cover rep and
+* vctrl from 0.5 V to vdda - 0.5 V, and the PMOS pair returns its share
+* through the NMOS pair's load, so the stage costs only its two tails.
+xmrnt    rnt    ib_cp  vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; 5 uA
+xmra1    rld    rep    rnt    vss  sg13_hv_nmos w=1u    l=4u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; long, low gm
+xmra2    vbp    vctrl  rnt    vss  sg13_hv_nmos w=1u    l=4u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmra3    rld    rld    vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmra4    vbp    rld    vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmrpt    rpt    pbias  vdda   vdda sg13_hv_pmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; 2.5 uA
+xmrb1    rbd    rep    rpt    vdda sg13_hv_pmos w=1u    l=4u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmrb2    rbv    vctrl  rpt    vdda sg13_hv_pmos w=1u    l=4u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmrb3    rbd    rbd    vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmrb4    rbv    rbv    vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmrb5    vbp    rbd    vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmrb6    rld    rbv    vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+
+* Miller capacitor across the up source, with its zero resistor
+xcrc     rep    nrc    cap_cmim w=45u l=45u
+xrrz nrc vbp vss rppd w=1u l=7.45u
+cwrep    rep    vss    5f
 
 * ----------------------------------------------------------------------------
 * Steering switches
@@ -260,9 +293,10 @@ xcc dump ncc cap_cmim w=26u l=26u
 xrz ncc dg vss rppd w=2u l=7.45u
 xcd dump vss cap_cmim w=26u l=26u
 
-* The sink is a copy of the DAC plus 25 uA, so the amplifier can take the
-* whole up current while dn is steered to vctrl.
-xmox     dump   ib_cp  vss    vss  sg13_hv_nmos w=5u    l=1u    as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05
+* The sink is a copy of the DAC plus 12.5 uA, so the amplifier can take the
+* whole up current while dn is steered to vctrl. The replica holds up within
+* a fraction of a percent of the copy, so 12.5 uA is enough.
+xmox     dump   ib_cp  vss    vss  sg13_hv_nmos w=2.5u  l=1u    as=8.5e-13 ad=8.5e-13 ps=6.68e-06 pd=6.68e-06
 xmo0     o0     g0     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
 xmoc0    dump   vcn    o0     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
 xmo1     o1     g1     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
