@@ -47,12 +47,17 @@ The loop gain of the replica loop was read from an .ac run of a private deck wit
 | typical, 25 | 0.5 | 0.28 | 89.4 | 48.9 |
 | typical, 25 | 1.25 | 0.75 | 89.1 | 57.4 |
 | typical, 25 | 2.0 | 0.61 | 89.1 | 55.5 |
+| slow, 1 | 0.5 | 0.20 | 84.8 | 45.9 |
+| slow, 1 | 1.25 | 0.46 | 79.9 | 53.1 |
+| slow, 1 | 1.875 | 0.41 | 80.8 | 52.2 |
 | fast, 1 | 0.5 | 0.39 | 83.1 | 51.7 |
 | fast, 1 | 2.125 | 0.84 | 78.1 | 58.4 |
 | fast, 63 | 0.5 | 0.33 | 89.3 | 48.0 |
 | fast, 63 | 1.25 | 1.03 | 89.2 | 60.2 |
 
 The operating point of the .ac run at fast, code 1 and vmid did not converge, so that case has no figure. At code 63 and the top of the window the loop has no gain, because the up side is out of compliance.
+
+The spur bench at typical on this pump (run spur_typical, 2026-12-21, schematic, 519 s of CPU) gives a reference spur of -73.89 dBc and a static phase of -2.3 ps at pump code 14, against -76.9 dBc before.
 
 ## 3 Operating point
 
