@@ -80,12 +80,6 @@ rhold   vhold   vctrl 25
 chold   vctrl   0  20p
 xcp     up dn cp_en low psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5 vbg ib_cp
 +       vctrl vctrl vdda vddd 0 hoarlo_cp
-* Start values for the replica loop, rep at the first point of each sweep
-* and at vmid for the transient. Without them the first point of the sweep
-* and the transient's operating point at the fast corner fail in the bias
-* core (xbias.xq1).
-.param replica_start = 0.5
-.nodeset v(xcp.rep)={replica_start} v(xcp.vbp)={vdda - 0.85}
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -279,7 +273,6 @@ set match_pct = $&match
 * ----------------------------------------------------------------------------
 * Pulses and reset width
 * ----------------------------------------------------------------------------
-alterparam replica_start = 1.25
 reset
 tran 5p 70n 0 20p
 
