@@ -266,9 +266,11 @@ xmbn     sb     vbr    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1
 * ----------------------------------------------------------------------------
 * Four up units on vbpr and four dn units on vbr meet at rep, each through
 * copies of its side's cascodes and switch at the density of code 25, which
-* the amplifier below holds at vctrl. Ten off units a side carry the off
-* units' leakage of a mid code, which at the slow corner is 0.2% of a unit
-* each on the dn side.
+* the amplifier below holds at vctrl. Ten dn units held off carry the off
+* units' leakage of a mid code (about code 17), 0.2% of a unit each at the
+* slow corner; they sit on rdac without a cascode, because a floating node
+* between an off unit and its cascode left the cp bench's first operating
+* point at fast unconverged. The up side's off units leak 40 times less.
 xmrp     rp     vbpr   vdda   vdda sg13_lv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
 xmrpc    rup    vcp    rp     vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=4
 xmrsu    rep    vss    rup    rup  sg13_hv_pmos w=1.28u l=0.45u as=4.352e-13 ad=4.352e-13 ps=3.24e-06 pd=3.24e-06 ; copy of xmsuo, held on
@@ -276,10 +278,7 @@ xmrn     rn     vbr    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1
 xmrnc    rdac   vcn    rn     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
 xmrio    rdn    giso   rdac   vss  sg13_hv_nmos w=6.4u  l=0.45u as=2.176e-12 ad=2.176e-12 ps=1.348e-05 pd=1.348e-05 ; copy of xmiso
 xmrsd    rep    vdda   rdn    vss  sg13_hv_nmos w=0.64u l=0.45u as=2.176e-13 ad=2.176e-13 ps=1.96e-06 pd=1.96e-06 ; copy of xmsdo, held on
-xmrpo    rpo    vdda   vdda   vdda sg13_lv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=10
-xmrpoc   rup    vcp    rpo    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=10
-xmrno    rno    vss    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=10
-xmrnoc   rdac   vcn    rno    vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=10
+xmrno    rdac   vss    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=10 ; held off
 * the loop's dominant pole
 xcrep    rep    vss    cap_cmim w=30u l=30u
 
