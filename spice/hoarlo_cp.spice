@@ -277,7 +277,7 @@ xmrsu    rep    vss    rup    rup  sg13_hv_pmos w=1.28u l=0.45u as=4.352e-13 ad=
 xmrn     rn     vbr    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
 xmrnc    rdac   vcn    rn     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
 xmrio    rdn    giso   rdac   vss  sg13_hv_nmos w=6.4u  l=0.45u as=2.176e-12 ad=2.176e-12 ps=1.348e-05 pd=1.348e-05 ; copy of xmiso
-xmrsd    rep    vdda   rdn    vss  sg13_hv_nmos w=0.64u l=0.45u as=2.176e-13 ad=2.176e-13 ps=1.96e-06 pd=1.96e-06 ; copy of xmsdo, held on
+xmrsd    rep    vdda   rdn    vss  sg13_hv_nmos w=1.28u l=0.45u as=4.352e-13 ad=4.352e-13 ps=3.24e-06 pd=3.24e-06 ; copy of xmsdo, held on
 xmrno    rdac   vss    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=10 ; held off
 * the loop's dominant pole
 xcrep    rep    vss    cap_cmim w=30u l=30u
@@ -312,13 +312,14 @@ cwrep    rep    vss    5f
 * Steering switches
 * ----------------------------------------------------------------------------
 * Gates swing rail to rail on vdda, so an idle switch is off at both window
-* ends. The up pair is 8 um, so that it drops half as much as at 4 um and
-* the up cascodes stay out of triode at vdda - 0.5 V at code 25, and the up
-* switches sit in their own well tied to nup to drop the body effect.
+* ends. Both pairs are 8 um, so both drives see the same load and the up
+* pair drops half as much as at 4 um, which keeps the up cascodes out of
+* triode at vdda - 0.5 V at code 25. The up switches sit in their own well
+* tied to nup to drop the body effect.
 xmsuo    vctrl  guc    nup    nup  sg13_hv_pmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
 xmsud    dump   gut    nup    nup  sg13_hv_pmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
-xmsdo    vctrl  gdt    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xmsdd    dump   gdc    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmsdo    vctrl  gdt    ndn    vss  sg13_hv_nmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmsdd    dump   gdc    ndn    vss  sg13_hv_nmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
 * The dn pair conducts only near the top of its gate swing, so it breaks
 * before it makes and ndn would be discharged into vctrl. This load holds the
 * dn dump switch on until the output switch conducts. Only gdc carries it.
