@@ -101,14 +101,14 @@ The rows of the project's own are run by CI at every corner and are listed in th
 
 div4_top misses at slow. Both CML stages divide exactly by 4 at 7.0 GHz, but the level shifter's cross-coupled pair holds both of its nodes part-way, so div4_clk swings only from 0.52 to 1.15 V and its period settles slowly (note div4_top at the slow corner). The slow corner's own need, 1.25 times its 3.63 GHz top band, is 4.53 GHz, which div4_toggle holds. The row stays on the open list. The other block benches (bias, pfd, guard, cmldrv) print their figures when run alone (`make sim BENCH=guard CORNER=slow`), and the design notes in doc/notes/ give theirs with the runs that made them.
 
-Five repairs were built and run on 2026-12-21 but are not part of this version. They are kept in the history, each with the runs and the reason in signoff/pending and doc/notes/, and are listed in the following table.
+Five repairs were built and run on 2026-12-21 and 2026-12-22 but are not part of this version. They are kept in the history, each with the runs and the reason in signoff/pending and doc/notes/, and are listed in the following table.
 
 | repair | what its runs showed | why it is not taken |
 |---|---|---|
-| bias core of eight unit HBTs a side, ready filter on its own gate line | vbg sigma 7.3 to 9.3 mV, ready kick 0.5 to 2.1 mV (bench bias) | in the sign-off run of the merged trials the cp bench's operating point at fast and the spur bench's lock deck at slow failed |
-| varactor taps from the vbg-derived ring bias, hv PMOS varactors, filtered tail gate | pushing -7.6, -54.7 and -4.8 MHz/V (bench push), all oscillator, duty and model rows met in the sign-off run of the merged trials | with the present bias core one duty sample at typical has no operating point |
+| bias core of eight unit HBTs a side, ready filter on its own gate line | vbg sigma 7.3 to 9.3 mV, ready kick 0.5 to 2.1 mV (bench bias) | merged with the oscillator and divider repairs and the pump's tied preset nodes on 2026-12-22, the loop bench at fast found no operating point of the whole transistor loop for its short run (signoff/pending, merged_repairs_operating_points) |
+| varactor taps from the vbg-derived ring bias, hv PMOS varactors, filtered tail gate | pushing -7.6, -54.7 and -4.8 MHz/V (bench push), all oscillator, duty and model rows met in the sign-off run of the merged trials | taken only with the bias core above |
 | replica-biased amplifier of the pump | up and dn within 0.29% over the window at every corner (bench cp) | its replica loop settles over microseconds after a code change (note Replica amplifier of the pump too slow for a code change) |
-| smaller slave latch loads and a faster level shifter in the divider | div4_top met at every corner, 67 fs at slow by the budget (estimate) | the power bench's operating point failed with the new level shifter (note div4_top at the slow corner) |
+| smaller slave latch loads and a faster level shifter in the divider | div4_top met at every corner, 67 fs at slow by the budget (estimate) | merged with the bias core above on 2026-12-22, and not taken with it |
 | model comparison and correction size in the loop bench | step_error_pct 11.52% and short_correction_error_pct 9.49% at typical (bench loop) | not run to the end at slow and fast on these circuits |
 
 ## 3 Tools
