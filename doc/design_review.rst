@@ -374,7 +374,13 @@ and every such finding has an entry in signoff/pending.
        built the core of eight unit instances a side, with a vbg sigma of 7.3
        to 9.3 mV and ready high in the 27 of 30 mismatch samples that ran, but
        the cp bench's operating point at fast and the spur bench's lock deck at
-       slow failed with it (open item bias_vbg_mismatch).
+       slow failed with it (open item bias_vbg_mismatch). Those two failures
+       came from floating preset nodes of the pump, and with them tied the
+       bias bench on the div4 bench's solver setting ran all 30 samples with
+       ready high, but in a clean-clone sign-off run of the merged repairs
+       (2026-12-22) the loop bench at fast found no operating point of the
+       whole loop for its short run (open item
+       merged_repairs_operating_points).
    * - F16
      - The specification names rsil ring loads; the ring uses rppd.
      - deviation
