@@ -68,14 +68,55 @@ xq_c5    lc5 lc5 0 0 npn13G2 selft=0
 xq_c6    lc6 lc6 0 0 npn13G2 selft=0
 vforce   c7 0 PWL(0 0.5 20u 0.5 21u {vtop})
 
-.option method=gear
+* With gear and the default tolerances, 3 of 30 mismatch samples stopped
+* with timestep too small while a core started on a vdda ramp or at the
+* monitor's trip. This is the div4 bench's setting, and every sample runs.
+.option method=trap reltol=1e-4 chgtol=1e-15
 .control
 set num_threads=1
-tran 5n 50u
-linearize v(en_a) v(rdy_a) v(rdy_b) v(vdda_a) v(vddd_a) v(vbg_a) i(vm_a1) i(vm_a2) i(vm_a3) i(vm_a4) i(vm_a5) i(vm_a6) i(vm_a7) i(vsa_a) i(vsd_a) i(vforce)
+let kick_fall_mv = 0
+let kick_rise_mv = 0
+let ramp_vbg_mv  = 0
+* The 20 ns step limit costs a third of 5 ns, and the trips still take
+* short steps. The kicks then read lower, about 0.5 mV against 2 mV.
+tran 5n 50u 0 20n
+
+* A transient that stopped early leaves vectors that would read as a pass
+let t_end = time[length(time) - 1]
+if t_end lt 49.9u
+  echo "Error: the transient stopped at $&t_end s"
+  quit 1
+end
+
+* ----------------------------------------------------------------------------
+* vbg kick at the two ready trips, on the simulator's own time points
+* ----------------------------------------------------------------------------
+* Largest move of vbg from its value before the trip. ready falls a few ns
+* after the comparator, and rises about 0.3 us after it, so the rising
+* window opens 0.5 us ahead. The ramp itself moves vbg by about 0.1 mV there.
+let half = v(vddd_a)[length(time) - 1] / 2
+let t_drop = vecmin(time + (v(rdy_a) gt half) + (time lt 9.5u))
+let t_back = vecmin(time + (v(rdy_a) lt half) + (time lt t_drop))
+if (t_drop lt 29.5u) * (t_back lt 49.5u)
+  let in_fall = (time ge t_drop - 50n) * (time le t_drop + 300n)
+  let in_rise = (time ge t_back - 500n) * (time le t_back + 300n)
+  let base_fall = vecmax(v(vbg_a) * (time eq vecmax(time * (time le t_drop - 50n))))
+  let base_rise = vecmax(v(vbg_a) * (time eq vecmax(time * (time le t_back - 500n))))
+  let const.kick_fall_mv = vecmax(abs(v(vbg_a) - base_fall) * in_fall) * 1e3
+  let const.kick_rise_mv = vecmax(abs(v(vbg_a) - base_rise) * in_rise) * 1e3
+  let const.ramp_vbg_mv  = (base_fall - vecmax(v(vbg_a) * (time eq vecmax(time * (time le 9.5u))))) * 1e3
+end
+
+linearize v(en_a) v(rdy_a) v(rdy_b) v(rdy_c) v(vdda_a) v(vddd_a) v(vbg_a) i(vm_a1) i(vm_a2) i(vm_a3) i(vm_a4) i(vm_a5) i(vm_a6) i(vm_a7) i(vsa_a) i(vsd_a) i(vforce)
 let step = time[1] - time[0]
 let last = length(time) - 1
 let vhalf = v(vddd_a)[last] / 2
+
+* ----------------------------------------------------------------------------
+* ready up at the corner supply, every copy
+* ----------------------------------------------------------------------------
+let at = floor(9u / step)
+let ready_low = (v(rdy_a)[at] lt vhalf) + (v(rdy_b)[at] lt vhalf) + (v(rdy_c)[at] lt vhalf)
 
 * ----------------------------------------------------------------------------
 * Start-up in both supply orders
@@ -131,7 +172,14 @@ let t_fall = vecmin(time + (v(rdy_a) gt vhalf) + (time lt 9.5u))
 let t_rise = vecmin(time + (v(rdy_a) lt vhalf) + (time lt t_fall))
 let ready_vdda_v      = vecmax(v(vdda_a) * (time eq t_fall))
 let ready_vdda_rise_v = vecmax(v(vdda_a) * (time eq t_rise))
+let ramp_ok = (t_fall lt 29.5u) * (t_rise lt 49.5u)
 
+* A run in which any copy's ready stays low prints ready_low alone, because
+* its delays, thresholds and kicks have no meaning.
+echo "ready_low = $&ready_low"
+if ready_low
+  quit 0
+end
 echo "ready_delay_vdda_first_us = $&ready_delay_vdda_first_us"
 echo "ready_delay_vddd_first_us = $&ready_delay_vddd_first_us"
 echo "vbg_v = $&vbg_v"
@@ -139,10 +187,17 @@ echo "ib_mean_ua = $&ib_mean_ua"
 echo "ib_spread_pct = $&ib_spread_pct"
 echo "ib_compliance_pct = $&ib_compliance_pct"
 echo "ib_off_ua = $&ib_off_ua"
-echo "ready_vdda_v = $&ready_vdda_v"
-echo "ready_vdda_rise_v = $&ready_vdda_rise_v"
 echo "idda_ua = $&idda_ua"
 echo "idda_off_ua = $&idda_off_ua"
 echo "iddd_ua = $&iddd_ua"
+if ramp_ok
+  echo "ready_vdda_v = $&ready_vdda_v"
+  echo "ready_vdda_rise_v = $&ready_vdda_rise_v"
+  echo "kick_fall_mv = $&kick_fall_mv"
+  echo "kick_rise_mv = $&kick_rise_mv"
+  let kick_mv = max(kick_fall_mv, kick_rise_mv)
+  echo "kick_mv = $&kick_mv"
+  echo "ramp_vbg_mv = $&ramp_vbg_mv"
+end
 .endc
 .end

@@ -99,9 +99,9 @@ cwclk    div4_clk  0  23f
 * ----------------------------------------------------------------------------
 * Frequency sweep
 * ----------------------------------------------------------------------------
-* Each point settles for 6 input periods, then counts rising edges of
-* div4_clk over exactly 24 input periods (6 output periods). The sweep stops
-* at the first point that fails.
+* Each point settles for 6.3 input periods, then counts rising edges of
+* div4_clk from the first one for 22 input periods, where an exact division
+* gives 6. The sweep stops at the first point that fails.
 .control
 set num_threads=1
 
@@ -187,7 +187,7 @@ while k < npoints
   let tp     = 1 / f
   let tw0    = 6.3 * tp
   let tw1    = tw0 + 24 * tp
-  let tstop  = tw1 + tp
+  let tstop  = tw0 + 27 * tp
   let tstep  = tp / 50
   alterparam fin = $&f
   reset
@@ -204,7 +204,13 @@ while k < npoints
   let hnow   = cnow gt vth
   let hold   = cold gt vth
   let tx     = told + (vth - cold) * (tnow - told) / (cnow - cold + 1e-30)
-  let inwin  = (tx ge tw0) * (tx lt tw1)
+  * The count starts at the first rising edge after the lead-in and ends 22
+  * input periods later, midway between the sixth and seventh edges of an
+  * exact division. A fixed window of 24 periods counted 5 edges of an exact
+  * division at fast, with edges within 4 ps of both its ends.
+  let first  = hnow * (1 - hold) * (tx ge tw0)
+  let tstart = vecmin(first * tx + (1 - first) * 1)
+  let inwin  = (tx ge tstart) * (tx lt tstart + 22 * tp)
   let rise   = hnow * (1 - hold) * inwin
   let fall   = (1 - hnow) * hold
   let count  = mean(rise) * length(rise)

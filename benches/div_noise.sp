@@ -1,4 +1,4 @@
-hoarlo_cmldiv2 slave latch noise at frozen operating points
+hoarlo_cmldiv2 slave latch noise at frozen operating points, into hoarlo_lvlshift
 * ============================================================================
 * div_noise.sp   Slave latch noise at frozen operating points
 * ============================================================================
@@ -7,11 +7,14 @@ hoarlo_cmldiv2 slave latch noise at frozen operating points
 * Supply and bias
 * ----------------------------------------------------------------------------
 vsupply  vdda  0  {vdda}
+vdigital vddd  0  {vdd}
 vground  vss   0  0
 
-* ib_div of each stage from an rppd to vdda (50 uA) until hoarlo_bias is in
+* ib_div and ib_lvl from rppd resistors to vdda (50 uA each) until hoarlo_bias
+* is in
 xribd    vdda  ib_dut   vss  rppd w=0.5u l=58u
-xribn    vdda  ib_next  vss  rppd w=0.5u l=58u
+xribl1   vdda  ribl     vss  rppd w=0.5u l=38u
+xribl2   ribl  ib_lvl   vss  rppd w=0.5u l=38u
 
 * ----------------------------------------------------------------------------
 * Clock source
@@ -25,10 +28,18 @@ rclkp    clk_srcp  inp   {rsrc_clk} noisy=0
 rclkn    clk_srcn  inn   {rsrc_clk} noisy=0
 
 * ----------------------------------------------------------------------------
-* Divider under test and its next stage
+* Divider under test, its wire and the level shifter
 * ----------------------------------------------------------------------------
+* The stage under test is the second, with hoarlo_lvlshift as its load, and
+* the budget books its noise to both stages. The first stage's load, the
+* clock followers of a divider, has no level-shift resistor or mirror in
+* its path and is taken as the quieter of the two.
 xdut     inp  inn  q     qb    ib_dut   vdda  vss  hoarlo_cmldiv2
-xnext    q    qb   nq    nqb   ib_next  vdda  vss  hoarlo_cmldiv2
+cwq      q        vss  8f
+cwqb     qb       vss  8f
+xlvl     q    qb   ib_lvl  div4_clk  vdda  vddd  vss  hoarlo_lvlshift
+* wire and the clock pins of hoarlo_div58
+cwclk    div4_clk  vss  35f
 
 * Each track point holds the clock high (slave transparent) and forces the
 * master outputs to a fixed differential, which leaves master noise out.
@@ -44,9 +55,10 @@ rmstn    mst_srcn  xdut.master_qn  1m noisy=0
 * Noise input and charge kicks at the slave output q
 iinj     vss  q  dc 0 ac 1 pulse(0 0 10n 1p 1p 2p 100n)
 
-* Start values keep the next stage off its metastable state
-.nodeset v(nq)={vdda} v(nqb)={vdda - 0.4}
-.nodeset v(xnext.master_qp)={vdda} v(xnext.master_qn)={vdda - 0.4}
+* Start values in a stored state of the slave. With hoarlo_lvlshift as the
+* load, the hold point at typical sat at the balanced point with every nudge
+* below. Where gmin stepping drops them, the nudges still apply.
+.nodeset v(q)={vdda-0.35} v(qb)={vdda}
 
 * ----------------------------------------------------------------------------
 * Control
@@ -66,7 +78,7 @@ let count = length(steps)
 * Hold point first, then the track points. At the slow corner the first
 * Newton pass fails and gmin stepping drops any .nodeset, so the symmetric
 * latch can end metastable. A small DC nudge into q (at most 20 uA, against
-* a 230 to 460 uA tail) tips it into a stored state, and the nudges below
+* a tail of 0.29 to 0.55 mA) tips it into a stored state, and the nudges below
 * are tried in turn until one does. Either stored state serves, as the
 * slave is symmetric.
 compose nudges values 2e-6 (-2e-6) 5e-6 (-5e-6) 10e-6 (-10e-6) 20e-6 (-20e-6)
@@ -110,7 +122,7 @@ while index le count
   let zdiff  = mag(v(q) - v(qb))
   set acplot = $curplot
 
-  noise v(xnext.clkp, xnext.clkn) iinj dec 10 1k 100G
+  noise v(xlvl.sp, xlvl.sn) iinj dec 10 1k 100G
   setplot previous
   let zq      = {$acplot}.zdiff
   let vd      = frequency * 0 + {$opplot}.vdsave
@@ -131,9 +143,9 @@ echo "noise_points = $&index"
 * Kick sensitivity
 * ----------------------------------------------------------------------------
 * The divider runs free at 3.2 GHz, and 0.75 fC kicks into q are stepped
-* across the slave transition that ends near 2.55 ns, one transient each.
-* The steps are finer near the follower crossing, where the sensitivity is
-* largest and ends abruptly.
+* across the last slave transition seen at the level shifter before 2.62 ns,
+* one transient each. The steps are finer near that crossing, where the
+* sensitivity is largest and ends abruptly.
 alter rmstp = 1e12
 alter rmstn = 1e12
 alter vclkp dc = 0
@@ -146,7 +158,7 @@ let fine_count   = 21
 
 tran 0.2p 2.62n 0 0.5p
 let vd = v(q) - v(qb)
-let vf = v(xnext.clkp) - v(xnext.clkn)
+let vf = v(xlvl.sp) - v(xlvl.sn)
 wrdata div_kick_ref.txt vd vf
 * the measure goes to a file, so that signoff does not read it as a figure
 meas tran crossing when vf=0 cross=last > div_kick_crossing.log
@@ -163,7 +175,7 @@ while index lt coarse_count + fine_count
   end
   alter @iinj[pulse] = [ 0 $&kick_current $&start 1p 1p 2p 100n ]
   tran 0.2p 2.62n 0 0.5p
-  let vf      = v(xnext.clkp) - v(xnext.clkn)
+  let vf      = v(xlvl.sp) - v(xlvl.sn)
   let kick_at = time * 0 + start + 2e-12
   let charge  = time * 0 + kick_charge
   let number  = index + 1

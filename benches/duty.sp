@@ -75,8 +75,10 @@ Ikick   outp 0  pulse(0 200u 10p 20p 20p 100p 1)
 * The operating point skips the plain Newton start and goes straight to gmin
 * stepping. That start drove an HBT self-heating node to NaN at slow while
 * self-heating was on, and the option was kept after every npn13G2 got
-* selft=0.
-.option method=trap noopiter
+* selft=0. The 1 Tohm shunt on every node is the one the whole-chip decks
+* carry. Without it, on the unit-array bias core and the present divider,
+* the operating point lost every stepping method in 3 of 30 mismatch samples.
+.option method=trap noopiter rshunt=1e12
 .control
 set num_threads=1
 
@@ -109,12 +111,12 @@ let target  = 3.2e9
 * ----------------------------------------------------------------------------
 * Band 0 at vmid
 * ----------------------------------------------------------------------------
-* Every frequency run times three ring periods, from the fifth to the eighth
-* rising crossing after the kick, with at least 50 steps a period (fup) and
-* a stop time of 7.5 periods at the lower bound flow. The ring has its
-* amplitude after three cycles. From the fifth crossing on its period is
-* within 0.3% of its value after 40 ns and within 0.03% of the mean of ten
-* periods from 2 ns.
+* Every frequency run times three ring periods, from the first to the
+* fourth rising crossing after the ring output first reaches 90% of its
+* peak in the run, with at least 50 steps a period (fup) and a stop time of
+* 7.5 periods at the lower bound flow. The start is skipped by amplitude,
+* not by a count of crossings, because the kick can give extra small
+* crossings in the first nanosecond.
 let const.fup  = 6.5e9
 let const.flow = 2.5e9
 let tmax  = 1 / (50 * fup)
@@ -123,8 +125,20 @@ tran $&tmax $&tstop 0 $&tmax
 let const.level = v(vddd)[0]
 let const.vtop  = v(vdda)[0] - 0.5
 let ring = v(outp) - v(outn)
-meas tran ta when ring=0 rise=5 > /dev/null
-meas tran tb when ring=0 rise=8 > /dev/null
+let peak = 0
+meas tran peak max ring > /dev/null
+let grown = 0.9 * peak
+let tgrown = 0
+let ta = 0
+let tb = 0
+meas tran tgrown when ring=$&grown rise=1 > /dev/null
+if peak < 0.1
+  let tgrown = 0
+end
+if tgrown > 0
+  meas tran ta when ring=0 rise=1 td=$&tgrown > /dev/null
+  meas tran tb when ring=0 rise=4 td=$&tgrown > /dev/null
+end
 if tb <= ta
   echo "Error: band 0 crossings out of order"
   quit 1
@@ -165,8 +179,20 @@ if fzero > target
       let tstop = 7.5 / flow
       tran $&tmax $&tstop 0 $&tmax
       let ring = v(outp) - v(outn)
-      meas tran ta when ring=0 rise=5 > /dev/null
-      meas tran tb when ring=0 rise=8 > /dev/null
+      let peak = 0
+      meas tran peak max ring > /dev/null
+      let grown = 0.9 * peak
+      let tgrown = 0
+      let ta = 0
+      let tb = 0
+      meas tran tgrown when ring=$&grown rise=1 > /dev/null
+      if peak < 0.1
+        let tgrown = 0
+      end
+      if tgrown > 0
+        meas tran ta when ring=0 rise=1 td=$&tgrown > /dev/null
+        meas tran tb when ring=0 rise=4 td=$&tgrown > /dev/null
+      end
       if tb <= ta
         echo "Error: crossings out of order at band $&trial"
         quit 1
@@ -230,8 +256,20 @@ if fzero <= target
       let tstop = 7.5 / flow
       tran $&tmax $&tstop 0 $&tmax
       let ring = v(outp) - v(outn)
-      meas tran ta when ring=0 rise=5 > /dev/null
-      meas tran tb when ring=0 rise=8 > /dev/null
+      let peak = 0
+      meas tran peak max ring > /dev/null
+      let grown = 0.9 * peak
+      let tgrown = 0
+      let ta = 0
+      let tb = 0
+      meas tran tgrown when ring=$&grown rise=1 > /dev/null
+      if peak < 0.1
+        let tgrown = 0
+      end
+      if tgrown > 0
+        meas tran ta when ring=0 rise=1 td=$&tgrown > /dev/null
+        meas tran tb when ring=0 rise=4 td=$&tgrown > /dev/null
+      end
       if tb <= ta
         echo "Error: crossings out of order at vctrl $&vnext V"
         quit 1
@@ -272,8 +310,8 @@ end
 * Duty run
 * ----------------------------------------------------------------------------
 * 200 steps a period at 2% above the frequency found. The duty is taken
-* over four periods from the middle of the ring's fifth period. From the
-* fourth period on it is within 0.01 points of its settled value.
+* over four periods from the middle of the first ring period after the
+* ring output reaches 90% of its peak.
 let const.fup  = 1.02 * fset
 let const.flow = 0.98 * fset
 let tmax  = 1 / (200 * fup)
@@ -281,13 +319,25 @@ let tstop = 11.5 / flow
 tran $&tmax $&tstop 0 $&tmax
 
 let ring = v(outp) - v(outn)
-meas tran t5 when ring=0 rise=5 > /dev/null
-meas tran t6 when ring=0 rise=6 > /dev/null
-if t6 <= t5
-  echo "Error: ring crossings out of order in the duty run"
+let peak = 0
+meas tran peak max ring > /dev/null
+let grown = 0.9 * peak
+let tgrown = 0
+let ta = 0
+let tb = 0
+meas tran tgrown when ring=$&grown rise=1 > /dev/null
+if peak < 0.1
+  let tgrown = 0
+end
+if tgrown > 0
+  meas tran ta when ring=0 rise=1 td=$&tgrown > /dev/null
+  meas tran tb when ring=0 rise=4 td=$&tgrown > /dev/null
+end
+if tb <= ta
+  echo "Error: ring crossings missing in the duty run"
   quit 1
 end
-let start = (t5 + t6) / 2
+let start = ta + (tb - ta) / 6
 
 * The edge searches are silenced, and every edge is checked to come after
 * the one before, because a failed meas keeps its old value.

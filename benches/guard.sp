@@ -85,22 +85,26 @@ xlpf    vctrl c1top 0 hoarlo_lpf
 
 * oscillator varactors seen from vctrl, ring nodes at their common mode
 vring   ring 0 {vdda - 0.2}
-vvg0    vg0  0 {0.7 * vdda}
-vvg1    vg1  0 {0.8 * vdda}
-vvg2    vg2  0 {0.9 * vdda}
-vvg3    vg3  0 {vdda}
-xvcc0   ring gv0 cap_cmim w=7.4u l=7.4u m=6
+vvg0    vg0  0 1.55
+vvg1    vg1  0 1.75
+vvg2    vg2  0 1.95
+vvg3    vg3  0 2.2
+xvcc0   ring gv0 cap_cmim w=8.0u l=8.0u m=6
 xvrg0   gv0 vg0 0 rhigh w=0.5u l=15u m=6
-xvvr0   vctrl gv0 vctrl 0 sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=6
-xvcc1   ring gv1 cap_cmim w=7.4u l=7.4u m=6
+xvvr0   gv0 vctrl gv0 gv0 sg13_hv_pmos w=5.2u l=1u ng=1 as=1.77p ad=1.77p ps=11.08u pd=11.08u m=6
+cvw0    gv0 0 36f
+xvcc1   ring gv1 cap_cmim w=8.0u l=8.0u m=6
 xvrg1   gv1 vg1 0 rhigh w=0.5u l=15u m=6
-xvvr1   vctrl gv1 vctrl 0 sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=6
-xvcc2   ring gv2 cap_cmim w=7.4u l=7.4u m=6
+xvvr1   gv1 vctrl gv1 gv1 sg13_hv_pmos w=5.2u l=1u ng=1 as=1.77p ad=1.77p ps=11.08u pd=11.08u m=6
+cvw1    gv1 0 36f
+xvcc2   ring gv2 cap_cmim w=8.0u l=8.0u m=6
 xvrg2   gv2 vg2 0 rhigh w=0.5u l=15u m=6
-xvvr2   vctrl gv2 vctrl 0 sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=6
-xvcc3   ring gv3 cap_cmim w=7.4u l=7.4u m=6
+xvvr2   gv2 vctrl gv2 gv2 sg13_hv_pmos w=5.2u l=1u ng=1 as=1.77p ad=1.77p ps=11.08u pd=11.08u m=6
+cvw2    gv2 0 36f
+xvcc3   ring gv3 cap_cmim w=10.4u l=10.4u m=6
 xvrg3   gv3 vg3 0 rhigh w=0.5u l=15u m=6
-xvvr3   vctrl gv3 vctrl 0 sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=6
+xvvr3   gv3 vctrl gv3 gv3 sg13_hv_pmos w=8.8u l=1u ng=1 as=2.99p ad=2.99p ps=18.28u pd=18.28u m=6
+cvw3    gv3 0 54f
 
 .ic v(vctrl)=1.25 v(c1top)=1.25
 .option method=trap

@@ -74,7 +74,10 @@ ikdiv2 xpll.div4p 0 pulse(0 100u 10p 20p 20p 100p 1)
 * ----------------------------------------------------------------------------
 * Power settles within 0.2% by 20 ns, so the average runs from 20 to 40 ns,
 * two reference periods.
-.option method=gear
+* 1 Tohm from every node to ground, as in the spur, model and loop decks.
+* With vctrl held, the operating point lost every stepping method when the
+* level shifter's cross-coupled pair was resized, and converged with it.
+.option method=gear rshunt=1e12
 
 .control
 set num_threads=1

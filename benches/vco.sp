@@ -123,6 +123,7 @@ let fpred   = 0
 let fup     = 0
 let flow    = 0
 let tries   = 0
+let spans   = 0
 let reruns  = 0
 let vlow    = 0
 let vhigh   = 0
@@ -138,17 +139,19 @@ let const.vlogic = v(vddd)
 * ----------------------------------------------------------------------------
 * Jobs 0 to 63 are the 32 bands at both window ends, jobs 64 to 90 the
 * gain points of bands 0, 16 and 31. Every run times three periods from
-* the fifth to the eighth rising crossing after the kick. The ring reaches
-* its amplitude in three cycles, and from the fifth crossing on the period
-* is within 0.1% of the mean of ten periods from 2 ns.
+* the second to the fifth rising crossing of the differential output after
+* it first reaches 90% of its peak in the run. The start is skipped by
+* amplitude and not by a count of crossings, because the kick can give
+* extra small crossings in the first nanosecond. The first full-swing
+* period is skipped too, because it can still be 0.2% short.
 *
 * fup bounds the frequency from above and sets the step limit, so a run
 * has at least 50 steps a period. flow bounds it from below and sets the
-* stop time, 7.5 periods of flow, where the eighth crossing comes by 6.7
-* periods. Where a bound is a prediction (1/f extrapolated over the band
-* code, the high-to-low ratio of the band before) it carries a margin, and
-* a run that comes out faster than fup is run again with fup above its
-* frequency. The nine gain points of a band share one step limit, the top
+* stop time, 7.5 periods of flow. A run that lacks the fifth crossing is
+* run again three periods longer. Where a bound is a prediction (1/f
+* extrapolated over the band code, the high-to-low ratio of the band
+* before) it carries a margin, and a run that comes out faster than fup is
+* run again with fup above its frequency. The nine gain points of a band share one step limit, the top
 * of the band, so that the integration error of trap (about 0.1% at 50
 * steps a period) is nearly the same at neighbouring points and drops out
 * of the slopes.
@@ -215,28 +218,52 @@ while job < 91
   alter vctl dc=$&vc
 
   let const.tries = 0
+  let const.spans = 7.5
   while tries < 3
     let tmax  = 1 / (50 * fup)
-    let tstop = 7.5 / flow
+    let tstop = spans / flow
     tran $&tmax $&tstop 0 $&tmax
     let vd = v(outp) - v(outn)
-    meas tran ta when vd=0 rise=5 > /dev/null
-    meas tran tb when vd=0 rise=8 > /dev/null
-    if tb <= ta
-      echo "Error: crossings out of order in job $&job"
+    let peak = 0
+    meas tran peak max vd > /dev/null
+    if peak < 0.1
+      echo "Error: no oscillation in job $&job"
       quit 1
     end
-    let const.f = 3 / (tb - ta)
-    if f > fup
-      let const.fup = 1.02 * f
+    let grown = 0.9 * peak
+    let tgrown = 0
+    let ta = 0
+    let tb = 0
+    meas tran tgrown when vd=$&grown rise=1 > /dev/null
+    meas tran ta when vd=0 rise=2 td=$&tgrown > /dev/null
+    meas tran tb when vd=0 rise=5 td=$&tgrown > /dev/null
+    if tgrown <= 0
+      echo "Error: no swing level in job $&job"
+      quit 1
+    end
+    if ta <= tgrown
+      let const.spans = spans + 3
       let const.reruns = reruns + 1
       let const.tries = tries + 1
     else
-      let const.tries = 9
+      if tb <= ta
+        let const.spans = spans + 3
+        let const.reruns = reruns + 1
+        let const.tries = tries + 1
+      else
+        let const.f = 3 / (tb - ta)
+        if f > fup
+          let const.fup = 1.02 * f
+          let const.reruns = reruns + 1
+          let const.tries = tries + 1
+        else
+          let const.tries = 9
+        end
+      end
     end
   end
   if tries < 9
-    echo "Error: job $&job stays faster than its step limit"
+    echo "Error: job $&job stays faster than its step limit or short of crossings"
     quit 1
   end
 

@@ -286,30 +286,31 @@ and every such finding has an entry in signoff/pending.
        or a finer pump step, and the trim budget closed with measured
        terms.
      - Rows loop_bandwidth and phase_margin in every mode and corner after trim
-       (bench model): 2.32 to 2.54 MHz and 56.05 to 57.86 deg. The taps from
-       vbg are not in this version (open items kvco_flatness and
-       supply_pushing). A trial kept in the history took the taps from a copy
-       of the vbg-derived ring bias with hv PMOS varactors and gave a local
-       slope of -5.8%, +7.1% and -9.0% of the secant at typical, slow and fast,
-       but was not taken (open item supply_pushing).
+       (bench model). The varactor taps come from a copy of the vbg-derived
+       ring bias through RC filters, with hv PMOS varactors; at typical the
+       model bench gave 2.24 to 2.43 MHz and 57.61 to 57.64 deg (2026-12-22,
+       model fitted to the schematic). The local slope is -5.8%, +7.1% and
+       -9.0% of the secant at typical, slow and fast (bench vco, 2026-12-21),
+       so kvco_flatness stays open at fast.
    * - F8
      - The varactor taps follow vdda with no bypass, about -430 MHz/V of
        supply pushing in mode 3 (estimate).
      - serious
      - As F7.
-     - Push bench (push) at every corner: -347, -370 and -328 MHz/V at typical,
-       slow and fast, 0.70 times Kvco (note on supply pushing). The fix is not
-       in this version; the oscillator trial kept in the history pushed -7.6,
-       -54.7 and -4.8 MHz/V. Open item supply_pushing.
+     - Row vco_supply_pushing (bench push): -7.58 MHz/V at typical (2026-12-22,
+       schematic), against -347 MHz/V with the taps on vdda; -54.7 and -4.8
+       MHz/V at slow and fast in the sign-off run of the merged trials
+       (2026-12-21), against 100 MHz/V.
    * - F9
      - The ring tails mirror a diode 40:1 with no filter, so its flicker
        noise reaches all three tails.
      - moderate
      - RC filter of kit parts on the mirror gate.
-     - Not yet covered (the ring's phase-noise estimate). The oscillator trial
-       kept in the history filtered the tail gate and cut the bias share of the
-       jitter estimate from 2.75 to 1.33 ps at typical (estimate). Open item
-       tail_mirror_noise.
+     - The tail mirror gate is filtered (about 0.3 us). In the sign-off run of
+       the merged trials the bias share of the jitter estimate fell from 2.75
+       to 1.33 ps at typical (bench model, 2026-12-21, estimate), and the whole
+       estimate at typical is 4.16 ps on this version (bench model, 2026-12-22,
+       estimate).
    * - F10
      - No phase-noise or jitter estimate of the ring exists.
      - serious
@@ -326,11 +327,14 @@ and every such finding has an entry in signoff/pending.
      - serious
      - Smaller slave devices with a tail at least the master's, every
        load counted, the level shifter in the noise bench.
-     - Not yet covered. A trial kept in the history met it (slave tail 0.42 mA
-       against the master's 0.38 mA, wires and level shifter in the noise
-       bench, 67 fs at slow by the budget), but its level shifter change broke
-       the power deck's operating point and was not taken. Open item
-       slave_latch_size.
+     - Bench div_noise and the budget at slow (2026-12-22, schematic,
+       estimate). The slave runs 0.42 mA against the master's 0.38 mA on Nx=1
+       devices, the kit's smallest, with 60 um load resistors, and every load,
+       the 8 fF top-level wire included, is listed in the cell. The stage under
+       test carries the wire and hoarlo_lvlshift, whose input load and noise
+       are in the figure: 66.9 fs added at the output, 82.4 fs after the kick
+       check, and 45.0 fs at typical in the model bench. The first stage's own
+       load is not run apart (open item divider_noise_stages).
    * - F12
      - The div4 bench passed only to 5.125 GHz and drove the divider from
        an ideal pulse behind 50 ohm.
@@ -338,9 +342,11 @@ and every such finding has an entry in signoff/pending.
      - The div4 bench drives hoarlo_vcobuf from a sine behind the ring's
        load resistance, loads the chain with its next stages, and sweeps
        from 1.0 GHz to 1.6 times the corner's top band and to 7.5 GHz.
-     - Rows div4_toggle and div4_top at every corner (bench div4). At
-       slow the unbroken sweep ends at 5.80 GHz against the 7.0 GHz of
-       div4_top, which stays pending.
+     - Rows div4_toggle and div4_top at every corner (bench div4, 2026-12-22,
+       schematic): every point passes to the end of the sweep, 7.5 GHz at
+       typical and slow and 8.93 GHz at fast. The level shifter's cross-coupled
+       pair was halved and its followers raised to 150 uA (note div4_top at the
+       slow corner).
    * - F13
      - The div4 bench stopped at typical with "timestep too small" at
        xbias.xq1 while nothing in the bias moved, a solver artefact.
@@ -353,34 +359,28 @@ and every such finding has an entry in signoff/pending.
        the oscillator, duty, pump, spur and loop runs keep trap.
      - Rows div4_toggle and div4_top at every corner, and the div4 bench at the
        two corner crossings that had stopped (signoff sim, 2026-12-21,
-       schematic, note Solver setting of the transient benches). Open item
-       solver_setting.
+       schematic, note Solver setting of the transient benches). The bias bench
+       runs the same setting, because its mismatch samples met the same NaN in
+       the core mirror of a starting copy (note Bias bench stops in mismatch
+       samples). Open item solver_setting.
    * - F14
      - The ready filter hangs on the core gate line, so the comparator's
        trip kicks vbg by +35 mV the way it switched.
      - serious
      - Feed the filter from a buffered or cascoded line.
-     - Not yet covered in this version. A bias trial kept in the history fed
-       the filter from its own gate line and cut the kick to 0.5 to 2.1 mV in a
-       bias bench with vdda ramped both ways at every corner, but was not taken
-       (open item bias_ready_kick).
+     - Bias bench with vdda ramped through the monitor's threshold both ways:
+       row bias_ready_kick, at most 2.35, 1.73 and 2.69 mV over 10 mismatch
+       samples at typical, slow and fast against 5 mV (2026-12-22, schematic),
+       33.0 mV on the earlier circuit.
    * - F15
      - vbg has a sigma of 35 to 49 mV under mismatch because the core
        pair is one instance against one, and ready stays low in about 9%
        of parts at slow.
      - serious
      - Unit HBT arrays in the core, a lower trip ratio or a trim.
-     - Not yet covered in this version. The bias trial kept in the history
-       built the core of eight unit instances a side, with a vbg sigma of 7.3
-       to 9.3 mV and ready high in the 27 of 30 mismatch samples that ran, but
-       the cp bench's operating point at fast and the spur bench's lock deck at
-       slow failed with it (open item bias_vbg_mismatch). Those two failures
-       came from floating preset nodes of the pump, and with them tied the
-       bias bench on the div4 bench's solver setting ran all 30 samples with
-       ready high, but in a clean-clone sign-off run of the merged repairs
-       (2026-12-22) the loop bench at fast found no operating point of the
-       whole loop for its short run (open item
-       merged_repairs_operating_points).
+     - Bias bench, 10 fixed-seed mismatch samples at every corner: row
+       bias_ready, ready high in all 30 samples, vbg sigma 7.1 to 9.3 mV,
+       highest rising trip 2.279 V at slow (2026-12-22, schematic).
    * - F16
      - The specification names rsil ring loads; the ring uses rppd.
      - deviation

@@ -26,8 +26,24 @@ xmen2_n  enb_h   en_h    vss   vss  sg13_hv_nmos w=1u     l=0.5u       as=3.4e-1
 * long mirror devices, because Vsd differs by 0.8 V between the branches
 xmp1     pc      pc      vdda  vdda sg13_hv_pmos w=4u     l=4u         as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; 5 uA at Vsg near 1.1 V
 xmp2     na      pc      vdda  vdda sg13_hv_pmos w=4u     l=4u         as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; matches xmp1
-xq1      na      na      vss     vss     npn13G2 Nx=1 selft=0                                                            ; unit emitter
-xq2      pc      na      ne2     vss     npn13G2 Nx=8 selft=0                                                            ; eight emitters
+* The kit draws one area error per npn13G2 instance whatever its Nx, so
+* each side is eight separate instances and the errors average.
+xq1a     na      na      vss     vss     npn13G2 Nx=1 selft=0                                                            ; unit emitter, 1 of 8
+xq1b     na      na      vss     vss     npn13G2 Nx=1 selft=0                                                            ; as xq1a
+xq1c     na      na      vss     vss     npn13G2 Nx=1 selft=0                                                            ; as xq1a
+xq1d     na      na      vss     vss     npn13G2 Nx=1 selft=0                                                            ; as xq1a
+xq1e     na      na      vss     vss     npn13G2 Nx=1 selft=0                                                            ; as xq1a
+xq1f     na      na      vss     vss     npn13G2 Nx=1 selft=0                                                            ; as xq1a
+xq1g     na      na      vss     vss     npn13G2 Nx=1 selft=0                                                            ; as xq1a
+xq1h     na      na      vss     vss     npn13G2 Nx=1 selft=0                                                            ; as xq1a
+xq2a     pc      na      ne2     vss     npn13G2 Nx=8 selft=0                                                            ; eight emitters, 1 of 8
+xq2b     pc      na      ne2     vss     npn13G2 Nx=8 selft=0                                                            ; as xq2a
+xq2c     pc      na      ne2     vss     npn13G2 Nx=8 selft=0                                                            ; as xq2a
+xq2d     pc      na      ne2     vss     npn13G2 Nx=8 selft=0                                                            ; as xq2a
+xq2e     pc      na      ne2     vss     npn13G2 Nx=8 selft=0                                                            ; as xq2a
+xq2f     pc      na      ne2     vss     npn13G2 Nx=8 selft=0                                                            ; as xq2a
+xq2g     pc      na      ne2     vss     npn13G2 Nx=8 selft=0                                                            ; as xq2a
+xq2h     pc      na      ne2     vss     npn13G2 Nx=8 selft=0                                                            ; as xq2a
 * R1 sets the PTAT current, nVt ln8 / R1
 xr1      ne2     vss     vss     rppd    w=1u    l=40u                                                           ; 10.9 kohm, 5 uA at 25 C
 
@@ -119,7 +135,11 @@ xmr3_n   ok_h    run_b   vss   vss  sg13_hv_nmos w=1u     l=0.5u       as=3.4e-1
 * comparator passes a short pulse while vbg is still settling
 xmok_p   okb_h   ok_h    vdda  vdda sg13_hv_pmos w=2u     l=0.5u       as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; small logic inverter
 xmok_n   okb_h   ok_h    vss   vss  sg13_hv_nmos w=1u     l=0.5u       as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; small logic inverter
-xmf_src  okd     pc      vdda  vdda sg13_hv_pmos w=4u     l=4u         as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; 5 uA, matches xmp1
+* The filter source has its own gate line. On pc, its gate charge moved
+* vbg by 35 mV when okd was cleared, in the direction of the trip.
+xmf_bn   pf      nd      vss   vss  sg13_hv_nmos w=2u     l=4u         as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; 5 uA, matches xmnd
+xmf_bp   pf      pf      vdda  vdda sg13_hv_pmos w=4u     l=4u         as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; diode, matches xmf_src
+xmf_src  okd     pf      vdda  vdda sg13_hv_pmos w=4u     l=4u         as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; 5 uA
 xmf_clr  okd     okb_h   vss   vss  sg13_hv_nmos w=2u     l=0.5u       as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; clears okd in a few ns
 xcf      okd     vss     cap_cmim w=26u   l=26u                                                                  ; 1 pF, 0.25 us with xmf_src
 xmf1_p   okdb    okd     vdda  vdda sg13_hv_pmos w=2u     l=0.5u       as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; small logic inverter

@@ -58,20 +58,21 @@ xrmt     mt_e    vss     vss          rsil w=0.5u l=31u
 * Slave latch, transparent while inp is high
 * ----------------------------------------------------------------------------
 * The slave alone turns noise into jitter, in proportion to its output load
-* over its tail current squared, so it has the smaller devices: Nx=1 pairs,
-* 0.33 mA and the shortest load resistors that still give the swing.
+* over its tail current squared. Its devices are Nx=1, the kit's smallest
+* npn13G2, and it runs 0.42 mA against the master's 0.38 mA, so its load
+* resistors are the shortest in the cell for the same 0.35 V swing.
 *
-* Load on outp (and outn), typical, slave transparent at the crossing:
-*   own load resistor end (rsil)                3.6 fF
+* Load on outp (and outn), slave transparent at the crossing:
+*   own load resistor end (rsil, 60 um)         2.9 fF
 *   own data and hold collectors                2.8 fF
 *   own hold-pair base                          3.6 fF
 *   master data-pair base (xqmdn)               3.6 fF
-*   wire estimate (cwop)                        5.0 fF
+*   wire estimate inside the cell (cwop)        5.0 fF
 *   next stage clock follower base              1.9 fF
 *   or hoarlo_lvlshift follower base            1.9 fF
-*   total, from an AC run of the cell           23.5 fF
-xrsp     vdda    outp    vss          rsil w=0.5u l=75u
-xrsn     vdda    outn    vss          rsil w=0.5u l=75u
+*   wire to the next stage (cwd2p, cwd4p)       8.0 fF
+xrsp     vdda    outp    vss          rsil w=0.5u l=60u
+xrsn     vdda    outn    vss          rsil w=0.5u l=60u
 xqsdp    outn    master_qp  slave_data  vss  npn13G2 Nx=1 selft=0
 xqsdn    outp    master_qn  slave_data  vss  npn13G2 Nx=1 selft=0
 xqshp    outn    outp    slave_hold  vss  npn13G2 Nx=1 selft=0
@@ -79,7 +80,7 @@ xqshn    outp    outn    slave_hold  vss  npn13G2 Nx=1 selft=0
 xqscd    slave_data  clkp  slave_tail  vss  npn13G2 Nx=1 selft=0
 xqsch    slave_hold  clkn  slave_tail  vss  npn13G2 Nx=1 selft=0
 xqst     slave_tail  ib_div  st_e   vss  npn13G2 Nx=4 selft=0
-xrst     st_e    vss     vss          rsil w=0.5u l=36u
+xrst     st_e    vss     vss          rsil w=0.5u l=28u
 
 * ----------------------------------------------------------------------------
 * Wire estimates

@@ -279,15 +279,21 @@ xmoc5    dump   vcn    o5     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1
 * ----------------------------------------------------------------------------
 * Preset tap select
 * ----------------------------------------------------------------------------
-* 01 low, 10 high, 00 and 11 mid
+* 01 low, 10 high, 00 and 11 mid. Every code turns both switches of one
+* stack off, so a third switch ties each midpoint to its tap while its vtap
+* side is off. A floating midpoint made the operating point fail.
 xmsl1    tlo    qs0    n1     vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 xmsl2    n1     qbs1   vtap   vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmsl3    n1     qs1    tlo    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; as xmsl1, holds n1
 xmsh1    thi    qs1    n2     vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 xmsh2    n2     qbs0   vtap   vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmsh3    n2     qs0    thi    vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; as xmsh1, holds n2
 xmsm1    tmid   qbs0   n3     vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 xmsm2    n3     qbs1   vtap   vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmsm5    n3     qs1    tmid   vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; as xmsm1, holds n3
 xmsm3    tmid   qs0    n4     vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 xmsm4    n4     qs1    vtap   vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmsm6    n4     qbs1   tmid   vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; as xmsm3, holds n4
 
 * ----------------------------------------------------------------------------
 * Preset buffer, gain 2
@@ -297,6 +303,9 @@ xmsm4    n4     qs1    vtap   vss  sg13_hv_nmos w=1u    l=0.45u as=3.4e-13 ad=3.
 * preset_en is high.
 xmpe     pe0    qbp    vdda   vdda sg13_hv_pmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
 xmpt     pt     pbias  pe0    vdda sg13_hv_pmos w=16u   l=1u    as=5.44e-12 ad=5.44e-12 ps=3.268e-05 pd=3.268e-05
+* tail held at vss while off, else only leakage sets it
+xmpz0    pe0    qbp    vss    vss  sg13_hv_nmos w=0.5u  l=0.45u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; minimum, only discharges pe0
+xmpz1    pt     qbp    vss    vss  sg13_hv_nmos w=0.5u  l=0.45u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; minimum, only discharges pt
 xmpa     pa     vtap   pt     vdda sg13_hv_pmos w=16u   l=1u    as=5.44e-12 ad=5.44e-12 ps=3.268e-05 pd=3.268e-05
 xmpb2    pbn    vfb    pt     vdda sg13_hv_pmos w=16u   l=1u    as=5.44e-12 ad=5.44e-12 ps=3.268e-05 pd=3.268e-05
 xmna     pa     pa     vss    vss  sg13_hv_nmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05

@@ -27,34 +27,47 @@ xmt    tail bias vss vss    sg13_hv_nmos w=400u l=1u ng=40 as=79.0p ad=76.0p ps=
 * ----------------------------------------------------------------------------
 * Varactors
 * ----------------------------------------------------------------------------
-* Four segments, each AC coupled and biased 0.25 V apart, spread the C(V)
-* step over the window so that Kvco stays flat near vmid.
+* Four hv PMOS segments a side, gate on vctrl, and source, drain and well
+* AC coupled to the ring and biased from taps vg0 to vg3. A segment's C(V)
+* step lies about 0.6 V below its tap, where an NMOS on the substrate would
+* need 0.83 V, so the comb reaches the top of the window with its highest
+* tap at 2.2 V, below the headroom of a current-fed tap at 2.375 V.
+* The top segment is 1.7 times the others, because the comb has no tap
+* above it and the slope would fall away near vmid + 0.3 V.
 
-xccp0  outp gp0 cap_cmim w=7.4u l=7.4u  $ 84 fF, four times the varactor
+xccp0  outp gp0 cap_cmim w=8.0u l=8.0u  $ 98 fF, four times the varactor
 xrgp0  gp0 vg0 vss rhigh w=0.5u l=15u  $ 49 kohm, 5 ns bias settling
-xvp0   vctrl gp0 vctrl vss sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ 21 fF to 6 fF across the step
-xccp1  outp gp1 cap_cmim w=7.4u l=7.4u
+xvp0   gp0 vctrl gp0 gp0 sg13_hv_pmos w=5.2u l=1u ng=1 as=1.77p ad=1.77p ps=11.08u pd=11.08u  $ 20 fF to 10 fF across the step
+cwp0   gp0 vss 6f  $ well to substrate, estimate
+xccp1  outp gp1 cap_cmim w=8.0u l=8.0u
 xrgp1  gp1 vg1 vss rhigh w=0.5u l=15u
-xvp1   vctrl gp1 vctrl vss sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-xccp2  outp gp2 cap_cmim w=7.4u l=7.4u
+xvp1   gp1 vctrl gp1 gp1 sg13_hv_pmos w=5.2u l=1u ng=1 as=1.77p ad=1.77p ps=11.08u pd=11.08u
+cwp1   gp1 vss 6f
+xccp2  outp gp2 cap_cmim w=8.0u l=8.0u
 xrgp2  gp2 vg2 vss rhigh w=0.5u l=15u
-xvp2   vctrl gp2 vctrl vss sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-xccp3  outp gp3 cap_cmim w=7.4u l=7.4u
+xvp2   gp2 vctrl gp2 gp2 sg13_hv_pmos w=5.2u l=1u ng=1 as=1.77p ad=1.77p ps=11.08u pd=11.08u
+cwp2   gp2 vss 6f
+xccp3  outp gp3 cap_cmim w=10.4u l=10.4u  $ 166 fF
 xrgp3  gp3 vg3 vss rhigh w=0.5u l=15u
-xvp3   vctrl gp3 vctrl vss sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xvp3   gp3 vctrl gp3 gp3 sg13_hv_pmos w=8.8u l=1u ng=1 as=2.99p ad=2.99p ps=18.28u pd=18.28u
+cwp3   gp3 vss 9f
 
-xccn0  outn gn0 cap_cmim w=7.4u l=7.4u
+xccn0  outn gn0 cap_cmim w=8.0u l=8.0u
 xrgn0  gn0 vg0 vss rhigh w=0.5u l=15u
-xvn0   vctrl gn0 vctrl vss sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-xccn1  outn gn1 cap_cmim w=7.4u l=7.4u
+xvn0   gn0 vctrl gn0 gn0 sg13_hv_pmos w=5.2u l=1u ng=1 as=1.77p ad=1.77p ps=11.08u pd=11.08u
+cwn0   gn0 vss 6f
+xccn1  outn gn1 cap_cmim w=8.0u l=8.0u
 xrgn1  gn1 vg1 vss rhigh w=0.5u l=15u
-xvn1   vctrl gn1 vctrl vss sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-xccn2  outn gn2 cap_cmim w=7.4u l=7.4u
+xvn1   gn1 vctrl gn1 gn1 sg13_hv_pmos w=5.2u l=1u ng=1 as=1.77p ad=1.77p ps=11.08u pd=11.08u
+cwn1   gn1 vss 6f
+xccn2  outn gn2 cap_cmim w=8.0u l=8.0u
 xrgn2  gn2 vg2 vss rhigh w=0.5u l=15u
-xvn2   vctrl gn2 vctrl vss sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-xccn3  outn gn3 cap_cmim w=7.4u l=7.4u
+xvn2   gn2 vctrl gn2 gn2 sg13_hv_pmos w=5.2u l=1u ng=1 as=1.77p ad=1.77p ps=11.08u pd=11.08u
+cwn2   gn2 vss 6f
+xccn3  outn gn3 cap_cmim w=10.4u l=10.4u
 xrgn3  gn3 vg3 vss rhigh w=0.5u l=15u
-xvn3   vctrl gn3 vctrl vss sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xvn3   gn3 vctrl gn3 gn3 sg13_hv_pmos w=8.8u l=1u ng=1 as=2.99p ad=2.99p ps=18.28u pd=18.28u
+cwn3   gn3 vss 9f
 
 * ----------------------------------------------------------------------------
 * Band bank
@@ -96,6 +109,6 @@ xhn4   an4 hold4 vss rhigh w=0.5u l=30u
 * ----------------------------------------------------------------------------
 * Fixed load
 * ----------------------------------------------------------------------------
-xcfp   outp vss cap_cmim w=9.2u l=9.2u                   $ 130 fF, sets the top band
-xcfn   outn vss cap_cmim w=9.2u l=9.2u
+xcfp   outp vss cap_cmim w=8.1u l=8.1u                   $ 100 fF, sets the top band
+xcfn   outn vss cap_cmim w=8.1u l=8.1u
 .ends hoarlo_ring_stage

@@ -145,3 +145,66 @@ def test_short_record_raises():
 def test_no_spur_from_nothing(amplitude, kvco):
     with pytest.raises(spur.SpurError):
         spur.spur_dbc(amplitude, kvco, F_REF)
+
+
+# ----------------------------------------------------------------------------
+# Lock deck tried again where its operating point lost vctrl
+# ----------------------------------------------------------------------------
+def lock_runs(monkeypatch, held_with):
+    """Stand-in lock runs that hold vctrl only with the given gmin values."""
+    from hoarlo.bench import ngspice, spur as spur_bench
+    tried = []
+
+    def lock_run(setup, name, code, vctrl, offset, gmin=None):
+        tried.append((name, gmin))
+        if gmin not in held_with:
+            raise ngspice.HoldError(f"{name}: v(vctrl) not held")
+        return complex(vctrl, 0), offset
+
+    monkeypatch.setattr(spur_bench, "lock_run", lock_run)
+    return spur_bench, tried
+
+
+def test_held_lock_run_keeps_the_first_hold(monkeypatch):
+    spur_bench, tried = lock_runs(monkeypatch, {None, 1e-11})
+    assert spur_bench.held_lock_run(None, "lock0", 15, 1.3238, 2e-12) == (complex(1.3238, 0), 2e-12)
+    assert tried == [("lock0", None)]
+
+
+def test_held_lock_run_tries_the_larger_gmin(monkeypatch):
+    spur_bench, tried = lock_runs(monkeypatch, {1e-11})
+    phasor, _ = spur_bench.held_lock_run(None, "lock1", 15, 1.3238, 0.0)
+    assert phasor.real == pytest.approx(1.3238)
+    assert tried == [("lock1", None), ("lock1_gmin1", 1e-11)]
+
+
+def test_held_lock_run_fails_when_no_try_holds(monkeypatch):
+    from hoarlo.bench.ngspice import BenchError
+    spur_bench, tried = lock_runs(monkeypatch, set())
+    with pytest.raises(BenchError, match="not held"):
+        spur_bench.held_lock_run(None, "lock2", 15, 1.3238, 0.0)
+    assert len(tried) == 2
+
+
+def test_other_failures_are_not_tried_again(monkeypatch):
+    from hoarlo.bench import ngspice, spur as spur_bench
+    calls = []
+
+    def lock_run(setup, name, code, vctrl, offset, gmin=None):
+        calls.append(name)
+        raise ngspice.BenchError(f"{name} stopped at 80.0 ns of 165.0 ns")
+
+    monkeypatch.setattr(spur_bench, "lock_run", lock_run)
+    with pytest.raises(ngspice.BenchError, match="stopped"):
+        spur_bench.held_lock_run(None, "lock0", 15, 1.3238, 0.0)
+    assert calls == ["lock0"]
+
+
+def test_lock_deck_sets_gmin_only_when_asked():
+    from hoarlo.bench import ngspice, spur as spur_bench
+    setup = ngspice.Setup("slow", 1.14, 2.375, Path("header.spice"), Path("cells.spice"), Path("."))
+    plain = [line for line in spur_bench.lock_deck(setup, "lock0", 15, 1.3238, 0.0) if line.startswith(".option")]
+    raised = [line for line in spur_bench.lock_deck(setup, "lock0", 15, 1.3238, 0.0, 1e-11)
+              if line.startswith(".option")]
+    assert plain == [".option method=trap rshunt=1e12"]
+    assert raised == [".option method=trap rshunt=1e12 gmin=1e-11"]

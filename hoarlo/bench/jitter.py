@@ -74,7 +74,7 @@ REF_FLOOR_DBC  = -150.0
 REF_10K_DBC    = -130.0
 
 CELLS = ("hoarlo_bias", "hoarlo_refrx", "hoarlo_pfd", "hoarlo_cp", "hoarlo_lpf",
-         "hoarlo_vcobuf", "hoarlo_cmldiv2", "hoarlo_cmldrv")
+         "hoarlo_vcobuf", "hoarlo_cmldiv2", "hoarlo_lvlshift", "hoarlo_cmldrv")
 
 
 class Runs:
@@ -483,7 +483,7 @@ def frozen_deck(setup, vco, name, point, voltages, held, with_bias=False):
             lines.append(f"alter vhold{number} dc = {voltages[node][index]:.6f}")
         lines.append("op")
         if with_bias:
-            lines += ["noise v(ib_vco) vhold0 dec 5 1e3 1e9 1", *raw_lines(name), "destroy all"]
+            lines += ["noise v(xvco.tailg) vhold0 dec 5 1e3 1e9 1", *raw_lines(name), "destroy all"]
             continue
         for stage, (positive, negative) in enumerate(RING_NODES):
             lines += [f"noise v({positive}, {negative}) vhold0 dec 2 3.2e3 3.2e9 1",
@@ -567,7 +567,11 @@ def ring_noise(work, phases, kicks, dfdi_tail):
 
 
 def frozen_noise(setup, runs, vco, point, kicks):
-    """Ring noise at the frozen points, and the noise voltage at ib_vco from the bias block and mirror."""
+    """Ring noise at the frozen points, and the noise voltage at the tail gate from the bias block and mirror.
+
+    The tail gate tailg sits behind the mirror's filter, and at DC it equals ib_vco, so df/dV taken
+    at ib_vco applies to it.
+    """
     phases, voltages, held = frozen_points(kicks.reference)
     runs.many([("frozen", frozen_deck(setup, vco, "frozen", point, voltages, held)),
                ("biasnoise", frozen_deck(setup, vco, "biasnoise", point, voltages, held, with_bias=True))])

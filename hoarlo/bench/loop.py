@@ -77,9 +77,9 @@ class Preset:
 
 # First guesses only: the probes search the band and fit the lock point.
 PRESETS = {
-    "typical": Preset(band=6,  vctrl=1.36, kvco=530e6),
-    "slow":    Preset(band=2,  vctrl=1.25, kvco=450e6),
-    "fast":    Preset(band=10, vctrl=1.25, kvco=600e6),
+    "typical": Preset(band=5,  vctrl=1.21, kvco=490e6),
+    "slow":    Preset(band=1,  vctrl=1.31, kvco=490e6),
+    "fast":    Preset(band=10, vctrl=1.24, kvco=450e6),
 }
 
 

@@ -16,6 +16,10 @@ class BenchError(RuntimeError):
     """A simulation that failed or left no usable output."""
 
 
+class HoldError(BenchError):
+    """A deck's operating point did not hold a node at its initial condition."""
+
+
 @dataclass
 class Setup:
     corner: str
@@ -106,6 +110,6 @@ def check_held(columns, name, value, deck, tolerance=HELD_TOLERANCE):
         raise BenchError(f"{deck} wrote no vector {name}")
     start = float(columns[name][0])
     if not abs(start - value) <= tolerance:
-        raise BenchError(f"{deck}: {name} starts at {start:.4f} V, not at its initial "
+        raise HoldError(f"{deck}: {name} starts at {start:.4f} V, not at its initial "
                          f"condition of {value:.4f} V; the operating point did not hold it")
     return start

@@ -41,6 +41,7 @@ LOCK_STEP     = 50e-12     # 200 points a reference cycle
 EDGE          = 100e-12
 DRIVE_R       = 200
 PHASE_RUNS    = 4
+HOLD_GMIN     = (None, 1e-11)      # gmin of a lock deck's tries, ngspice's own first (S)
 
 # loop gain of the design, 100 uA at 250 MHz/V and N = 28, held by the trim
 ICP_DESIGN    = 100e-6 * 250e6 / 28
@@ -204,25 +205,33 @@ def lock_point(setup, band, at_vmid):
 # Detector, pump and filter in lock
 # ----------------------------------------------------------------------------
 
+# Varactor segments of hoarlo_ring_stage: tap (V), coupling cmim side, PMOS
+# width, junction area and perimeter, well estimate of one segment.
+VARACTOR_SEGMENTS = (
+    (1.55, "8.0u",  "5.2u", "1.77p", "11.08u", 6e-15),
+    (1.75, "8.0u",  "5.2u", "1.77p", "11.08u", 6e-15),
+    (1.95, "8.0u",  "5.2u", "1.77p", "11.08u", 6e-15),
+    (2.2,  "10.4u", "8.8u", "2.99p", "18.28u", 9e-15),
+)
+
+
 def varactor_lines():
     """Replica of the 24 varactor branches that hang on vctrl inside hoarlo_vco."""
     lines = ["* oscillator varactors seen from vctrl, ring nodes at their common mode",
-             "vring ring 0 {vdda - 0.2}",
-             "vvg0 vg0 0 {0.7 * vdda}",
-             "vvg1 vg1 0 {0.8 * vdda}",
-             "vvg2 vg2 0 {0.9 * vdda}",
-             "vvg3 vg3 0 {vdda}"]
-    for segment in range(4):
+             "vring ring 0 {vdda - 0.2}"]
+    for segment, (tap, cap, width, area, perimeter, well) in enumerate(VARACTOR_SEGMENTS):
         lines += [
-            f"xvcc{segment} ring gv{segment} cap_cmim w=7.4u l=7.4u m=6",
+            f"vvg{segment} vg{segment} 0 {tap:g}",
+            f"xvcc{segment} ring gv{segment} cap_cmim w={cap} l={cap} m=6",
             f"xvrg{segment} gv{segment} vg{segment} 0 rhigh w=0.5u l=15u m=6",
-            f"xvvr{segment} vctrl gv{segment} vctrl 0 sg13_hv_nmos w=4.5u l=1u ng=1 "
-            "as=1.53p ad=1.53p ps=9.68u pd=9.68u m=6",
+            f"xvvr{segment} gv{segment} vctrl gv{segment} gv{segment} sg13_hv_pmos w={width} l=1u ng=1 "
+            f"as={area} ad={area} ps={perimeter} pd={perimeter} m=6",
+            f"cvw{segment} gv{segment} 0 {6 * well:g}",
         ]
     return lines
 
 
-def lock_deck(setup, name, code, vctrl, offset):
+def lock_deck(setup, name, code, vctrl, offset, gmin=None):
     stop = (LOCK_CYCLES + 0.5) / F_REF
     first = 5e-9
     return [
@@ -267,7 +276,7 @@ def lock_deck(setup, name, code, vctrl, offset):
         f".ic v(vctrl)={vctrl:.6f} v(c1top)={vctrl:.6f}",
         # 1 Tohm from every node to ground, the size of gmin: at fast, the operating
         # point with vctrl held fails in the bias core without it
-        ".option method=trap rshunt=1e12",
+        ".option method=trap rshunt=1e12" + (f" gmin={gmin:g}" if gmin else ""),
         "",
         ".control",
         "set num_threads=1",
@@ -282,8 +291,8 @@ def lock_deck(setup, name, code, vctrl, offset):
     ]
 
 
-def lock_run(setup, name, code, vctrl, offset):
-    time, columns = run_ngspice(setup, name, lock_deck(setup, name, code, vctrl, offset))
+def lock_run(setup, name, code, vctrl, offset, gmin=None):
+    time, columns = run_ngspice(setup, name, lock_deck(setup, name, code, vctrl, offset, gmin))
     ngspice.check_held(columns, "v(vctrl)", vctrl, name)
     check_reference(column(columns, "v(vbg)", name), name)
     stop = (LOCK_CYCLES + 0.5) / F_REF
@@ -298,6 +307,26 @@ def lock_run(setup, name, code, vctrl, offset):
     print(f"# {name}: fb offset {offset * 1e12:.2f} ps, ripple {abs(phasor) * 1e6:.2f} uV, "
           f"drift {slope / F_REF * 1e6:.3f} uV a cycle", file=sys.stderr)
     return phasor, slope
+
+
+def held_lock_run(setup, name, code, vctrl, offset):
+    """lock_run, tried again with a larger gmin where the operating point lost its hold.
+
+    The lock deck's operating point with vctrl held is poorly conditioned: at
+    slow every stepping method converged at 1.323758 V and failed at 1.323755
+    V and at 1.324755 V on the same circuit, and gmin = 1e-11 S converged
+    there. 1e-11 S across a junction draws 10 pA a volt, far below the pump's
+    leakage.
+    """
+    failures = []
+    for index, gmin in enumerate(HOLD_GMIN):
+        tried = name if index == 0 else f"{name}_gmin{index}"
+        try:
+            return lock_run(setup, tried, code, vctrl, offset, gmin)
+        except ngspice.HoldError as error:
+            failures.append(str(error))
+            print(f"# {error}", file=sys.stderr)
+    raise BenchError("; ".join(failures))
 
 
 def nearest_pair(history):
@@ -323,7 +352,7 @@ def locked_ripple(setup, code, vctrl):
             if s2 == s1:
                 raise BenchError(f"fb_clk offsets {o1 * 1e12:.1f} and {o2 * 1e12:.1f} ps gave the same drift")
             offset = o2 - s2 * (o2 - o1) / (s2 - s1)
-        phasor, slope = lock_run(setup, f"lock{run}", code, vctrl, offset)
+        phasor, slope = held_lock_run(setup, f"lock{run}", code, vctrl, offset)
         history.append((offset, slope, phasor))
         # A net charge q a cycle adds about q / (pi C2) at the reference, and
         # q is s T (C1 + C2). Below 5% of the ripple it moves the spur by less

@@ -21,13 +21,13 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 
 | cell | file | function |
 |---|---|---|
-| hoarlo_bias | spice/hoarlo_bias.spice | delta-Vbe core with start-up, vbg, seven 50 µA outputs, ready |
+| hoarlo_bias | spice/hoarlo_bias.spice | delta-Vbe core of unit HBT arrays with start-up, vbg, seven 50 µA outputs, ready |
 | hoarlo_refrx | spice/hoarlo_refrx.spice | 50 ohm termination, AC coupling, self-biased receiver with hysteresis |
 | hoarlo_pfd | spice/hoarlo_pfd.spice | tristate PFD of kit flip-flops, lock-window flag, missing-reference guard |
 | hoarlo_cp | spice/hoarlo_cp.spice | current-steering pump, two matched CMOS switch drives, 6-bit DAC, preset ladder, level shifters |
 | hoarlo_lpf | spice/hoarlo_lpf.spice | R = 12.1 kohm, C1 = 30.7 pF, C2 = 2.36 pF |
-| hoarlo_ring_stage | spice/hoarlo_ring_stage.spice | npn13G2 ring stage with varactors and 5-bit band bank |
-| hoarlo_vco | spice/hoarlo_vco.spice | three ring stages and the tail mirror |
+| hoarlo_ring_stage | spice/hoarlo_ring_stage.spice | npn13G2 ring stage with hv PMOS varactors and 5-bit band bank |
+| hoarlo_vco | spice/hoarlo_vco.spice | three ring stages, the filtered tail mirror and the varactor taps from the ring bias |
 | hoarlo_vcobuf | spice/hoarlo_vcobuf.spice | CML buffers to the divider and to the driver |
 | hoarlo_cmldiv2 | spice/hoarlo_cmldiv2.spice | HBT CML master-slave divide-by-2, used twice |
 | hoarlo_lvlshift | spice/hoarlo_lvlshift.spice | CML divide-by-4 output to 1.2 V CMOS |
@@ -82,9 +82,9 @@ The loop figures come from the loop bench (`signoff sim signoff/hoarlo.toml loop
 
 The settling run ends 1.6 µs after the step, because at slow the phase error decays more slowly and a 1.2 µs run was still drifting by 5.7 ps (note Lock of the loop bench at slow). A whole-loop probe whose operating point fails is run again from other start values (the same note). The fast run was made before that fallback existed, and none of its probes needed it.
 
-The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop). The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock: probe and run drive the host clock from time zero with the same edge history, so the aligned ref_clk edge has exactly the delay that the probe measured, and a start error over 25 ps fails the bench. loop.locked is the conjunction of settling_locked, settling_count_ok, short_count_ok and short_correction_ok. A verdict is refused on a run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves) or that holds fewer than 32 cycles after it settled. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). Two whole runs at typical on the present pump were stopped unfinished (make loop-whole, 2026-12-21), the later one after 214 CPU minutes in its main deck beside eight other simulations, so none is recorded.
+The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop). The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock: probe and run drive the host clock from time zero with the same edge history, so the aligned ref_clk edge has exactly the delay that the probe measured, and a start error over 25 ps fails the bench. loop.locked is the conjunction of settling_locked, settling_count_ok, short_count_ok and short_correction_ok. A verdict is refused on a run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves) or that holds fewer than 32 cycles after it settled. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). Three whole runs at typical on the pump before its preset nodes were tied were stopped unfinished (make loop-whole, 2026-12-21 and 2026-12-22), the longest after 214 CPU minutes in its main deck beside eight other simulations, so none is recorded. At about 60 ms a step the main deck needs over 4 CPU hours.
 
-The divider's added jitter is an estimate from simulated device noise and sensitivities (bench div_noise and the budget `python3 -m hoarlo.divjitter`, doc/divider_jitter.md), because ngspice has no periodic noise analysis. Those runs fed the divider's bias from a resistor rather than from hoarlo_bias. The figure is not yet the row's, which comes from the model bench on the extracted divider.
+The divider's added jitter is an estimate from simulated device noise and sensitivities (bench div_noise and the budget `python3 -m hoarlo.divjitter`, doc/divider_jitter.md), because ngspice has no periodic noise analysis. Those runs fed the divider's and the level shifter's bias from resistors rather than from hoarlo_bias, and loaded the stage with its 8 fF top-level wire and hoarlo_lvlshift (67 fs at slow, 82 fs after the kick check; bench div_noise, slow, 2026-12-22, schematic, estimate). The figure is not yet the row's, which comes from the model bench on the extracted divider.
 
 The rows of the project's own are run by CI at every corner and are listed in the following table.
 
@@ -99,17 +99,16 @@ The rows of the project's own are run by CI at every corner and are listed in th
 | div58_runt, no fb_clk pulse shorter than a div4_clk period | 1 | 1 | 1 | 1 | div58 |
 | div58_prescaler, gated prescaler count | 1 | 1 | 1 | 1 | div58 |
 
-div4_top misses at slow. Both CML stages divide exactly by 4 at 7.0 GHz, but the level shifter's cross-coupled pair holds both of its nodes part-way, so div4_clk swings only from 0.52 to 1.15 V and its period settles slowly (note div4_top at the slow corner). The slow corner's own need, 1.25 times its 3.63 GHz top band, is 4.53 GHz, which div4_toggle holds. The row stays on the open list. The other block benches (bias, pfd, guard, cmldrv) print their figures when run alone (`make sim BENCH=guard CORNER=slow`), and the design notes in doc/notes/ give theirs with the runs that made them.
+The div4 figures come from the div4 bench at each corner on 2026-12-22 (schematic). At every corner the chain divides exactly at every input up to the end of its sweep. The other block benches (pfd, guard, cmldrv) print their figures when run alone (`make sim BENCH=guard CORNER=slow`), and the design notes in doc/notes/ give theirs with the runs that made them.
 
-Five repairs were built and run on 2026-12-21 and 2026-12-22 but are not part of this version. They are kept in the history, each with the runs and the reason in signoff/pending and doc/notes/, and are listed in the following table.
+The bias core has eight unit HBT instances a side, and the ready filter has its own gate line. In ten mismatch samples at each corner ready rises in every sample, vbg has a sigma of 7.6, 9.3 and 7.1 mV at typical, slow and fast, the highest rising trip is 2.279 V at slow, and vbg moves by at most 2.35, 1.73 and 2.69 mV at a ready trip (bench bias, 10 samples, 2026-12-22, schematic). The oscillator takes its varactor taps from a copy of the vbg-derived ring bias through RC filters, with hv PMOS varactors and a filtered tail gate, and pushes -7.58 MHz/V at typical (bench push, 2026-12-22, schematic). Three floating nodes of the pump's preset path had made the operating points of the cp deck at fast and of the spur lock deck at slow fail, and they are now tied (note Floating nodes of the pump and the lost operating points).
+
+Two repairs were built and run but are not part of this version. They are kept in the history, each with the runs and the reason in signoff/pending and doc/notes/, and are listed in the following table.
 
 | repair | what its runs showed | why it is not taken |
 |---|---|---|
-| bias core of eight unit HBTs a side, ready filter on its own gate line | vbg sigma 7.3 to 9.3 mV, ready kick 0.5 to 2.1 mV (bench bias) | merged with the oscillator and divider repairs and the pump's tied preset nodes on 2026-12-22, the loop bench at fast found no operating point of the whole transistor loop for its short run (signoff/pending, merged_repairs_operating_points) |
-| varactor taps from the vbg-derived ring bias, hv PMOS varactors, filtered tail gate | pushing -7.6, -54.7 and -4.8 MHz/V (bench push), all oscillator, duty and model rows met in the sign-off run of the merged trials | taken only with the bias core above |
-| replica-biased amplifier of the pump | up and dn within 0.29% over the window at every corner (bench cp) | its replica loop settles over microseconds after a code change (note Replica amplifier of the pump too slow for a code change) |
-| smaller slave latch loads and a faster level shifter in the divider | div4_top met at every corner, 67 fs at slow by the budget (estimate) | merged with the bias core above on 2026-12-22, and not taken with it |
-| model comparison and correction size in the loop bench | step_error_pct 11.52% and short_correction_error_pct 9.49% at typical (bench loop) | not run to the end at slow and fast on these circuits |
+| replica-biased amplifier of the pump | up and dn within 0.29% over the window at every corner (bench cp, 2026-12-21) | its replica loop settles over microseconds after a code change (note Replica amplifier of the pump too slow for a code change) |
+| model comparison, correction size and a settled start in the loop bench | step_error_pct 9.07% at typical and 10.08% at slow, the ring settled by a 60 ns lead-in (bench loop, 2026-12-22) | the final bench code was not run to the end at every corner, and the lead-in adds 10 to 20 CPU minutes a corner |
 
 ## 3 Tools
 
@@ -123,12 +122,14 @@ The simulator settings that every figure depends on are listed in the following 
 |---|---|---|
 | set num_threads=1 | every deck | one core a run, so that CI's runs share the machine evenly |
 | trap integration, at least 50 steps a cycle (200 for duty) | vco, duty, cp, spur and loop runs | the oscillator's frequency error of trap at 50 steps a cycle is about 0.1%, and gear moved the lowest band edge by -0.53% |
-| trap integration with reltol=1e-4 and chgtol=1e-15 | div4 bench | with the default tolerances one Newton iterate shortly after an input crossing drove the PSP model of the bias output device xbias.xmo_div2 to NaN, which ngspice never leaves, and the run stopped with "timestep too small" with trap at typical and with gear at two corner crossings (note Solver setting of the transient benches); no circuit or stimulus was changed |
-| gear integration | bias, refrx, div58 and power benches | with the div4 bench's tolerances the power bench took 16.8 CPU minutes at typical against 8.1 with gear, and div58 7.4 against 1.9 |
+| trap integration with reltol=1e-4 and chgtol=1e-15 | div4 and bias benches | with the default tolerances one Newton iterate drove the PSP model to NaN, which ngspice never leaves, and the run stopped with "timestep too small": in the div4 bench the bias output device xbias.xmo_div2 shortly after an input crossing, in the bias bench the core mirror device of a starting copy in 3 of 30 mismatch samples (notes Solver setting of the transient benches and Bias bench stops in mismatch samples); no circuit or stimulus was changed, and the bias bench takes about 1.5 times gear's CPU time with it |
+| gear integration | refrx, div58 and power benches | with the div4 bench's tolerances the power bench took 16.8 CPU minutes at typical against 8.1 with gear, and div58 7.4 against 1.9 |
 | the sparse solver (ngspice's default) | every deck | KLU breaks .noise and did not cure the div4 bench |
-| rshunt=1e12, and 1e9 in the loop decks without bench aids | spur and loop decks | with vctrl held at its preset the operating point failed in the bias core, at fast without a shunt and at typical in the whole transistor loop with 1 Tohm; 1 Gohm leaks 1.3 nA from vctrl, about 0.2 ps of static phase, and is kept out of decks with bench aids, whose phase and state nodes it drains |
+| rshunt=1e12, and 1e9 in the loop decks without bench aids | spur, model, power, duty and loop decks | the whole chip's operating point with vctrl held is poorly conditioned; it failed at fast without a shunt and at typical in the whole transistor loop with 1 Tohm, and in the power deck it converged or failed with small changes of unrelated devices (note Power bench operating point with the present level shifter); 1 Gohm leaks 1.3 nA from vctrl, about 0.2 ps of static phase, and is kept out of decks with bench aids, whose phase and state nodes it drains |
 | .nodeset start values on the bias block | vco, duty and loop decks with bench aids | the operating point of the delta-Vbe core failed from the solver's zero start in some decks (duty seed 11 at slow, the loop's settling probe at typical); a start value fixes no voltage |
 | .nodeset start values on every node, from one operating point of the whole loop | whole-loop decks of the loop bench | from the bias block's start values alone the whole loop's operating point failed at 1 of 8 vctrl presets at typical and needed gmin stepping at the other 7; from a converged operating point at a nearby vctrl it converges in its first Newton try |
+| gmin=1e-11 on a second try | spur bench's lock deck where its operating point lost vctrl | at slow the lock deck failed every stepping method with vctrl held 3 µV away from a value that converged, and converged with gmin at 1e-11 S (note Spur lock deck losing vctrl at slow) |
+| .nodeset on the slave outputs | div_noise deck, also run by the model bench | the hold point sat on the latch's balanced point at typical with every nudge (note Hold point of the divider noise bench with the level shifter as load) |
 | selft=0 on every npn13G2 | every cell and bench | the kit HBT's self-heating node went to NaN in the first Newton iterations of the divider and duty benches; the hottest device dissipates about 3 mW, and the thermal node showed 1.8 K at typical in the divider before the change |
 
 One solver setting for every transient bench is not chosen yet, and stands in the open items (solver_setting).

@@ -6,9 +6,9 @@ The CML divide-by-4 is two hoarlo_cmldiv2 stages. Under the linear time-variant 
 
 ## 2 Noise at frozen operating points
 
-benches/div_noise.sp holds the divider under test with its clock high, so that the slave is transparent, and forces the master outputs to a fixed differential. Master noise is left out in this way, as section 4.3 shows it does not reach the output. The master differential is stepped over 15 values from full switching to zero, which walks the slave output vd = v(q) - v(qb) across its transition. One more point holds the clock low, so the slave stores its state as it does before the clock edge. It is solved with a DC nudge of at most 20 µA into q, so that the solver ends on a stored state and not on the metastable one, and either stored state serves because the density below holds both outputs. A second hoarlo_cmldiv2 loads the outputs, and its clock followers are the level-shifting followers.
+benches/div_noise.sp holds the divider under test with its clock high, so that the slave is transparent, and forces the master outputs to a fixed differential. Master noise is left out in this way, as section 4.3 shows it does not reach the output. The master differential is stepped over 15 values from full switching to zero, which walks the slave output vd = v(q) - v(qb) across its transition. One more point holds the clock low, so the slave stores its state as it does before the clock edge. It is solved with a DC nudge of at most 20 µA into q, so that the solver ends on a stored state and not on the metastable one, and either stored state serves because the density below holds both outputs. The stage under test is the second one: its outputs carry the 8 fF top-level wires and hoarlo_lvlshift, whose followers are the level-shifting followers of the model.
 
-At every point a 0 A current source at q is the noise input, and the noise output is the differential voltage at the next stage's followers. The input-referred density is therefore one current at q that gives the whole differential noise, including both latch outputs and the followers. An .ac run with 1 A into q gives the differential impedance. Each point is written as one file, div_noise_NN.txt, with the following columns.
+At every point a 0 A current source at q is the noise input, and the noise output is the differential voltage at the level shifter's comparator inputs (sp, sn), after its followers and its rppd level shift. The input-referred density is therefore one current at q that gives the whole differential noise, including both latch outputs, the followers, the level-shift resistors and the level shifter's bias mirror. An .ac run with 1 A into q gives the differential impedance. Each point is written as one file, div_noise_NN.txt, with the following columns.
 
 | column | unit | content |
 |---|---|---|
@@ -46,9 +46,9 @@ Section 5.5.1 prints 9 S_n0 K t_d / (8 I0), which drops the π of K / (π T) and
 
 ## 5 Kick check
 
-The weight w(τ) / 2 I0 is the shift of the output crossing per unit charge injected at q. The same bench checks it on the transistors. The divider runs free at 3.2 GHz with the master forcing opened, and 31 transients each inject 0.75 fC into q at one time across a transition, 8 ps apart early and 2.5 ps apart over the last 47 ps before the follower crossing. Each shift of the follower crossing against a kick-free run, divided by the charge, gives the simulated sensitivity. Its square is integrated over the kick time (with the exponential tail before the first kick) and divided by 9 t_d / 4 / (2 I0)², the model's value. This ratio is printed as div_kick_ratio. It is the factor by which the model's jitter power is off for white noise, and div4_jitter_kick_fs is the added jitter scaled by its square root.
+The weight w(τ) / 2 I0 is the shift of the output crossing per unit charge injected at q. The same bench checks it on the transistors. The divider runs free at 3.2 GHz with the master forcing opened, and 31 transients each inject 0.75 fC into q at one time across a transition, 8 ps apart early and 2.5 ps apart over the last 47 ps before the crossing of sp - sn. Each shift of the crossing of sp - sn against a kick-free run, divided by the charge, gives the simulated sensitivity. Its square is integrated over the kick time (with the exponential tail before the first kick) and divided by 9 t_d / 4 / (2 I0)², the model's value. This ratio is printed as div_kick_ratio. It is the factor by which the model's jitter power is off for white noise, and div4_jitter_kick_fs is the added jitter scaled by its square root.
 
-Near the latch crossing the largest simulated sensitivity is 1.37 to 1.48 times 1 / 2 I0, against the model's 1.5. It starts well before -2 t_d, with a tail that decays over 18 ps (fast) to 42 ps (slow), and it ends 4 to 10 ps after the latch crossing, at the follower crossing. The long tail at the slow corner is what puts its ratio above 1.
+In the runs of the first version of the cell (section 7), near the latch crossing the largest simulated sensitivity was 1.37 to 1.48 times 1 / 2 I0, against the model's 1.5. It started well before -2 t_d, with a tail that decayed over 18 ps (fast) to 42 ps (slow), and it ended 4 to 10 ps after the latch crossing, at the follower crossing. The long tail at the slow corner is what put its ratio above 1.
 
 ## 6 Closed loop
 
@@ -80,7 +80,15 @@ No figure is printed and the exit is non-zero if a noise file or the kick set is
 
 ## 7 Results
 
-The figures in the following table come from bench div_noise (benches/div_noise.sp) on the schematic of hoarlo_cmldiv2, with the budget run as its post command on the default loop. Both stages use the noise of the stage that drives a second divider.
+The figures of the present cell come from bench div_noise (benches/div_noise.sp, `signoff sim signoff/hoarlo.toml div_noise --corner slow`, 2026-12-21) on the schematic of hoarlo_cmldiv2 and hoarlo_lvlshift, with the budget run as its post command on the default loop. They are listed in the following table. Both stages use the noise of the stage that drives hoarlo_lvlshift. The run took 4.6 CPU minutes with the machine fully loaded.
+
+| corner | I0 (µA) | R_Q (Ω) | C_Q (fF) | t_d (ps) | stage 1 (fs) | stage 2 (fs) | added at output (fs) | div_kick_ratio | scaled by kick check (fs) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow | 280 | 1167 | 38.7 | 22.6 | 174.8 | 187.0 | 66.9 | 1.51 | 82.4 |
+
+At the slow corner the divide-by-4 adds 67 fs rms between 10 kHz and 50 MHz by the model, and 82 fs with the simulated sensitivity, against the limit of 200 fs. This is an estimate from the schematic with simulated device noise, not from an extracted layout. The typical and fast corners were not run on the present cell. C_Q now holds the 8 fF top-level wire, which is most of its rise from the earlier 31.4 fF. The slave's higher current offsets the larger C_Q in t_d. The rise in stage jitter over the earlier cell is taken to come from the level shifter, whose noise the earlier bench did not see, but the two were not run apart. A run of the same bench with the level shifter's followers at 50 µA gave 80.1 fs, a div_kick_ratio of 5.05 and 179.9 fs after the kick check (note *Level shifter as the load of the divider noise bench*).
+
+The first version of the cell (slave at 0.33 mA, a second divider as the load and no top-level wire) gave the figures in the following table (bench div_noise, schematic, 2026-12-20). They are kept for comparison and are not figures of the present cell.
 
 | corner | I0 (µA) | R_Q (Ω) | C_Q (fF) | t_d (ps) | stage 1 (fs) | stage 2 (fs) | added at output (fs) | div_kick_ratio | scaled by kick check (fs) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -88,7 +96,7 @@ The figures in the following table come from bench div_noise (benches/div_noise.
 | slow | 231 | 1454 | 31.4 | 22.8 | 132.5 | 133.6 | 49.2 | 1.28 | 55.7 |
 | fast | 459 | 812 | 26.2 | 10.6 | 60.5 | 62.8 | 22.8 | 0.96 | 22.4 |
 
-At the slow corner the divide-by-4 adds 49 fs rms between 10 kHz and 50 MHz by the model, and 56 fs with the simulated sensitivity, against the limit of 200 fs. This is an estimate from the schematic with simulated device noise, not from an extracted layout. With N = 32 and I_cp = 114.3 µA (the same bandwidth) the model figure at slow is 49.1 fs. The noise between 10 kHz and 1 MHz is 0.2% of the stage jitter power, so flicker noise would change the result by under 2% even if all of it passed the loop at its peak gain of 1.22.
+With that cell, N = 32 and I_cp = 114.3 µA (the same bandwidth) gave 49.1 fs at slow. The noise between 10 kHz and 1 MHz was 0.2% of the stage jitter power, so flicker noise would change the result by under 2% even if all of it passed the loop at its peak gain of 1.22. Neither check was repeated on the present cell.
 
 ## 8 Check against the published example
 
@@ -100,8 +108,8 @@ The step from (5.3) to (5.4) drops V_n / (R_Q C_Q) in the denominator, although 
 
 The following are not yet in the figures:
 
-- The second stage drives hoarlo_lvlshift, which did not exist when the bench was written, so the second stage uses the noise of the first.
-- ib_div comes from an rppd resistor to vdda, not from hoarlo_bias, so bias noise is that of the resistor and the cell's own mirror.
+- Both stages use the noise of the second stage, which drives hoarlo_lvlshift. The first stage drives the clock followers of a divider through the same 8 fF of wire, with no level-shift resistor or mirror in the path, and was not run separately with the present cell.
+- ib_div and ib_lvl come from rppd resistors to vdda, not from hoarlo_bias, so bias noise is that of the resistors and the cells' own mirrors.
 - The loop values are nominal. A loop gain 25% higher (3.1 MHz of bandwidth) raises the added jitter by about 9%.
 - The kick check runs at 3.2 GHz, while the budget's stage periods follow N (2.8 GHz by default).
 - The extracted divider is not simulated yet.

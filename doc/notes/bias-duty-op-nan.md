@@ -46,3 +46,5 @@ Seed 11 of the duty netlist at slow still failed its operating point in that ver
 In the bias bench at fast, sample 1 stops with "Timestep too small" at 37.45 µs, naming the unit transistor of the core in copy A. At that time vdda is rising through 2.19 V and the vdda comparator is tripping (its output falls through 1.0 V while tap and vbg both sit near 1.168 V). The bench as it was before the load change stops at the same time, so the load change is not the cause. The cause has not been found yet.
 
 With gear integration, which the bias bench now uses for the reason given in *Timestep too small in the div4 bench*, sample 1 at fast runs to the end (vbg 1.1705 V, ready falling at vdda of 2.148 V). Of samples 1 to 10, samples 4, 8 and 10 stop instead, with "timestep too small" just after the enable of copy A rises (3.58 µs, node en_n of copy A) or while vdda of copy B ramps (2.87 and 2.90 µs, the unit core transistor and en_n of copy B) (bias bench, fast, schematic, 2026-12-20). Gear does not cure this bench. With KLU, gear and trap each stop at sample 5 alone (21.4 µs at enb_h of copy A with gear, 1.58 µs at the unit core transistor of copy C with trap). The cause is still not found.
+
+The present circuit, with eight core instances a side, still stops in one of 10 samples at fast and two of 10 at typical (note Bias bench stops in mismatch samples).

@@ -13,8 +13,8 @@ Earlier, in the oscillator trial's own runs on the present bias, sample 9 of the
 
 ## 2 Cause
 
-Not found. Start values taken from a transient solve of the new core at fast (the bias block alone with the cp bench's loads, vdda ramped to 2.625 V) let the cp bench's first DC sweep converge at fast, but its second sweep failed again at vctrl 0.5 V. A spur lock deck run again with the bias block's start values of the whole-loop decks still lost vctrl at slow.
+The cause is in the pump, not in the bias core. While the preset is off, the tail of the preset buffer (pe0, pt) and one midpoint of the tap-select stacks (n4 at code 00) have no DC path but the leakage of off transistors. Dynamic gmin stepping in the cp deck at fast reached 1e-12 S and failed on its last step, where these nodes moved by up to 1.34 V, and the spur lock deck at slow failed in the same way. ngspice named the first unit transistor of the bias core, which was not at fault. Start values on the bias block only changed the solver's path, so they helped one sweep and not the next (note Floating nodes of the pump and the lost operating points).
 
 ## 3 Fix
 
-Not made. Neither trial is in this version (open items bias_vbg_mismatch, bias_ready_kick, supply_pushing and tail_mirror_noise). The next step is the cause of the new core's operating point in the cp and spur decks, then the oscillator trial on that core.
+Each tap-select midpoint is tied to its own tap while the switch on the vtap side is off, and the preset buffer's tail is held at vss while the preset is off. With this, the cp bench at fast runs all three sweeps and meets its rows (charge_skew_ps -2.92, pulse_margin_ps 146.8, idda_ua 578.8), and the spur lock deck at slow holds vctrl at 1.32376 V (schematic, 2026-12-22).

@@ -22,4 +22,6 @@ Doubling the comparator tails to 200 µA was tried first and made it worse: the 
 
 ## 3 Fix
 
-Not taken in this version. A trial kept in the history halved the cross-coupled pair of hoarlo_lvlshift to 0.3/0.6 µm. In the same 7.0 GHz deck at slow div4_clk then swung from 0.05 V to 1.13 V, its period alternated between 4.003 and 3.997 input periods from the third output period on, and with the level shifter's followers raised to 150 µA the div4 bench passed every point up to 7.5 GHz at typical, slow and fast (div4 bench with trap, reltol=1e-4 and chgtol=1e-15, 2026-12-21, schematic). With that level shifter the power bench's operating point at typical failed (dynamic gmin stepping, true gmin stepping and source stepping all failed, and the transient operating point stopped with "timestep too small" at xpll.xbias.xq1), with gear and with the div4 bench's setting, while the earlier level shifter with the same divider converged. Start values on za and zb were not tried. The whole-chip decks (power, model, loop, spur) must converge with a changed level shifter before it is taken, so div4_top stays open at slow.
+The cross-coupled pair of hoarlo_lvlshift was halved to 0.3/0.6 µm. In the same 7.0 GHz deck at slow, with the present slave latch and the level shifter's followers still at 50 µA, div4_clk then swings from 0.05 V to 1.13 V, its period alternates between 4.003 and 3.997 input periods from the third output period on, and its duty cycle is 56.1 to 56.2%. At 7.5 GHz it settles to 3.999 to 4.001 from the sixth output period. With the followers at 150 µA as well (note *Level shifter as the load of the divider noise bench*), the div4 bench at slow passes every point up to the 7.5 GHz end of its sweep. Its results are in the design note *CML divide-by-4 and level shifter*, section 6.
+
+With this level shifter the power bench's operating point at typical failed every stepping method, although the earlier level shifter with the same divider converged. The pair was not the cause, and the power deck now carries the 1 Tohm shunt on every node that the spur, model and loop decks carry (note *Power bench operating point with the present level shifter*).

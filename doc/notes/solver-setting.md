@@ -16,6 +16,8 @@ The div4 bench now runs `.option method=trap reltol=1e-4 chgtol=1e-15`. With the
 
 The same setting was tried on the other block benches at typical and is not kept there, because it costs too much CPU time. The power bench (the whole top level) took 16.8 CPU minutes against 8.1 with gear, over half its 20-minute time-out, and div58 took 7.4 against 1.9. The bias, refrx, div58 and power benches therefore keep gear with ngspice's default tolerances, and the oscillator, duty, pump, spur and loop runs keep trap with the defaults. One setting for every transient bench is not found.
 
+The bias bench was later moved to the same setting, because with gear 3 of its 30 mismatch samples stopped on a NaN of the same kind, in the core mirror device xmp3 of a starting copy (note Bias bench stops in mismatch samples). With it, all ten samples run at every corner, at 10.5, 10.4 and 11.3 CPU minutes at typical, slow and fast against 6.7, 7.5 and 6.9 with gear.
+
 ## 4 Verification
 
 Each setting below was tried on the first point (1.0 GHz) of the failing deck at both crossings, copied out of its signoff run folder with the option line changed (schematic, 2026-12-21). Their results are listed in the following table.

@@ -4,7 +4,9 @@
 
 hoarlo_vco is a three-stage differential ring of npn13G2 pairs. Each hoarlo_ring_stage has rppd collector loads of 360 ohm and a 2 mA hv NMOS tail, mirrored 40 to 1 from the diode that takes ib_vco. The stage is non-inverting, so the first stage takes the last stage's outputs crossed. The ring is an RC ring: the frequency is set by the load resistance and the capacitance on each node, and the tail current sets only the swing (about 0.35 V single-ended at the ring nodes).
 
-Every ring node carries a fixed cmim of 130 fF, a 15 fF wire estimate, the varactors and one side of the band bank. The varactors are four hv NMOS segments on each node, each coupled through an 84 fF cmim, with drain and source on vctrl and the gate biased through 49 kohm from taps at 0.7, 0.8, 0.9 and 1.0 times vdda. The taps place the C(V) steps of the segments 0.25 V apart, so the frequency rises almost linearly with vctrl between about 0.9 V and 1.6 V. The bank has five binary bits of cmim pairs (15 fF unit, about 0.053 of the minimum node capacitance) switched across the stage by lv NMOS devices. With a bit clear, its switch sees about 0.6 V on drain and source through 100 kohm, so no junction forward-biases under the ring swing. An AC run of a copy of bits 0 and 4 at typical (schematic, a development deck that was not kept) gave 253 fF a side with the bits set and 22.9 fF with them clear, an on/off ratio of 11, with a Q of 15 at 4 GHz in the on state. vco_en low pulls the tail mirror gate to ground and stops the ring.
+Every ring node carries a fixed cmim of 100 fF, a 15 fF wire estimate, the varactors and one side of the band bank. The varactors are four hv PMOS segments on each node with the gate on vctrl. Source, drain and well of a segment are tied together, coupled to the ring node through a cmim of four times the varactor and biased through 49 kohm from a tap. A segment's C(V) step lies about 0.6 V below its tap, where the hv NMOS on the substrate used before needed 0.83 V, so the comb reaches the top of the window with taps of 1.55, 1.75, 1.95 and 2.2 V. The top segment is 1.7 times the size of the others, because no segment lies above it. The well of each segment is counted as an estimated 6 fF (9 fF for the top one) to the substrate. The bank has five binary bits of cmim pairs (15 fF unit, about 0.053 of the minimum node capacitance) switched across the stage by lv NMOS devices. With a bit clear, its switch sees about 0.6 V on drain and source through 100 kohm, so no junction forward-biases under the ring swing. An AC run of a copy of bits 0 and 4 at typical (schematic, a development deck that was not kept) gave 253 fF a side with the bits set and 22.9 fF with them clear, an on/off ratio of 11, with a Q of 15 at 4 GHz in the on state. vco_en low pulls the tail mirror gate to ground and stops the ring.
+
+The taps are a 20 µA copy of ib_vco, which hoarlo_bias makes as vbg over an rppd, into an rppd ladder, so each tap is vbg times a resistor ratio and holds still when vdda moves. The copy is cascoded from vddd, and a weak-inversion PMOS mirror of 96 µm by 4 µm turns it around, so the top tap keeps 0.175 V of headroom at 2.375 V. The PMOS mirror gate is filtered to vdda (200 kohm and 1 pF) and each tap through 200 kohm and 1 pF to ground. The tail mirror gate tailg is filtered from the diode by 20 kohm and 10 pF, which with the tail gates gives a time constant of about 0.3 µs, so the flicker noise of the diode and of the bias block reaches the tails only below about 0.5 MHz.
 
 hoarlo_vcobuf holds two identical CML buffers (npn13G2 pairs, 300 ohm rppd loads, 1.2 mA each from a 24 to 1 mirror of ib_buf), one for the divider and one for the output driver.
 
@@ -25,24 +27,23 @@ The ports of hoarlo_vco and hoarlo_vcobuf follow the project's port contract. ho
 
 ## 3 Tuning
 
-The vco bench (benches/vco.sp) runs all 32 bands at vctrl = 0.5 V and vdda - 0.5 V, with the ring loaded by hoarlo_vcobuf, whose outputs drive emitter-follower replicas of the divider and driver inputs, and with hoarlo_bias supplying both bias currents. Overlap is the top of band k+1 less the bottom of band k, over the mean of the two, in percent. Kvco is the slope from 1.15 V to 1.35 V, and its deviation is the worst 0.1 V slope between 0.95 V and 1.55 V against the secant from 0.9 V to 1.6 V. The results of the vco bench at each corner (2026-12-20, schematic) are listed in the following table.
+The vco bench (benches/vco.sp) runs all 32 bands at vctrl = 0.5 V and vdda - 0.5 V, with the ring loaded by hoarlo_vcobuf, whose outputs drive emitter-follower replicas of the divider and driver inputs, and with hoarlo_bias supplying both bias currents. Overlap is the top of band k+1 less the bottom of band k, over the mean of the two, in percent. Kvco is the slope from 1.15 V to 1.35 V, and its deviation is the worst 0.1 V slope between 0.95 V and 1.55 V against the secant from 0.9 V to 1.6 V. The results of the vco bench at each corner (2026-12-21, schematic, ring with PMOS varactors) are listed in the following table.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| fmin_ghz (band 31, 0.5 V) | 1.5047 | 1.2351 | 1.8362 |
-| fmax_ghz (band 0, vdda - 0.5 V) | 4.5137 | 3.6287 | 5.5924 |
-| lowest overlap_pct | 4.98 | 4.32 | 5.87 |
-| kvco_b00 (MHz/V) | 845 | 637 | 1077 |
-| kvco_b16 (MHz/V) | 251 | 195 | 331 |
-| kvco_b31 (MHz/V) | 124 | 97 | 163 |
-| worst Kvco deviation, bands 0, 16, 31 | -9.1% | -20.9% | +19.0% |
-| bench CPU time (shared machine) | 6.1 min | 7.8 min | 5.3 min |
+| fmin_ghz (band 31, 0.5 V) | 1.4864 | 1.2241 | 1.8065 |
+| fmax_ghz (band 0, vdda - 0.5 V) | 4.3852 | 3.5432 | 5.3975 |
+| lowest overlap_pct | 4.37 | 3.66 | 5.11 |
+| kvco_b00 (MHz/V) | 757 | 545 | 1011 |
+| kvco_b16 (MHz/V) | 220 | 163 | 298 |
+| kvco_b31 (MHz/V) | 108 | 92 | 146 |
+| worst Kvco deviation, bands 0, 16, 31 | -4.6% | -32.0% | -9.0% |
 
-The Kvco deviation misses 8% at every corner, at typical by 1.1% on band 31. The varactor taps follow vdda and the varactor threshold moves with process and temperature, so the linear span shifts by about 0.1 V at the slow and fast corners and one end of vmid ± 0.3 V falls on the edge of the comb. The slope at 0.1 V steps also carries a measurement scatter of a few percent.
+Every vco row is met at every corner. The Kvco deviation meets 8% at typical and misses it at fast by 1 point and at slow on bands 16 and 31, where a single gain point sits off the line of its neighbours (note Oscillator gain not flat at the slow and fast corners). The top band at slow keeps 4% above 3.4 GHz.
 
 ## 4 Operating point for 3.2 GHz
 
-The mode 3 operating point at typical was found by a development deck with the bench's circuit, which steps the band at vmid, searches vctrl by the secant method and measures the slope 0.1 V wide across the point. It is listed in the following table.
+The table below is of the ring with NMOS varactors on taps from vdda. On the present ring the push bench finds the 3.2 GHz point at typical in band 5 at 1.2123 V with 486 MHz/V (bench push, typical, 2026-12-21, schematic), and the supply currents were not measured again. The mode 3 operating point of the earlier ring was found by a development deck with the bench's circuit, which steps the band at vmid, searches vctrl by the secant method and measures the slope 0.1 V wide across the point. It is listed in the following table.
 
 | quantity | value |
 |---|---|

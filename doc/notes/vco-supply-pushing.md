@@ -36,4 +36,14 @@ The static figure would give -55 dBc for 1 mV of 100 MHz ripple.
 
 ## 3 Fix
 
-Not made. Finding F7 of the review names the fix: take the varactor gate taps from vbg, never from vdda, through an RC filter of kit parts. That removes the static term of about -364 MHz/V. It removes only about a third of the pushing at 100 MHz, so the fix must be judged with ripple on vdda at the reference frequency as well as with this bench.
+The varactor taps no longer come from vdda. They are a 20 µA copy of ib_vco, which hoarlo_bias makes as vbg over an rppd, run into an rppd ladder, so each tap is vbg times a resistor ratio. The copy is cascoded from vddd, turned around by a weak-inversion PMOS mirror and filtered (doc/notes/vco-design.md, section 1). The results of the push bench on the ring as built are listed in the following table (bench push at each corner, 2026-12-21, schematic). The band and vctrl differ from the table of section 1, because the ring's varactors changed (note Varactor taps above the headroom of a flat reference).
+
+| corner | band | vctrl | f at vdda - 25 mV | f at vdda + 25 mV | pushing | Kvco | pushing / Kvco |
+|---|---|---|---|---|---|---|---|
+| typical | 5 | 1.2123 V | 3.2009 GHz | 3.2005 GHz | -8.3 MHz/V | 485.7 MHz/V | -0.017 |
+| slow | 1 | 1.3136 V | 3.2017 GHz | 3.1989 GHz | -56.7 MHz/V | 492.8 MHz/V | -0.115 |
+| fast | 10 | 1.2398 V | 3.2005 GHz | 3.2002 GHz | -6.0 MHz/V | 452.4 MHz/V | -0.013 |
+
+The slow corner keeps the most pushing, because its top tap (2.2 V) leaves the PMOS mirror 0.15 to 0.2 V of drain voltage at 2.35 to 2.4 V, where its output current still depends on vdda. The push bench took 28 to 70 s of CPU time a corner on the shared machine.
+
+The project's row vco_supply_pushing holds the static figure within ±100 MHz/V at every corner. By the static figure, 10 mV of 100 MHz ripple would then give at most -46 dBc, 11 dB under the specification's reference spur limit. The response to fast ripple was not run again on the new taps. The copy of section 2 with the taps held still pushed 111 MHz/V at 100 MHz through the ring's own paths, which the new taps do not change, so that figure stands as the expected one and is open.
