@@ -55,10 +55,10 @@ vpdn    pdn     0  pwl(0 0
 +  62.000n 0  62.020n 1  62.720n 1  62.740n 0
 +  66.000n 0  66.020n 1  67.020n 1  67.040n 0)
 
-* vstate 1 holds up on and 2 holds dn on, for the dc sweep
+* vstate 1 holds up on, 2 holds dn on and 3 holds both on, for the dc sweeps
 vstate  state   0  0
-bup     up_s    0  v = v(vddd_aux) * min(v(pup) + (abs(v(state) - 1) < 0.5 ? 1 : 0), 1)
-bdn     dn_s    0  v = v(vddd_aux) * min(v(pdn) + (abs(v(state) - 2) < 0.5 ? 1 : 0), 1)
+bup     up_s    0  v = v(vddd_aux) * min(v(pup) + (abs(v(state) - 1) < 0.5 ? 1 : 0) + (v(state) > 2.5 ? 1 : 0), 1)
+bdn     dn_s    0  v = v(vddd_aux) * min(v(pdn) + (abs(v(state) - 2) < 0.5 ? 1 : 0) + (v(state) > 2.5 ? 1 : 0), 1)
 rup     up_s    up_r   200
 rdn     dn_s    dn_r   200
 xbup    up      up_r   vddd_aux 0 sg13g2_buf_2
@@ -74,6 +74,7 @@ cwdn    dn      0  8f
 * and the capacitor voltage.
 vctl    vforce  0  1.25
 .csparam window_top = {vdda - 0.5}
+.csparam logic_high = {vdd}
 vmeter  vforce  vhold 0
 rhold   vhold   vctrl 25
 chold   vctrl   0  20p
@@ -120,6 +121,9 @@ set vtop = $&window_top
 * ----------------------------------------------------------------------------
 * Currents and leakage over the window, code 25
 * ----------------------------------------------------------------------------
+* The match over the window is read every 125 mV, which lands on the sweep's
+* points at every corner because vdda - 1 V is a multiple of 125 mV.
+let nfine = ($vtop - 0.5) / 0.125 + 1
 * Three sweeps of vctrl from 0.5 V to vdda - 0.5 V in 25 mV steps, with
 * both sides off, up on and dn on. Each reads its points at 0.5 V, 0.95 V,
 * vmid, 1.55 V and vdda - 0.5 V by value, because ngspice halves the step
@@ -158,6 +162,14 @@ repeat 5
   let j = j + 1
 end
 let iupw = -1e6 * found
+let ufine = vector(14)
+let j = 0
+while j lt nfine - 0.5
+  let near = abs(v(vforce) - 0.5 - 0.125 * j) lt 0.0125
+  let ufine[j] = -1e6 * mean(near * i(vmeter)) / mean(near)
+  let j = j + 1
+end
+set ufine_plot = $curplot
 let pick = iupw[0]
 set up_0 = $&pick
 let pick = iupw[1]
@@ -180,8 +192,27 @@ repeat 5
   let found[j] = mean(near * i(vmeter)) / mean(near)
   let j = j + 1
 end
-alter vstate dc=0
 let idnw = 1e6 * found
+let dfine = vector(14)
+let j = 0
+while j lt nfine - 0.5
+  let near = abs(v(vforce) - 0.5 - 0.125 * j) lt 0.0125
+  let dfine[j] = 1e6 * mean(near * i(vmeter)) / mean(near)
+  let j = j + 1
+end
+let ufine = {$ufine_plot}.ufine
+let worst = 0
+let j = 0
+while j lt nfine - 0.5
+  let rel = 200 * (ufine[j] - dfine[j]) / (ufine[j] + dfine[j])
+  if abs(rel) gt abs(worst)
+    let worst = rel
+  end
+  let j = j + 1
+end
+set match_25_pct = $&worst
+let inorm = ($up_2 + idnw[2]) / 50
+set inorm = $&inorm
 let iupw = vector(5)
 compose iupw values $up_0 $up_1 $up_2 $up_3 $up_4
 let iwin = (iupw + idnw) / 2
@@ -200,6 +231,44 @@ set icp_flat_pct = $&icp_flat_pct
 set icp_window_pct = $&icp_window_pct
 set icp_match_window_pct = $&icp_match_window_pct
 print target iupw idnw
+
+* ----------------------------------------------------------------------------
+* Match over the window at code 12
+* ----------------------------------------------------------------------------
+* With both sides on, the meter reads up less dn. It is taken relative to
+* the code's share of the code-25 current at vmid, because a dn sweep of its
+* own would cost another start from scratch. The DAC's error on that share
+* scales the figure, never its sign.
+set vlogic_dc = $&logic_high
+alter vstate dc=3
+alter vc0 dc=0
+alter vc2 dc=$vlogic_dc
+alter vc4 dc=0
+dc vctl 0.5 $vtop 0.125
+let worst = 0
+let j = 0
+while j lt nfine - 0.5
+  let near = abs(v(vforce) - 0.5 - 0.125 * j) lt 0.0125
+  let rel = -1e6 * mean(near * i(vmeter)) / mean(near) / (12 * $inorm) * 100
+  if abs(rel) gt abs(worst)
+    let worst = rel
+  end
+  let j = j + 1
+end
+set match_12_pct = $&worst
+
+* back to code 25, both sides off
+alter vstate dc=0
+alter vc0 dc=$vlogic_dc
+alter vc2 dc=0
+alter vc4 dc=$vlogic_dc
+
+* the row's figure, the worst of codes 12 and 25 by magnitude with its sign
+let match = $match_25_pct
+if abs($match_12_pct) gt abs(match)
+  let match = $match_12_pct
+end
+set match_pct = $&match
 
 * ----------------------------------------------------------------------------
 * Pulses and reset width
@@ -295,6 +364,9 @@ echo "icp_match_pct = $icp_match_pct"
 echo "icp_flat_pct = $icp_flat_pct"
 echo "icp_window_pct = $icp_window_pct"
 echo "icp_match_window_pct = $icp_match_window_pct"
+echo "match_pct = $match_pct"
+echo "match_25_pct = $match_25_pct"
+echo "match_12_pct = $match_12_pct"
 echo "leak_na_low = $leak_na_low"
 echo "leak_na_high = $leak_na_high"
 echo "idda_ua = $idda_ua"

@@ -199,37 +199,127 @@ xcis     giso   vss    cap_cmim w=15u l=15u
 cwdac    ndac   vss    10f
 
 * ----------------------------------------------------------------------------
-* up current, DAC copy and mirror
+* up current DAC
 * ----------------------------------------------------------------------------
-xmu0     u0     g0     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
-xmuc0    vbp    vcn    u0     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
-xmu1     u1     g1     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
-xmuc1    vbp    vcn    u1     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
-xmu2     u2     g2     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
-xmuc2    vbp    vcn    u2     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
-xmu3     u3     g3     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
-xmuc3    vbp    vcn    u3     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
-xmu4     u4     g4     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
-xmuc4    vbp    vcn    u4     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
-xmu5     u5     g5     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
-xmuc5    vbp    vcn    u5     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+* 63 up units of 4 uA, each under its own cascode at the vcp diode's
+* density, mirror the dn DAC. Each bit switches the gates of its units
+* between vbpm and vdda, so vbpm sets one unit's current and does not move
+* with the code: a code change only charges the new units' gates from vbpm,
+* which its master restores as vbn's restores the dn units. The units'
+* total gate area equals that of the single up source before.
+xmp0     p0     h0     vdda   vdda sg13_lv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
+xmpc0    nup    vcp    p0     vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=1
+xmp1     p1     h1     vdda   vdda sg13_lv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=2
+xmpc1    nup    vcp    p1     vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=2
+xmp2     p2     h2     vdda   vdda sg13_lv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmpc2    nup    vcp    p2     vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=4
+xmp3     p3     h3     vdda   vdda sg13_lv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=8
+xmpc3    nup    vcp    p3     vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=8
+xmp4     p4     h4     vdda   vdda sg13_lv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=16
+xmpc4    nup    vcp    p4     vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=16
+xmp5     p5     h5     vdda   vdda sg13_lv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=32
+xmpc5    nup    vcp    p5     vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=32
+xmh0     h0     qbc0   vbpm   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmy0     h0     qc0    vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmh1     h1     qbc1   vbpm   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmy1     h1     qc1    vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmh2     h2     qbc2   vbpm   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmy2     h2     qc2    vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmh3     h3     qbc3   vbpm   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmy3     h3     qc3    vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmh4     h4     qbc4   vbpm   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmy4     h4     qc4    vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmh5     h5     qbc5   vbpm   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmy5     h5     qc5    vdda   vdda sg13_hv_pmos w=1u    l=0.45u as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 
-* cascode density equals the vcp diode at code 25
-xmpu     xu0    vbp    vdda   vdda sg13_lv_pmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 m=16
-xmpuc    vbp    vcp    xu0    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=25
-xmup     xu1    vbp    vdda   vdda sg13_lv_pmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 m=16
-xmupc    nup    vcp    xu1    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=25
+* ----------------------------------------------------------------------------
+* Quiet copy of the vbn master
+* ----------------------------------------------------------------------------
+* vbr equals vbn at DC but carries no switched gates, so a code change does
+* not disturb the replica and the up masters' sinks, which hang on it.
+xmpv2    xv2    pd0    vdda   vdda sg13_lv_pmos w=8u    l=2u    as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 m=4
+xmpvc2   vbr    vcp    xv2    vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=4
+xmnvc2   vbr    vcn    xv3    vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmnv2    xv3    vbr    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+
+* ----------------------------------------------------------------------------
+* up masters
+* ----------------------------------------------------------------------------
+* Each master is a cascoded diode of four up units. It takes five dn units
+* from vbr less the trim current, which the replica amplifier sets through
+* vt. The main master (vbpm) feeds the DAC's gate switches, the replica
+* master (vbpr) the replica alone, so the replica never sees a code change.
+* Both are drawn alike and carry the same currents, so vbpm equals vbpr.
+xma      xa     vbpm   vdda   vdda sg13_lv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmac     vbpm   vcp    xa     vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=4
+xmat     vbpm   vt     vdda   vdda sg13_hv_pmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; trim, about one unit
+xmas     vbpm   vcn    sa     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=5
+xman     sa     vbr    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=5
+xmb      xb     vbpr   vdda   vdda sg13_lv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmbc     vbpr   vcp    xb     vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=4
+xmbt     vbpr   vt     vdda   vdda sg13_hv_pmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; trim, about one unit
+xmbs     vbpr   vcn    sb     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=5
+xmbn     sb     vbr    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=5
+
+* ----------------------------------------------------------------------------
+* Replica
+* ----------------------------------------------------------------------------
+* Four up units on vbpr and four dn units on vbr meet at rep, each through
+* copies of its side's cascodes and switch at the density of code 25, which
+* the amplifier below holds at vctrl. Ten dn units held off carry the off
+* units' leakage of a mid code (about code 17), 0.2% of a unit each at the
+* slow corner; they sit on rdac without a cascode, because a floating node
+* between an off unit and its cascode left the cp bench's first operating
+* point at fast unconverged. The up side's off units leak 40 times less.
+xmrp     rp     vbpr   vdda   vdda sg13_lv_pmos w=4u    l=1u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmrpc    rup    vcp    rp     vdda sg13_hv_pmos w=2u    l=0.5u  as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 m=4
+xmrsu    rep    vss    rup    rup  sg13_hv_pmos w=1.28u l=0.45u as=4.352e-13 ad=4.352e-13 ps=3.24e-06 pd=3.24e-06 ; copy of xmsuo, held on
+xmrn     rn     vbr    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmrnc    rdac   vcn    rn     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=4
+xmrio    rdn    giso   rdac   vss  sg13_hv_nmos w=6.4u  l=0.45u as=2.176e-12 ad=2.176e-12 ps=1.348e-05 pd=1.348e-05 ; copy of xmiso
+xmrsd    rep    vdda   rdn    vss  sg13_hv_nmos w=1.28u l=0.45u as=4.352e-13 ad=4.352e-13 ps=3.24e-06 pd=3.24e-06 ; copy of xmsdo, held on
+xmrno    rdac   vss    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=10 ; held off
+* the loop's dominant pole
+xcrep    rep    vss    cap_cmim w=30u l=30u
+
+* ----------------------------------------------------------------------------
+* Replica amplifier
+* ----------------------------------------------------------------------------
+* vt falls with rep - vctrl, the trim current rises and the up units weaken.
+* NMOS and PMOS pairs in parallel cover rep and vctrl from 0.5 V to
+* vdda - 0.5 V, and the PMOS pair returns its share through the NMOS pair's
+* load, so the stage costs only its two tails. Its output current goes into
+* the diode xmvd, which carries one dn unit at rest, so vt is a low
+* impedance and rep is the loop's only slow node.
+xmrnt    rnt    ib_cp  vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; 5 uA
+xmra1    rld    vctrl  rnt    vss  sg13_hv_nmos w=1u    l=4u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; long, low gm
+xmra2    vt     rep    rnt    vss  sg13_hv_nmos w=1u    l=4u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmra3    rld    rld    vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmra4    vt     rld    vdda   vdda sg13_hv_pmos w=2u    l=1u    as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xmrpt    rpt    pbias  vdda   vdda sg13_hv_pmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; 2.5 uA
+xmrb1    rbd    vctrl  rpt    vdda sg13_hv_pmos w=1u    l=4u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmrb2    rbv    rep    rpt    vdda sg13_hv_pmos w=1u    l=4u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmrb3    rbd    rbd    vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmrb4    rbv    rbv    vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmrb5    vt     rbd    vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmrb6    rld    rbv    vss    vss  sg13_hv_nmos w=1u    l=1u    as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xmvd     vt     vt     vdda   vdda sg13_hv_pmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; drawn as the trims
+xmvc     vt     vcn    tb     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmvn     tb     vbr    vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+cwrep    rep    vss    5f
 
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
 * Gates swing rail to rail on vdda, so an idle switch is off at both window
-* ends. Both pairs are 4 um, so both drives see the same load, and the up
-* switches sit in their own well tied to nup to drop the body effect.
-xmsuo    vctrl  guc    nup    nup  sg13_hv_pmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xmsud    dump   gut    nup    nup  sg13_hv_pmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xmsdo    vctrl  gdt    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xmsdd    dump   gdc    ndn    vss  sg13_hv_nmos w=4u    l=0.45u as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+* ends. Both pairs are 8 um, so both drives see the same load and the up
+* pair drops half as much as at 4 um, which keeps the up cascodes out of
+* triode at vdda - 0.5 V at code 25. The up switches sit in their own well
+* tied to nup to drop the body effect.
+xmsuo    vctrl  guc    nup    nup  sg13_hv_pmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmsud    dump   gut    nup    nup  sg13_hv_pmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmsdo    vctrl  gdt    ndn    vss  sg13_hv_nmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xmsdd    dump   gdc    ndn    vss  sg13_hv_nmos w=8u    l=0.45u as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
 * The dn pair conducts only near the top of its gate swing, so it breaks
 * before it makes and ndn would be discharged into vctrl. This load holds the
 * dn dump switch on until the output switch conducts. Only gdc carries it.
@@ -261,7 +351,8 @@ xrz ncc dg vss rppd w=2u l=7.45u
 xcd dump vss cap_cmim w=26u l=26u
 
 * The sink is a copy of the DAC plus 25 uA, so the amplifier can take the
-* whole up current while dn is steered to vctrl.
+* whole up current while dn is steered to vctrl. With 12.5 uA the amplifier
+* oscillated at about 11 MHz while dn was on at code 32 (typical).
 xmox     dump   ib_cp  vss    vss  sg13_hv_nmos w=5u    l=1u    as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05
 xmo0     o0     g0     vss    vss  sg13_lv_nmos w=4u    l=2u    as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1
 xmoc0    dump   vcn    o0     vss  sg13_hv_nmos w=4u    l=0.5u  as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 m=1

@@ -64,4 +64,4 @@ In lock, up and dn are on together for about the reset width, and the static pha
 
 ## 4 Open items
 
-The remaining skew at typical and fast was a nearly constant offset for pulses of 0.5 ns and more. Its cause, the capacitance of ndn, and the fix (an isolation cascode under the dn switches and a load on gdc) are given in the note on the charge skew of the pump, and the pump in spice/ now carries that fix. The replica branch whose amplifier sets the up source from the present vctrl (design review F5) is not built. The cp bench no longer measures code 1 and code 63 (section 2.3), or the preset settling into the filter, which needed a second pump and filter in the deck and about 40% more run time. The dump node still swings while one side is on, because the dump amplifier cannot follow a step of Icp within a pulse. The bench takes 214 to 242 s of CPU a corner, about half of it in the three dc sweeps that start from scratch.
+The remaining skew at typical and fast was a nearly constant offset for pulses of 0.5 ns and more. Its cause, the capacitance of ndn, and the fix (an isolation cascode under the dn switches and a load on gdc) are given in the note on the charge skew of the pump, and the pump in spice/ now carries that fix. The replica branch whose amplifier sets the up source from the present vctrl is now built (note on the replica amplifier of the pump). The cp bench no longer measures code 1 and code 63 (section 2.3), or the preset settling into the filter, which needed a second pump and filter in the deck and about 40% more run time. It measures the match at code 12 with both sides on. The dump node still swings while one side is on, because the dump amplifier cannot follow a step of Icp within a pulse. The bench takes 214 to 242 s of CPU a corner, about half of it in the three dc sweeps that start from scratch.
