@@ -69,6 +69,22 @@ ikdiv2 xpll.div4p 0 pulse(0 100u 10p 20p 20p 100p 1)
 * well under 0.1 mW.
 .ic v(xpll.vctrl)=1.363 v(xpll.c1top)=1.363
 
+* Start values for the bias block, those of the loop bench (BIAS_START in
+* hoarlo/bench/loop.py). Without them the operating point failed at the
+* core's unit transistor xpll.xbias.xq1a at typical (2026-12-22). They set
+* no voltage and leave the solution unchanged.
+.nodeset v(xpll.vbg)=1.2 v(ready)={vdd}
+.nodeset v(xpll.xbias.pc)={vdda-1.27} v(xpll.xbias.pf)={vdda-1.27} v(xpll.xbias.pg)={vdda-0.96}
+.nodeset v(xpll.xbias.cd)={vdda-1.07} v(xpll.xbias.oa)={vdda-1.07} v(xpll.xbias.tap)={vdda-1.13}
+.nodeset v(xpll.xbias.na)=0.66 v(xpll.xbias.nb3)=0.70 v(xpll.xbias.nq3)=0.81 v(xpll.xbias.nd)=1.07
+.nodeset v(xpll.xbias.fb)=1.2 v(xpll.xbias.ne2)=0.055 v(xpll.xbias.tail)=0.394
+.nodeset v(xpll.xbias.ctail)=0.393 v(xpll.xbias.co)=0.415 v(xpll.xbias.nh)=0.05
+.nodeset v(xpll.xbias.run_b)=0.042 v(xpll.xbias.sgb)=0.042 v(xpll.xbias.en_n)=0
+.nodeset v(xpll.xbias.enb_h)=0 v(xpll.xbias.low_h)=0 v(xpll.xbias.okb_h)=0 v(xpll.xbias.okdb)=0
+.nodeset v(xpll.xbias.xr)=0 v(xpll.xbias.en_h)={vdda} v(xpll.xbias.nr1)={vdda}
+.nodeset v(xpll.xbias.nr2)={vdda} v(xpll.xbias.ok_h)={vdda} v(xpll.xbias.okd)={vdda}
+.nodeset v(xpll.xbias.okf)={vdda} v(xpll.xbias.vok)={vdda}
+
 * ----------------------------------------------------------------------------
 * Run and averages over the last two reference periods
 * ----------------------------------------------------------------------------

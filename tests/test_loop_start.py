@@ -8,8 +8,9 @@ import pytest
 
 from hoarlo.bench import loop
 from hoarlo.bench.loop import (BIAS_START, START_OFFSETS, OperatingPointError, Preset, Setup,
-                               bias_start_lines, lock_probe, operating_point_failed, run_ngspice,
-                               start_point, start_ready, start_values, started_probe)
+                               StartTryError, bias_start_lines, bias_values, lock_probe,
+                               operating_point_failed, run_ngspice, start_point, start_ready,
+                               start_values, started_probe)
 from hoarlo.bench.ngspice import BenchError
 
 # the layout of ngspice's wrnodev file
@@ -135,6 +136,23 @@ def test_every_guess_at_the_lock_point_before_an_offset(monkeypatch, loop_setup)
     assert ".nodeset v(xpll.xbias.ne2)=2.22" in found.start
 
 
+def test_start_point_keeps_its_guesses_for_the_probes(monkeypatch, loop_setup):
+    setup, preset = loop_setup
+    monkeypatch.setattr(loop, "run_ngspice", FakeRuns({(1.2, "bias")}))
+    solved = (".nodeset v(xpll.xbias.na)=0.55",)
+    found = start_point(setup, preset, [], guesses=(solved, None, ()))
+    assert found.guesses == (solved, None, ())
+    assert found.start[-1] == ".nodeset v(xpll.xbias.ne2)=2.2"
+
+
+def test_bias_values_keep_only_the_bias_block():
+    start = (".nodeset v(ready)=1.14", ".nodeset v(xpll.vbg)=1.2", ".nodeset v(xpll.vcop)=1.9",
+             ".nodeset v(xpll.xbias.na)=0.55", ".nodeset v(xpll.xbiasx)=0.3")
+    assert bias_values(start) == (".nodeset v(xpll.vbg)=1.2", ".nodeset v(xpll.xbias.na)=0.55")
+    with pytest.raises(BenchError, match="no value of the bias block"):
+        bias_values((".nodeset v(ready)=1.14",))
+
+
 def test_no_converged_try_raises(monkeypatch, loop_setup):
     setup, preset = loop_setup
     offsets = [round(preset.vctrl + offset, 4) for offset in START_OFFSETS]
@@ -233,7 +251,8 @@ SOLVED = (".nodeset v(ready)=1.14", ".nodeset v(xpll.xbias.ne2)=0.07")
 
 
 def guess_name(start):
-    return "bias" if start is None else ("bare" if start == () else "solved")
+    names = {None: "bias", (): "bare", SOLVED: "solved"}
+    return names.get(start, "other")
 
 
 class FakeProbes:
@@ -298,6 +317,51 @@ def test_run_setup_follows_the_last_probe(monkeypatch, probe_setup):
         ("short_probe1_try1", 1.1531, "bias")]
     assert used.start is None
     assert found.vctrl == pytest.approx(1.1531)
+
+
+def test_probe_falls_back_to_the_setups_guesses(monkeypatch, probe_setup):
+    setup, preset = probe_setup
+    settled = (".nodeset v(xpll.xbias.na)=0.55",)
+    fake = FakeProbes({(1.1555, "solved"), (1.1555, "bias")}, line)
+    monkeypatch.setattr(loop, "probe", fake)
+    used, _ = started_probe(replace(setup, guesses=(None, settled, ())), preset, 1.1555, "p", [])
+    assert [guess for _, _, guess in fake.tries] == ["solved", "bias", "other"]
+    assert used.start == settled
+
+
+@pytest.mark.parametrize("bridge_fails", [False, True])
+def test_failed_refined_probe_is_bridged_from_halfway(monkeypatch, probe_setup, bridge_fails):
+    setup, preset = probe_setup
+    # the refined probe at 1.1531 V fails from every guess, as at slow
+    fake = FakeProbes({(1.1531, guess) for guess in ("solved", "bias", "bare")}, line)
+    monkeypatch.setattr(loop, "probe", fake)
+    bridged = (".nodeset v(ready)=1.14", ".nodeset v(xpll.xbias.na)=0.56")
+    starts = []
+
+    def solve(trial, preset, vctrl, name, costs):
+        starts.append((name, round(vctrl, 4), trial.start))
+        if bridge_fails:
+            raise StartTryError(f"{name}: the operating point could not be simulated")
+        return bridged
+
+    monkeypatch.setattr(loop, "solve_start", solve)
+    if bridge_fails:
+        with pytest.raises(BenchError, match="bridged at 1.1543 V"):
+            lock_probe(setup, preset, [], "short_")
+    else:
+        used, found = lock_probe(setup, preset, [], "short_")
+        assert used.start == bridged and found.vctrl == pytest.approx(1.1531)
+        assert fake.tries[-1] == ("short_probe1_bridge", 1.1531, "other")
+    assert starts == [("short_probe1_bridgestart", 1.1543, SOLVED)]
+
+
+def test_first_probe_has_no_bridge(monkeypatch, probe_setup):
+    setup, preset = probe_setup
+    fake = FakeProbes({(1.1555, guess) for guess in ("solved", "bias", "bare")}, line)
+    monkeypatch.setattr(loop, "probe", fake)
+    monkeypatch.setattr(loop, "solve_start", lambda *args: pytest.fail("bridged"))
+    with pytest.raises(BenchError, match="no operating point of short_probe0"):
+        lock_probe(setup, preset, [], "short_")
 
 
 def test_probe_without_operating_point_raises(monkeypatch, probe_setup):

@@ -90,6 +90,7 @@ class Setup(ngspice.Setup):
     max_step: float = MAX_STEP
     trtol: float | None = None
     start: tuple | None = None  # .nodeset lines of a solved start point, None for BIAS_START
+    guesses: tuple = (None, ())  # a probe's fallbacks: the start point's guesses, first FIRST_GUESSES
 
 
 @dataclass
@@ -101,6 +102,10 @@ class RunCost:
 
 class OperatingPointError(BenchError):
     """A deck whose operating point failed, or did not hold vctrl at its .ic value."""
+
+
+class StartTryError(BenchError):
+    """A start-point deck that did not run to its end from its start values."""
 
 
 # ----------------------------------------------------------------------------
@@ -191,15 +196,17 @@ def kick_lines(setup):
             "ikdiv2 xpll.div4p 0 pulse(0 100u 10p 20p 20p 100p 1)"]
 
 
-# Start values near the bias block's solution at typical, as in the vco and
-# duty benches. Without them the settling probe's operating point at typical
-# failed in the delta-Vbe core, and with them the same deck at slow failed
-# every stepping method, so FIRST_GUESSES also tries no start values at all.
+# Start values near the bias block's solution at typical (an operating point
+# of hoarlo_bias alone at typical, vdda 2.5 V, 2026-12-22, schematic; the
+# nodes near vdda are written from it). Without them the settling probe's
+# operating point at typical failed in the delta-Vbe core, and with them the
+# same deck at slow failed every stepping method, so FIRST_GUESSES also tries
+# no start values at all.
 BIAS_START = (
     "vbg=1.2 ib_vco=0.93 ib_buf=0.93 ib_div1=0.75 ib_div2=0.75 ib_lvl=0.75 ib_drv=0.75 ib_cp=0.75",
-    "xbias.pc={vdda-1.30} xbias.pg={vdda-0.95} xbias.cd={vdda-1.08} xbias.oa={vdda-1.08}",
-    "xbias.tap={vdda-1.12} xbias.na=0.69 xbias.nb3=0.68 xbias.nq3=0.79 xbias.nd=1.09",
-    "xbias.fb=1.2 xbias.ne2=0.055 xbias.tail=0.394 xbias.ctail=0.394 xbias.co=0.416",
+    "xbias.pc={vdda-1.27} xbias.pf={vdda-1.27} xbias.pg={vdda-0.96} xbias.cd={vdda-1.07}",
+    "xbias.oa={vdda-1.07} xbias.tap={vdda-1.13} xbias.na=0.66 xbias.nb3=0.70 xbias.nq3=0.81",
+    "xbias.nd=1.07 xbias.fb=1.2 xbias.ne2=0.055 xbias.tail=0.394 xbias.ctail=0.393 xbias.co=0.415",
     "xbias.nh=0.05 xbias.run_b=0.042 xbias.sgb=0.042 xbias.en_n=0 xbias.enb_h=0",
     "xbias.low_h=0 xbias.okb_h=0 xbias.okdb=0 xbias.xr=0 xbias.en_h={vdda}",
     "xbias.nr1={vdda} xbias.nr2={vdda} xbias.ok_h={vdda} xbias.okd={vdda} xbias.okf={vdda}",
@@ -208,6 +215,19 @@ BIAS_START = (
 
 # None for BIAS_START, an empty tuple for no start values
 FIRST_GUESSES = (None, ())
+
+
+def bias_values(start):
+    """The bias block's lines of a solved start point, as a first guess for another deck.
+
+    The settling run's deck holds the same bias block as the short run's, so
+    its solved bias nodes are a start for the short run's operating point.
+    """
+    lines = tuple(line for line in start if line.startswith((".nodeset v(xpll.xbias.",
+                                                             ".nodeset v(xpll.vbg)=")))
+    if not lines:
+        raise BenchError("the start point holds no value of the bias block")
+    return lines
 
 
 def bias_start_lines(setup):
@@ -439,13 +459,18 @@ def fit_oscillator(setup, preset, costs):
     return replace(preset, vctrl=vctrl, kvco=kvco, icp=icp)
 
 
-def started_probe(setup, preset, vctrl, name, costs):
-    """Probe from the setup's start values, then from each first guess while the operating point fails.
+def started_probe(setup, preset, vctrl, name, costs, near=None):
+    """Probe from the setup's start values, then from each of its guesses while the operating point fails.
 
     Returns the setup that made the probe, because the run at its vctrl must
-    start from the same values to reach the same operating point.
+    start from the same values to reach the same operating point. With near,
+    the vctrl of a probe that converged from the setup's start values, a
+    probe that fails from every guess is bridged: a start point solved
+    halfway between near and vctrl from the setup's values gives the values
+    for one more try. At slow a refined probe 2.4 mV from a converged one
+    failed from every guess (loop bench, slow, 2026-12-22).
     """
-    guesses = [setup.start] + [guess for guess in FIRST_GUESSES if guess != setup.start]
+    guesses = [setup.start] + [guess for guess in setup.guesses if guess != setup.start]
     failures = []
     for number, guess in enumerate(guesses):
         trial = replace(setup, start=guess)
@@ -456,6 +481,16 @@ def started_probe(setup, preset, vctrl, name, costs):
         except OperatingPointError as error:
             costs.append(RunCost(deck, child_cpu() - before, 0))
             failures.append(str(error))
+            print(f"# {deck} failed: {error}", file=sys.stderr)
+    if near is not None:
+        middle = (near + vctrl) / 2
+        deck = f"{name}_bridge"
+        try:
+            values = solve_start(setup, preset, middle, f"{deck}start", costs)
+            trial = replace(setup, start=values)
+            return trial, probe(trial, preset, vctrl, deck, costs)
+        except (OperatingPointError, StartTryError) as error:
+            failures.append(f"bridged at {middle:.4f} V: {error}")
             print(f"# {deck} failed: {error}", file=sys.stderr)
     raise BenchError(f"no operating point of {name} at vctrl {vctrl:.4f} V: " + "; ".join(failures))
 
@@ -474,7 +509,8 @@ def lock_probe(setup, preset, costs, prefix):
         if abs(error) < FREQ_TOLERANCE * TARGET_HZ:
             return setup, found
         vctrl = found.vctrl + error / preset.kvco
-        setup, found = started_probe(setup, preset, vctrl, f"{prefix}probe{index}", costs)
+        setup, found = started_probe(setup, preset, vctrl, f"{prefix}probe{index}", costs,
+                                     near=found.vctrl)
     if abs(TARGET_HZ - found.frequency) < FREQ_TOLERANCE * TARGET_HZ:
         return setup, found
     raise BenchError(f"{prefix}: {found.frequency / 1e9:.5f} GHz after {PROBES} probes")
@@ -514,6 +550,28 @@ def start_ready(values, vdd):
     raise BenchError("the start values have no ready node")
 
 
+def solve_start(setup, preset, vctrl, name, costs):
+    """Operating point of the run's own deck at vctrl from the setup's start values.
+
+    Returns its node values as .nodeset lines; raises when the operating
+    point fails or leaves the bias block's ready low.
+    """
+    pads = host_edges(HOST_FIRST, PROBE_STOP)
+    nodes = f"{name}.nodes"
+    deck = write_deck(setup, name, preset, vctrl, pads, None, START_STOP, ["v(ready)"],
+                      nodes_file=nodes)
+    before = child_cpu()
+    try:
+        run_ngspice(setup, deck, START_STOP, costs, vctrl)
+    except (BenchError, WaveError) as error:
+        costs.append(RunCost(name, child_cpu() - before, 0))
+        raise StartTryError(str(error)) from error
+    values = start_values(setup.work / nodes)
+    if not start_ready(values, setup.vdd):
+        raise BenchError(f"{name}: the bias block's ready is low at the start point")
+    return values
+
+
 def start_point(setup, preset, costs, prefix="", guesses=FIRST_GUESSES):
     """Operating point of the run's own deck, once, as start values for its later decks.
 
@@ -523,15 +581,14 @@ def start_point(setup, preset, costs, prefix="", guesses=FIRST_GUESSES):
     from a converged operating point of the same circuit at a nearby vctrl it
     converged in its first try there. At slow the whole loop 2.4 mV from its
     start point failed from these values and converged from BIAS_START, so
-    every probe falls back to the first guesses (started_probe). The values
+    every probe falls back to the same guesses (started_probe). The values
     fix no voltage: every deck still solves its own operating point, with
     vctrl held by its .ic line.
 
-    Every vctrl offset is tried from each first guess in turn. The settling
-    probe at typical needed BIAS_START, and the same deck at slow failed
-    with it and converged without it.
+    Every vctrl offset is tried from each guess in turn. The settling probe
+    at typical needed BIAS_START, and the same deck at slow failed with it
+    and converged without it.
     """
-    pads = host_edges(HOST_FIRST, PROBE_STOP)
     failures = []
     index = 0
     for offset in START_OFFSETS:
@@ -539,24 +596,15 @@ def start_point(setup, preset, costs, prefix="", guesses=FIRST_GUESSES):
         for guess in guesses:
             name = f"{prefix}start{index}"
             index += 1
-            nodes = f"{name}.nodes"
-            trial = replace(setup, start=guess)
-            deck = write_deck(trial, name, preset, vctrl, pads, None, START_STOP,
-                              ["v(ready)"], nodes_file=nodes)
-            before = child_cpu()
             try:
-                run_ngspice(trial, deck, START_STOP, costs, vctrl)
-            except (BenchError, WaveError) as error:
-                costs.append(RunCost(name, child_cpu() - before, 0))
+                values = solve_start(replace(setup, start=guess), preset, vctrl, name, costs)
+            except StartTryError as error:
                 failures.append(f"{vctrl:.4f} V: {error}")
                 print(f"# {name} failed: {error}", file=sys.stderr)
                 continue
-            values = start_values(setup.work / nodes)
-            if not start_ready(values, setup.vdd):
-                raise BenchError(f"{name}: the bias block's ready is low at the start point")
             print(f"# {prefix}start point at vctrl {vctrl:.4f} V: {len(values)} start values",
                   file=sys.stderr)
-            return replace(setup, start=values)
+            return replace(setup, start=values, guesses=tuple(guesses))
     raise BenchError(f"no operating point of the {prefix}deck: " + "; ".join(failures))
 
 
@@ -786,7 +834,12 @@ def main(argv=None):
             minutes["settling"] = cpu_minutes(costs, mark)
         mark = len(costs)
         run = "whole" if args.run == "whole" else "short"
-        setup = start_point(setup, preset, costs)
+        guesses = FIRST_GUESSES
+        if args.run == "split":
+            # the settling deck holds the same bias block, so its solved bias
+            # nodes are one more guess, after BIAS_START and before none
+            guesses = (None, bias_values(chained.start), ())
+        setup = start_point(setup, preset, costs, guesses=guesses)
         setup, lock = lock_probe(setup, preset, costs, f"{run}_")
         preset = replace(preset, vctrl=lock.vctrl)
         if args.run == "whole":
