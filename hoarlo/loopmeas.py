@@ -21,6 +21,7 @@ LOCK_SPREAD = 25e-12
 LOCK_OFFSET = 100e-12
 LOCK_DRIFT  = 5e-12
 START_LIMIT = 25e-12
+DRIFT_LIMIT = 0.2e6
 DIVIDE      = 32
 
 
@@ -229,3 +230,83 @@ def loop_lock(path, level, step_time, start, ref="v(ref_clk)", fb="v(fb_clk)"):
     fb_edges = crossings(time, columns[fb], level, "rise")
     record = phase_errors(ref_edges, fb_edges, start)
     return record, lock_state(record, step_time)
+
+
+# ----------------------------------------------------------------------------
+# Step response against another run
+# ----------------------------------------------------------------------------
+
+def step_response(record, step_time, cycles):
+    """Phase error of the first cycles after step_time, less that of the last cycle before it."""
+    before = record.errors[record.ref_times < step_time]
+    after = record.errors[record.ref_times >= step_time]
+    if before.size == 0:
+        raise LoopError(f"no reference cycle before the step at {step_time:g} s")
+    if after.size < cycles:
+        raise LoopError(f"{after.size} cycles after the step, {cycles} needed")
+    response = after[:cycles] - before[-1]
+    if not np.all(np.isfinite(response)):
+        raise LoopError("a phase error of the step response is not finite")
+    return response
+
+
+def response_difference(first, second, step):
+    """Largest difference of two step responses cycle by cycle, in percent of the step.
+
+    Returns the percentage and the cycle where it falls.
+    """
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size == 0:
+        raise LoopError(f"step responses of {first.shape} and {second.shape} cycles cannot be compared")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise LoopError("a step response holds a value that is not finite")
+    if not np.isfinite(step) or step == 0:
+        raise LoopError(f"step of {step} s")
+    gap = np.abs(first - second)
+    worst = int(np.argmax(gap))
+    return float(100 * gap[worst] / abs(step)), worst
+
+
+# ----------------------------------------------------------------------------
+# Ring frequency drift
+# ----------------------------------------------------------------------------
+
+def ring_drift(edges, end, window):
+    """Ring frequency over the window before end, less that over the window before it."""
+    edges = edge_array(edges, "ring")
+    if not window > 0:
+        raise LoopError(f"window of {window} s")
+    if edges.size < 2 or edges[0] > end - 2 * window or edges[-1] < end:
+        raise LoopError(f"the ring edges do not span the {2 * window * 1e9:.1f} ns before "
+                        f"{end * 1e9:.3f} ns")
+    cycles = np.interp([end - 2 * window, end - window, end], edges, np.arange(edges.size))
+    early, late = np.diff(cycles) / window
+    return float(late - early), float(late)
+
+
+def ring_settled(drift, limit=DRIFT_LIMIT):
+    """True when the ring's frequency moved by no more than limit between two windows."""
+    if not np.isfinite(drift):
+        raise LoopError("ring drift is not finite")
+    return abs(drift) <= limit
+
+
+def model_response(phase, cycles):
+    """Step response from the model's (cycle, ref less fb) records, as feedback less reference.
+
+    Cycle 0 is the first stepped reference edge, and cycle -1 the one before.
+    """
+    table = {}
+    for cycle, value in phase:
+        if cycle in table:
+            raise LoopError(f"the model gives cycle {cycle} twice")
+        table[int(cycle)] = float(value)
+    wanted = range(-1, cycles)
+    missing = [cycle for cycle in wanted if cycle not in table]
+    if missing:
+        raise LoopError(f"the model gives no phase for cycles {missing}")
+    errors = -np.array([table[cycle] for cycle in wanted])
+    if not np.all(np.isfinite(errors)):
+        raise LoopError("a phase error of the model is not finite")
+    return errors[1:] - errors[0]

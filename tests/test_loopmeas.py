@@ -444,6 +444,21 @@ def test_alignment_refuses_a_short_clear_time():
         loop.alignment(loop.Probe(1.3, 3.2e9, fb, lock.ref_edges, lock.ref_pulses))
 
 
+def test_probe_from_a_state_aligns_late_enough_for_two_drift_windows():
+    delays = [1558e-12, 372e-12, 340e-12, 330e-12]
+    early = probe_edges(4.0e-9, delays)
+    late = loop.Probe(early.vctrl, early.frequency, early.fb_edges, early.ref_edges,
+                      early.ref_pulses, loop.SETTLED_STOP, loop.SETTLED_ALIGN)
+    assert loop.alignment(early).fb_edge == pytest.approx(14.0e-9)
+    assert loop.alignment(late).fb_edge == pytest.approx(24.0e-9)
+    assert loop.alignment(probe_edges(2.0e-9, delays)).fb_edge == pytest.approx(12.0e-9)
+    moved = probe_edges(2.0e-9, delays)
+    moved.align_after = loop.SETTLED_ALIGN
+    assert loop.alignment(moved).fb_edge == pytest.approx(22.0e-9)
+    assert loop.SETTLED_ALIGN >= 2 * loop.DRIFT_WINDOW + loop.STATE_START
+    assert loop.SETTLED_STOP > loop.SETTLED_ALIGN + PERIOD
+
+
 @pytest.mark.parametrize("half", [0, 1])
 @pytest.mark.parametrize("first_pulse", [0, 1])
 def test_receiver_delays_from_either_host_edge(half, first_pulse):

@@ -42,6 +42,9 @@ AID_TRTOL      = 1         # truncation error tolerance of the settling run, def
 PROBE_SETTLE   = 8e-9      # start of the frequency window
 PROBE_STOP     = 19e-9     # past the first fb_clk edge after ALIGN_AFTER
 ALIGN_AFTER    = 8e-9      # earliest fb_clk edge a run is aligned to
+LEAD_IN        = 60e-9     # ring run with vctrl held ahead of the lock probe and the run
+SETTLED_STOP   = 32e-9     # lock probe from the lead-in's state
+SETTLED_ALIGN  = 20.5e-9   # leaves two drift windows before the detector's first edges
 ENABLE_GAP     = 2e-9      # least clear time either side of the detector enable
 FIT_SPAN       = 0.1       # vctrl step of the gain probe
 PROBES         = 4
@@ -53,6 +56,19 @@ SHORT_TAIL     = 2e-9      # past the last reference edge, for its fb_clk edge
 START_STOP     = 1e-12     # the start-point run: its operating point and one step
 START_OFFSETS  = (0.0, 0.02, -0.02, 0.04)  # vctrl of the start-point tries, from the lock point
 HELD_NODES     = ("xpll.vctrl", "xpll.c1top")  # set by .ic in every deck
+RING_NODES     = ("v(xpll.vcop)", "v(xpll.vcon)")
+# The filter's capacitor plates sit behind the kit's series resistor, and the
+# pump's dump amplifier follows vctrl. A saved state gives them start values
+# only, so that the operating point puts them on vctrl wherever a deck sets
+# it. Held at their saved values, the plates pulled a vctrl moved by 9 mV
+# back within 1.2 mV of where it was saved.
+FOLLOWERS      = ("xpll.xlpf.", "xpll.xcp.")
+DRIFT_WINDOW   = 10e-9     # ring frequency windows before the step of the short run
+STATE_START    = 0.5e-9    # first time a run from a saved state is read from
+AGREEMENT      = 20.0      # percent of the step, as model_agreement
+# Supply pushing over Kvco at the 3.2 GHz point (push bench, -0.683 to
+# -0.728 over the corners), for the settling aid's vdda term
+PUSHING_RATIO  = -0.70
 
 # loop gain of the design: 100 uA at 250 MHz/V and N = 28
 ICP_DESIGN  = 100e-6 * 250e6 / 28
@@ -73,6 +89,7 @@ class Preset:
     vctrl: float
     kvco: float
     icp: int = 0
+    ring: tuple = ()   # (vctrl, frequency) points measured in the band
 
 
 # First guesses only: the probes search the band and fit the lock point.
@@ -91,6 +108,15 @@ class Setup(ngspice.Setup):
     trtol: float | None = None
     start: tuple | None = None  # .nodeset lines of a solved start point, None for BIAS_START
     guesses: tuple = (None, ())  # a probe's fallbacks: the start point's guesses, first FIRST_GUESSES
+    state: "State | None" = None  # last point of the lead-in, which later decks start from
+
+
+@dataclass
+class State:
+    """Every node of a settled run at its last time point, vctrl and c1top apart."""
+    lines: tuple   # .ic lines of the other nodes
+    vctrl: float
+    c1top: float
 
 
 @dataclass
@@ -160,7 +186,7 @@ def reference_pwl(edges, stop):
     charge from the start, and its delay settles within two edges, where a
     start from low takes the first edge 1.3 ns late and settles over ten.
     """
-    if edges[0] < REF_RISE:
+    if len(edges) and edges[0] < REF_RISE:
         raise BenchError(f"host edge at {edges[0]:.4g} s starts before the source does")
     points = [(0.0, REF_HIGH / 2)]
     for edge in edges:
@@ -189,7 +215,7 @@ def control_lines(setup, preset, pfd_on):
 
 def kick_lines(setup):
     """Current pulses that move the ring and both latches off their balance."""
-    if setup.chain_aid is not None:
+    if setup.chain_aid is not None or setup.state is not None:
         return []
     return ["ikring xpll.vcop  0 pulse(0 200u 10p 20p 20p 100p 1)",
             "ikdiv1 xpll.div2p 0 pulse(0 100u 10p 20p 20p 100p 1)",
@@ -233,6 +259,8 @@ def bias_values(start):
 def bias_start_lines(setup):
     if "bias" in setup.aids:
         return []
+    if setup.state is not None:
+        return list(setup.state.lines)
     if setup.start is not None:
         return list(setup.start)
     lines = []
@@ -240,6 +268,12 @@ def bias_start_lines(setup):
         pairs = (item.split("=", 1) for item in group.split())
         lines.append(".nodeset " + " ".join(f"v(xpll.{node})={value}" for node, value in pairs))
     return lines
+
+
+def held_line(setup, vctrl):
+    """vctrl at its start value, and c1top as far from it as in the saved state."""
+    c1top = vctrl if setup.state is None else vctrl + setup.state.c1top - setup.state.vctrl
+    return f".ic v(xpll.vctrl)={vctrl:.7f} v(xpll.c1top)={c1top:.7f}"
 
 
 def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save, nodes_file=None):
@@ -274,7 +308,7 @@ def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save, nodes_file
         "cloadn clk_n 0 40f",
         *kick_lines(setup),
         "",
-        f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.c1top)={vctrl:.6f}",
+        held_line(setup, vctrl),
         *bias_start_lines(setup),
         # A shunt from every node to ground: with vctrl held at its .ic value the
         # operating point failed in the bias core at fast without one, and in
@@ -368,11 +402,15 @@ class Probe:
     fb_edges: np.ndarray
     ref_edges: np.ndarray
     ref_pulses: np.ndarray
+    stop: float = PROBE_STOP
+    align_after: float = ALIGN_AFTER
 
 
-def probe(setup, preset, vctrl, name, costs, stop=PROBE_STOP):
+def probe(setup, preset, vctrl, name, costs):
     """Open loop at one vctrl, detector held off: frequency and both clocks' edges."""
     level = setup.vdd / 2
+    from_state = setup.state is not None
+    stop = SETTLED_STOP if from_state else PROBE_STOP
     pads = host_edges(HOST_FIRST, stop)
 
     # The aid's fb_clk edge is about 200 ps wide, and the settling run's step
@@ -400,11 +438,12 @@ def probe(setup, preset, vctrl, name, costs, stop=PROBE_STOP):
     ref_edges = rising(time, columns, "v(ref_clk)", name, level)
     if "refrx" in setup.aids:
         # a fit probe, which aligns nothing
-        return Probe(vctrl, frequency, fb_edges, ref_edges, np.array([], dtype=int))
+        return Probe(vctrl, frequency, fb_edges, ref_edges, np.array([], dtype=int), stop)
     owner, delays = receiver_delays(pads, ref_edges, stop, name)
     print(f"# {name}: receiver delays {' '.join(f'{delay * 1e12:.0f}' for delay in delays)} ps",
           file=sys.stderr)
-    return Probe(vctrl, frequency, fb_edges, ref_edges, owner)
+    return Probe(vctrl, frequency, fb_edges, ref_edges, owner, stop,
+                 SETTLED_ALIGN if from_state else ALIGN_AFTER)
 
 
 def receiver_delays(pads, ref_edges, stop, name):
@@ -456,7 +495,8 @@ def fit_oscillator(setup, preset, costs):
     icp = int(np.clip(round(ICP_DESIGN * DIVIDE / kvco / ICP_STEP), 1, 63))
     print(f"# oscillator: band {band}, {kvco / 1e6:.1f} MHz/V, lock at {vctrl:.4f} V, "
           f"icp code {icp}", file=sys.stderr)
-    return replace(preset, vctrl=vctrl, kvco=kvco, icp=icp)
+    return replace(preset, vctrl=vctrl, kvco=kvco, icp=icp,
+                   ring=((low.vctrl, low.frequency), (high.vctrl, high.frequency)))
 
 
 def started_probe(setup, preset, vctrl, name, costs, near=None):
@@ -468,9 +508,12 @@ def started_probe(setup, preset, vctrl, name, costs, near=None):
     probe that fails from every guess is bridged: a start point solved
     halfway between near and vctrl from the setup's values gives the values
     for one more try. At slow a refined probe 2.4 mV from a converged one
-    failed from every guess (loop bench, slow, 2026-12-22).
+    failed from every guess (loop bench, slow, 2026-12-22). A probe from a
+    saved state has no start values to fall back on and is not bridged.
     """
     guesses = [setup.start] + [guess for guess in setup.guesses if guess != setup.start]
+    if setup.state is not None:
+        guesses = [setup.start]
     failures = []
     for number, guess in enumerate(guesses):
         trial = replace(setup, start=guess)
@@ -482,7 +525,7 @@ def started_probe(setup, preset, vctrl, name, costs, near=None):
             costs.append(RunCost(deck, child_cpu() - before, 0))
             failures.append(str(error))
             print(f"# {deck} failed: {error}", file=sys.stderr)
-    if near is not None:
+    if near is not None and setup.state is None:
         middle = (near + vctrl) / 2
         deck = f"{name}_bridge"
         try:
@@ -516,13 +559,13 @@ def lock_probe(setup, preset, costs, prefix):
     raise BenchError(f"{prefix}: {found.frequency / 1e9:.5f} GHz after {PROBES} probes")
 
 
-def start_values(path, held=HELD_NODES):
-    """.nodeset lines from an ngspice wrnodev file, leaving out the nodes held by .ic."""
+def node_values(path):
+    """(node, voltage) pairs of an ngspice wrnodev file."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"no start values: {error}") from error
-    lines = []
+    values = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("*"):
             continue
@@ -535,11 +578,37 @@ def start_values(path, held=HELD_NODES):
             raise BenchError(f"{path}:{number}: unreadable voltage '{match.group(2)}'") from None
         if not np.isfinite(value):
             raise BenchError(f"{path}:{number}: voltage {value} is not finite")
-        if match.group(1) not in held:
-            lines.append(f".nodeset v({match.group(1)})={value:.9g}")
+        values.append((match.group(1), value))
+    if not values:
+        raise BenchError(f"{path} holds no start values")
+    return values
+
+
+def start_values(path, held=HELD_NODES):
+    """.nodeset lines from an ngspice wrnodev file, leaving out the nodes held by .ic."""
+    lines = tuple(f".nodeset v({node})={value:.9g}" for node, value in node_values(path)
+                  if node not in held)
     if not lines:
         raise BenchError(f"{path} holds no start values")
-    return tuple(lines)
+    return lines
+
+
+def saved_state(path):
+    """.ic lines that start a deck at a run's last time point, from its wrnodev file.
+
+    vctrl and c1top are kept apart, because each deck sets its own vctrl and
+    moves c1top with it, and the nodes that follow vctrl get start values only.
+    """
+    values = node_values(path)
+    nodes = dict(values)
+    if len(nodes) != len(values):
+        raise BenchError(f"{path} gives a node twice")
+    for node in HELD_NODES:
+        if node not in nodes:
+            raise BenchError(f"{path} gives no v({node})")
+    lines = tuple(f"{'.nodeset' if node.startswith(FOLLOWERS) else '.ic'} v({node})={value:.9g}"
+                  for node, value in values if node not in HELD_NODES)
+    return State(lines, nodes["xpll.vctrl"], nodes["xpll.c1top"])
 
 
 def start_ready(values, vdd):
@@ -608,6 +677,50 @@ def start_point(setup, preset, costs, prefix="", guesses=FIRST_GUESSES):
     raise BenchError(f"no operating point of the {prefix}deck: " + "; ".join(failures))
 
 
+def ring_edges(time, columns, name):
+    ring = column(columns, RING_NODES[0], name) - column(columns, RING_NODES[1], name)
+    return crossings(time, ring, 0.0, "rise")
+
+
+def lead_in(setup, preset, costs, prefix=""):
+    """Ring run at the guessed lock point with the detector off, until the tail bias settles.
+
+    The ring's start moves its tail bias ib_vco, which then settles with a
+    time constant of 13 to 16 ns, so a deck started from an operating point
+    drifts by several MHz through its first tens of ns. The later decks start
+    from this run's last point instead. Returns their setup and the vctrl that
+    puts the settled ring on 3.2 GHz by the fitted gain.
+    """
+    guesses = [setup.start] + [guess for guess in FIRST_GUESSES if guess != setup.start]
+    failures = []
+    for number, guess in enumerate(guesses):
+        trial = replace(setup, start=guess, state=None)
+        name = f"{prefix}leadin" if number == 0 else f"{prefix}leadin_try{number}"
+        deck = write_deck(trial, name, preset, preset.vctrl, [], None, LEAD_IN, list(RING_NODES),
+                          nodes_file=f"{name}.nodes")
+        before = child_cpu()
+        try:
+            time, columns, _ = run_ngspice(trial, deck, LEAD_IN, costs, preset.vctrl)
+            break
+        except OperatingPointError as error:
+            costs.append(RunCost(name, child_cpu() - before, 0))
+            failures.append(str(error))
+            print(f"# {name} failed: {error}", file=sys.stderr)
+    else:
+        raise BenchError(f"no operating point of {prefix}leadin: " + "; ".join(failures))
+
+    edges = ring_edges(time, columns, name)
+    if edges.size == 0:
+        raise BenchError(f"{name}: the ring does not oscillate")
+    drift, frequency = loopmeas.ring_drift(edges, edges[-1], DRIFT_WINDOW)
+    state = saved_state(setup.work / f"{name}.nodes")
+    vctrl = state.vctrl + (TARGET_HZ - frequency) / preset.kvco
+    print(f"# {name}: ring {frequency / 1e9:.5f} GHz over its last {DRIFT_WINDOW * 1e9:g} ns, "
+          f"{drift / 1e6:+.3f} MHz from the window before; vctrl {state.vctrl:.4f} V at its end, "
+          f"lock probe at {vctrl:.4f} V", file=sys.stderr)
+    return replace(trial, state=state), replace(preset, vctrl=vctrl)
+
+
 # ----------------------------------------------------------------------------
 # Alignment and phase step
 # ----------------------------------------------------------------------------
@@ -630,13 +743,13 @@ def alignment(lock):
     """
     if lock.ref_pulses.size != lock.ref_edges.size:
         raise BenchError("the probe has no receiver delays to align to")
-    for fb_index in np.nonzero(lock.fb_edges >= ALIGN_AFTER)[0]:
+    for fb_index in np.nonzero(lock.fb_edges >= lock.align_after)[0]:
         fb_edge = float(lock.fb_edges[fb_index])
         index = int(np.searchsorted(lock.ref_edges, fb_edge, side="right")) - 1
         if index >= 0:
             break
     else:
-        raise BenchError(f"no fb_clk edge after {ALIGN_AFTER * 1e9:g} ns and a ref_clk edge "
+        raise BenchError(f"no fb_clk edge after {lock.align_after * 1e9:g} ns and a ref_clk edge "
                          f"in the probe")
     shift = fb_edge - float(lock.ref_edges[index])
 
@@ -664,7 +777,11 @@ class StepRun:
 
 
 def step_run(setup, preset, lock, stop, name, save, costs, before):
-    """Host grid aligned to fb_clk, detector enabled just ahead, stepped by 0.5 ns."""
+    """Host grid aligned to fb_clk, detector enabled just ahead, stepped by 0.5 ns.
+
+    The run starts from the lock probe's own start, operating point or saved
+    state, so that fb_clk follows the probe's up to the detector's enable.
+    """
     aligned = alignment(lock)
     edges = host_edges(HOST_FIRST + aligned.shift, stop, aligned.pulse + before)
     deck = write_deck(setup, name, preset, lock.vctrl, edges, aligned.enable, stop, save)
@@ -695,8 +812,11 @@ def start_figures(setup, run, prefix):
     return error
 
 
-def settling(setup, preset, lock, costs, stop, prefix):
-    """Phase step of the loop run to stop, judged over its last 32 cycles."""
+def settling(setup, preset, lock, costs, stop, prefix, traces=None):
+    """Phase step of the loop run to stop, judged over its last 32 cycles.
+
+    traces, if given, receives the response of the first ten cycles after the step.
+    """
     save = ["v(ref_clk)", "v(fb_clk)", "v(xpll.vctrl)"]
     if setup.chain_aid is not None:
         save.append(PHASE_NODE)
@@ -706,6 +826,8 @@ def settling(setup, preset, lock, costs, stop, prefix):
     run = step_run(setup, preset, lock, stop, name, save, costs, STEP_CYCLES)
     write_phase(setup.work / f"{prefix}phase_error.txt", run.record)
     start = start_figures(setup, run, prefix)
+    if traces is not None:
+        traces[prefix] = loopmeas.step_response(run.record, run.step_time, SHORT_CYCLES)
     result = loopmeas.lock_state(run.record, run.step_time)
 
     # oscillator cycles in each of the last 32 feedback periods
@@ -727,13 +849,21 @@ def settling(setup, preset, lock, costs, stop, prefix):
             "step_cost_ms": run.cost.cpu / run.cost.steps * 1e3}
 
 
-def short_run(setup, preset, lock, costs, prefix):
-    """Ten reference cycles after the step: start, cycle count and correction sign."""
+def short_run(setup, preset, lock, costs, prefix, traces=None):
+    """Ten reference cycles after the step: start, cycle count, correction sign and ring drift.
+
+    traces, if given, receives the step response of the ten cycles and the
+    divider's delay, which the model's fit reads.
+    """
+    from hoarlo.bench import loopmodel
+
     aligned = alignment(lock)
     stop = aligned.fb_edge + (SHORT_BEFORE + SHORT_CYCLES - 1) * REF_PERIOD + SHORT_TAIL
     name = f"{prefix}loop"
+    chain = [f"v(xpll.{node})" for node in loopmodel.CHAIN_NODES if node not in ("vcop", "vcon")]
     run = step_run(setup, preset, lock, stop, name,
-                   ["v(ref_clk)", "v(fb_clk)", "v(xpll.c1top)", "v(xpll.vcop)", "v(xpll.vcon)"],
+                   ["v(ref_clk)", "v(fb_clk)", "v(xpll.c1top)", "v(xpll.vcop)", "v(xpll.vcon)",
+                    *chain, "v(div4_clk)"],
                    costs, SHORT_BEFORE)
     write_phase(setup.work / f"{prefix}phase_error.txt", run.record)
     start = start_figures(setup, run, prefix)
@@ -746,10 +876,23 @@ def short_run(setup, preset, lock, costs, prefix):
         raise BenchError(f"{prefix}: {errors.size} cycles after the step")
 
     # every feedback period from the aligned edge on
-    ring = column(run.columns, "v(xpll.vcop)", name) - column(run.columns, "v(xpll.vcon)", name)
+    edges = ring_edges(run.time, run.columns, name)
     fb = run.fb_edges[run.fb_edges >= aligned.fb_edge - REF_PERIOD / 4]
-    counts = loopmeas.cycle_counts(crossings(run.time, ring, 0.0, "rise"), fb)
+    counts = loopmeas.cycle_counts(edges, fb)
     count_ok = loopmeas.counts_ok(counts, DIVIDE, SHORT_BEFORE + SHORT_CYCLES - 1)
+
+    # Ring drift over the two windows before the aligned edges, which the
+    # detector compares first. Their pump pulse moved vctrl by 1.5 mV at
+    # typical with no phase error, which is the loop's own action, not drift.
+    if setup.state is None or aligned.fb_edge - 2 * DRIFT_WINDOW < STATE_START:
+        raise BenchError(f"{prefix}: the aligned edge at {aligned.fb_edge * 1e9:.2f} ns leaves no "
+                         f"two {DRIFT_WINDOW * 1e9:g} ns windows of a settled ring before it")
+    drift, frequency = loopmeas.ring_drift(edges, aligned.fb_edge, DRIFT_WINDOW)
+    print(f"# {prefix}: ring {frequency / 1e9:.5f} GHz over the {DRIFT_WINDOW * 1e9:g} ns before "
+          f"the aligned edge, {drift / 1e6:+.3f} MHz from the window before", file=sys.stderr)
+    if traces is not None:
+        traces[prefix] = loopmeas.step_response(record, run.step_time, SHORT_CYCLES)
+        traces["divider"] = loopmodel.divider_delay(run.time, run.columns, setup.vdd, name)
 
     # C1 holds the integral of the pump charge, free of the ripple on vctrl
     c1top = column(run.columns, "v(xpll.c1top)", name)
@@ -759,6 +902,7 @@ def short_run(setup, preset, lock, costs, prefix):
             "count_max": int(counts.max()), "count_ok": int(count_ok),
             "first_error_ps": errors[0] * 1e12, "last_error_ps": errors[-1] * 1e12,
             "c1top_mv": swing * 1e3, "correction_ok": int(corrected),
+            "ring_drift_mhz": drift / 1e6, "drift_window_ns": DRIFT_WINDOW * 1e9,
             "step_cost_ms": run.cost.cpu / run.cost.steps * 1e3}
 
 
@@ -780,11 +924,39 @@ def environment_setup(aids):
     return setup
 
 
-def chain_law(preset):
-    """Parameters of the phase-domain aid from the fitted oscillator line."""
+def show_responses(first_name, first, second_name, second, worst):
+    print(f"# step response, ps a cycle after the step ({first_name} / {second_name}, "
+          f"widest at cycle {worst + 1}):", file=sys.stderr)
+    for cycle, (one, other) in enumerate(zip(first, second), 1):
+        print(f"#   {cycle:2d}  {one * 1e12:8.1f}  {other * 1e12:8.1f}", file=sys.stderr)
+
+
+def model_agreement(setup, preset, lock, traces):
+    """The model's response to the step against the short run's, in percent of the step.
+
+    The model is fitted at the corner from the bench's own probes and short
+    run and from the pump, filter and detector decks of the model bench, and
+    runs with the short run's band and pump code.
+    """
+    from hoarlo.bench import loopmodel
+
+    pads = host_edges(HOST_FIRST, lock.stop)
+    _, delays = receiver_delays(pads, lock.ref_edges, lock.stop, "short_ lock probe")
+    measured = loopmodel.Measured(preset.band, preset.icp, preset.ring, lock.vctrl,
+                                  float(delays[-1]), traces["divider"])
+    phase = loopmodel.step_phase(setup, measured)
+    response = loopmeas.model_response(phase, SHORT_CYCLES)
+    agreement, worst = loopmeas.response_difference(response, traces["short_"], PHASE_STEP)
+    show_responses("model", response, "short run", traces["short_"], worst)
+    return agreement
+
+
+def chain_law(preset, vdda):
+    """Parameters of the phase-domain aid from the fitted oscillator line, fitted at vdda."""
     at_vmid = TARGET_HZ + preset.kvco * (VMID - preset.vctrl)
     return {"fzero": at_vmid * (1 + CUNIT * preset.band), "cunit": CUNIT,
-            "kvco": preset.kvco, "vmid": VMID, "div4on": 0}
+            "kvco": preset.kvco, "vmid": VMID, "vsupply": vdda,
+            "kpush": PUSHING_RATIO * preset.kvco, "div4on": 0}
 
 
 def show(prefix, figures):
@@ -809,6 +981,8 @@ def main(argv=None):
     costs = []
     figures = {}
     minutes = {}
+    traces = {}
+    agreement = None
     status = 0
     try:
         setup = environment_setup([name for name in args.aids.split(",") if name])
@@ -825,12 +999,12 @@ def main(argv=None):
             # truncation-error tolerance keeps it short through the pump pulses:
             # with the default the phase error strayed by up to 35 ps from a run
             # held at 20 ps throughout.
-            chained = replace(setup, chain_aid=chain_law(preset), max_step=AID_MAX_STEP,
+            chained = replace(setup, chain_aid=chain_law(preset, setup.vdda), max_step=AID_MAX_STEP,
                               trtol=AID_TRTOL)
             chained = start_point(chained, preset, costs, "settling_")
             chained, lock = lock_probe(chained, preset, costs, "settling_")
             figures["settling"] = settling(chained, replace(preset, vctrl=lock.vctrl), lock, costs,
-                                           args.stop, "settling_")
+                                           args.stop, "settling_", traces)
             minutes["settling"] = cpu_minutes(costs, mark)
         mark = len(costs)
         run = "whole" if args.run == "whole" else "short"
@@ -840,32 +1014,62 @@ def main(argv=None):
             # nodes are one more guess, after BIAS_START and before none
             guesses = (None, bias_values(chained.start), ())
         setup = start_point(setup, preset, costs, guesses=guesses)
+        first = len(costs)
+        setup, preset = lead_in(setup, preset, costs, f"{run}_")
+        minutes["leadin"] = cpu_minutes(costs, first)
         setup, lock = lock_probe(setup, preset, costs, f"{run}_")
         preset = replace(preset, vctrl=lock.vctrl)
         if args.run == "whole":
             figures["whole"] = settling(setup, preset, lock, costs, args.stop, "")
         else:
-            figures["short"] = short_run(setup, preset, lock, costs, "short_")
-        minutes[run] = cpu_minutes(costs, mark)
+            figures["short"] = short_run(setup, preset, lock, costs, "short_", traces)
+            correction, worst = loopmeas.response_difference(traces["short_"], traces["settling_"],
+                                                             PHASE_STEP)
+            show_responses("settling aid", traces["settling_"], "short run", traces["short_"], worst)
+            figures["short"]["correction_error_pct"] = correction
+        minutes[run] = cpu_minutes(costs, mark) - minutes["leadin"]
     except (BenchError, WaveError, loopmeas.LoopError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         status = 1
 
+    # the model fitted here and run with the short run's codes, against the short run
+    if status == 0 and args.run == "split":
+        before = child_cpu()
+        try:
+            agreement = model_agreement(setup, preset, lock, traces)
+        except (BenchError, WaveError, ValueError, OSError) as error:
+            print(f"loop bench failed in the model comparison: {error}", file=sys.stderr)
+            status = 1
+            agreement = None
+        costs.append(RunCost("model", child_cpu() - before, 0))
+        minutes["model"] = costs[-1].cpu / 60
+
     verdict = figures.get("whole", {}).pop("locked", None)
     for run, values in figures.items():
         show(label if run == "whole" else f"{label}{run}_", values)
-    if status == 0 and args.run == "split":
+    if agreement is not None:
+        print(f"{label}step_error_pct = {agreement:.4f}")
+    if "short" in figures and "correction_error_pct" in figures["short"]:
         # the two runs that stand in for the whole loop: the settling run locked,
         # and on transistors a start in lock, 32 cycles in every reference
-        # cycle and a correction of the right sign
+        # cycle and a correction of the right sign and of the settling run's size
         settled, short = figures["settling"], figures["short"]
         started = loopmeas.started_in_lock(short["start_error_ps"] * 1e-12)
-        locked = (settled["locked"] and settled["count_ok"] and started
-                  and short["count_ok"] and short["correction_ok"])
+        steady = loopmeas.ring_settled(short["ring_drift_mhz"] * 1e6)
+        locked = (settled["locked"] and settled["count_ok"] and started and steady
+                  and short["count_ok"] and short["correction_ok"]
+                  and short["correction_error_pct"] <= AGREEMENT)
         print(f"{label}locked = {int(bool(locked))}")
         if not started:
             print(f"loop bench failed: the short run started {short['start_error_ps']:.1f} ps "
                   f"off lock, more than {loopmeas.START_LIMIT * 1e12:.0f} ps", file=sys.stderr)
+            status = 1
+        if not steady:
+            print(f"loop bench failed: the short run's ring moved {short['ring_drift_mhz']:+.3f} MHz "
+                  f"between the last two {DRIFT_WINDOW * 1e9:g} ns windows before the detector's "
+                  f"first edges, more "
+                  f"than {loopmeas.DRIFT_LIMIT / 1e6:g} MHz, so it did not start in lock",
+                  file=sys.stderr)
             status = 1
     if status == 0 and args.run == "whole":
         print(f"{label}locked = {int(bool(verdict and figures['whole']['count_ok']))}")

@@ -169,3 +169,41 @@ The results of `signoff sim signoff/hoarlo.toml model --corner CORNER` (2026-12-
 The bands of modes 0 to 3 move by -3.94, -4.41, -5.02 and -5.70% from 0 to 105 °C at slow and by -3.47 to -4.43% at fast (ring_temp_drift_pct). The hold adds 7.8 CPU minutes at slow and 13.6 at fast to the bench, whose time-out is now 60 minutes (note Model bench time with the temperature hold).
 
 `python3 -m hoarlo.bench.temphold OWN OTHER --temps T1 T2 --drift D ... --out FOLDER` repeats the sweeps on a bench run's two parameter files, with both ring tables slid along vctrl as if the varactor tap changed by D from 0 to 105 °C and kept its present value at 52.5 °C. The varactors see vctrl less the tap, so the slide is exact for the varactors, while the band's highest frequency stays where it is.
+
+## 8 Comparison with the transistor loop
+
+The loop bench fits the model at its own corner and compares its response to the 0.5 ns reference step with that of the short run, the ten reference cycles on transistors that start in lock. The model runs the step run of section 5 with the short run's band and pump code held (+band and +icp), and nothing is taken from another bench or from an earlier run. The bench measures only what it does not already have, through the model bench's own fit functions, as listed in the following table.
+
+| parameter | source in the loop bench |
+|---|---|
+| ring table of the short run's band | the two gain probes of the oscillator fit (vctrl 50 mV either side of the guessed lock point) |
+| ring table of every other band | scaled from that band by 1 + 0.053 · band, not measured and not used by the run |
+| pump current of the short run's code | the model bench's pump deck, at vmid |
+| pump currents of codes 1, 8, 16, 32 and 63 | scaled from that code, not measured and not used by the run |
+| filter R, C1 and C2 | the model bench's filter deck, at the short run's vctrl |
+| pfd_reset_s | the detector deck of the jitter estimate |
+| refrx_delay_s | the short run's lock probe |
+| div_delay_s | the short run's own waveforms, ring to div4_clk and div4_clk to fb_clk |
+
+Each response is the phase error (fb_clk less ref_clk) of the ten cycles after the step, less that of the last cycle before it. Cycle 1 is the first reference edge that the step has moved, in both runs. loop.step_error_pct is the largest difference between the model's and the short run's responses over the ten cycles, in percent of the step, and the model_agreement limit is 20%. The same figure between the short run and the settling run on the phase-domain aid is printed as short_correction_error_pct. It checks the size of the transistor loop's correction against the aid's prediction, and the loop bench's verdict loop.locked requires it to be at most 20%.
+
+The ring's tail bias settles only after the ring starts, so the short run and its lock probe start from the last point of a 60 ns lead-in with the detector off (note Saved start state of the loop decks). The short run prints the ring's frequency drift before the step (short_ring_drift_mhz), as the frequency over the last 10 ns before the step less that over the 10 ns before them. The bench fails, with loop.locked 0, when the drift exceeds 0.2 MHz (note Ring drift at the start of the short run).
+
+The loop bench gave the responses in the following table (bench loop, typical and slow, 2026-12-22, schematic, model fitted in the same run). Those two runs started from the lead-in's state but still read the drift over the two windows before the step, and both failed that check on the detector's first pump pulse (note First pump pulse of the short run). The model was fitted at typical with band 6, pump code 14 (59.02 µA up, 58.30 µA dn), 518.8 MHz/V, R 12.07 kΩ, C1 30.74 pF, C2 2.743 pF, reset 485 ps, receiver 259 ps and divider 679 ps, and at slow with band 1, code 12 (44.59 and 44.11 µA), R 13.44 kΩ, C1 33.83 pF, C2 3.286 pF, reset 679 ps, receiver 335 ps and divider 935 ps.
+
+| cycle | model, typical | aid, typical | short run, typical | model, slow | aid, slow | short run, slow |
+|---|---|---|---|---|---|---|
+| 1 | -500.0 ps | -504.7 ps | -513.0 ps | -500.0 ps | -505.3 ps | -512.0 ps |
+| 2 | -486.3 ps | -489.9 ps | -506.6 ps | -490.3 ps | -495.3 ps | -510.2 ps |
+| 3 | -461.5 ps | -462.8 ps | -487.6 ps | -472.0 ps | -473.2 ps | -497.0 ps |
+| 4 | -429.1 ps | -428.3 ps | -459.8 ps | -446.9 ps | -443.3 ps | -476.5 ps |
+| 5 | -391.7 ps | -388.4 ps | -426.7 ps | -416.9 ps | -408.6 ps | -451.0 ps |
+| 6 | -351.6 ps | -346.7 ps | -389.8 ps | -383.6 ps | -372.2 ps | -421.4 ps |
+| 7 | -310.3 ps | -302.8 ps | -351.2 ps | -348.1 ps | -333.0 ps | -389.5 ps |
+| 8 | -269.2 ps | -260.5 ps | -312.3 ps | -311.5 ps | -292.1 ps | -356.3 ps |
+| 9 | -229.2 ps | -218.2 ps | -273.7 ps | -274.7 ps | -251.5 ps | -322.4 ps |
+| 10 | -191.0 ps | -179.6 ps | -236.4 ps | -238.4 ps | -211.8 ps | -288.8 ps |
+
+loop.step_error_pct was 9.07% at typical and 10.08% at slow, and short_correction_error_pct 11.35% and 15.40%, all at cycle 10. The short run started 0.55 and 0.31 ps off lock and counted 32 ring cycles in every period. With a settled start the transistor loop corrects more slowly than the model and the aid, where the drifting start of the earlier bench made it look faster (11.52% at typical, 2026-12-21). About 12 ps of the gap is there from the first cycle after the step, and it grows to about 45 to 50 ps by the tenth. Most of the first 12 ps is the receiver's. It passes the 0.5 ns host step to ref_clk as 510.9 ps at typical and 511.5 ps at slow and adds 2.6 and 4.5 ps in the next period, because its delay follows the length of the period before, while the model steps its reference by exactly 0.5 ns behind a fixed receiver delay. The cause of the growth after the first cycle was not traced.
+
+Over the two windows before the first compared edges, the typical run gives a drift of +0.023 MHz. Its aligned edge at 21.802 ns is also the one that the present bench picks, and the present bench's decks at typical differ from this run's only in the lock probe's length (32 ns against 24 ns, the probe having read 3.20022 GHz against a tolerance of 0.96 MHz), so with that check loop.locked is 1. This was worked out from the run's vectors, not run again. The slow run was aligned at 18.355 ns, which leaves two windows of only 8.93 ns after the start (drift -0.101 MHz). The present bench aligns it 10 ns later, so the slow figures of the present bench were not measured. The fast corner has no figures of the comparison yet.

@@ -76,3 +76,14 @@ A time step of 12.5 ps in place of 6.25 ps was tried to halve the short run (cop
 ## 6 Longer settling run
 
 The settling run and the whole run end at 1.6 µs since the slow corner left a tail still moving at 1.2 µs (Lock of the loop bench at slow). With it the bench took 35.98, 35.70 and 31.59 CPU minutes at typical, slow and fast (signoff sim, 2026-12-21, schematic, one corner a core at a machine load of 4 to 6), of which the settling run took 12.73, 11.92 and 11.53. The 0.4 µs added about 7,900 steps, or 2.7 CPU minutes a corner on a lightly loaded core.
+
+## 7 Lead-in
+
+The lead-in of the short run (note Ring drift at the start of the short run) takes 9,620 steps at 6.25 ps. The bench runs of 2026-12-22 (signoff sim, schematic, beside five to seven other simulations on the eight cores) are listed in the following table, in CPU minutes.
+
+| corner | fit | settling | lead-in | short | model | total | wall |
+|---|---|---|---|---|---|---|---|
+| typical | 2.19 | 21.01 | 10.08 | 24.80 | 0.71 | 58.79 | 61.3 min |
+| slow | 2.81 | 22.04 | 10.89 | 34.09 | 0.72 | 70.55 | 73.3 min |
+
+The lead-in took 63 to 68 ms a step. The lock probe from its state needed one probe at both corners where the earlier bench needed two, and the probe is 32 ns long in the present bench. At slow the operating point of each deck started from the saved state went through dynamic gmin stepping, about 6.4 CPU minutes for the lock probe and 6.1 for the short run, while at typical it converged at once. Against the earlier bench's 51 to 61 CPU minutes a corner, the lead-in and the slower operating points add about 10 minutes at typical and about 20 at slow, well above the 10% aimed at.
