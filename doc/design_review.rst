@@ -48,8 +48,9 @@ cover it.
        over vmid +- 0.3 V, Kvco at the lock point within 8% of the secant,
        500-cycle counts. Worst case +-22% against a +-25% window.
      - Pump current against vctrl is printed by the pump bench (cp). Rows
-       loop_bandwidth and phase_margin at every corner (bench model):
-       2.32 to 2.54 MHz and at least 56.05 deg after trim, every mode, with
+       loop_bandwidth and phase_margin at every corner (bench model, clean-clone
+       CI run of commit eacc9a6, 2026-12-22, model fitted to the schematic):
+       2.23 to 2.64 MHz and at least 56.92 deg after trim, every mode, with
        the trim constant lowered to 700 (note Phase margin after trim at
        the slow corner).
    * - R3
@@ -155,8 +156,9 @@ gave four more cases. Their state is given in the following table.
      - Drift runs of the oscillator at 0, 25 and 105 C (ring drift note), and
        the model bench at slow and fast, which fits the ring at both ends of 0
        to 105 C, calibrates at each end and sweeps to the other (row
-       temperature_hold). Not met: 4 of 16 sweeps lose lock (2026-12-21, model
-       fitted to the schematic). Open item hoarlo:spec:temperature_hold.
+       temperature_hold). Not met: 6 of 16 sweeps lose lock (clean-clone CI
+       run of commit eacc9a6, 2026-12-22, model fitted to the schematic). Open
+       item hoarlo:spec:temperature_hold.
    * - S2
      - With the reference stopped, a self-biased receiver sits at its
        threshold and can toggle on noise, so loss of reference is never
@@ -216,10 +218,9 @@ and every such finding has an entry in signoff/pending.
        history, the run's grid is the probe's delayed, the detector is
        enabled between the previous cycle's edges and the aligned pair, and
        a start error over 25 ps fails the bench.
-     - Loop bench (loop): short_start_error_ps at every corner, -0.37,
-       +0.29 and -0.11 ps at typical, slow and fast on the pump before the
-       CMOS switch drive (Run time of the loop bench, section 4), and
-       -0.37 ps at typical on the present pump (README, section 2).
+     - Loop bench (loop): short_start_error_ps at every corner, -0.30,
+       -0.52 and +2.46 ps at typical, slow and fast on the circuits of this
+       version (signoff sim on commit a063769, 2026-12-22, schematic).
    * - F2
      - loop.locked in split mode was one composite figure. A run could be
        called locked while still moving, "started in lock" was never
@@ -257,26 +258,29 @@ and every such finding has an entry in signoff/pending.
        dn dump switch breaks after its output switch makes, because the
        charge of the DAC's drain node had left 28 to 37 ps of skew.
      - Pump bench (cp) rows pump_charge_skew and pump_pulse_margin at
-       every corner: skew +1.2, +6.1 and -2.9 ps at typical, slow and fast
-       against 20 ps (notes on the pump's switch drive and charge skew).
+       every corner: skew +3.13, -8.65 and +5.67 ps at typical, slow and fast
+       against 20 ps (clean-clone CI run of commit eacc9a6, 2026-12-22,
+       schematic; notes on the pump's switch drive and charge skew).
    * - F5
      - The replica-biased amplifier of the specification was not built;
        up exceeded dn by 4.65% at 0.5 V at slow.
      - serious
-     - Not built in this version. The up source is still a mirror of a DAC
-       copy. A trial of a replica branch with an amplifier on the up sources'
-       gate, kept in the history, met the match but its replica loop settled
-       too slowly after a code change (open item pump_replica_amplifier).
-     - Pump bench (cp): up and dn match within 1.4% at vmid +- 0.3 V and 4.0%
-       over the window at every corner. The amplifier is open
-       (pump_replica_amplifier).
+     - A replica branch and its amplifier set the up side, which is a DAC of
+       63 gate-switched 4 uA units on a master line that no code switch
+       moves, so a code change never reaches the replica loop (note Replica
+       amplifier of the pump too slow for a code change, section 3).
+     - Pump bench (cp) row pump_match at every corner: +0.36, +0.35 and
+       +0.43% over the window at codes 12 and 25 against 5% (clean-clone CI
+       run of commit eacc9a6, 2026-12-22, schematic). At code 1 at slow up is
+       10.5% under dn (open item pump_low_code_match).
    * - F6
      - The pump drew 1.48 mA from vdda against 0.6 mA, 0.9 mA of it in
        the two drive tails, and one instance name was used twice.
      - moderate
      - Follows from F4.
-     - Pump bench (cp) row pump_vdda_current at every corner: 495, 418 and 579
-       uA at typical, slow and fast against 600 uA.
+     - Pump bench (cp) row pump_vdda_current at every corner: 477, 401 and 560
+       uA at typical, slow and fast against 600 uA (clean-clone CI run of
+       commit eacc9a6, 2026-12-22, schematic).
    * - F7
      - Kvco at 3.2 GHz is 505 MHz/V, twice the plan's, and the local slope
        misses the secant by -19.6% at slow and +19.5% at fast, so the
@@ -287,38 +291,39 @@ and every such finding has an entry in signoff/pending.
        terms.
      - Rows loop_bandwidth and phase_margin in every mode and corner after trim
        (bench model). The varactor taps come from a copy of the vbg-derived
-       ring bias through RC filters, with hv PMOS varactors; at typical the
-       model bench gave 2.24 to 2.43 MHz and 57.61 to 57.64 deg (2026-12-22,
-       model fitted to the schematic). The local slope is -5.8%, +7.1% and
-       -9.0% of the secant at typical, slow and fast (bench vco, 2026-12-21),
-       so kvco_flatness stays open at fast.
+       ring bias through RC filters, with hv PMOS varactors. The model bench
+       gave 2.23 to 2.64 MHz and at least 56.92 deg over every mode and
+       corner (clean-clone CI run of commit eacc9a6, 2026-12-22, model fitted
+       to the schematic). The local slope is -5.8%, +7.1% and -9.0% of the
+       secant at typical, slow and fast (bench vco, same run), so
+       kvco_flatness stays open at fast.
    * - F8
      - The varactor taps follow vdda with no bypass, about -430 MHz/V of
        supply pushing in mode 3 (estimate).
      - serious
      - As F7.
-     - Row vco_supply_pushing (bench push): -7.58 MHz/V at typical (2026-12-22,
-       schematic), against -347 MHz/V with the taps on vdda; -54.7 and -4.8
-       MHz/V at slow and fast in the sign-off run of the merged trials
-       (2026-12-21), against 100 MHz/V.
+     - Row vco_supply_pushing (bench push): -7.58, -54.72 and -4.85 MHz/V at
+       typical, slow and fast against 100 MHz/V (clean-clone CI run of commit
+       eacc9a6, 2026-12-22, schematic), against -347 MHz/V at typical with the
+       taps on vdda.
    * - F9
      - The ring tails mirror a diode 40:1 with no filter, so its flicker
        noise reaches all three tails.
      - moderate
      - RC filter of kit parts on the mirror gate.
-     - The tail mirror gate is filtered (about 0.3 us). In the sign-off run of
-       the merged trials the bias share of the jitter estimate fell from 2.75
-       to 1.33 ps at typical (bench model, 2026-12-21, estimate), and the whole
-       estimate at typical is 4.16 ps on this version (bench model, 2026-12-22,
-       estimate).
+     - The tail mirror gate is filtered (about 0.3 us). The bias share of the
+       jitter estimate at typical fell from 2.75 ps to 1.35 ps, and the whole
+       estimate is 4.18 ps (bench model, clean-clone CI run of commit eacc9a6,
+       2026-12-22, estimate).
    * - F10
      - No phase-noise or jitter estimate of the ring exists.
      - serious
      - Impulse sensitivity from 20 to 50 charge kicks and .noise at the
        cycle's bias points, per source.
-     - Row jitter_3g2 at typical (bench model): 4.61 ps rms, an estimate
-       from simulated sensitivities and device noise, with the ring at
-       3.65 ps and the noise on its bias current at 2.75 ps (doc/jitter.md,
+     - Row jitter_3g2 at typical (bench model, clean-clone CI run of commit
+       eacc9a6, 2026-12-22): 4.18 ps rms, an estimate from simulated
+       sensitivities and device noise, with the ring at 3.89 ps, the noise on
+       its bias current at 1.35 ps and the pump at 0.57 ps (doc/jitter.md,
        phase noise by source in doc/phase_noise_typical.png).
    * - F11
      - The slave latch is not smaller than the master, and the wires
@@ -370,8 +375,8 @@ and every such finding has an entry in signoff/pending.
      - Feed the filter from a buffered or cascoded line.
      - Bias bench with vdda ramped through the monitor's threshold both ways:
        row bias_ready_kick, at most 2.35, 1.73 and 2.69 mV over 10 mismatch
-       samples at typical, slow and fast against 5 mV (2026-12-22, schematic),
-       33.0 mV on the earlier circuit.
+       samples at typical, slow and fast against 5 mV (clean-clone CI run of
+       commit eacc9a6, 2026-12-22, schematic), 33.0 mV on the earlier circuit.
    * - F15
      - vbg has a sigma of 35 to 49 mV under mismatch because the core
        pair is one instance against one, and ready stays low in about 9%
@@ -379,8 +384,9 @@ and every such finding has an entry in signoff/pending.
      - serious
      - Unit HBT arrays in the core, a lower trip ratio or a trim.
      - Bias bench, 10 fixed-seed mismatch samples at every corner: row
-       bias_ready, ready high in all 30 samples, vbg sigma 7.1 to 9.3 mV,
-       highest rising trip 2.279 V at slow (2026-12-22, schematic).
+       bias_ready, ready high in all 30 samples, vbg sigma 6.7 to 8.9 mV,
+       highest rising trip 2.279 V at slow (clean-clone CI run of commit
+       eacc9a6, 2026-12-22, schematic).
    * - F16
      - The specification names rsil ring loads; the ring uses rppd.
      - deviation
@@ -433,20 +439,22 @@ and every such finding has an entry in signoff/pending.
        corner's own models and supplies: the ring is fitted at 0 and 105 C, the
        loop calibrated at each end and swept to the other in 100 us, and row
        temperature_hold prints temp_hold_ok and temp_hold_margin_mv. Not met
-       (2026-12-21, model fitted to the schematic): 4 of 16 sweeps lose lock,
-       slow calibrated at 0 C in modes 0, 2 and 3 and fast calibrated at 105 C
-       in mode 2. In the model a varactor tap that falls by 250 to 500 mV over
-       the range holds every sweep. Open item hoarlo:spec:temperature_hold.
+       (clean-clone CI run of commit eacc9a6, 2026-12-22, model fitted to the
+       schematic): 6 of 16 sweeps lose lock, slow calibrated at 0 C and fast
+       calibrated at 105 C, each in modes 1, 2 and 3. In the model a varactor
+       tap that falls by 250 to 500 mV over the range holds every sweep. Open
+       item hoarlo:spec:temperature_hold.
    * - F21
      - The short run checks only the count and the sign of the swing on
        C1, which the pump sets alone. The settling aid takes no vdda.
      - serious
      - Check the size of the short run's correction against the settling
        aid's prediction, and give the aid vdda.
-     - Not yet covered in this version (open item short_correction_size). A
-       loop bench trial kept in the history printed short_correction_error_pct,
-       9.49% at typical, and gave the aid a vdda term, but was not run to the
-       end at slow and fast.
+     - Loop bench (loop): short_correction_error_pct, the largest difference
+       of the short run's response from the settling aid's over the ten
+       cycles, is 10.31, 14.95 and 7.76% of the step at typical, slow and fast,
+       and loop.locked needs it within 20% (signoff sim on commit a063769,
+       2026-12-22, schematic). The aid has a vdda term.
    * - F22
      - The level shifters in front of the pump passed a 520 ps pulse at
        slow as 327 ps on up and 525 ps on dn, and the PFD reset width was
@@ -457,7 +465,8 @@ and every such finding has an entry in signoff/pending.
        exceeds the shortest pulse that passes the pump at every corner.
      - Pump bench (cp) row pump_pulse_margin at every corner: reset
        width less shortest passed pulse 276, 373 and 147 ps at typical,
-       slow and fast.
+       slow and fast (clean-clone CI run of commit eacc9a6, 2026-12-22,
+       schematic).
    * - F23
      - The drawn divider's slave tail falls to about 0.23 mA at slow,
        where its transition is about 18 ps on the schematic.
@@ -580,8 +589,11 @@ every such finding has an entry in signoff/pending.
      - serious
      - Start every ring run from a settled tail bias, with a printed check
        of the drift between the last two 10 ns windows.
-     - Not yet covered. A loop bench trial kept in the history printed the
-       short run's drift, -3.05 MHz between the last two 10 ns windows at
-       typical, and start values with ib_vco held at its settled value changed
-       nothing, so a settled start state is still to be made. Open item
-       short_run_ring_drift.
+     - Loop bench (loop): the lock probe and the short run start from the
+       saved state of a 60 ns lead-in, and short_ring_drift_mhz, the drift
+       between the last two 10 ns windows before the detector's first compared
+       edges, is -0.152, -0.051 and -0.152 MHz at typical, slow and fast
+       against a limit of 0.2 MHz that fails the bench (signoff sim on commit
+       a063769, 2026-12-22, schematic; notes Ring drift at the start of the
+       short run and Saved start state of the loop decks). model_agreement
+       is judged on that run: 6.78, 8.43 and 3.92%.

@@ -38,51 +38,51 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 
 ## 2 Results
 
-The figures below come from schematic simulations (no layout is drawn yet) at the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Each names the bench that made it, run by `signoff sim signoff/hoarlo.toml BENCH --corner CORNER` on 2026-12-20 and 2026-12-21 on the circuits of this version. The sign-off run that CI makes (`signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json) repeats every bench that a row names. Rows that are not met, or that wait for the real-number model or the logic, are listed with their reasons in signoff/pending. The rows of the specification are listed in the following table.
+The figures below come from schematic simulations (no layout is drawn yet) at the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Unless a line says otherwise they come from the clean-clone CI run of commit eacc9a6 on 2026-12-22 (`.ci/run`, which runs `signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json), whose circuits are those of this version. The loop figures come from the loop bench of this version (`signoff sim signoff/hoarlo.toml loop --corner CORNER -j 1` on commit a063769, 2026-12-22). Rows that are not met, or that wait for the divider layout or the flow, are listed with their reasons in signoff/pending. The rows of the specification are listed in the following table.
 
 | row | limit | typical | slow | fast | source (bench) |
 |---|---|---|---|---|---|
-| vco_low_edge (GHz) | at most 1.9 | 1.505 | 1.235 | 1.836 | vco |
-| vco_high_edge (GHz) | at least 3.4 | 4.514 | 3.629 | 5.592 | vco |
-| vco_band_overlap, least of 31 pairs (%) | at least 3 | 4.98 | 4.32 | 5.87 | vco |
-| reference_spur (dBc) | at most -35 | -76.9 | -76.8 | -72.2 | spur |
-| output_duty, 10 mismatch samples (%) | 45 to 55 | 48.5 to 51.8 | 48.3 to 52.3 | 48.6 to 51.6 | duty |
-| power_3g2 (mW) | at most 60 | 37.6 | | | power |
+| vco_low_edge (GHz) | at most 1.9 | 1.486 | 1.224 | 1.806 | vco |
+| vco_high_edge (GHz) | at least 3.4 | 4.384 | 3.542 | 5.397 | vco |
+| vco_band_overlap, least of 31 pairs (%) | at least 3 | 4.36 | 3.65 | 5.11 | vco |
+| reference_spur (dBc) | at most -35 | -66.8 | -74.8 | -69.7 | spur |
+| output_duty, 10 mismatch samples (%) | 45 to 55 | 48.8 to 51.5 | 48.4 to 52.2 | 49.0 to 51.3 | duty |
+| power_3g2 (mW) | at most 60 | 38.5 | | | power |
 | lock_typical, lock_every_corner | locked | locked | locked | locked | loop |
-| loop_bandwidth, after trim, modes 0 to 3 (MHz) | 1.9 to 3.1 | 2.32 to 2.44 | 2.34 to 2.47 | 2.46 to 2.54 | model |
-| phase_margin, after trim, modes 0 to 3 (deg) | at least 55 | 57.85 to 57.86 | 56.05 to 56.35 | 56.96 to 57.06 | model |
-| jitter_3g2, estimate (ps rms) | at most 8 (stretch 6) | 4.61 | | | model |
-| cold_start, modes 0 to 3 (µs) | at most 25 | 16.59 to 17.37 | 16.98 to 17.76 | 16.98 to 17.76 | model |
-| relock, 12 mode changes (µs) | at most 4 | 1.02 to 1.80 | 1.02 to 1.41 | 1.02 to 1.80 | model |
-| model_agreement (%) | at most 20 | open | open | open | loop, comparison not in this version |
-| divider added jitter, estimate (fs rms) | at most 200 at slow | 31 | 49 (56 kick-scaled) | 23 | div_noise and budget, not the row's model |
+| model_agreement (%) | at most 20 | 6.78 | 8.43 | 3.92 | loop |
+| loop_bandwidth, after trim, modes 0 to 3 (MHz) | 1.9 to 3.1 | 2.23 to 2.43 | 2.24 to 2.42 | 2.44 to 2.64 | model |
+| phase_margin, after trim, modes 0 to 3 (deg) | at least 55 | 57.60 to 57.64 | 57.28 to 57.59 | 56.92 to 57.15 | model |
+| jitter_3g2, estimate (ps rms) | at most 8 (stretch 6) | 4.18 | | | model |
+| cold_start, modes 0 to 3 (µs) | at most 25 | 16.98 to 17.76 | 16.98 to 17.76 | 17.37 to 17.76 | model |
+| relock, 12 mode changes (µs) | at most 4 | 1.02 to 1.41 | 1.02 to 1.80 | 1.02 to 1.41 | model |
+| divider added jitter, estimate (fs rms) | at most 200 at slow | | 67 (82 kick-scaled) | | div_noise and budget, not the row's model |
 | logic_bench, failed checks | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic |
 | logic_routed, logic_slack | | open | | | flow, not built |
 
-The spur and power figures come from benches spur and power run on 2026-12-21 on the pump of this version.
+The model figures come from the model bench, which measures the blocks on transistors at the corner, fits the real-number model to them and runs the model with the real logic in Icarus (doc/model.md). They are model figures fitted to the schematic. Bandwidth and phase margin come from the loop's equations with the fitted gain at each mode's lock point and the pump current of the code that the model's own calibration chose (codes 22, 18, 15 and 13 at typical, 21, 17, 15 and 13 at slow, 25, 21, 18 and 15 at fast). The jitter is an estimate from simulated sensitivities and device noise (doc/jitter.md): at typical the ring gives 3.89 ps, the noise on the ring's bias current 1.35 ps and the pump 0.57 ps of it, with the host reference's phase noise assumed as stated there. The bench took 6.0, 7.3 and 7.6 CPU minutes at typical, slow and fast.
 
-The model figures come from the model bench (`signoff sim signoff/hoarlo.toml model --corner CORNER`, 2026-12-21), which measures the blocks on transistors at the corner, fits the real-number model to them and runs the model with the real logic in Icarus (doc/model.md). They are model figures fitted to the schematic. Bandwidth and phase margin come from the loop's equations with the fitted gain at each mode's lock point and the pump current of the code that the model's own calibration chose (codes 20, 17, 14 and 13 at typical, 20, 16, 14 and 12 at slow, 23, 19, 17 and 15 at fast). The trim constant was lowered from 781 to 700 for them, because at 781 a run at slow gave a margin of 55.09 deg, on a trial bias core that is not part of this version (note Phase margin after trim at the slow corner). The jitter is an estimate from simulated sensitivities and device noise (doc/jitter.md): at typical the ring gives 3.65 ps and the noise on the ring's bias current 2.75 ps of it, with the host reference's phase noise assumed as stated there. The bench took 10.5 CPU minutes at typical (5.1 of them for the jitter), 7.1 at slow and 5.5 at fast with three other benches running.
+The temperature hold, a row of the project's own (temperature_hold), runs in the model bench at slow and fast (doc/model.md, section 7). The bench fits the ring again at the other end of 0 to 105 °C with the corner's own models and supplies, calibrates each mode at either end and sweeps the die temperature to the other end in 100 µs, far faster than a die heats. Calibrated at 105 °C at slow and at 0 °C at fast every mode held, with vctrl at least 86 and 315 mV inside its window. Calibrated at 0 °C at slow, modes 1, 2 and 3 lost lock at 82.3, 97.8 and 104.6 °C, and calibrated at 105 °C at fast, modes 1, 2 and 3 lost lock at 16.4, 31.2 and 11.8 °C, because the band could not reach the mode's frequency at the far end (note Lock lost across the temperature range). The row is not met and stands in signoff/pending.
 
-The temperature hold, a row of the project's own (temperature_hold), runs in the model bench at slow and fast (`signoff sim signoff/hoarlo.toml model --corner slow` and `--corner fast`, 2026-12-21, model fitted to the schematic, doc/model.md, section 7). The bench fits the ring again at the other end of 0 to 105 °C with the corner's own models and supplies, calibrates each mode at either end and sweeps the die temperature to the other end in 100 µs, far faster than a die heats. Calibrated at 105 °C at slow and at 0 °C at fast every mode held, with vctrl at least 329 and 461 mV inside its window. Calibrated at 0 °C at slow, modes 0, 2 and 3 lost lock on the way to 105 °C, and calibrated at 105 °C at fast, mode 2 lost lock on the way to 0 °C, because the band could not reach the mode's frequency at the far end (note Lock lost across the temperature range). The row is not met and stands in signoff/pending. With the hold the model bench took 19.3 CPU minutes at slow and 23.0 at fast on a fully loaded machine, and its time-out is 60 minutes.
+The logic figures come from the logic bench, which runs 38 cases of benches/logic/tb_hoarlo.sv with the logic around the real-number model and a parameter set of the typical corner computed from closed forms, design values and the block benches' figures (benches/logic/typical.params), and the reset test benches/logic/tb_reset.sv (doc/ctrl.md). The logic fault of the sign-off run, a lock detector that demands exactly the target count, is caught.
 
-The logic figures come from the logic bench (`signoff sim signoff/hoarlo.toml logic --corner typical`, 2026-12-21, Icarus), which runs 38 cases of benches/logic/tb_hoarlo.sv with the logic around the real-number model and a parameter set of the typical corner computed from closed forms, design values and the block benches' figures (benches/logic/typical.params), and the reset test benches/logic/tb_reset.sv (doc/ctrl.md). The logic fault of the sign-off run, a lock detector that demands exactly the target count, fails 9 of the cases (`signoff run signoff/hoarlo.toml --only faults`, 2026-12-21).
-
-The loop figures come from the loop bench (`signoff sim signoff/hoarlo.toml loop --corner CORNER -j 1`, 2026-12-21, schematic), which locked at every corner. They are listed in the following table.
+The loop figures are listed in the following table.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| settling run: static phase, spread, drift (ps) | -9.22, 2.68, -1.35 | 1.86, 4.64, -1.99 | -14.84, 0.92, -0.28 |
-| settling run: settled after the step (ns) | 632.5 | 642.5 | 572.5 |
-| short run: start error (ps) | -0.39 | 0.22 | 0.10 |
+| settling run: static phase, spread, drift (ps) | -3.88, 3.00, -1.06 | 12.80, 3.43, -2.03 | -10.62, 0.82, -0.24 |
+| settling run: settled after the step (ns) | 622.5 | 602.5 | 572.5 |
+| short run: ring drift before the first compared edges (MHz) | -0.152 | -0.051 | -0.152 |
+| short run: start error (ps) | -0.30 | -0.52 | 2.46 |
 | short run: ring cycles a reference period | 32 in each | 32 in each | 32 in each |
-| short run: step corrected in ten cycles (ps) | -506.5 to -134.1 | -507.0 to -157.3 | -510.6 to -140.1 |
-| short run: C1 moved (mV) | -3.78 | -2.31 | -6.30 |
-| CPU minutes: fit, settling, short run | 0.99, 12.73, 22.26 | 1.48, 11.92, 22.30 | 1.78, 11.53, 18.28 |
+| short run: step corrected in ten cycles (ps) | -511.7 to -229.8 | -509.2 to -261.0 | -504.2 to -182.7 |
+| short run against the settling aid, largest difference (% of the step) | 10.31 | 14.95 | 7.76 |
+| model against the short run, step_error_pct (%) | 6.78 | 8.43 | 3.92 |
+| CPU minutes: fit, settling, lead-in, short run, model | 0.83, 9.60, 5.32, 12.81, 0.32 | 0.82, 9.69, 5.94, 19.07, 0.39 | 0.99, 9.40, 6.19, 14.83, 0.33 |
 
-The settling run ends 1.6 µs after the step, because at slow the phase error decays more slowly and a 1.2 µs run was still drifting by 5.7 ps (note Lock of the loop bench at slow). A whole-loop probe whose operating point fails is run again from other start values (the same note). The fast run was made before that fallback existed, and none of its probes needed it.
+The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock. The lock probe and the short run start from the last point of a 60 ns lead-in of the whole transistor loop with the detector off, because from a DC operating point the ring's frequency drifts by several MHz over the first 50 ns while its tail bias settles (note Ring drift at the start of the short run). A drift over 0.2 MHz between the last two 10 ns windows before the detector's first compared edges, or a start error over 25 ps, fails the bench. The model is fitted in the same run and run with the short run's band and pump code, and step_error_pct is the largest difference of the two step responses over the ten cycles, in percent of the 0.5 ns step. loop.locked is the conjunction of settling_locked, settling_count_ok, the drift and start checks, short_count_ok, short_correction_ok and a short-run correction within 20% of the settling aid's. A verdict is refused on a settling run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves).
 
-The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place (bench loop). The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock: probe and run drive the host clock from time zero with the same edge history, so the aligned ref_clk edge has exactly the delay that the probe measured, and a start error over 25 ps fails the bench. loop.locked is the conjunction of settling_locked, settling_count_ok, short_count_ok and short_correction_ok. A verdict is refused on a run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves) or that holds fewer than 32 cycles after it settled. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). Three whole runs at typical on the pump before its preset nodes were tied were stopped unfinished (make loop-whole, 2026-12-21 and 2026-12-22), the longest after 214 CPU minutes in its main deck beside eight other simulations, so none is recorded. At about 60 ms a step the main deck needs over 4 CPU hours.
+The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). Three whole runs at typical on the pump before its preset nodes were tied were stopped unfinished (make loop-whole, 2026-12-21 and 2026-12-22), the longest after 214 CPU minutes in its main deck beside eight other simulations, so none is recorded. At about 60 ms a step the main deck needs over 4 CPU hours.
 
 The divider's added jitter is an estimate from simulated device noise and sensitivities (bench div_noise and the budget `python3 -m hoarlo.divjitter`, doc/divider_jitter.md), because ngspice has no periodic noise analysis. Those runs fed the divider's and the level shifter's bias from resistors rather than from hoarlo_bias, and loaded the stage with its 8 fF top-level wire and hoarlo_lvlshift (67 fs at slow, 82 fs after the kick check; bench div_noise, slow, 2026-12-22, schematic, estimate). The figure is not yet the row's, which comes from the model bench on the extracted divider.
 
@@ -90,25 +90,21 @@ The rows of the project's own are run by CI at every corner and are listed in th
 
 | row | limit | typical | slow | fast | source (bench) |
 |---|---|---|---|---|---|
-| pump_charge_skew (ps) | -20 to 20 | 1.2 | 6.1 | -2.9 | cp |
+| vco_supply_pushing (MHz/V) | -100 to 100 | -7.58 | -54.72 | -4.85 | push |
+| pump_charge_skew (ps) | -20 to 20 | 3.13 | -8.65 | 5.67 | cp |
 | pump_pulse_margin, reset width less shortest passed pulse (ps) | at least 100 | 276 | 373 | 147 | cp |
-| pump_vdda_current (µA) | at most 600 | 495 | 418 | 579 | cp |
+| pump_match, codes 12 and 25 over the window (%) | -5 to 5 | 0.36 | 0.35 | 0.43 | cp |
+| pump_vdda_current (µA) | at most 600 | 477 | 401 | 560 | cp |
+| bias_ready, copies with ready low 5.5 µs after the supplies, 10 mismatch samples | 0 | 0 | 0 | 0 | bias |
+| bias_ready_kick, largest vbg move at a ready trip (mV) | at most 5 | 2.35 | 1.73 | 2.69 | bias |
 | refrx_quiet, ref_clk edges with the reference stopped | 0 | 0 | 0 | 0 | refrx |
 | div4_toggle, exact division from 1.0 GHz to 1.25 times the top band, at least 5.1 GHz | 1 | 1 | 1 | 1 | div4 |
-| div4_top, highest input of an unbroken sweep (GHz) | at least 7.0 | 7.5 (end of sweep) | 5.80 | 8.93 (end of sweep) | div4 |
+| div4_top, highest input of an unbroken sweep (GHz) | at least 7.0 | 7.5 (end of sweep) | 7.5 (end of sweep) | 8.93 (end of sweep) | div4 |
 | div58_runt, no fb_clk pulse shorter than a div4_clk period | 1 | 1 | 1 | 1 | div58 |
 | div58_prescaler, gated prescaler count | 1 | 1 | 1 | 1 | div58 |
+| temperature_hold, every mode held from either end | 1 | | 0 | 0 | model |
 
-The div4 figures come from the div4 bench at each corner on 2026-12-22 (schematic). At every corner the chain divides exactly at every input up to the end of its sweep. The other block benches (pfd, guard, cmldrv) print their figures when run alone (`make sim BENCH=guard CORNER=slow`), and the design notes in doc/notes/ give theirs with the runs that made them.
-
-The bias core has eight unit HBT instances a side, and the ready filter has its own gate line. In ten mismatch samples at each corner ready rises in every sample, vbg has a sigma of 7.6, 9.3 and 7.1 mV at typical, slow and fast, the highest rising trip is 2.279 V at slow, and vbg moves by at most 2.35, 1.73 and 2.69 mV at a ready trip (bench bias, 10 samples, 2026-12-22, schematic). The oscillator takes its varactor taps from a copy of the vbg-derived ring bias through RC filters, with hv PMOS varactors and a filtered tail gate, and pushes -7.58 MHz/V at typical (bench push, 2026-12-22, schematic). Three floating nodes of the pump's preset path had made the operating points of the cp deck at fast and of the spur lock deck at slow fail, and they are now tied (note Floating nodes of the pump and the lost operating points).
-
-Two repairs were built and run but are not part of this version. They are kept in the history, each with the runs and the reason in signoff/pending and doc/notes/, and are listed in the following table.
-
-| repair | what its runs showed | why it is not taken |
-|---|---|---|
-| replica-biased amplifier of the pump | up and dn within 0.29% over the window at every corner (bench cp, 2026-12-21) | its replica loop settles over microseconds after a code change (note Replica amplifier of the pump too slow for a code change) |
-| model comparison, correction size and a settled start in the loop bench | step_error_pct 9.07% at typical and 10.08% at slow, the ring settled by a 60 ns lead-in (bench loop, 2026-12-22) | the final bench code was not run to the end at every corner, and the lead-in adds 10 to 20 CPU minutes a corner |
+The bias core has eight unit HBT instances a side, and the ready filter has its own gate line. Over ten mismatch samples at each corner vbg has a sigma of 7.2, 8.9 and 6.7 mV at typical, slow and fast, and the highest rising trip of the vdda monitor is 2.279 V at slow. The oscillator takes its varactor taps from a copy of the vbg-derived ring bias through RC filters, with hv PMOS varactors and a filtered tail gate. The pump's up side is a DAC of gate-switched units with a replica amplifier on quiet copies of the bias lines (note Replica amplifier of the pump too slow for a code change, section 3). The other block benches (pfd, guard, cmldrv) print their figures when run alone (`make sim BENCH=guard CORNER=slow`), and the design notes in doc/notes/ give theirs with the runs that made them.
 
 ## 3 Tools
 

@@ -187,23 +187,23 @@ The loop bench fits the model at its own corner and compares its response to the
 
 Each response is the phase error (fb_clk less ref_clk) of the ten cycles after the step, less that of the last cycle before it. Cycle 1 is the first reference edge that the step has moved, in both runs. loop.step_error_pct is the largest difference between the model's and the short run's responses over the ten cycles, in percent of the step, and the model_agreement limit is 20%. The same figure between the short run and the settling run on the phase-domain aid is printed as short_correction_error_pct. It checks the size of the transistor loop's correction against the aid's prediction, and the loop bench's verdict loop.locked requires it to be at most 20%.
 
-The ring's tail bias settles only after the ring starts, so the short run and its lock probe start from the last point of a 60 ns lead-in with the detector off (note Saved start state of the loop decks). The short run prints the ring's frequency drift before the step (short_ring_drift_mhz), as the frequency over the last 10 ns before the step less that over the 10 ns before them. The bench fails, with loop.locked 0, when the drift exceeds 0.2 MHz (note Ring drift at the start of the short run).
+The ring's tail bias settles only after the ring starts, so the short run and its lock probe start from the last point of a 60 ns lead-in with the detector off (note Saved start state of the loop decks). The short run prints the ring's frequency drift (short_ring_drift_mhz), as the frequency over the last 10 ns before the detector's first compared edges less that over the 10 ns before them. The bench fails, with loop.locked 0, when the drift exceeds 0.2 MHz (note Ring drift at the start of the short run).
 
-The loop bench gave the responses in the following table (bench loop, typical and slow, 2026-12-22, schematic, model fitted in the same run). Those two runs started from the lead-in's state but still read the drift over the two windows before the step, and both failed that check on the detector's first pump pulse (note First pump pulse of the short run). The model was fitted at typical with band 6, pump code 14 (59.02 µA up, 58.30 µA dn), 518.8 MHz/V, R 12.07 kΩ, C1 30.74 pF, C2 2.743 pF, reset 485 ps, receiver 259 ps and divider 679 ps, and at slow with band 1, code 12 (44.59 and 44.11 µA), R 13.44 kΩ, C1 33.83 pF, C2 3.286 pF, reset 679 ps, receiver 335 ps and divider 935 ps.
+The ring's drift is read over the two 10 ns windows that end at the detector's first compared edges, one reference period before the step, because the pump pulse of those edges is the loop's own action (note First pump pulse of the short run).
 
-| cycle | model, typical | aid, typical | short run, typical | model, slow | aid, slow | short run, slow |
+The loop bench gave the responses in the following table (bench loop on commit a063769, typical, slow and fast, 2026-12-22, schematic, model fitted in the same run). The model was fitted at typical with band 5, pump code 15 (62.38 µA up, 62.39 µA dn), R 12.03 kΩ, C1 30.75 pF, C2 2.836 pF, reset 485 ps, receiver 267 ps and divider 608 ps; at slow with band 1, code 15 (54.87 and 54.94 µA), R 13.46 kΩ, C1 33.82 pF, C2 3.045 pF, reset 679 ps, receiver 343 ps and divider 842 ps; and at fast with band 10, code 16 (75.87 and 75.88 µA), R 10.77 kΩ, C1 27.69 pF, C2 2.614 pF, reset 356 ps, receiver 215 ps and divider 466 ps.
+
+| cycle | model, typical | short run, typical | model, slow | short run, slow | model, fast | short run, fast |
 |---|---|---|---|---|---|---|
-| 1 | -500.0 ps | -504.7 ps | -513.0 ps | -500.0 ps | -505.3 ps | -512.0 ps |
-| 2 | -486.3 ps | -489.9 ps | -506.6 ps | -490.3 ps | -495.3 ps | -510.2 ps |
-| 3 | -461.5 ps | -462.8 ps | -487.6 ps | -472.0 ps | -473.2 ps | -497.0 ps |
-| 4 | -429.1 ps | -428.3 ps | -459.8 ps | -446.9 ps | -443.3 ps | -476.5 ps |
-| 5 | -391.7 ps | -388.4 ps | -426.7 ps | -416.9 ps | -408.6 ps | -451.0 ps |
-| 6 | -351.6 ps | -346.7 ps | -389.8 ps | -383.6 ps | -372.2 ps | -421.4 ps |
-| 7 | -310.3 ps | -302.8 ps | -351.2 ps | -348.1 ps | -333.0 ps | -389.5 ps |
-| 8 | -269.2 ps | -260.5 ps | -312.3 ps | -311.5 ps | -292.1 ps | -356.3 ps |
-| 9 | -229.2 ps | -218.2 ps | -273.7 ps | -274.7 ps | -251.5 ps | -322.4 ps |
-| 10 | -191.0 ps | -179.6 ps | -236.4 ps | -238.4 ps | -211.8 ps | -288.8 ps |
+| 1 | -500.0 ps | -511.4 ps | -500.0 ps | -508.7 ps | -500.0 ps | -506.6 ps |
+| 2 | -486.8 ps | -505.2 ps | -489.0 ps | -503.8 ps | -483.9 ps | -494.2 ps |
+| 3 | -463.0 ps | -486.6 ps | -468.4 ps | -488.4 ps | -455.8 ps | -469.7 ps |
+| 4 | -431.7 ps | -459.3 ps | -440.6 ps | -465.9 ps | -419.9 ps | -436.7 ps |
+| 5 | -395.6 ps | -426.4 ps | -407.7 ps | -438.1 ps | -379.5 ps | -398.1 ps |
+| 6 | -356.5 ps | -389.6 ps | -371.5 ps | -406.0 ps | -336.9 ps | -356.5 ps |
+| 7 | -316.2 ps | -350.1 ps | -333.4 ps | -371.2 ps | -293.8 ps | -313.3 ps |
+| 8 | -275.9 ps | -309.6 ps | -294.5 ps | -334.8 ps | -251.6 ps | -269.6 ps |
+| 9 | -236.5 ps | -269.2 ps | -255.9 ps | -297.6 ps | -211.0 ps | -226.6 ps |
+| 10 | -198.6 ps | -229.5 ps | -218.3 ps | -260.5 ps | -172.7 ps | -185.1 ps |
 
-loop.step_error_pct was 9.07% at typical and 10.08% at slow, and short_correction_error_pct 11.35% and 15.40%, all at cycle 10. The short run started 0.55 and 0.31 ps off lock and counted 32 ring cycles in every period. With a settled start the transistor loop corrects more slowly than the model and the aid, where the drifting start of the earlier bench made it look faster (11.52% at typical, 2026-12-21). About 12 ps of the gap is there from the first cycle after the step, and it grows to about 45 to 50 ps by the tenth. Most of the first 12 ps is the receiver's. It passes the 0.5 ns host step to ref_clk as 510.9 ps at typical and 511.5 ps at slow and adds 2.6 and 4.5 ps in the next period, because its delay follows the length of the period before, while the model steps its reference by exactly 0.5 ns behind a fixed receiver delay. The cause of the growth after the first cycle was not traced.
-
-Over the two windows before the first compared edges, the typical run gives a drift of +0.023 MHz. Its aligned edge at 21.802 ns is also the one that the present bench picks, and the present bench's decks at typical differ from this run's only in the lock probe's length (32 ns against 24 ns, the probe having read 3.20022 GHz against a tolerance of 0.96 MHz), so with that check loop.locked is 1. This was worked out from the run's vectors, not run again. The slow run was aligned at 18.355 ns, which leaves two windows of only 8.93 ns after the start (drift -0.101 MHz). The present bench aligns it 10 ns later, so the slow figures of the present bench were not measured. The fast corner has no figures of the comparison yet.
+loop.step_error_pct was 6.78% at typical (cycle 7), 8.43% at slow (cycle 10) and 3.92% at fast (cycle 6), and short_correction_error_pct 10.31%, 14.95% and 7.76%. The short run started -0.30, -0.52 and +2.46 ps off lock, its ring drifted -0.152, -0.051 and -0.152 MHz between the two windows, and it counted 32 ring cycles in every period. The transistor loop corrects more slowly than the model at every corner. About 6 to 11 ps of the gap is there from the first cycle after the step, and most of it is the receiver's, which passes the 0.5 ns host step to ref_clk with its delay following the length of the period before, while the model steps its reference by exactly 0.5 ns behind a fixed receiver delay. The cause of the growth after the first cycle was not traced.

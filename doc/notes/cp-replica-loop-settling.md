@@ -16,4 +16,4 @@ The replica loop crosses over at 0.2 to 1 MHz (.ac runs of the trial with the bi
 
 ## 3 Fix
 
-Not made. The trial is kept in the history and not in this version, whose up source is still a mirror of a DAC copy. A replica loop that settles within the model bench's 300 ns window needs a crossover above about 10 MHz at every code, or vbp held on a capacitor per code while the loop is opened during a code change. Open item pump_replica_amplifier.
+The up side is now a DAC of 63 gate-switched units of 4 uA, each under its own cascode, on a master gate line that no code switch moves. Each bit switches the gates of its units between the master line and vdda, and the replica amplifier works on quiet copies of the bias lines, so a code change never reaches the replica loop. In the clean-clone CI run of commit eacc9a6 (2026-12-22, schematic) the model bench's pump decks passed at every corner, with up and dn within 0.1% at the trimmed codes (62.37 against 62.39 uA at code 15, typical), and the cp bench gave a match of +0.36, +0.35 and +0.43% over the window at typical, slow and fast. At code 1 at slow the up side is 10.5% under the dn side (open item pump_low_code_match).

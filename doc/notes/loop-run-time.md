@@ -87,3 +87,13 @@ The lead-in of the short run (note Ring drift at the start of the short run) tak
 | slow | 2.81 | 22.04 | 10.89 | 34.09 | 0.72 | 70.55 | 73.3 min |
 
 The lead-in took 63 to 68 ms a step. The lock probe from its state needed one probe at both corners where the earlier bench needed two, and the probe is 32 ns long in the present bench. At slow the operating point of each deck started from the saved state went through dynamic gmin stepping, about 6.4 CPU minutes for the lock probe and 6.1 for the short run, while at typical it converged at once. Against the earlier bench's 51 to 61 CPU minutes a corner, the lead-in and the slower operating points add about 10 minutes at typical and about 20 at slow, well above the 10% aimed at.
+
+The loop bench on the merged bias, oscillator, divider and pump repairs (signoff sim on commit a063769, 2026-12-22, schematic, one corner a process beside a clean-clone CI run and other simulations) took the CPU minutes in the following table.
+
+| corner | fit | settling | lead-in | short | model | total |
+|---|---|---|---|---|---|---|
+| typical | 0.83 | 9.60 | 5.32 | 12.81 | 0.32 | 28.87 |
+| slow | 0.82 | 9.69 | 5.94 | 19.07 | 0.39 | 35.90 |
+| fast | 0.99 | 9.40 | 6.19 | 14.83 | 0.33 | 31.75 |
+
+At slow the lock probe from the lead-in's state went through gmin stepping again (311.8 s of CPU for 5170 steps), which accounts for most of the slow corner's extra time.

@@ -57,3 +57,13 @@ The loop bench runs of 2026-12-22 at typical and slow (schematic) started from t
 | short_start_error_ps | 0.55 | 0.31 |
 
 At slow the aligned edge left room for windows of 8.93 ns only, and the present bench aligns that run 10 ns later.
+
+The loop bench runs of commit a063769 (signoff sim, 2026-12-22, schematic) read the drift over the two 10 ns windows before the first compared edges at every corner. They are listed in the following table.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| lead-in, last 10 ns | 3.21468 GHz | 3.21808 GHz | 3.21069 GHz |
+| lead-in, drift into its last window | -0.134 MHz | -0.114 MHz | -0.116 MHz |
+| lock probe | 1.2218 V, 3.19964 GHz | 1.3222 V, 3.19960 GHz | 1.2555 V, 3.19999 GHz |
+| short_ring_drift_mhz | -0.152 | -0.051 | -0.152 |
+| short_start_error_ps | -0.30 | -0.52 | 2.46 |

@@ -16,4 +16,6 @@ The operating point of these decks with vctrl held is poorly conditioned. The sp
 
 ## 3 Fix
 
-Not made in this version, because the merge is not taken (open item merged_repairs_operating_points). In the merge the duty deck carries the 1 Tohm shunt of the whole-chip decks, after which the three duty samples converged, and the spur lock deck is run again with gmin at 1e-11 S where it loses vctrl, after which the spur bench met its row at every corner. The next step is start values for the new core, or none, in the vco, duty, push and loop decks, with the loop bench run at fast first.
+The merge is taken with start values for the new core. The bias block alone was solved at typical, slow and fast (an operating point of hoarlo_bias with diode loads, 2026-12-22, schematic), and BIAS_START of the loop bench and the power deck carry its values at typical, with the nodes near vdda written from vdda. The core node xbias.na is 0.657 V at typical, 0.553 V at slow and 0.688 V at fast, and the new node xbias.pf of the ready filter has a value too. The duty deck keeps the shunt, and the spur lock deck keeps its second try at gmin 1e-11 S.
+
+The short run's start point tries BIAS_START, then the settling deck's solved bias nodes, then no start values. A lock probe that fails from every guess is bridged by a start point halfway between it and the last probe that converged. In the loop bench runs of commit a063769 (signoff sim, 2026-12-22, schematic) the short run's start point converged from BIAS_START at typical and fast and from no start values at slow, and no probe needed the bridge. Every corner locked. The power deck converged from the new values at typical (38.51 mW) in the clean-clone CI run of commit eacc9a6, after its operating point had failed at xpll.xbias.xq1a without them (bench power, typical, 2026-12-22).
