@@ -58,9 +58,11 @@ xhn4   hold4 band4 vss  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 * Varactor taps
 * ----------------------------------------------------------------------------
 * The taps are a 20 uA copy of ib_vco, itself vbg over an rppd in the bias
-* block, into an rppd ladder, so they are vbg times a resistor ratio and do
-* not follow vdda. The copy is taken from the filtered tail gate, and its
-* cascode keeps the drain of xmtc off vdda, which moved the taps 0.7 V/V.
+* block, into an rppd ladder on two HBT diodes, so they do not follow vdda.
+* The diodes make every tap fall by about 0.29 V from 0 to 105 C, which
+* offsets about half of the ring's drift over temperature through the
+* varactors. The copy is taken from the filtered tail gate, and its cascode
+* keeps the drain of xmtc off vdda, which moved the taps 0.7 V/V.
 xmtc   ntc    tailg vss  vss    sg13_hv_nmos w=4u  l=1u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA, 0.4 of xmd
 xmtk   ntp    vddd  ntc  vss    sg13_hv_nmos w=16u l=1u  ng=2 as=3.04p ad=2.72p ps=19.04u pd=17.36u $ cascode, holds xmtc near 0.35 V whatever vdda
 xmtp   ntp    ntp   vdda vdda   sg13_hv_pmos w=96u l=4u  ng=8 as=16.32p ad=16.32p ps=109.4u pd=109.4u $ weak inversion, long for output resistance at 0.2 V
@@ -68,11 +70,14 @@ xrtp   ntp    ntpf  vss         rhigh w=0.5u l=60u                              
 xctp   vdda   ntpf  cap_cmim w=26u l=26u                                                         $ 1 pF to vdda, so the gate follows ripple on vdda
 xmto   vt3    ntpf  vdda vdda   sg13_hv_pmos w=96u l=4u  ng=8 as=16.32p ad=16.32p ps=109.4u pd=109.4u
 
-* ladder, 1.55, 1.75, 1.95 and 2.2 V at 20 uA
+* ladder, 1.50, 1.70, 1.90 and 2.15 V at 20 uA and 27 C
+* The top tap is 2.20 V at slow and 0 C, which leaves xmto its 0.175 V.
 xrv3   vt3    vt2   vss  rppd w=1u l=50.7u                 $ 12.5 kohm
 xrv2   vt2    vt1   vss  rppd w=1u l=40.4u                 $ 10 kohm
 xrv1   vt1    vt0   vss  rppd w=1u l=40.4u
-xrv0   vt0    vss   vss  rppd w=1u l=315u                  $ 77.5 kohm
+xrv0   vt0    vtd1  vss  rppd w=1u l=25u                   $ 6.2 kohm, sets the comb's height
+xqt1   vtd1   vtd1  vtd2 vss    npn13G2 Nx=8 selft=0       $ 2.5 uA per emitter, -1.35 mV/K each
+xqt2   vtd2   vtd2  vss  vss    npn13G2 Nx=8 selft=0
 
 * taps to the varactors
 xrf3   vt3    vg3   vss  rhigh w=0.5u l=60u                $ 200 kohm, with 1 pF a 0.2 us filter on each tap
