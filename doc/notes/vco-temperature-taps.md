@@ -65,6 +65,8 @@ The model bench gave the results in the following table (bench model, slow and f
 | cold_start (at most 25 µs), relock (at most 4 µs) | 16.98 to 17.37, 1.02 to 1.41 | 17.37, 1.02 to 1.41 |
 | CPU minutes (of which the hold) | 6.9 (2.5) | 8.1 (5.0) |
 
+At typical, where the hold does not run, the model bench gave 2.240 to 2.468 MHz of bandwidth, 57.60 to 57.64 deg of phase margin, 3.98 ps rms of jitter (estimate), 17.37 to 17.76 µs of cold start and 1.02 to 1.41 µs of relock in 6.6 CPU minutes (bench model, typical, 2026-12-22, model fitted to the schematic), against 4.14 ps on the flat ladder (2026-12-21). Bandwidth, phase margin, cold start and relock are met at all three corners and jitter at typical, where its row is stated.
+
 The drift at vmid is about half the flat ladder's, and every sweep calibrated at 105 °C now holds at both corners, with at least 429 mV inside the window. Each sweep that fails was calibrated at 0 °C and lost lock near the hot end. The failed sweeps are listed in the following table.
 
 | corner | mode | band | lock vctrl at 0 °C | lock lost at | vctrl there |
