@@ -16,7 +16,7 @@ A tap that falls with temperature is highest at 0 °C, and at slow that is where
 
 At 105 °C a band's frequency stops rising about 0.3 V above the lowest tap, because a segment's capacitance has its minimum about 0.3 V below its tap and rises again above that, first on the lowest tap. An AC run of one segment at 1 GHz (slow, 105 °C, development deck that was not kept) gave 10.0 fF at the minimum near 0.9 to 1.1 V and 13.8 fF at 1.875 V with its tap at 1.293 V, against 12.4 fF at 1.875 V on the flat ladder's 1.487 V. At slow, band 0 reads 3.5463 GHz at 1.60 V and 3.5195 GHz at the window's top of 1.875 V, with the lowest tap at 1.29 V. From 1.45 V up the slope falls to less than half, which gives the slow deviations of -51 to -56%, and the failed slow sweeps needed 1.66 to 1.75 V at the hot end. Sliding the comb moves the vctrl at which a band peaks but not the peak itself, so the hold rests on the calibration at 0 °C choosing a band that still reaches the mode's frequency at 105 °C. That needs the drift at vmid cancelled, and 0.28 V of fall cancels about half of it (ring_temp_drift_pct 2.2 to 2.7% at slow, from 3.9 to 5.7%). In all three failed slow sweeps the lock point at 0 °C lay 0.12 to 0.17 V above vmid (1.1875 V).
 
-The model trial on the runs' parameter files holds fast with about 0.1 V more fall and does not hold slow with any further fall it can represent. A larger fall at slow would put the comb at 105 °C lower still. The first 0.19 V cost 0.61 points of overlap at slow, and at that rate another 0.1 V would take the least overlap below 3%. A comb about 1 V wide (0.65 V of taps and the width of a step) that slides by the fall must keep its reach inside the slow window of 0.5 to 1.875 V, which leaves room for about 0.3 V.
+The model trial on the runs' parameter files holds fast with about 0.1 V more fall and does not hold slow with any further fall it can represent. A generator with a fall of about 0.47 V held every sweep at fast, with the drift at vmid within -0.22 to +0.79%, but at slow it left 1.99% of overlap and no lock in the cold start at 105 °C (note Varactor taps that follow the die temperature, section 4). A comb about 1 V wide (0.65 V of taps and the width of a step) that slides by the fall must keep its reach inside the slow window of 0.5 to 1.875 V, which leaves room for about 0.3 V.
 
 ## 3 Fix
 

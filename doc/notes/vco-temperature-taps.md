@@ -86,3 +86,18 @@ For the sweeps that held, the bench gives the further tap fall that would keep t
 | -150, -200 mV | no lock at calibration at 0 °C (modes 0 and 2) | all held, least margin 641 and 643 mV |
 
 A fall of about 0.39 V over the range would hold fast. Slow needs more than the trial can show, because its bands at 105 °C stop rising near 1.6 V and a slid table cannot raise that ceiling (note Gain and reach of the tracking taps).
+
+## 4 Trial with a larger fall
+
+A second generator, run as a trial and not kept in the netlist, gave a fall of about 0.47 V. xmto fed three diode-connected npn13G2 of Nx = 8 on 13 kohm of rppd, the ladder hung from the top of that stack, and an hv NMOS copy of the tail gate pulled about 11 µA from its bottom end. The taps followed the three diodes, and the ladder's flat current set their spacing. The top tap was again 2.200 V at slow and 0 °C. Its taps in the development deck (2026-12-22, schematic, not kept) were 1.614 to 1.117 V on vt0 and 2.211 to 1.738 V on vt3 from 0 to 105 °C at typical, and 1.597 to 1.113 V and 2.200 to 1.741 V at slow.
+
+The trial's runs are listed in the following table (2026-12-22, schematic, model fitted to the schematic for the model bench).
+
+| run | result |
+|---|---|
+| vco, typical | fmin 1.4870 GHz, fmax 4.3754 GHz, least overlap 4.188%, Kvco deviations +12.30, +7.25, +5.33% |
+| vco, slow | fmin 1.2344 GHz, fmax 3.4935 GHz, least overlap 1.990% with 16 pairs under 3%, Kvco deviations -129.7, -142.2, -145.9% |
+| model, fast | temp_hold_ok 1, temp_hold_margin_mv 643.7, ring_temp_drift_pct -0.22 to +0.79, bandwidth 2.588 to 2.681 MHz, phase margin 57.11 to 57.18 deg, 9.0 CPU minutes |
+| model, slow | stopped, no lock within 6000 reference cycles in the cold start into mode 1 at 105 °C |
+
+A fall of about 0.47 V cancels the drift at vmid at fast, where every sweep held and no lock point moved by more than 0.06 V. At slow the same fall puts the comb at 105 °C too low for the window, so the bands lose their overlap and the loop does not lock at its own temperature. The trial therefore confirms the bounds of note Gain and reach of the tracking taps.
