@@ -39,6 +39,8 @@ The push bench gave the results in the following table (bench push at each corne
 | slow | 1 | 1.1211 V | +19.7 | 493.6 |
 | fast | 10 | 1.2182 V | +5.1 | 452.9 |
 
+The duty bench gave 48.48% to 51.48% at typical and 48.63% to 51.29% at fast over its ten samples, and at slow samples 8 and 10 found no operating point while the other eight gave 48.11% to 51.93% (bench duty at each corner, 2026-12-22, schematic, note Duty bench samples without an operating point on the diode taps).
+
 Three ladders with the same top tap and a different top segment were run at typical to find the spacing that keeps Kvco flat (bench vco, typical, 2026-12-22, schematic). Their taps at 27 °C and worst deviations are listed in the following table.
 
 | taps at 27 °C (V) | kvco_dev_b00_pct | kvco_dev_b16_pct | kvco_dev_b31_pct | least overlap_pct |
