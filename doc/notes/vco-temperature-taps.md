@@ -2,9 +2,9 @@
 
 ## 1 Design
 
-The four varactor taps vt0 to vt3 of hoarlo_vco fall as the die warms, so that the varactors offset part of the ring's drift over temperature. The tap current is the same 20 µA copy of ib_vco as before (vbg over an rppd in hoarlo_bias, cascoded and turned around by the weak-inversion PMOS mirror). Its ladder keeps the three upper rppd segments of 12.5, 10 and 10 kohm, and the bottom segment of 77.5 kohm is replaced by 6.2 kohm of rppd on two diode-connected npn13G2 of Nx = 8 (xqt1, xqt2). Each diode carries 2.5 µA an emitter and falls by about 1.35 mV/K, so every tap falls by the same 2.7 mV/K and the spacing of the comb is unchanged.
+The four varactor taps vt0 to vt3 of hoarlo_vco fall as the die warms, so that the varactors offset part of the ring's drift over temperature. The tap current is the same 20 µA copy of ib_vco as before (vbg over an rppd in hoarlo_bias, cascoded and turned around by the weak-inversion PMOS mirror). Its ladder keeps the three upper rppd segments of 12.5, 10 and 10 kohm, and the bottom segment of 77.5 kohm is replaced by 6.2 kohm of rppd on two diode-connected npn13G2 of Nx = 8 (xqt1, xqt2). Each diode carries 20 µA, 2.5 µA an emitter, and falls by about 1.35 mV/K, so every tap falls by the same 2.7 mV/K and the spacing of the comb is unchanged.
 
-The tap law is bounded by two limits. At slow and 0 °C the top tap must stay 0.175 V below vdda (2.375 V) for xmto, and a falling tap is at its highest there. The slope of a stack of HBT diodes is about its voltage over 500 K, so two diodes (1.45 V at 0 °C) are the most that fit under the bottom tap and set the slope. The 6.2 kohm segment sets the height of the comb, which puts the top tap at exactly 2.20 V at slow and 0 °C. Because the diodes do not scale with the copy's current, the taps no longer carry the copy's error over the corners (3% low at slow before), and the comb at typical and 27 °C sits 50 mV below the earlier 1.55 to 2.2 V.
+The tap law is bounded by two limits. At slow and 0 °C the top tap must stay 0.175 V below vdda (2.375 V) for xmto, and a falling tap is at its highest there. The slope of a stack of HBT diodes is about its voltage over 500 K, so two diodes (1.45 V at 0 °C) are the most that fit under the bottom tap and set the slope. The 6.2 kohm segment sets the height of the comb, which puts the top tap at exactly 2.20 V at slow and 0 °C. Because the diodes do not scale with the copy's current, only the resistor share of each tap carries the copy's error over the corners (3% low at slow before), and the comb at typical and 27 °C sits 50 mV below the earlier 1.55 to 2.2 V.
 
 The taps of the generator alone are listed in the following table. They come from operating points of hoarlo_bias and hoarlo_vco at each corner's process and supply (2026-12-22, schematic, development deck that was not kept). The supply figure is the move of vt3 for a 0.1 V rise of vdda, in V/V.
 
