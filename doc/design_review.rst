@@ -442,8 +442,11 @@ and every such finding has an entry in signoff/pending.
        (clean-clone CI run of commit eacc9a6, 2026-12-22, model fitted to the
        schematic): 6 of 16 sweeps lose lock, slow calibrated at 0 C and fast
        calibrated at 105 C, each in modes 1, 2 and 3. In the model a varactor
-       tap that falls by 250 to 500 mV over the range holds every sweep. Open
-       item hoarlo:spec:temperature_hold.
+       tap that falls by 250 to 500 mV over the range holds every sweep. A
+       trial with taps on two HBT diodes (280 to 304 mV of fall, commit 07c8dfe,
+       not taken) still lost 4 sweeps and cost the gain's flatness at slow
+       (note Gain and reach of the tracking taps). Open item
+       hoarlo:spec:temperature_hold.
    * - F21
      - The short run checks only the count and the sign of the swing on
        C1, which the pump sets alone. The settling aid takes no vdda.
