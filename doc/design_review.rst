@@ -488,12 +488,12 @@ and every such finding has an entry in signoff/pending.
        run lets its step grow to 200 ps. Time-outs are set to at least
        twice each bench's run time under full load, and .ci/run prints its
        wall and CPU time.
-     - The .ci/run output. Partly met: the clean-clone run of 2026-12-21
-       took 240.5 CPU minutes and 61.3 minutes of wall time on 8 cores,
-       over the 200 CPU minutes aimed at; the loop bench took about 51
-       minutes a corner under full load (41 on a lightly loaded machine)
-       and its time-out is 120 minutes; the vco bench's is 25 minutes for
-       its 10 minutes at slow. Open item signoff_cpu_time.
+     - The .ci/run output. The clean-clone run of commit 491fec8 (8 cores,
+       2026-12-22) took 193.7 CPU minutes and 49.9 minutes of wall time
+       beside four to six other simulations, under the 200 CPU minutes aimed
+       at, and every bench ended within half its time-out (the loop bench 33.3
+       to 41.2 minutes against 150). Open item signoff_cpu_time holds the wall
+       time.
 
 4 Findings on the logic, the model and the corners
 ==================================================
@@ -565,7 +565,10 @@ every such finding has an entry in signoff/pending.
      - serious
      - Independent runs of the loop bench side by side, repeated work
        trimmed, no row, corner, sample or case dropped.
-     - The .ci/run output. Not met. Open item signoff_cpu_time.
+     - The .ci/run output. The clean-clone run of commit 491fec8 took 193.7
+       CPU minutes and 49.9 minutes of wall time on 8 cores (2026-12-22), with
+       the loop bench's chain setting the wall time. Its settling and short
+       runs do not yet run side by side. Open item signoff_cpu_time.
    * - G7
      - Files said that a person made an estimate.
      - minor

@@ -38,7 +38,7 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 
 ## 2 Results
 
-The figures below come from schematic simulations (no layout is drawn yet) at the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Unless a line says otherwise they come from the clean-clone CI run of commit eacc9a6 on 2026-12-22 (`.ci/run`, which runs `signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json), whose circuits are those of this version. The loop figures come from the loop bench of this version (`signoff sim signoff/hoarlo.toml loop --corner CORNER -j 1` on commit a063769, 2026-12-22). Rows that are not met, or that wait for the divider layout or the flow, are listed with their reasons in signoff/pending. The rows of the specification are listed in the following table.
+The figures below come from schematic simulations (no layout is drawn yet) at the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Unless a line says otherwise they come from the clean-clone CI run of commit eacc9a6 on 2026-12-22 (`.ci/run`, which runs `signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json), whose circuits are those of this version; the clean-clone CI run of commit 491fec8 gave the same figure for every row. The loop figures come from the loop bench of this version (`signoff sim signoff/hoarlo.toml loop --corner CORNER -j 1` on commit a063769, 2026-12-22). Rows that are not met, or that wait for the divider layout or the flow, are listed with their reasons in signoff/pending. The rows of the specification are listed in the following table.
 
 | row | limit | typical | slow | fast | source (bench) |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The bias core has eight unit HBT instances a side, and the ready filter has its 
 
 The project needs `signoff`, the sign-off command installed on the design machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. The limits are in signoff/hoarlo.limits.toml, a locked copy that is never edited.
 
-Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 for the logic and the real-number model, yosys with its built-in read_slang for the logic's synthesis, and Python 3 with NumPy, SciPy, pytest and matplotlib (installed from requirements.txt by the make targets; matplotlib only draws the phase-noise plot). .ci/run installs make and pip from Debian where they are missing, fails at once if ngspice, Icarus, yosys, signoff or the kit is absent, and prints its wall and CPU time.
+Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 for the logic and the real-number model, yosys with its built-in read_slang for the logic's synthesis, and Python 3 with NumPy, SciPy, pytest and matplotlib (installed from requirements.txt by the make targets; matplotlib only draws the phase-noise plot). .ci/run installs make and pip from Debian where they are missing, fails at once if ngspice, Icarus, yosys, signoff or the kit is absent, and prints its wall and CPU time. The clean-clone run of commit 491fec8 took 49.9 minutes of wall time and 193.7 CPU minutes on 8 cores (2026-12-22), with other simulations sharing the machine.
 
 The simulator settings that every figure depends on are listed in the following table.
 
@@ -122,8 +122,9 @@ The simulator settings that every figure depends on are listed in the following 
 | gear integration | refrx, div58 and power benches | with the div4 bench's tolerances the power bench took 16.8 CPU minutes at typical against 8.1 with gear, and div58 7.4 against 1.9 |
 | the sparse solver (ngspice's default) | every deck | KLU breaks .noise and did not cure the div4 bench |
 | rshunt=1e12, and 1e9 in the loop decks without bench aids | spur, model, power, duty and loop decks | the whole chip's operating point with vctrl held is poorly conditioned; it failed at fast without a shunt and at typical in the whole transistor loop with 1 Tohm, and in the power deck it converged or failed with small changes of unrelated devices (note Power bench operating point with the present level shifter); 1 Gohm leaks 1.3 nA from vctrl, about 0.2 ps of static phase, and is kept out of decks with bench aids, whose phase and state nodes it drains |
-| .nodeset start values on the bias block | vco, duty and loop decks with bench aids | the operating point of the delta-Vbe core failed from the solver's zero start in some decks (duty seed 11 at slow, the loop's settling probe at typical); a start value fixes no voltage |
+| .nodeset start values on the bias block | vco, duty, push and power decks and the loop decks with bench aids | the operating point of the delta-Vbe core failed from the solver's zero start in some decks (duty seed 11 at slow, the loop's settling probe at typical); a start value fixes no voltage |
 | .nodeset start values on every node, from one operating point of the whole loop | whole-loop decks of the loop bench | from the bias block's start values alone the whole loop's operating point failed at 1 of 8 vctrl presets at typical and needed gmin stepping at the other 7; from a converged operating point at a nearby vctrl it converges in its first Newton try |
+| .ic on every node at the last point of a 60 ns lead-in, .nodeset on the filter's and pump's nodes | lock probe and short run of the loop bench | the ring's tail bias settles only once the ring runs, so a run from a DC operating point drifts by several MHz over its first 50 ns; the filter's and pump's nodes take start values only, so that the operating point can move them to the probe's vctrl (note Saved start state of the loop decks) |
 | gmin=1e-11 on a second try | spur bench's lock deck where its operating point lost vctrl | at slow the lock deck failed every stepping method with vctrl held 3 µV away from a value that converged, and converged with gmin at 1e-11 S (note Spur lock deck losing vctrl at slow) |
 | .nodeset on the slave outputs | div_noise deck, also run by the model bench | the hold point sat on the latch's balanced point at typical with every nudge (note Hold point of the divider noise bench with the level shifter as load) |
 | selft=0 on every npn13G2 | every cell and bench | the kit HBT's self-heating node went to NaN in the first Newton iterations of the divider and duty benches; the hottest device dissipates about 3 mW, and the thermal node showed 1.8 K at typical in the divider before the change |
