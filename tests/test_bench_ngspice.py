@@ -3,6 +3,8 @@
 # ============================================================================
 import dataclasses
 import os
+import sys
+import threading
 
 import pytest
 
@@ -90,6 +92,39 @@ def test_status_not_zero_raises(tmp_path, monkeypatch):
     deck.write_text(GOOD)
     with pytest.raises(ngspice.BenchError, match="exited"):
         ngspice.run(deck, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# CPU time of each thread's runs
+# ----------------------------------------------------------------------------
+BURN = "import time\nend = time.process_time() + {}\nwhile time.process_time() < end: pass\n"
+
+
+def burn(seconds, work, results, key):
+    before = ngspice.thread_cpu()
+    ngspice.run_logged([sys.executable, "-c", BURN.format(seconds)], work, f"{key}.log")
+    results[key] = ngspice.thread_cpu() - before
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.05), (0.05, 0.6)])
+def test_runs_side_by_side_see_their_own_cpu(tmp_path, first, second):
+    results = {}
+    threads = [threading.Thread(target=burn, args=(seconds, tmp_path, results, key))
+               for key, seconds in (("first", first), ("second", second))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert results["first"] == pytest.approx(first, abs=0.15)
+    assert results["second"] == pytest.approx(second, abs=0.15)
+
+
+def test_failed_command_is_costed_and_raises(tmp_path):
+    before = ngspice.thread_cpu()
+    with pytest.raises(ngspice.BenchError, match="exited with 3"):
+        ngspice.run_logged([sys.executable, "-c", BURN.format(0.3) + "raise SystemExit(3)"],
+                           tmp_path, "fail.log")
+    assert ngspice.thread_cpu() - before == pytest.approx(0.3, abs=0.15)
 
 
 # ----------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import pytest
 from hoarlo import loopmeas
 from hoarlo.bench import loop
 from hoarlo.bench.loop import (BIAS_START, START_OFFSETS, OperatingPointError, Preset, Setup,
-                               StartTryError, bias_start_lines, bias_values, lock_probe,
+                               StartTryError, bias_start_lines, lock_probe,
                                operating_point_failed, run_ngspice, start_point, start_ready,
                                start_values, started_probe)
 from hoarlo.bench.ngspice import BenchError
@@ -145,14 +145,6 @@ def test_start_point_keeps_its_guesses_for_the_probes(monkeypatch, loop_setup):
     found = start_point(setup, preset, [], guesses=(solved, None, ()))
     assert found.guesses == (solved, None, ())
     assert found.start[-1] == ".nodeset v(xpll.xbias.ne2)=2.2"
-
-
-def test_bias_values_keep_only_the_bias_block():
-    start = (".nodeset v(ready)=1.14", ".nodeset v(xpll.vbg)=1.2", ".nodeset v(xpll.vcop)=1.9",
-             ".nodeset v(xpll.xbias.na)=0.55", ".nodeset v(xpll.xbiasx)=0.3")
-    assert bias_values(start) == (".nodeset v(xpll.vbg)=1.2", ".nodeset v(xpll.xbias.na)=0.55")
-    with pytest.raises(BenchError, match="no value of the bias block"):
-        bias_values((".nodeset v(ready)=1.14",))
 
 
 def test_no_converged_try_raises(monkeypatch, loop_setup):

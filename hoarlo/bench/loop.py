@@ -6,6 +6,7 @@ import argparse
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -243,19 +244,6 @@ BIAS_START = (
 FIRST_GUESSES = (None, ())
 
 
-def bias_values(start):
-    """The bias block's lines of a solved start point, as a first guess for another deck.
-
-    The settling run's deck holds the same bias block as the short run's, so
-    its solved bias nodes are a start for the short run's operating point.
-    """
-    lines = tuple(line for line in start if line.startswith((".nodeset v(xpll.xbias.",
-                                                             ".nodeset v(xpll.vbg)=")))
-    if not lines:
-        raise BenchError("the start point holds no value of the bias block")
-    return lines
-
-
 def bias_start_lines(setup):
     if "bias" in setup.aids:
         return []
@@ -355,14 +343,14 @@ def operating_point_failed(log):
 
 def run_ngspice(setup, deck, stop, costs, vctrl):
     """Run one deck; raise unless it reached stop from vctrl with a readable output."""
-    before = child_cpu()
+    before = ngspice.thread_cpu()
     try:
         text = ngspice.run(deck, setup.work)
     except BenchError as error:
         if operating_point_failed(setup.work / f"{deck.stem}.log"):
             raise OperatingPointError(str(error)) from error
         raise
-    cpu = child_cpu() - before
+    cpu = ngspice.thread_cpu() - before
     accepted = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
     if not accepted:
         raise BenchError(f"no accepted time point count in {deck.with_suffix('.log')}")
@@ -518,11 +506,11 @@ def started_probe(setup, preset, vctrl, name, costs, near=None):
     for number, guess in enumerate(guesses):
         trial = replace(setup, start=guess)
         deck = name if number == 0 else f"{name}_try{number}"
-        before = child_cpu()
+        before = ngspice.thread_cpu()
         try:
             return trial, probe(trial, preset, vctrl, deck, costs)
         except OperatingPointError as error:
-            costs.append(RunCost(deck, child_cpu() - before, 0))
+            costs.append(RunCost(deck, ngspice.thread_cpu() - before, 0))
             failures.append(str(error))
             print(f"# {deck} failed: {error}", file=sys.stderr)
     if near is not None and setup.state is None:
@@ -629,11 +617,11 @@ def solve_start(setup, preset, vctrl, name, costs):
     nodes = f"{name}.nodes"
     deck = write_deck(setup, name, preset, vctrl, pads, None, START_STOP, ["v(ready)"],
                       nodes_file=nodes)
-    before = child_cpu()
+    before = ngspice.thread_cpu()
     try:
         run_ngspice(setup, deck, START_STOP, costs, vctrl)
     except (BenchError, WaveError) as error:
-        costs.append(RunCost(name, child_cpu() - before, 0))
+        costs.append(RunCost(name, ngspice.thread_cpu() - before, 0))
         raise StartTryError(str(error)) from error
     values = start_values(setup.work / nodes)
     if not start_ready(values, setup.vdd):
@@ -698,12 +686,12 @@ def lead_in(setup, preset, costs, prefix=""):
         name = f"{prefix}leadin" if number == 0 else f"{prefix}leadin_try{number}"
         deck = write_deck(trial, name, preset, preset.vctrl, [], None, LEAD_IN, list(RING_NODES),
                           nodes_file=f"{name}.nodes")
-        before = child_cpu()
+        before = ngspice.thread_cpu()
         try:
             time, columns, _ = run_ngspice(trial, deck, LEAD_IN, costs, preset.vctrl)
             break
         except OperatingPointError as error:
-            costs.append(RunCost(name, child_cpu() - before, 0))
+            costs.append(RunCost(name, ngspice.thread_cpu() - before, 0))
             failures.append(str(error))
             print(f"# {name} failed: {error}", file=sys.stderr)
     else:
@@ -969,6 +957,47 @@ def cpu_minutes(costs, start=0):
     return sum(item.cpu for item in costs[start:]) / 60
 
 
+@dataclass
+class Chain:
+    setup: Setup
+    preset: Preset
+    lock: "Probe"
+    figures: dict
+    leadin: list    # costs of the lead-in
+    costs: list     # costs of the start point, lock probe and run
+
+
+def settling_chain(setup, preset, traces, stop):
+    """Start point, lock probe and settling run on the phase-domain aid; its figures and costs."""
+    costs = []
+    # The step may grow to 200 ps between reference edges, and a tight
+    # truncation-error tolerance keeps it short through the pump pulses:
+    # with the default the phase error strayed by up to 35 ps from a run
+    # held at 20 ps throughout.
+    chained = replace(setup, chain_aid=chain_law(preset, setup.vdda), max_step=AID_MAX_STEP,
+                      trtol=AID_TRTOL)
+    chained = start_point(chained, preset, costs, "settling_")
+    chained, lock = lock_probe(chained, preset, costs, "settling_")
+    figures = settling(chained, replace(preset, vctrl=lock.vctrl), lock, costs, stop,
+                       "settling_", traces)
+    return figures, costs
+
+
+def transistor_chain(setup, preset, run, traces, stop):
+    """Start point, lead-in, lock probe and run of the whole transistor loop."""
+    costs = []
+    setup = start_point(setup, preset, costs)
+    leadin = []
+    setup, preset = lead_in(setup, preset, leadin, f"{run}_")
+    setup, lock = lock_probe(setup, preset, costs, f"{run}_")
+    preset = replace(preset, vctrl=lock.vctrl)
+    if run == "whole":
+        figures = settling(setup, preset, lock, costs, stop, "")
+    else:
+        figures = short_run(setup, preset, lock, costs, "short_", traces)
+    return Chain(setup, preset, lock, figures, leadin, costs)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoarlo.bench.loop")
     parser.add_argument("--run", choices=("whole", "split"), default="whole")
@@ -993,41 +1022,29 @@ def main(argv=None):
             preset = fit_oscillator(setup, preset, costs)
         minutes["fit"] = cpu_minutes(costs)
 
-        if args.run == "split":
-            mark = len(costs)
-            # The step may grow to 200 ps between reference edges, and a tight
-            # truncation-error tolerance keeps it short through the pump pulses:
-            # with the default the phase error strayed by up to 35 ps from a run
-            # held at 20 ps throughout.
-            chained = replace(setup, chain_aid=chain_law(preset, setup.vdda), max_step=AID_MAX_STEP,
-                              trtol=AID_TRTOL)
-            chained = start_point(chained, preset, costs, "settling_")
-            chained, lock = lock_probe(chained, preset, costs, "settling_")
-            figures["settling"] = settling(chained, replace(preset, vctrl=lock.vctrl), lock, costs,
-                                           args.stop, "settling_", traces)
-            minutes["settling"] = cpu_minutes(costs, mark)
-        mark = len(costs)
         run = "whole" if args.run == "whole" else "short"
-        guesses = FIRST_GUESSES
         if args.run == "split":
-            # the settling deck holds the same bias block, so its solved bias
-            # nodes are one more guess, after BIAS_START and before none
-            guesses = (None, bias_values(chained.start), ())
-        setup = start_point(setup, preset, costs, guesses=guesses)
-        first = len(costs)
-        setup, preset = lead_in(setup, preset, costs, f"{run}_")
-        minutes["leadin"] = cpu_minutes(costs, first)
-        setup, lock = lock_probe(setup, preset, costs, f"{run}_")
-        preset = replace(preset, vctrl=lock.vctrl)
-        if args.run == "whole":
-            figures["whole"] = settling(setup, preset, lock, costs, args.stop, "")
+            # the settling run and the transistor run share nothing but the fit
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                settled = pool.submit(settling_chain, setup, preset, traces, args.stop)
+                loop_run = pool.submit(transistor_chain, setup, preset, run, traces, args.stop)
+            figures["settling"], settling_costs = settled.result()
+            costs += settling_costs
+            minutes["settling"] = cpu_minutes(settling_costs)
         else:
-            figures["short"] = short_run(setup, preset, lock, costs, "short_", traces)
+            loop_run = None
+        chain = loop_run.result() if loop_run else transistor_chain(setup, preset, run, traces,
+                                                                      args.stop)
+        setup, preset, lock = chain.setup, chain.preset, chain.lock
+        costs += chain.leadin + chain.costs
+        minutes["leadin"] = cpu_minutes(chain.leadin)
+        minutes[run] = cpu_minutes(chain.costs)
+        figures[run] = chain.figures
+        if args.run == "split":
             correction, worst = loopmeas.response_difference(traces["short_"], traces["settling_"],
                                                              PHASE_STEP)
             show_responses("settling aid", traces["settling_"], "short run", traces["short_"], worst)
             figures["short"]["correction_error_pct"] = correction
-        minutes[run] = cpu_minutes(costs, mark) - minutes["leadin"]
     except (BenchError, WaveError, loopmeas.LoopError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         status = 1

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -34,15 +35,36 @@ class Setup:
         return Setup(self.corner, self.vdd, self.vdda, Path(self.header), Path(self.netlist), Path(work))
 
 
+# CPU seconds of the children that each thread has run
+_usage = threading.local()
+
+
+def thread_cpu():
+    """CPU seconds of the child processes run and reaped by this thread so far.
+
+    Unlike the process's RUSAGE_CHILDREN, it holds only this thread's runs,
+    so runs made side by side each see their own cost.
+    """
+    return getattr(_usage, "cpu", 0.0)
+
+
+def call(command, work, handle):
+    """Run command in work with its output to handle; return its exit code."""
+    process = subprocess.Popen(command, cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _usage.cpu = thread_cpu() + usage.ru_utime + usage.ru_stime
+    return process.returncode
+
+
 def run(deck, work):
     """Run one deck in batch mode in work; return its log text, or raise."""
     log = work / f"{deck.stem}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work,
-                                stdout=handle, stderr=subprocess.STDOUT)
+        code = call(["ngspice", "-b", deck.name], work, handle)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code} on {deck.name}, see {log}")
     for pattern in FAILURES:
         match = re.search(pattern, text, flags=re.I | re.M)
         if match:
@@ -54,10 +76,10 @@ def run_logged(command, work, log_name, error=BenchError):
     """Run command in work with its output in log_name; return the output, or raise error."""
     log = work / log_name
     with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+        code = call(command, work, handle)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise error(f"{Path(command[0]).name} exited with {result.returncode}, see {log}")
+    if code != 0:
+        raise error(f"{Path(command[0]).name} exited with {code}, see {log}")
     return text
 
 
