@@ -31,12 +31,15 @@ class Loop:
     c2: float           # F
     n: int
     fref: float = 100e6
+    delay: float = 0.0  # s, from the detector's input edge to the pump's charge
 
     def __post_init__(self):
         for name in ("icp", "kvco", "r", "c1", "c2", "n", "fref"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise LoopError(f"loop value {name} = {value!r} must be a positive number")
+        if not (isinstance(self.delay, (int, float)) and math.isfinite(self.delay) and self.delay >= 0):
+            raise LoopError(f"loop delay {self.delay!r} must be a number of seconds, zero or more")
 
     def impedance(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
@@ -44,9 +47,9 @@ class Loop:
         return 1 / (s * self.c2 + 1 / series)
 
     def open_loop(self, frequency):
-        """G(f) = (Icp / 2 pi) (2 pi Kvco / s) Z(s) / N."""
+        """G(f) = (Icp / 2 pi) (2 pi Kvco / s) Z(s) exp(-s delay) / N."""
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        return self.icp * self.kvco * self.impedance(frequency) / (s * self.n)
+        return self.icp * self.kvco * self.impedance(frequency) * np.exp(-s * self.delay) / (s * self.n)
 
     def low_pass(self, frequency):
         """Reference phase to output phase, N at low frequency."""

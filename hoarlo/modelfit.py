@@ -4,7 +4,7 @@
 
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -47,10 +47,15 @@ class LoopFigures:
     phase_margin_deg: float
 
 
-def loop_figures(icp, kvco, r, c1, c2, n, fref=F_REF):
-    """Crossover, closed-loop -3 dB bandwidth and phase margin of the type-2 third-order loop."""
+def loop_figures(icp, kvco, r, c1, c2, n, delay, fref=F_REF):
+    """Crossover, closed-loop -3 dB bandwidth and phase margin of the type-2 third-order loop.
+
+    delay is the loop's own delay in seconds (divider, and detector to pump).
+    It enters the open loop as exp(-s delay), so it takes 360 f delay degrees
+    from the margin at the crossover f and leaves the gain alone.
+    """
     try:
-        loop = Loop(float(icp), float(kvco), float(r), float(c1), float(c2), int(n), fref)
+        loop = Loop(float(icp), float(kvco), float(r), float(c1), float(c2), int(n), fref, float(delay))
     except (TypeError, ValueError, LoopError) as error:
         raise ModelFitError(f"loop values: {error}") from error
 
@@ -60,7 +65,11 @@ def loop_figures(icp, kvco, r, c1, c2, n, fref=F_REF):
     if excess(2) <= 0 or excess(10) >= 0:
         raise ModelFitError("the open loop does not cross unity gain between 100 Hz and 10 GHz")
     crossover = 10 ** optimize.brentq(excess, 2, 10, xtol=1e-12)
-    margin = 180 + math.degrees(float(np.angle(loop.open_loop(crossover))))
+
+    # the delay's phase is added apart, so that it never wraps past -180 deg
+    undelayed = replace(loop, delay=0.0)
+    margin = 180 + math.degrees(float(np.angle(undelayed.open_loop(crossover)))) \
+        - math.degrees(2 * math.pi * crossover * loop.delay)
     try:
         bandwidth = loop.bandwidth()
     except LoopError as error:

@@ -68,6 +68,9 @@ def test_loop_values_must_be_positive():
                    (ICP, KVCO, float("nan"), C1, 1e-12, N), (ICP, KVCO, R, C1, None, N)):
         with pytest.raises(LoopError):
             Loop(*values)
+    for delay in (-1e-9, float("inf"), None):
+        with pytest.raises(LoopError):
+            Loop(ICP, KVCO, R, C1, 1e-12, N, 100e6, delay)
 
 
 # ----------------------------------------------------------------------------

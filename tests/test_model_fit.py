@@ -29,7 +29,7 @@ def open_loop(frequency, icp=ICP, kvco=KVCO):
 
 
 def test_design_loop_known_answer():
-    figures = modelfit.loop_figures(ICP, KVCO, R, C1, C2, N)
+    figures = modelfit.loop_figures(ICP, KVCO, R, C1, C2, N, 0.0)
     assert figures.crossover_hz == pytest.approx(1.5975e6, rel=1e-3)
     assert figures.bandwidth_hz == pytest.approx(2.496e6, rel=1e-3)
     assert figures.phase_margin_deg == pytest.approx(60.08, abs=0.02)
@@ -47,8 +47,8 @@ def test_design_loop_known_answer():
 
 @pytest.mark.parametrize("icp, kvco", [(2 * ICP, KVCO), (ICP, 2 * KVCO), (ICP / 2, KVCO), (ICP, KVCO / 2)])
 def test_factor_two_in_gain_moves_the_figures(icp, kvco):
-    design = modelfit.loop_figures(ICP, KVCO, R, C1, C2, N)
-    moved = modelfit.loop_figures(icp, kvco, R, C1, C2, N)
+    design = modelfit.loop_figures(ICP, KVCO, R, C1, C2, N, 0.0)
+    moved = modelfit.loop_figures(icp, kvco, R, C1, C2, N, 0.0)
     larger = icp * kvco > ICP * KVCO
     assert (moved.bandwidth_hz > 1.4 * design.bandwidth_hz) if larger else \
         (moved.bandwidth_hz < 0.7 * design.bandwidth_hz)
@@ -57,9 +57,45 @@ def test_factor_two_in_gain_moves_the_figures(icp, kvco):
 
 def test_loop_figures_refuse_bad_values():
     with pytest.raises(ModelFitError):
-        modelfit.loop_figures(0, KVCO, R, C1, C2, N)
+        modelfit.loop_figures(0, KVCO, R, C1, C2, N, 0.0)
     with pytest.raises(ModelFitError):
-        modelfit.loop_figures(ICP, float("nan"), R, C1, C2, N)
+        modelfit.loop_figures(ICP, float("nan"), R, C1, C2, N, 0.0)
+
+
+@pytest.mark.parametrize("delay", [1e-9, 2e-9, 5e-9])
+def test_delay_lowers_the_margin_by_omega_tau(delay):
+    plain = modelfit.loop_figures(ICP, KVCO, R, C1, C2, N, 0.0)
+    delayed = modelfit.loop_figures(ICP, KVCO, R, C1, C2, N, delay)
+
+    # a pure delay leaves the gain, so the crossover stays and the phase falls by omega tau
+    assert delayed.crossover_hz == pytest.approx(plain.crossover_hz, rel=1e-9)
+    drop = math.degrees(2 * math.pi * plain.crossover_hz * delay)
+    assert plain.phase_margin_deg - delayed.phase_margin_deg == pytest.approx(drop, abs=1e-6)
+
+    # 2 ns at 1.5975 MHz is 1.150 deg, against 2.30 for twice the delay and -1.15 for the wrong sign
+    if delay == 2e-9:
+        assert delayed.phase_margin_deg == pytest.approx(60.08 - 1.150, abs=0.02)
+
+    # the closed loop rises with the delay's peaking, never falls
+    assert delayed.bandwidth_hz > plain.bandwidth_hz
+
+
+def test_delay_in_the_open_loop():
+    from hoarlo.loopnoise import Loop
+    plain = Loop(ICP, KVCO, R, C1, C2, N)
+    delayed = Loop(ICP, KVCO, R, C1, C2, N, delay=3e-9)
+    frequency = 2e6
+    ratio = delayed.open_loop(frequency) / plain.open_loop(frequency)
+    assert abs(ratio) == pytest.approx(1, abs=1e-12)
+    assert np.angle(ratio) == pytest.approx(-2 * math.pi * frequency * 3e-9, abs=1e-12)
+
+
+def test_loop_figures_need_the_delay():
+    with pytest.raises(TypeError):
+        modelfit.loop_figures(ICP, KVCO, R, C1, C2, N)
+    for delay in (None, float("nan"), -1e-9, "1n"):
+        with pytest.raises(ModelFitError):
+            modelfit.loop_figures(ICP, KVCO, R, C1, C2, N, delay)
 
 
 # ----------------------------------------------------------------------------
@@ -318,6 +354,98 @@ def test_trim_code_follows_the_logic():
     dcount = round(rise * 5e-6 / 4)
     assert model.trim_code(curve, band, 3) == round(model.trim_constant() * 8 / dcount)
     assert model.trim_code(curve, band, 0) == round(model.trim_constant() * 5 / dcount)
+
+
+def test_tap_code_follows_the_measured_taps():
+    curve = modelfit.TuningCurve(made_up_points(whole=(6, 9, 14, 20)))
+    band = 6
+    design = curve.frequency(band, 1.6) - curve.frequency(band, 0.9)
+    dcount = round(design * 5e-6 / 4)
+
+    # the design taps give back the model's own count and code
+    taps = {"low": 0.9, "mid": 1.25, "high": 1.6}
+    assert model.tap_code(curve, band, 3, dcount, taps) == \
+        (round(model.trim_constant() * 8 / dcount), dcount)
+
+    # narrower taps count less, so the code rises
+    taps = {"low": 1.0, "mid": 1.25, "high": 1.5}
+    measured = curve.frequency(band, 1.5) - curve.frequency(band, 1.0)
+    scaled = round(dcount * measured / design)
+    assert scaled < 0.85 * dcount
+    code, count = model.tap_code(curve, band, 3, dcount, taps)
+    assert count == scaled
+    assert code == round(model.trim_constant() * 8 / scaled)
+
+    # swapped taps fail
+    with pytest.raises(BenchError):
+        model.tap_code(curve, band, 3, dcount, {"low": 1.6, "mid": 1.25, "high": 0.9})
+
+
+def lead_record(delay_up, delay_dn, up=60e-6, dn=62e-6, step=5e-12):
+    """Detector clocks and the pump's meter current of the lead deck, each side switching after its delay."""
+    time = np.arange(0, model.LEAD_STOP, step)
+    ref = np.array([5.1e-9, 15.1e-9])
+    fb = np.array([5.1e-9 + model.LEAD_S, 15.1e-9 - model.LEAD_S])
+
+    def clock(rises):
+        return np.where(((time > rises[0]) & (time < rises[0] + 5e-9)) | (time > rises[1]), 1.2, 0.0)
+
+    def ramp(start, stop, level):
+        # 100 ps linear edges, so that half the current falls at start + 50 ps
+        rising = np.clip((time - (start - 50e-12)) / 100e-12, 0, 1)
+        falling = np.clip((time - (stop - 50e-12)) / 100e-12, 0, 1)
+        return level * (rising - falling)
+
+    reset = 0.5e-9
+    pump = ramp(ref[0] + delay_up, fb[0] + reset + delay_up, up)          # up alone first
+    pump -= ramp(fb[0] + delay_dn, fb[0] + reset + delay_dn, dn)          # both during reset
+    pump -= ramp(fb[1] + delay_dn, ref[1] + reset + delay_dn, dn)         # dn alone
+    pump += ramp(ref[1] + delay_up, ref[1] + reset + delay_up, up)
+    # a spike of the wrong sign as each switch turns over
+    pump -= 80e-6 * np.exp(-((time - (ref[0] + delay_up - 80e-12)) / 20e-12) ** 2)
+    return time, {"v(ref_clk)": clock(ref), "v(fb_clk)": clock(fb), "i(vmeter)": -pump,
+                  "v(vbg)": np.full_like(time, 1.2)}
+
+
+def test_pump_lead_delay_known_answer():
+    time, columns = lead_record(0.8e-9, 0.9e-9)
+    delay, sides = model.pump_lead_delay(time, columns, 1.2, 60e-6, 62e-6)
+    # the clocks cross mid-supply on their sample, 2.5 ps after the step on the 5 ps grid
+    assert sides == pytest.approx([0.8e-9, 0.9e-9], abs=6e-12)
+    assert delay == pytest.approx(0.85e-9, abs=6e-12)
+
+    time, columns = lead_record(1.6e-9, 1.8e-9)
+    assert model.pump_lead_delay(time, columns, 1.2, 60e-6, 62e-6)[0] == pytest.approx(1.7e-9, abs=6e-12)
+
+    # the meter's sign swapped, a current that never reaches half and a missing clock fail
+    with pytest.raises(BenchError):
+        model.pump_lead_delay(time, dict(columns, **{"i(vmeter)": -columns["i(vmeter)"]}), 1.2, 60e-6, 62e-6)
+    with pytest.raises(BenchError):
+        model.pump_lead_delay(time, columns, 1.2, 150e-6, 62e-6)
+    with pytest.raises(BenchError):
+        model.pump_lead_delay(time, dict(columns, **{"v(vbg)": 0 * columns["v(vbg)"]}), 1.2, 60e-6, 62e-6)
+    del columns["v(fb_clk)"]
+    with pytest.raises(BenchError):
+        model.pump_lead_delay(time, columns, 1.2, 60e-6, 62e-6)
+
+
+TAP_LOG = """Circuit: hoarlo model taps
+tap_low 0.896060 0.896059 1.2031
+tap_mid 1.237320 1.237321 1.2031
+tap_high 1.579050 1.579048 1.2031
+"""
+
+
+def test_preset_taps_read_from_the_log():
+    assert model.preset_taps(TAP_LOG) == {"low": 0.89606, "mid": 1.23732, "high": 1.57905}
+    for broken in (TAP_LOG.replace("tap_mid 1.237320 1.237321", "tap_mid 1.237320 1.137321"),
+                   TAP_LOG.replace("tap_high", "tap_top"),
+                   TAP_LOG.replace("1.579050", "nan?"),
+                   TAP_LOG.replace("1.2031\ntap_high", "0.2031\ntap_high"),
+                   TAP_LOG + "tap_low 0.9 0.9 1.2\n",
+                   TAP_LOG.replace("tap_low 0.896060 0.896059", "tap_low 1.696060 1.696059")):
+        with pytest.raises(BenchError):
+            model.preset_taps(broken)
 
 
 def test_ring_frequency_known_answer(tmp_path):

@@ -74,6 +74,13 @@ PRESET_HIGH    = 1.60
 
 FILTER_TOP     = 1e8
 
+LEAD_CODE      = 16         # a listed code at every corner
+LEAD_S         = 1.5e-9     # ref_clk ahead in the first cycle, fb_clk in the second
+LEAD_FIRST     = 5e-9
+LEAD_STOP      = 17e-9
+LEAD_STEP      = 10e-12
+TAP_SELECT     = {"low": (1, 0), "mid": (0, 0), "high": (0, 1)}   # psel0, psel1
+
 # Not measured here. The window is the delay of the detector's lock-window
 # path (design note of hoarlo_pfd); the rest are the planning estimates of
 # the logic bench's parameter file.
@@ -557,6 +564,107 @@ def filter_values(setup, name):
     return jitter.fit_filter(frequency, columns["vr(vctrl)"] + 1j * columns["vi(vctrl)"], FILTER_TOP)
 
 
+def lead_deck(setup, name, code=LEAD_CODE):
+    """Detector and pump with vctrl held at vmid, ref_clk leading by LEAD_S and then fb_clk."""
+    period = 1 / F_REF
+    vdd = setup.vdd
+    fb_rises = (LEAD_FIRST + LEAD_S, LEAD_FIRST + period - LEAD_S)
+    points = ["0 0"]
+    for rise in fb_rises:
+        fall = rise + period / 2
+        points += [f"{rise:.4e} 0", f"{rise + jitter.PFD_EDGE:.4e} {vdd:g}",
+                   f"{fall:.4e} {vdd:g}", f"{fall + jitter.PFD_EDGE:.4e} 0"]
+    return [f"hoarlo model {name}", *jitter.supply_lines(setup), "", *jitter.bias_lines({"ib_cp"}),
+            "vdrv vdrv 0 {vdd}",
+            "vguard guard_en 0 0", "vpfden pfd_en 0 pwl(0 0 2n 0 2.05n {vdd})",
+            f"vref ref_src 0 pulse(0 {{vdd}} {LEAD_FIRST:.4e} {jitter.PFD_EDGE:g} {jitter.PFD_EDGE:g} "
+            f"{period / 2 - jitter.PFD_EDGE:.4e} {period:.4e})",
+            f"vfb fb_src 0 pwl({' '.join(points)})",
+            f"rref ref_src ref_r {jitter.PFD_DRIVE_R}",
+            f"rfb fb_src fb_r {jitter.PFD_DRIVE_R}",
+            "xref1 ref_b ref_r vdrv 0 sg13g2_inv_1", "xref2 ref_clk ref_b vdrv 0 sg13g2_inv_1",
+            "xfb1 fb_b fb_r vdrv 0 sg13g2_inv_1", "xfb2 fb_clk fb_b vdrv 0 sg13g2_inv_1",
+            "xpfd ref_clk fb_clk pfd_en guard_en up dn pfd_wide vddd 0 hoarlo_pfd",
+            *jitter.level_lines("icp", code, 6, vdd),
+            "vcpen cp_en 0 {vdd}", "vpre preset_en 0 0", "vps0 psel0 0 0", "vps1 psel1 0 0",
+            "xcp up dn cp_en preset_en psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5 vbg ib_cp",
+            "+ vctrl vctrl vdda vddd 0 hoarlo_cp",
+            f"vctl vforce 0 {VMID:g}", "vmeter vforce vctrl 0",
+            "", *jitter.bias_start_lines(), ".option method=trap rshunt=1e12", "", *jitter.control_head(),
+            "save v(ref_clk) v(fb_clk) i(vmeter) v(vbg)",
+            f"tran {LEAD_STEP:g} {LEAD_STOP:.4e} 0 {LEAD_STEP:g}",
+            f"wrdata {name}.txt v(ref_clk) v(fb_clk) i(vmeter) v(vbg)",
+            "rusage all", ".endc", ".end"]
+
+
+def pump_lead_delay(time, columns, vdd, up, dn, name="lead"):
+    """Detector input edge to the pump's output current at half its value, mean of up and dn.
+
+    up and dn are the code's settled currents from the pump deck. The
+    meter carries what the pump takes from vctrl, so up shows as a negative
+    current.
+    """
+    if not isinstance(columns, dict) or not {"v(ref_clk)", "v(fb_clk)", "i(vmeter)", "v(vbg)"} <= set(columns):
+        raise BenchError(f"{name} lacks v(ref_clk), v(fb_clk), i(vmeter) or v(vbg)")
+    jitter.check_bias(columns, name)
+    if not (up > 0 and dn > 0):
+        raise BenchError(f"{name}: pump currents {up} and {dn} A are not usable")
+    period = 1 / F_REF
+    ref = crossings(time, columns["v(ref_clk)"], vdd / 2, "rise")
+    fb = crossings(time, columns["v(fb_clk)"], vdd / 2, "rise")
+    ref, fb = ref[ref > LEAD_FIRST - 1e-9], fb[fb > LEAD_FIRST - 1e-9]
+    if ref.size < 1 or fb.size < 2:
+        raise BenchError(f"{name}: {ref.size} ref_clk and {fb.size} fb_clk edges")
+    meter = columns["i(vmeter)"]
+    delays = []
+    for edge, current, side in ((ref[0], -meter, "up"), (fb[1], meter, "dn")):
+        level = 0.5 * (up if side == "up" else dn)
+        rises = crossings(time, current, level, "rise")
+        rises = rises[(rises > edge) & (rises < edge + period / 4)]
+        if rises.size == 0:
+            raise BenchError(f"{name}: the {side} current never reaches half of "
+                             f"{level * 2e6:.2f} uA after its detector edge")
+        delays.append(float(rises[0] - edge))
+    return float(np.mean(delays)), delays
+
+
+def tap_deck(setup, name):
+    """Operating points of the preset buffer on the filter at each tap, pump idle."""
+    lines = [f"hoarlo model {name}", *jitter.supply_lines(setup), "", *jitter.bias_lines({"ib_cp"}),
+             "vup up 0 0", "vdn dn 0 0", "vcpen cp_en 0 0", "vpre preset_en 0 {vdd}",
+             "vps0 psel0 0 0", "vps1 psel1 0 0",
+             *jitter.level_lines("icp", LEAD_CODE, 6, setup.vdd),
+             "xcp up dn cp_en preset_en psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5 vbg ib_cp",
+             "+ vctrl c1top vdda vddd 0 hoarlo_cp",
+             "xlpf vctrl c1top 0 hoarlo_lpf",
+             "", *jitter.bias_start_lines(), ".option rshunt=1e12", "", *jitter.control_head()]
+    for tap, (psel0, psel1) in TAP_SELECT.items():
+        lines += [f"alter vps0 dc={psel0 * setup.vdd:g}", f"alter vps1 dc={psel1 * setup.vdd:g}", "op",
+                  f"echo tap_{tap} $&v(vctrl) $&v(c1top) $&v(vbg)"]
+    return lines + [".endc", ".end"]
+
+
+def preset_taps(text, name="taps"):
+    """{tap: vctrl} from the echo lines of the tap deck, each checked against c1top and vbg."""
+    taps = {}
+    for tap in TAP_SELECT:
+        found = re.findall(rf"^tap_{tap}\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, flags=re.M)
+        if len(found) != 1:
+            raise BenchError(f"{name}: {len(found)} results for tap {tap}")
+        try:
+            vctrl, c1top, vbg = (float(value) for value in found[0])
+        except ValueError:
+            raise BenchError(f"{name}: tap {tap} result '{' '.join(found[0])}' is not numeric") from None
+        if not 1.0 < vbg < 1.4:
+            raise BenchError(f"{name}: vbg is {vbg:.3f} V at tap {tap}, so the bias block did not start")
+        if abs(vctrl - c1top) > 1e-3:
+            raise BenchError(f"{name}: tap {tap} leaves vctrl {vctrl:.4f} V and c1top {c1top:.4f} V apart")
+        taps[tap] = vctrl
+    if not taps["low"] < taps["mid"] < taps["high"]:
+        raise BenchError(f"{name}: taps {taps} are out of order")
+    return taps
+
+
 def reset_width(setup, name):
     """Width of the pump's gated up and dn pulses at zero phase error."""
     time, columns = read_wrdata(setup.work / f"{name}.txt")
@@ -599,14 +707,31 @@ class Blocks:
     receiver: float
     divider: float
     filter: tuple
+    pump_delay: float
+    taps: dict
 
 
-def trim_code(curve, band, mode):
+def trim_code(curve, band, mode, low=PRESET_LOW, high=PRESET_HIGH):
     """The pump code that the logic's trim will choose in band, from the fitted curve."""
-    dcount = (curve.frequency(band, PRESET_HIGH) - curve.frequency(band, PRESET_LOW)) * KVCO_WINDOW_S / 4
+    dcount = (curve.frequency(band, high) - curve.frequency(band, low)) * KVCO_WINDOW_S / 4
     if dcount <= 0:
-        raise BenchError(f"band {band} does not rise from {PRESET_LOW} to {PRESET_HIGH} V")
+        raise BenchError(f"band {band} does not rise from {low} to {high} V")
     return int(np.clip(round(trim_constant() * modelfit.modulus(mode) / round(dcount)), 1, 63))
+
+
+def tap_code(curve, band, mode, dcount, taps):
+    """The trim's code with the corner's taps, from the model's count at the design taps.
+
+    The model presets vctrl to exactly 0.90 and 1.60 V. The count is scaled
+    by the fitted curve's rise between the measured taps over its rise
+    between the design taps.
+    """
+    design = float(curve.frequency(band, PRESET_HIGH) - curve.frequency(band, PRESET_LOW))
+    measured = float(curve.frequency(band, taps["high"]) - curve.frequency(band, taps["low"]))
+    if design <= 0 or measured <= 0 or dcount <= 0:
+        raise BenchError(f"band {band} does not rise between the preset taps")
+    scaled = round(dcount * measured / design)
+    return int(np.clip(round(trim_constant() * modelfit.modulus(mode) / scaled), 1, 63)), scaled
 
 
 def trim_constant(source=None):
@@ -639,9 +764,15 @@ def measure_blocks(setup, codes=()):
         runs.run("pfd", jitter.pfd_deck(setup, "pfd"))
         return reset_width(setup, "pfd")
 
+    def lead():
+        runs.run("lead", lead_deck(setup, "lead"))
+
+    def taps():
+        return preset_taps(runs.run("taps", tap_deck(setup, "taps")))
+
     # the vmid decks go first, and the small decks fill the pool behind them
-    points, (filter_fit, rx_delay, reset) = run_rings(setup, vco, vmid_jobs(setup.corner), "vmid",
-                                                      (filtered, receiver, reset))
+    points, (filter_fit, rx_delay, reset, _, tap_levels) = run_rings(
+        setup, vco, vmid_jobs(setup.corner), "vmid", (filtered, receiver, reset, lead, taps))
 
     centre = {band: frequency for band, _, frequency in points}
     targets = [modelfit.divide(mode) * F_REF for mode in range(MODES)]
@@ -674,16 +805,24 @@ def measure_blocks(setup, codes=()):
     except ModelFitError as error:
         raise BenchError(f"tuning fit: {error}") from error
 
-    # the file's codes and those that the trim is expected to choose
-    expected = sorted({trim_code(curve, band, mode) for mode, band in enumerate(bands)} | set(codes))
+    # the file's codes and those that the trim is expected to choose at the design and measured taps
+    expected = sorted({trim_code(curve, band, mode) for mode, band in enumerate(bands)}
+                      | {trim_code(curve, band, mode, tap_levels["low"], tap_levels["high"])
+                         for mode, band in enumerate(bands)} | set(codes))
     pump_table = measure_codes(setup, runs, sorted({*modelfit.REQUIRED_ICP, *expected}), "pump")
+    pump_delay, sides = pump_lead_delay(*read_wrdata(setup.work / "lead.txt"), setup.vdd,
+                                        *pump_table[LEAD_CODE])
     print(f"# expected trim codes {expected}", file=sys.stderr)
     print("# pump: " + " ".join(f"{code}:{up * 1e6:.2f}/{dn * 1e6:.2f}"
                                  for code, (up, dn) in sorted(pump_table.items())) + " uA", file=sys.stderr)
     print(f"# filter: R {filter_fit[0] / 1e3:.2f} kohm, C1 {filter_fit[1] * 1e12:.2f} pF, "
           f"C2 {filter_fit[2] * 1e12:.3f} pF; reset {reset * 1e12:.0f} ps, receiver "
           f"{rx_delay * 1e12:.0f} ps, divider {div_delay * 1e12:.0f} ps", file=sys.stderr)
-    return Blocks(curve, points, whole, pump_table, reset, rx_delay, div_delay, filter_fit)
+    print(f"# detector to pump: up {sides[0] * 1e12:.0f} ps, dn {sides[1] * 1e12:.0f} ps at code "
+          f"{LEAD_CODE}; preset taps " + ", ".join(f"{tap} {value:.4f} V" for tap, value in tap_levels.items()),
+          file=sys.stderr)
+    return Blocks(curve, points, whole, pump_table, reset, rx_delay, div_delay, filter_fit, pump_delay,
+                  tap_levels)
 
 
 def model_params(setup, blocks):
@@ -761,21 +900,36 @@ def write_checked_params(path, params, comments):
 # Figures
 # ----------------------------------------------------------------------------
 
+def tap_codes(blocks, cold):
+    """{mode: (code, dcount)} that the trim chooses with the taps measured at the corner."""
+    return {mode: tap_code(blocks.curve, cold.band_code[mode], mode, cold.dcount[mode], blocks.taps)
+            for mode in range(MODES)}
+
+
 def mode_figures(blocks, cold):
+    """Loop figures of each mode at its lock point, with the trim's code at the measured taps.
+
+    The loop's delay is the divider's and the detector-to-pump delay.
+    """
     r, c1, c2 = blocks.filter
+    delay = blocks.divider + blocks.pump_delay
+    trims = tap_codes(blocks, cold)
     rows = []
     for mode in range(MODES):
         band, vctrl, code = cold.band_code[mode], cold.lock_vctrl[mode], cold.icp_code[mode]
-        if code not in blocks.pump:
-            raise BenchError(f"mode {mode}: the model chose pump code {code}, which has no current")
+        trim, dcount = trims[mode]
+        if trim not in blocks.pump:
+            raise BenchError(f"mode {mode}: the trim at the measured taps chose pump code {trim}, "
+                             "which has no current")
         try:
             kvco = float(blocks.curve.gain(band, vctrl))
-            icp = sum(blocks.pump[code]) / 2
-            loop = modelfit.loop_figures(icp, kvco, r, c1, c2, modelfit.divide(mode))
+            icp = sum(blocks.pump[trim]) / 2
+            loop = modelfit.loop_figures(icp, kvco, r, c1, c2, modelfit.divide(mode), delay)
         except ModelFitError as error:
             raise BenchError(f"mode {mode}: {error}") from error
-        rows.append({"mode": mode, "band": band, "vctrl": vctrl, "code": code, "kvco": kvco,
-                     "icp": icp, "loop": loop, "whole": band in blocks.whole_bands})
+        rows.append({"mode": mode, "band": band, "vctrl": vctrl, "code": code, "trim": trim,
+                     "dcount": dcount, "kvco": kvco, "icp": icp, "loop": loop,
+                     "whole": band in blocks.whole_bands})
     return rows
 
 
@@ -811,7 +965,8 @@ def main(argv=None):
             cold, relock = pool.map(lambda run: run_model(setup.work, program, params, run),
                                     ("cold", "relock"))
         # a code that the trim chose beyond the expected ones is measured now
-        chosen = sorted({code for code in cold.icp_code.values() if code not in blocks.pump})
+        chosen = {*cold.icp_code.values(), *(code for code, _ in tap_codes(blocks, cold).values())}
+        chosen = sorted(code for code in chosen if code not in blocks.pump)
         if chosen:
             print(f"# trim chose codes {chosen} beyond the expected ones", file=sys.stderr)
             blocks.pump.update(measure_codes(setup, jitter.Runs(setup, 1), chosen, "chosen"))
@@ -831,6 +986,9 @@ def main(argv=None):
     print(f"pfd_reset_ps = {blocks.reset * 1e12:.1f}")
     print(f"refrx_delay_ps = {blocks.receiver * 1e12:.1f}")
     print(f"div_delay_ps = {blocks.divider * 1e12:.1f}")
+    print(f"pump_delay_ps = {blocks.pump_delay * 1e12:.1f}")
+    for tap, value in blocks.taps.items():
+        print(f"preset_{tap}_v = {value:.4f}")
     print(f"lpf_r_kohm = {r / 1e3:.3f}")
     print(f"lpf_c1_pf = {c1 * 1e12:.3f}")
     print(f"lpf_c2_pf = {c2 * 1e12:.4f}")
@@ -838,6 +996,7 @@ def main(argv=None):
         mode, loop = row["mode"], row["loop"]
         print(f"# mode {mode}: band {row['band']}{'' if row['whole'] else ' (shape interpolated)'}, "
               f"vctrl {row['vctrl']:.4f} V, Kvco {row['kvco'] / 1e6:.1f} MHz/V, code {row['code']}, "
+              f"trim code at the measured taps {row['trim']} (dcount {row['dcount']}), "
               f"Icp {row['icp'] * 1e6:.2f} uA, dcount {cold.dcount[mode]}, crossover "
               f"{loop.crossover_hz / 1e6:.3f} MHz", file=sys.stderr)
     for row in rows:
@@ -845,7 +1004,8 @@ def main(argv=None):
     for values in relock.relock_us.values():
         for value in values:
             print(f"relock_us = {value:.3f}")
-    for name, key, scale, digits in (("icp_code", "code", 1, 0), ("band_code", "band", 1, 0),
+    for name, key, scale, digits in (("icp_code", "code", 1, 0), ("icp_code_taps", "trim", 1, 0),
+                                     ("band_code", "band", 1, 0),
                                      ("lock_vctrl_v", "vctrl", 1, 4), ("kvco_mhz_v", "kvco", 1e-6, 1),
                                      ("icp_ua", "icp", 1e6, 2)):
         for row in rows:

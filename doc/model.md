@@ -207,3 +207,36 @@ The loop bench gave the responses in the following table (bench loop on commit a
 | 10 | -198.6 ps | -229.5 ps | -218.3 ps | -260.5 ps | -172.7 ps | -185.1 ps |
 
 loop.step_error_pct was 6.78% at typical (cycle 7), 8.43% at slow (cycle 10) and 3.92% at fast (cycle 6), and short_correction_error_pct 10.31%, 14.95% and 7.76%. The short run started -0.30, -0.52 and +2.46 ps off lock, its ring drifted -0.152, -0.051 and -0.152 MHz between the two windows, and it counted 32 ring cycles in every period. The transistor loop corrects more slowly than the model at every corner. About 6 to 11 ps of the gap is there from the first cycle after the step, and most of it is the receiver's, which passes the 0.5 ns host step to ref_clk with its delay following the length of the period before, while the model steps its reference by exactly 0.5 ns behind a fixed receiver delay. The cause of the growth after the first cycle was not traced.
+## 9 Loop figures
+
+The bench prints bw_mhz and pm_deg for each mode from the loop's equations, not from a model run. The open loop is
+
+    G(s) = Icp · Kvco · Z(s) · exp(-s · τ) / (s · N)
+
+where Z is R in series with C1, in parallel with C2. The terms are taken as listed in the following table.
+
+| term | source |
+|---|---|
+| Icp | mean of the up and dn currents of the code that the trim chooses with the preset taps measured at the corner |
+| Kvco | slope of the fitted tuning curve at the mode's lock point from the cold run |
+| R, C1, C2 | the filter deck at 1.25 V, so C2 holds the varactors and the vctrl wire |
+| τ | div_delay_s plus the detector-to-pump delay |
+| N | 4 · (5 + mode) |
+
+The phase margin is 180° plus the phase of G at the crossover. The delay lowers it by 360 · f · τ degrees at the crossover f and leaves the crossover where it is.
+
+The detector-to-pump delay comes from a deck of its own. hoarlo_pfd drives hoarlo_cp at code 16 with vctrl held at 1.25 V through a current meter, and both clocks pass through a 200 Ω source resistance and two kit inverters. In the first reference cycle ref_clk leads fb_clk by 1.5 ns, and in the second fb_clk leads by 1.5 ns. The delay of each side runs from the clock's mid-supply crossing to the pump current reaching half of the code's current from the pump deck, and the bench prints the mean of the two.
+
+The preset taps come from operating points of hoarlo_cp on hoarlo_lpf with preset_en set and the pump off, at psel 01, 00 and 10. The model presets vctrl to exactly 0.90 and 1.60 V, so its count Δcount is scaled by the fitted curve's rise between the measured taps over its rise between 0.90 and 1.60 V, and the trim law round(Ktrim · M / Δcount) then gives the code of the loop figures. The model's own run keeps the code that it chose at the design taps.
+
+The figures of this section are listed in the following table.
+
+| figure | meaning |
+|---|---|
+| pump_delay_ps | detector input edge to half of the pump current, mean of up and dn |
+| preset_low_v, preset_mid_v, preset_high_v | vctrl at the three preset taps |
+| icp_code | code chosen by the model's calibration, one value a mode |
+| icp_code_taps | code of the trim law at the measured taps, one value a mode |
+| icp_ua | current of icp_code_taps |
+| bw_mhz | closed-loop -3 dB bandwidth, one value a mode |
+| pm_deg | phase margin with the delay, one value a mode |
