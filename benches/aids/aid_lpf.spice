@@ -2,7 +2,7 @@
 * aid_lpf.spice   Ideal loop filter bench aid
 * ============================================================================
 
-.subckt aid_lpf vctrl c1top vss rzero=12.1k cone=30.7p ctwo=2.36p
+.subckt aid_lpf vctrl c1top vss rzero=12.5k cone=30.7p ctwo=1.0p
 rz  vctrl c1top rzero
 c1  c1top vss   cone
 c2  vctrl vss   ctwo

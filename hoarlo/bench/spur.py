@@ -50,7 +50,7 @@ ICP_STEP      = 4e-6
 # Filter capacitors at typical, C2 with the varactor load. They weight the
 # drift estimate and aim the phase trim, and do not enter the spur.
 C1            = 30.7e-12
-C2            = 2.8e-12
+C2            = 1.47e-12
 
 # First band to try at vmid. The band search moves from here.
 BAND_GUESS = {"typical": 5, "slow": 2, "fast": 8}
