@@ -66,7 +66,7 @@ The preset then moves to 0.90 V and to 1.60 V, 30 cycles each before a count of 
 
     icp = round(Ktrim · M / Δcount),   Ktrim = 700 at reset
 
-Δcount is 500 cycles times 0.7 V times Kvco / 4. At 781 the code would hold Icp · Kvco / N at the design value of 100 µA times 250 MHz/V over 28. The reset value is 700, because the local gain at the lock point lies above the secant that Δcount measures (1.12 times at slow). With it the bandwidth after trim lies between 2.31 and 2.68 MHz over every mode and corner on the present filter (bench model, 2026-12-22, model fitted to the schematic, note Loop filter with phase-margin headroom). A Δcount of zero or less, or one that needs a code above 63 (the floor of the count difference, Ktrim · M / 63.5), ends in the failed state with cal_fail set and the pump off. After 22 more cycles at 1.25 V the code is stored with its valid bit, cal_done is set and acquisition starts.
+Δcount is 500 cycles times 0.7 V times Kvco / 4. At 781 the code would hold Icp · Kvco / N at the design value of 100 µA times 250 MHz/V over 28. The reset value is 700, because the local gain at the lock point lies above the secant that Δcount measures (1.12 times at slow). With it the bandwidth after trim lies between 2.31 and 2.68 MHz over every mode and corner on the present filter (bench model, 2026-12-22, model fitted to the schematic, note Phase-margin headroom of the loop filter). A Δcount of zero or less, or one that needs a code above 63 (the floor of the count difference, Ktrim · M / 63.5), ends in the failed state with cal_fail set and the pump off. After 22 more cycles at 1.25 V the code is stored with its valid bit, cal_done is set and acquisition starts.
 
 The following table gives the steps of a cold start into mode 2. The times are those of the model run of the logic bench (Icarus, real-number model with the typical parameters of benches/logic/typical.params, computed from closed forms and the block benches' figures), and the budget column is the plan's.
 
