@@ -18,4 +18,4 @@ The operating point of these decks with vctrl held is poorly conditioned. The sp
 
 The merge is taken with start values for the new core. The bias block alone was solved at typical, slow and fast (an operating point of hoarlo_bias with diode loads, 2026-12-22, schematic), and BIAS_START of the loop bench and the power deck carry its values at typical, with the nodes near vdda written from vdda. The core node xbias.na is 0.657 V at typical, 0.553 V at slow and 0.688 V at fast, and the new node xbias.pf of the ready filter has a value too. The duty deck keeps the shunt, and the spur lock deck keeps its second try at gmin 1e-11 S.
 
-The short run's start point tries BIAS_START, then the settling deck's solved bias nodes, then no start values. A lock probe that fails from every guess is bridged by a start point halfway between it and the last probe that converged. In the loop bench runs of commit a063769 (signoff sim, 2026-12-22, schematic) the short run's start point converged from BIAS_START at typical and fast and from no start values at slow, and no probe needed the bridge. Every corner locked. The power deck converged from the new values at typical (38.51 mW) in the clean-clone CI run of commit eacc9a6, after its operating point had failed at xpll.xbias.xq1a without them (bench power, typical, 2026-12-22).
+The short run's start point tries BIAS_START, then no start values. A trial that also tried the settling deck's solved bias nodes before no start values gained nothing (at slow both BIAS_START and those nodes failed and no start values converged), and that guess went when the two runs were made side by side. A lock probe that fails from every guess is bridged by a start point halfway between it and the last probe that converged. In the loop bench runs of commit a063769 (signoff sim, 2026-12-22, schematic) the short run's start point converged from BIAS_START at typical and fast and from no start values at slow, and no probe needed the bridge. Every corner locked. The power deck converged from the new values at typical (38.51 mW) in the clean-clone CI run of commit eacc9a6, after its operating point had failed at xpll.xbias.xq1a without them (bench power, typical, 2026-12-22).
