@@ -446,6 +446,16 @@ def chain_delay(time, columns, vdd, name="chain"):
 # Pump, filter, receiver and detector
 # ----------------------------------------------------------------------------
 
+def forced_pump_lines(vctrl):
+    """hoarlo_cp enabled, its output held at vctrl through a current meter, and the run's options."""
+    return ["vcpen cp_en 0 {vdd}", "vpre preset_en 0 0", "vps0 psel0 0 0", "vps1 psel1 0 0",
+            "xcp up dn cp_en preset_en psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5 vbg ib_cp",
+            "+ vctrl vctrl vdda vddd 0 hoarlo_cp",
+            f"vctl vforce 0 {vctrl:g}", "vmeter vforce vctrl 0",
+            "", *jitter.bias_start_lines(), ".option method=trap rshunt=1e12", "",
+            *jitter.control_head()]
+
+
 def pump_deck(setup, name, codes, side):
     """One side of the pump stepped through the codes, highest first, with vctrl held at vmid.
 
@@ -475,11 +485,7 @@ def pump_deck(setup, name, codes, side):
             *[bit_source(bit) for bit in range(6)],
             f"vup up 0 {vdd if side == 'up' else 0:g}",
             f"vdn dn 0 {vdd if side == 'dn' else 0:g}",
-            "vcpen cp_en 0 {vdd}", "vpre preset_en 0 0", "vps0 psel0 0 0", "vps1 psel1 0 0",
-            "xcp up dn cp_en preset_en psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5 vbg ib_cp",
-            "+ vctrl vctrl vdda vddd 0 hoarlo_cp",
-            f"vctl vforce 0 {PUMP_VCTRL:g}", "vmeter vforce vctrl 0",
-            "", *jitter.bias_start_lines(), ".option method=trap rshunt=1e12", "", *jitter.control_head(),
+            *forced_pump_lines(PUMP_VCTRL),
             "save i(vmeter) v(vbg)",
             f"tran 10p {pump_ends(codes)[-1]:.4e} 0 {PUMP_STEP:g}",
             f"wrdata {name}.txt i(vmeter) v(vbg)",
@@ -586,11 +592,7 @@ def lead_deck(setup, name, code=LEAD_CODE):
             "xfb1 fb_b fb_r vdrv 0 sg13g2_inv_1", "xfb2 fb_clk fb_b vdrv 0 sg13g2_inv_1",
             "xpfd ref_clk fb_clk pfd_en guard_en up dn pfd_wide vddd 0 hoarlo_pfd",
             *jitter.level_lines("icp", code, 6, vdd),
-            "vcpen cp_en 0 {vdd}", "vpre preset_en 0 0", "vps0 psel0 0 0", "vps1 psel1 0 0",
-            "xcp up dn cp_en preset_en psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5 vbg ib_cp",
-            "+ vctrl vctrl vdda vddd 0 hoarlo_cp",
-            f"vctl vforce 0 {VMID:g}", "vmeter vforce vctrl 0",
-            "", *jitter.bias_start_lines(), ".option method=trap rshunt=1e12", "", *jitter.control_head(),
+            *forced_pump_lines(VMID),
             "save v(ref_clk) v(fb_clk) i(vmeter) v(vbg)",
             f"tran {LEAD_STEP:g} {LEAD_STOP:.4e} 0 {LEAD_STEP:g}",
             f"wrdata {name}.txt v(ref_clk) v(fb_clk) i(vmeter) v(vbg)",
