@@ -102,4 +102,4 @@ At slow the lock probe from the lead-in's state went through gmin stepping again
 
 The settling run on the phase-domain aid and the transistor run share nothing but the oscillator's fit, so after the fit they run side by side, one ngspice process each. Each run's CPU time is read from its own child processes (os.wait4), because the process-wide count of reaped children mixes the two. The short run's start point no longer tries the settling deck's solved bias nodes, which it had taken as a guess between BIAS_START and no start values without any run needing them.
 
-At slow the bench gave the same figures as before, bit for bit, and took 35.63 CPU minutes (fit 0.80, settling 9.00, lead-in 5.09, short 20.38, model 0.34) and 26.5 minutes of wall time against 41.2 in the clean-clone CI run of commit 491fec8 (signoff sim on commit c3874b6, 2026-12-22, schematic, beside a CI run's benches and other simulations).
+At slow the bench gave the same figures as before, bit for bit, and took 35.63 CPU minutes (fit 0.80, settling 9.00, lead-in 5.09, short 20.38, model 0.34) and 26.5 minutes of wall time against 41.2 in the clean-clone CI run of commit 491fec8 (signoff sim on commit c3874b6, 2026-12-22, schematic, beside a whole-loop run and two to four other simulations).
