@@ -49,8 +49,8 @@ cover it.
        500-cycle counts. Worst case +-22% against a +-25% window.
      - Pump current against vctrl is printed by the pump bench (cp). Rows
        loop_bandwidth and phase_margin at every corner (bench model, clean-clone
-       CI run of commit eacc9a6, 2026-12-22, model fitted to the schematic):
-       2.23 to 2.64 MHz and at least 56.92 deg after trim, every mode, with
+       CI run of commit 98903b3, 2026-12-22, model fitted to the schematic):
+       2.31 to 2.68 MHz and at least 63.66 deg after trim, every mode, with
        the trim constant lowered to 700 (note Phase margin after trim at
        the slow corner).
    * - R3
@@ -218,9 +218,9 @@ and every such finding has an entry in signoff/pending.
        history, the run's grid is the probe's delayed, the detector is
        enabled between the previous cycle's edges and the aligned pair, and
        a start error over 25 ps fails the bench.
-     - Loop bench (loop): short_start_error_ps at every corner, -0.30,
-       -0.52 and +2.46 ps at typical, slow and fast on the circuits of this
-       version (signoff sim on commit a063769, 2026-12-22, schematic).
+     - Loop bench (loop): short_start_error_ps at every corner, -0.28,
+       -0.52 and +2.62 ps at typical, slow and fast on the circuits of this
+       version (clean-clone CI run of commit 98903b3, 2026-12-22, schematic).
    * - F2
      - loop.locked in split mode was one composite figure. A run could be
        called locked while still moving, "started in lock" was never
@@ -292,9 +292,9 @@ and every such finding has an entry in signoff/pending.
      - Rows loop_bandwidth and phase_margin in every mode and corner after trim
        (bench model). The varactor taps come from a copy of the vbg-derived
        ring bias through RC filters, with hv PMOS varactors. The model bench
-       gave 2.23 to 2.64 MHz and at least 56.92 deg over every mode and
-       corner (clean-clone CI run of commit eacc9a6, 2026-12-22, model fitted
-       to the schematic). The local slope is -5.8%, +7.1% and -9.0% of the
+       gave 2.31 to 2.68 MHz and at least 63.66 deg over every mode and
+       corner on the filter of finding G1 (clean-clone CI run of commit
+       98903b3, 2026-12-22, model fitted to the schematic). The local slope is -5.8%, +7.1% and -9.0% of the
        secant at typical, slow and fast (bench vco, same run), so
        kvco_flatness stays open at fast.
    * - F8
@@ -312,19 +312,20 @@ and every such finding has an entry in signoff/pending.
      - moderate
      - RC filter of kit parts on the mirror gate.
      - The tail mirror gate is filtered (about 0.3 us). The bias share of the
-       jitter estimate at typical fell from 2.75 ps to 1.35 ps, and the whole
-       estimate is 4.18 ps (bench model, clean-clone CI run of commit eacc9a6,
-       2026-12-22, estimate).
+       jitter estimate at typical fell from 2.75 ps to 1.35 ps (bench model,
+       clean-clone CI run of commit eacc9a6, 2026-12-22, estimate), and 1.13 ps
+       on the filter of finding G1 (commit 98903b3).
    * - F10
      - No phase-noise or jitter estimate of the ring exists.
      - serious
      - Impulse sensitivity from 20 to 50 charge kicks and .noise at the
        cycle's bias points, per source.
      - Row jitter_3g2 at typical (bench model, clean-clone CI run of commit
-       eacc9a6, 2026-12-22): 4.18 ps rms, an estimate from simulated
-       sensitivities and device noise, with the ring at 3.89 ps, the noise on
-       its bias current at 1.35 ps and the pump at 0.57 ps (doc/jitter.md,
-       phase noise by source in doc/phase_noise_typical.png).
+       98903b3, 2026-12-22): 3.63 ps rms, an estimate from simulated
+       sensitivities and device noise, with the ring at 3.39 ps, the noise on
+       its bias current at 1.13 ps and the pump at 0.54 ps (doc/jitter.md,
+       phase noise by source in doc/phase_noise_typical.png). The estimate's
+       closed-loop transfers leave out the loop's delay.
    * - F11
      - The slave latch is not smaller than the master, and the wires
        cwd2p and cwd4p and the level shifter's load and noise are in
@@ -455,9 +456,9 @@ and every such finding has an entry in signoff/pending.
        aid's prediction, and give the aid vdda.
      - Loop bench (loop): short_correction_error_pct, the largest difference
        of the short run's response from the settling aid's over the ten
-       cycles, is 10.31, 14.95 and 7.76% of the step at typical, slow and fast,
-       and loop.locked needs it within 20% (signoff sim on commit a063769,
-       2026-12-22, schematic). The aid has a vdda term.
+       cycles, is 11.98, 16.45 and 8.77% of the step at typical, slow and fast,
+       and loop.locked needs it within 20% (clean-clone CI run of commit
+       98903b3, 2026-12-22, schematic). The aid has a vdda term.
    * - F22
      - The level shifters in front of the pump passed a 520 ps pulse at
        slow as 327 ps on up and 525 ps on dn, and the PFD reset width was
@@ -488,12 +489,12 @@ and every such finding has an entry in signoff/pending.
        run lets its step grow to 200 ps. Time-outs are set to at least
        twice each bench's run time under full load, and .ci/run prints its
        wall and CPU time.
-     - The .ci/run output. The clean-clone run of commit 491fec8 (8 cores,
-       2026-12-22) took 193.7 CPU minutes and 49.9 minutes of wall time
-       beside four to six other simulations, under the 200 CPU minutes aimed
-       at, and every bench ended within half its time-out (the loop bench 33.3
-       to 41.2 minutes against 150). Open item signoff_cpu_time holds the wall
-       time.
+     - The .ci/run output. The clean-clone run of commit 98903b3 (8 cores,
+       2026-12-22) took 215.4 CPU minutes and 40.3 minutes of wall time beside
+       a whole-loop run and other simulations, and every bench ended within
+       half its time-out (the loop bench 25.0 to 30.7 minutes against 150).
+       The run of commit 491fec8 took 193.7 CPU minutes and 49.9 minutes. Not
+       met on the CPU time of the latest run. Open item signoff_cpu_time.
 
 4 Findings on the logic, the model and the corners
 ==================================================
@@ -526,7 +527,14 @@ every such finding has an entry in signoff/pending.
        at every corner, R and C1 are set again for 2.5 MHz, and the loop
        figures take the divider and detector-to-pump delays as
        exp(-s tau) and the taps measured at the corner.
-     - Not yet covered. Open item phase_margin_headroom.
+     - Model bench (model) rows loop_bandwidth and phase_margin, with the
+       loop's figures taking the divider and detector-to-pump delays as
+       exp(-s tau) and the trim code at the preset taps measured at the
+       corner: C2 is 1.00 pF drawn, so 1 + C1/C2 with the varactor and wire
+       load is at least 18.5 at every corner, and the margin is 63.66 to 65.00
+       deg and the bandwidth 2.31 to 2.68 MHz over every mode and corner
+       (clean-clone CI run of commit 98903b3, 2026-12-22, model fitted to the
+       schematic; note Phase-margin headroom of the loop filter).
    * - G2
      - Calibrate mode 3, disable, let the ring drift, enable: the stored
        band is caught only by the 1000-cycle acquisition time-out, about
@@ -565,10 +573,12 @@ every such finding has an entry in signoff/pending.
      - serious
      - Independent runs of the loop bench side by side, repeated work
        trimmed, no row, corner, sample or case dropped.
-     - The .ci/run output. The clean-clone run of commit 491fec8 took 193.7
-       CPU minutes and 49.9 minutes of wall time on 8 cores (2026-12-22), with
-       the loop bench's chain setting the wall time. Its settling and short
-       runs do not yet run side by side. Open item signoff_cpu_time.
+     - The .ci/run output. The loop bench runs its settling run and its
+       transistor run side by side after the fit, and the clean-clone run of
+       commit 98903b3 took 40.3 minutes of wall time and 215.4 CPU minutes on
+       8 cores (2026-12-22), against 49.9 and 193.7 for commit 491fec8, with
+       the loop bench at slow still the chain that sets the wall time (note
+       Run time of the loop bench, section 8). Open item signoff_cpu_time.
    * - G7
      - Files said that a person made an estimate.
      - minor
@@ -598,8 +608,8 @@ every such finding has an entry in signoff/pending.
      - Loop bench (loop): the lock probe and the short run start from the
        saved state of a 60 ns lead-in, and short_ring_drift_mhz, the drift
        between the last two 10 ns windows before the detector's first compared
-       edges, is -0.152, -0.051 and -0.152 MHz at typical, slow and fast
-       against a limit of 0.2 MHz that fails the bench (signoff sim on commit
-       a063769, 2026-12-22, schematic; notes Ring drift at the start of the
-       short run and Saved start state of the loop decks). model_agreement
-       is judged on that run: 6.78, 8.43 and 3.92%.
+       edges, is -0.156, -0.048 and -0.146 MHz at typical, slow and fast
+       against a limit of 0.2 MHz that fails the bench (clean-clone CI run of
+       commit 98903b3, 2026-12-22, schematic; notes Ring drift at the start of
+       the short run and Saved start state of the loop decks). model_agreement
+       is judged on that run: 7.98, 9.95 and 4.93%.

@@ -38,31 +38,31 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 
 ## 2 Results
 
-The figures below come from schematic simulations (no layout is drawn yet) at the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). Unless a line says otherwise they come from the clean-clone CI run of commit eacc9a6 on 2026-12-22 (`.ci/run`, which runs `signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json), whose circuits are those of this version; the clean-clone CI run of commit 491fec8 gave the same figure for every row. The loop figures come from the loop bench of this version (`signoff sim signoff/hoarlo.toml loop --corner CORNER -j 1` on commit a063769, 2026-12-22). Rows that are not met, or that wait for the divider layout or the flow, are listed with their reasons in signoff/pending. The rows of the specification are listed in the following table.
+The figures below come from schematic simulations (no layout is drawn yet) at the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). They come from the clean-clone CI run of commit 98903b3 on 2026-12-22 (`.ci/run`, which runs `signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json), whose circuits are those of this version. Rows that are not met, or that wait for the divider layout or the flow, are listed with their reasons in signoff/pending. The rows of the specification are listed in the following table.
 
 | row | limit | typical | slow | fast | source (bench) |
 |---|---|---|---|---|---|
 | vco_low_edge (GHz) | at most 1.9 | 1.486 | 1.224 | 1.806 | vco |
 | vco_high_edge (GHz) | at least 3.4 | 4.384 | 3.542 | 5.397 | vco |
 | vco_band_overlap, least of 31 pairs (%) | at least 3 | 4.36 | 3.65 | 5.11 | vco |
-| reference_spur (dBc) | at most -35 | -66.8 | -74.8 | -69.7 | spur |
+| reference_spur (dBc) | at most -35 | -61.7 | -68.4 | -61.2 | spur |
 | output_duty, 10 mismatch samples (%) | 45 to 55 | 48.8 to 51.5 | 48.4 to 52.2 | 49.0 to 51.3 | duty |
 | power_3g2 (mW) | at most 60 | 38.5 | | | power |
 | lock_typical, lock_every_corner | locked | locked | locked | locked | loop |
-| model_agreement (%) | at most 20 | 6.78 | 8.43 | 3.92 | loop |
-| loop_bandwidth, after trim, modes 0 to 3 (MHz) | 1.9 to 3.1 | 2.23 to 2.43 | 2.24 to 2.42 | 2.44 to 2.64 | model |
-| phase_margin, after trim, modes 0 to 3 (deg) | at least 55 | 57.60 to 57.64 | 57.28 to 57.59 | 56.92 to 57.15 | model |
-| jitter_3g2, estimate (ps rms) | at most 8 (stretch 6) | 4.18 | | | model |
-| cold_start, modes 0 to 3 (µs) | at most 25 | 16.98 to 17.76 | 16.98 to 17.76 | 17.37 to 17.76 | model |
+| model_agreement (%) | at most 20 | 7.98 | 9.95 | 4.93 | loop |
+| loop_bandwidth, after trim, modes 0 to 3 (MHz) | 1.9 to 3.1 | 2.40 to 2.47 | 2.31 to 2.53 | 2.59 to 2.68 | model |
+| phase_margin, after trim, modes 0 to 3 (deg) | at least 55 | 64.66 to 64.74 | 64.88 to 65.00 | 63.66 to 63.83 | model |
+| jitter_3g2, estimate (ps rms) | at most 8 (stretch 6) | 3.63 | | | model |
+| cold_start, modes 0 to 3 (µs) | at most 25 | 16.98 to 17.76 | 16.98 to 17.76 | 16.98 to 17.76 | model |
 | relock, 12 mode changes (µs) | at most 4 | 1.02 to 1.41 | 1.02 to 1.80 | 1.02 to 1.41 | model |
 | divider added jitter, estimate (fs rms) | at most 200 at slow | | 67 (82 kick-scaled) | | div_noise and budget, not the row's model |
 | logic_bench, failed checks | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic |
 | logic_routed, logic_slack | | open | | | flow, not built |
 
-The model figures come from the model bench, which measures the blocks on transistors at the corner, fits the real-number model to them and runs the model with the real logic in Icarus (doc/model.md). They are model figures fitted to the schematic. Bandwidth and phase margin come from the loop's equations with the fitted gain at each mode's lock point and the pump current of the code that the model's own calibration chose (codes 22, 18, 15 and 13 at typical, 21, 17, 15 and 13 at slow, 25, 21, 18 and 15 at fast). The jitter is an estimate from simulated sensitivities and device noise (doc/jitter.md): at typical the ring gives 3.89 ps, the noise on the ring's bias current 1.35 ps and the pump 0.57 ps of it, with the host reference's phase noise assumed as stated there. The bench took 6.0, 7.3 and 7.6 CPU minutes at typical, slow and fast.
+The model figures come from the model bench, which measures the blocks on transistors at the corner, fits the real-number model to them and runs the model with the real logic in Icarus (doc/model.md). They are model figures fitted to the schematic. Bandwidth and phase margin come from the loop's equations with the fitted gain at each mode's lock point, the loop's delay (divider and detector-to-pump, 1.55, 2.15 and 1.19 ns at typical, slow and fast) as exp(-s tau), and the pump current of the code that the trim law gives at the preset taps measured at the corner (codes 22, 19, 15 and 14 at typical, 21, 17, 16 and 14 at slow, 25, 22, 18 and 16 at fast). The filter is R 12.5 kΩ, C1 30.7 pF and C2 1.00 pF drawn, so 1 + C1/C2 with the varactor and wire load on vctrl is at least 18.5 (note Phase-margin headroom of the loop filter). The jitter is an estimate from simulated sensitivities and device noise (doc/jitter.md): at typical the ring gives 3.39 ps, the noise on the ring's bias current 1.13 ps and the pump 0.54 ps of it, with the host reference's phase noise assumed as stated there; its closed-loop transfers leave out the loop's delay.
 
-The temperature hold, a row of the project's own (temperature_hold), runs in the model bench at slow and fast (doc/model.md, section 7). The bench fits the ring again at the other end of 0 to 105 °C with the corner's own models and supplies, calibrates each mode at either end and sweeps the die temperature to the other end in 100 µs, far faster than a die heats. Calibrated at 105 °C at slow and at 0 °C at fast every mode held, with vctrl at least 86 and 315 mV inside its window. Calibrated at 0 °C at slow, modes 1, 2 and 3 lost lock at 82.3, 97.8 and 104.6 °C, and calibrated at 105 °C at fast, modes 1, 2 and 3 lost lock at 16.4, 31.2 and 11.8 °C, because the band could not reach the mode's frequency at the far end (note Lock lost across the temperature range). The row is not met and stands in signoff/pending.
+The temperature hold, a row of the project's own (temperature_hold), runs in the model bench at slow and fast (doc/model.md, section 7). The bench fits the ring again at the other end of 0 to 105 °C with the corner's own models and supplies, calibrates each mode at either end and sweeps the die temperature to the other end in 100 µs, far faster than a die heats. Calibrated at 105 °C at slow and at 0 °C at fast every mode held. Calibrated at 0 °C at slow, modes 1, 2 and 3 lost lock at 82.3, 97.9 and 104.7 °C, and calibrated at 105 °C at fast, modes 1, 2 and 3 lost lock at 16.4, 31.1 and 11.8 °C, because the band could not reach the mode's frequency at the far end (note Lock lost across the temperature range). The row is not met and stands in signoff/pending.
 
 The logic figures come from the logic bench, which runs 38 cases of benches/logic/tb_hoarlo.sv with the logic around the real-number model and a parameter set of the typical corner computed from closed forms, design values and the block benches' figures (benches/logic/typical.params), and the reset test benches/logic/tb_reset.sv (doc/ctrl.md). The logic fault of the sign-off run, a lock detector that demands exactly the target count, is caught.
 
@@ -70,17 +70,18 @@ The loop figures are listed in the following table.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| settling run: static phase, spread, drift (ps) | -3.88, 3.00, -1.06 | 12.80, 3.43, -2.03 | -10.62, 0.82, -0.24 |
-| settling run: settled after the step (ns) | 622.5 | 602.5 | 572.5 |
-| short run: ring drift before the first compared edges (MHz) | -0.152 | -0.051 | -0.152 |
-| short run: start error (ps) | -0.30 | -0.52 | 2.46 |
+| settling run: static phase, spread, drift (ps) | -1.09, 2.28, -1.07 | 13.52, 5.26, -2.29 | -7.73, 1.02, -0.23 |
+| settling run: settled after the step (ns) | 632.5 | 592.5 | 592.5 |
+| short run: ring drift before the first compared edges (MHz) | -0.156 | -0.048 | -0.146 |
+| short run: start error (ps) | -0.28 | -0.52 | 2.62 |
 | short run: ring cycles a reference period | 32 in each | 32 in each | 32 in each |
-| short run: step corrected in ten cycles (ps) | -511.7 to -229.8 | -509.2 to -261.0 | -504.2 to -182.7 |
-| short run against the settling aid, largest difference (% of the step) | 10.31 | 14.95 | 7.76 |
-| model against the short run, step_error_pct (%) | 6.78 | 8.43 | 3.92 |
-| CPU minutes: fit, settling, lead-in, short run, model | 0.83, 9.60, 5.32, 12.81, 0.32 | 0.82, 9.69, 5.94, 19.07, 0.39 | 0.99, 9.40, 6.19, 14.83, 0.33 |
+| short run: step corrected in ten cycles (ps) | -512.7 to -179.7 | -510.5 to -206.8 | -504.9 to -140.5 |
+| short run against the settling aid, largest difference (% of the step) | 11.98 | 16.45 | 8.77 |
+| model against the short run, step_error_pct (%) | 7.98 | 9.95 | 4.93 |
+| CPU minutes: fit, settling, lead-in, short run, model | 1.11, 11.38, 6.00, 13.28, 0.38 | 1.07, 11.23, 6.49, 18.92, 0.35 | 1.22, 11.03, 6.84, 14.86, 0.33 |
+| wall time of the bench (minutes) | 25.0 | 30.7 | 27.3 |
 
-The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock. The lock probe and the short run start from the last point of a 60 ns lead-in of the whole transistor loop with the detector off, because from a DC operating point the ring's frequency drifts by several MHz over the first 50 ns while its tail bias settles (note Ring drift at the start of the short run). A drift over 0.2 MHz between the last two 10 ns windows before the detector's first compared edges, or a start error over 25 ps, fails the bench. The model is fitted in the same run and run with the short run's band and pump code, and step_error_pct is the largest difference of the two step responses over the ten cycles, in percent of the 0.5 ns step. loop.locked is the conjunction of settling_locked, settling_count_ok, the drift and start checks, short_count_ok, short_correction_ok and a short-run correction within 20% of the settling aid's. A verdict is refused on a settling run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves).
+After the oscillator's fit the settling run and the transistor run go side by side, one ngspice process each. The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock. The lock probe and the short run start from the last point of a 60 ns lead-in of the whole transistor loop with the detector off, because from a DC operating point the ring's frequency drifts by several MHz over the first 50 ns while its tail bias settles (note Ring drift at the start of the short run). A drift over 0.2 MHz between the last two 10 ns windows before the detector's first compared edges, or a start error over 25 ps, fails the bench. The model is fitted in the same run and run with the short run's band and pump code, and step_error_pct is the largest difference of the two step responses over the ten cycles, in percent of the 0.5 ns step. loop.locked is the conjunction of settling_locked, settling_count_ok, the drift and start checks, short_count_ok, short_correction_ok and a short-run correction within 20% of the settling aid's. A verdict is refused on a settling run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves).
 
 The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). Three whole runs at typical on the pump before its preset nodes were tied were stopped unfinished (make loop-whole, 2026-12-21 and 2026-12-22), the longest after 214 CPU minutes in its main deck beside eight other simulations, so none is recorded. At about 60 ms a step the main deck needs over 4 CPU hours.
 
@@ -110,7 +111,7 @@ The bias core has eight unit HBT instances a side, and the ready filter has its 
 
 The project needs `signoff`, the sign-off command installed on the design machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. The limits are in signoff/hoarlo.limits.toml, a locked copy that is never edited.
 
-Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 for the logic and the real-number model, yosys with its built-in read_slang for the logic's synthesis, and Python 3 with NumPy, SciPy, pytest and matplotlib (installed from requirements.txt by the make targets; matplotlib only draws the phase-noise plot). .ci/run installs make and pip from Debian where they are missing, fails at once if ngspice, Icarus, yosys, signoff or the kit is absent, and prints its wall and CPU time. The clean-clone run of commit 491fec8 took 49.9 minutes of wall time and 193.7 CPU minutes on 8 cores (2026-12-22), with other simulations sharing the machine.
+Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 for the logic and the real-number model, yosys with its built-in read_slang for the logic's synthesis, and Python 3 with NumPy, SciPy, pytest and matplotlib (installed from requirements.txt by the make targets; matplotlib only draws the phase-noise plot). .ci/run installs make and pip from Debian where they are missing, fails at once if ngspice, Icarus, yosys, signoff or the kit is absent, and prints its wall and CPU time. The clean-clone run of commit 98903b3 took 40.3 minutes of wall time and 215.4 CPU minutes on 8 cores (2026-12-22), with a whole-loop run and other simulations sharing the machine; the earlier run of commit 491fec8 took 49.9 minutes and 193.7 CPU minutes.
 
 The simulator settings that every figure depends on are listed in the following table.
 

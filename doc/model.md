@@ -206,7 +206,7 @@ The loop bench gave the responses in the following table (bench loop on commit a
 | 9 | -236.5 ps | -269.2 ps | -255.9 ps | -297.6 ps | -211.0 ps | -226.6 ps |
 | 10 | -198.6 ps | -229.5 ps | -218.3 ps | -260.5 ps | -172.7 ps | -185.1 ps |
 
-loop.step_error_pct was 6.78% at typical (cycle 7), 8.43% at slow (cycle 10) and 3.92% at fast (cycle 6), and short_correction_error_pct 10.31%, 14.95% and 7.76%. The short run started -0.30, -0.52 and +2.46 ps off lock, its ring drifted -0.152, -0.051 and -0.152 MHz between the two windows, and it counted 32 ring cycles in every period. The transistor loop corrects more slowly than the model at every corner. About 6 to 11 ps of the gap is there from the first cycle after the step, and most of it is the receiver's, which passes the 0.5 ns host step to ref_clk with its delay following the length of the period before, while the model steps its reference by exactly 0.5 ns behind a fixed receiver delay. The cause of the growth after the first cycle was not traced.
+loop.step_error_pct was 6.78% at typical (cycle 7), 8.43% at slow (cycle 10) and 3.92% at fast (cycle 6), and short_correction_error_pct 10.31%, 14.95% and 7.76%. The short run started -0.30, -0.52 and +2.46 ps off lock, its ring drifted -0.152, -0.051 and -0.152 MHz between the two windows, and it counted 32 ring cycles in every period. The transistor loop corrects more slowly than the model at every corner. About 6 to 11 ps of the gap is there from the first cycle after the step, and most of it is the receiver's, which passes the 0.5 ns host step to ref_clk with its delay following the length of the period before, while the model steps its reference by exactly 0.5 ns behind a fixed receiver delay. The cause of the growth after the first cycle was not traced. On the filter with phase-margin headroom (R 12.5 kΩ, C2 1.00 pF) the clean-clone CI run of commit 98903b3 (2026-12-22, schematic) gave a step_error_pct of 7.98%, 9.95% and 4.93% at typical, slow and fast.
 ## 9 Loop figures
 
 The bench prints bw_mhz and pm_deg for each mode from the loop's equations, not from a model run. The open loop is
