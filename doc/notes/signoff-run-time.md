@@ -1,0 +1,31 @@
+# Run time of the sign-off run by bench
+
+## 1 Failure
+
+The clean-clone CI run of commit 98903b3 (`.ci/run`, 8 cores, 2026-12-22, schematic) took 40.3 minutes of wall time and 215.4 CPU minutes, against about 200 CPU minutes. A whole-loop run and up to four other simulations shared the machine during it.
+
+## 2 Cause
+
+The time of each bench and corner is listed in the following table. It was read from the run folders of that CI run, from the first file that signoff wrote into a run's folder to the last one that the run wrote, in minutes after the first run started. Each deck bench runs one ngspice process, so its wall time is close to its CPU time on a busy machine. The command benches print their own CPU time. Mismatch samples are summed.
+
+| bench | runs a corner | typical | slow | fast | started, ended (typical, slow, fast) |
+|---|---|---|---|---|---|
+| loop | 1 | 25.0 wall, 32.1 CPU | 30.7 wall, 38.1 CPU | 27.2 wall, 34.3 CPU | 8.8 to 33.8, 9.0 to 39.6, 9.0 to 36.3 |
+| model | 1 | 6.4 wall | 7.6 wall, 9.9 CPU | 8.1 wall, 10.3 CPU | from 0.0 |
+| spur | 1 | 7.0 | 7.0 | 7.1 | 0.0 to 7.0, 0.0 to 7.0, 4.4 to 11.5 |
+| bias | 10 samples | 6.5 | 6.9 | 6.1 | 9.0 to 14.9 |
+| duty | 10 samples | 5.8 | 3.9 | 5.1 | 4.7 to 9.2 |
+| vco | 1 | 4.4 | 7.1 | 4.7 | from 0.0 |
+| div4 | 1 | 4.8 | 4.8 | 4.8 | 14.8 to 21.2 |
+| cp | 1 | 3.3 | 3.6 | 3.0 | 19.3 to 23.0 |
+| power | 1 | 6.0 | | | 8.8 to 14.8 |
+| refrx | 1 | 2.2 | 1.9 | 2.0 | 14.4 to 16.7 |
+| div58 | 1 | 1.6 | 1.4 | 1.3 | 16.6 to 19.4 |
+| push | 1 | 0.3 | 0.4 | 0.3 | 18.2 to 19.3 |
+| logic | 1 | 0.2 | | | 9.0 to 9.2 |
+
+The loop bench takes about half of the CPU time (104.5 of 215.4 minutes) and sets the wall time. Its three corners start only about 9 minutes into the run, after the first wave of the vco, spur, model and duty benches, and the slow corner ends last at 39.6 minutes. Every other bench had ended by 23.0 minutes, so the last 16 minutes ran only the loop bench.
+
+## 3 Fix
+
+Not made beyond the side-by-side runs of the loop bench (note Run time of the loop bench, section 8), which took the wall time from 49.9 to 40.3 minutes. The CPU time is still over 200 minutes, and the figure was measured on a shared machine, where each step costs more (19 to 20 ms a step in the settling run against 16 to 18 ms in lighter runs). The order in which signoff starts the benches is its own, so the loop bench cannot be moved to the front from the project.
