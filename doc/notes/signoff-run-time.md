@@ -28,4 +28,4 @@ The loop bench takes about half of the CPU time (104.5 of 215.4 minutes) and set
 
 ## 3 Fix
 
-Not made beyond the side-by-side runs of the loop bench (note Run time of the loop bench, section 8), which took the wall time from 49.9 to 40.3 minutes. The CPU time is still over 200 minutes, and the figure was measured on a shared machine, where each step costs more (19 to 20 ms a step in the settling run against 16 to 18 ms in lighter runs). The order in which signoff starts the benches is its own, so the loop bench cannot be moved to the front from the project.
+Not made beyond the side-by-side runs of the loop bench (note Run time of the loop bench, section 8), which took the wall time from 49.9 to 40.3 minutes. The CPU time is still over 200 minutes, and the figure was measured on a shared machine, where each step costs more (19 to 20 ms a step in the settling run against 16 to 18 ms in lighter runs). The order in which the benches start was not changed, so the loop bench still waits for the first wave.
