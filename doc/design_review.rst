@@ -240,11 +240,13 @@ and every such finding has an entry in signoff/pending.
      - note
      - The two runs that the specification allows stay in CI. The whole
        run at typical is `make loop-whole`, recorded in runs/.
-     - Not yet covered on the present pump: the first whole run is in
-       runs/loop_whole_typical_first.txt, and two runs on the present pump were
-       stopped unfinished, the later one after 214 CPU minutes in its main deck
-       beside eight other simulations (make loop-whole, 2026-12-21). Open item
-       loop_whole_transistor.
+     - runs/loop_whole_typical.txt: the whole transistor loop at typical on
+       the present pump (make loop-whole on commit 491fec8, 2026-12-22,
+       schematic) locked, static phase -46.3 ps, spread 4.2 ps, drift -3.2 ps,
+       settled 972.5 ns after the step, 138.3 CPU minutes. It ran on the filter
+       before finding G1's and was not run again on the present one (open item
+       loop_whole_transistor). The first whole run is in
+       runs/loop_whole_typical_first.txt.
    * - F4
      - Up gave more charge than dn for equal pulses, 67 to 82 ps at
        typical and 113 to 175 ps at slow, because the two switch drives

@@ -83,7 +83,7 @@ The loop figures are listed in the following table.
 
 After the oscillator's fit the settling run and the transistor run go side by side, one ngspice process each. The settling run keeps the bias, receiver, detector, pump and filter on transistors, and its oscillator and CML dividers are one phase-domain bench aid, fitted to the transistor oscillator at that corner by open-loop probes. The short run is ten reference cycles on transistors alone, started in lock. The lock probe and the short run start from the last point of a 60 ns lead-in of the whole transistor loop with the detector off, because from a DC operating point the ring's frequency drifts by several MHz over the first 50 ns while its tail bias settles (note Ring drift at the start of the short run). A drift over 0.2 MHz between the last two 10 ns windows before the detector's first compared edges, or a start error over 25 ps, fails the bench. The model is fitted in the same run and run with the short run's band and pump code, and step_error_pct is the largest difference of the two step responses over the ten cycles, in percent of the 0.5 ns step. loop.locked is the conjunction of settling_locked, settling_count_ok, the drift and start checks, short_count_ok, short_correction_ok and a short-run correction within 20% of the settling aid's. A verdict is refused on a settling run that is still drifting (more than 5 ps between the means of its last two 16-cycle halves).
 
-The whole transistor loop at typical (bench loop_whole, `make loop-whole`) took 83.5 CPU minutes, 24.7 ms a time step over 193,457 steps, on an earlier pump. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0). Three whole runs at typical on the pump before its preset nodes were tied were stopped unfinished (make loop-whole, 2026-12-21 and 2026-12-22), the longest after 214 CPU minutes in its main deck beside eight other simulations, so none is recorded. At about 60 ms a step the main deck needs over 4 CPU hours.
+The whole transistor loop at typical (bench loop_whole, `make loop-whole`) on the present pump locked: static phase -46.3 ps, spread 4.2 ps, drift -3.2 ps, settled 972.5 ns after the step, in 138.3 CPU minutes, 30.0 ms a step in its main run (commit 491fec8, 2026-12-22, schematic, runs/loop_whole_typical.txt). It ran on the filter before the one with phase-margin headroom and was not run again on the present filter. That is over 30 minutes a corner, so CI judges lock on the two runs that the specification allows in its place. The first whole run, on the pump before its level shifters were replaced, is recorded in runs/loop_whole_typical_first.txt (locked 0).
 
 The divider's added jitter is an estimate from simulated device noise and sensitivities (bench div_noise and the budget `python3 -m hoarlo.divjitter`, doc/divider_jitter.md), because ngspice has no periodic noise analysis. Those runs fed the divider's and the level shifter's bias from resistors rather than from hoarlo_bias, and loaded the stage with its 8 fF top-level wire and hoarlo_lvlshift (67 fs at slow, 82 fs after the kick check; bench div_noise, slow, 2026-12-22, schematic, estimate). The figure is not yet the row's, which comes from the model bench on the extracted divider.
 
