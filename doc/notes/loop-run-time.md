@@ -71,7 +71,7 @@ With the present pump (isolation cascode under the dn switches), the settling ru
 
 In the clean-clone sign-off run of 2026-12-21 (8 cores, all busy) the loop bench took 50.8 CPU minutes at typical and 50.3 at fast (fit 2.5 and 3.8, settling 17.5 and 17.6, short run 30.9 and 28.9), against 40.9 at typical on a lightly loaded machine, and the whole run took 240.5 CPU minutes. The loop bench's time-out went from 90 to 120 minutes, twice its loaded time and more.
 
-A time step of 12.5 ps in place of 6.25 ps was tried to halve the short run (copies of the bench's own functions at typical and fast, 2026-12-21, schematic). It saved nothing: the whole-loop probe at fast took 1585 steps at 99.4 ms against 3081 at 51.8 ms, because each longer step needs more Newton iterations through the ring's and the latches' edges; and at typical both a fit probe and the whole-loop probe stopped with timestep too small in the buffer's HBT (xpll.xbuf.xq1) near 10 ns. The step stays at 6.25 ps, and the sign-off run's CPU time is an open item (signoff_cpu_time).
+A time step of 12.5 ps in place of 6.25 ps was tried to halve the short run (copies of the bench's own functions at typical and fast, 2026-12-21, schematic). It saved nothing: the whole-loop probe at fast took 1585 steps at 99.4 ms against 3081 at 51.8 ms, because each longer step needs more Newton iterations through the ring's and the latches' edges; and at typical both a fit probe and the whole-loop probe stopped with timestep too small in the buffer's HBT (xpll.xbuf.xq1) near 10 ns. The step stays at 6.25 ps. The sign-off run's CPU time is given in the note Run time of the sign-off run by bench.
 
 ## 6 Longer settling run
 
