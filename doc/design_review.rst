@@ -498,7 +498,8 @@ and every such finding has an entry in signoff/pending.
        The run of commit bb221c1, with the same circuits and figures and a
        lighter load beside it, took 183.2 CPU minutes and 36.0 minutes of wall
        time, the loop bench 21.7 to 28.7 minutes (note Run time of the
-       sign-off run by bench).
+       sign-off run by bench), but the run of commit 82c4137 took 225.9 CPU
+       minutes and 40.4 minutes. Open item signoff_cpu_time.
 
 4 Findings on the logic, the model and the corners
 ==================================================

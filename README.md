@@ -111,7 +111,7 @@ The bias core has eight unit HBT instances a side, and the ready filter has its 
 
 The project needs `signoff`, the sign-off command installed on the design machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. The limits are in signoff/hoarlo.limits.toml, a locked copy that is never edited.
 
-Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 for the logic and the real-number model, yosys with its built-in read_slang for the logic's synthesis, and Python 3 with NumPy, SciPy, pytest and matplotlib (installed from requirements.txt by the make targets; matplotlib only draws the phase-noise plot). .ci/run installs make and pip from Debian where they are missing, fails at once if ngspice, Icarus, yosys, signoff or the kit is absent, and prints its wall and CPU time. The clean-clone run of commit bb221c1 took 36.0 minutes of wall time and 183.2 CPU minutes on 8 cores (2026-12-22), with a whole-loop run sharing the machine for its first quarter hour and every bench ending within half its time-out; it gave the same figure for every row as the run of commit 98903b3, which took 40.3 and 215.4 minutes with more simulations beside it.
+Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 for the logic and the real-number model, yosys with its built-in read_slang for the logic's synthesis, and Python 3 with NumPy, SciPy, pytest and matplotlib (installed from requirements.txt by the make targets; matplotlib only draws the phase-noise plot). .ci/run installs make and pip from Debian where they are missing, fails at once if ngspice, Icarus, yosys, signoff or the kit is absent, and prints its wall and CPU time. The clean-clone run of commit bb221c1 took 36.0 minutes of wall time and 183.2 CPU minutes on 8 cores (2026-12-22), with a whole-loop run sharing the machine for its first quarter hour and every bench ending within half its time-out; it gave the same figure for every row as the run of commit 98903b3, which took 40.3 and 215.4 minutes with more simulations beside it. The run of commit 82c4137, whose changes were records only, took 40.4 minutes and 225.9 CPU minutes, so the CPU time is not yet held under about 200 minutes (open item signoff_cpu_time).
 
 The simulator settings that every figure depends on are listed in the following table.
 

@@ -29,3 +29,5 @@ The loop bench takes about half of the CPU time (104.5 of 215.4 minutes) and set
 ## 3 Fix
 
 The loop bench runs its settling run and its transistor run side by side (note Run time of the loop bench, section 8), which took the wall time from 49.9 to 40.3 minutes. The figure of section 1 was measured on a shared machine, where each step costs more (19 to 20 ms a step in the settling run against 16 to 18 ms in lighter runs). The next clean-clone CI run, of commit bb221c1 with the same circuits and the same figures, had the whole-loop run beside it only for its first quarter hour and took 36.0 minutes of wall time and 183.2 CPU minutes, the loop bench 21.7, 28.7 and 24.5 minutes at typical, slow and fast. The order in which the benches start was not changed, so the loop bench still waits for the first wave.
+
+The run after it, of commit 82c4137 (records changed only), took 40.4 minutes of wall time and 225.9 CPU minutes on the same machine with no other run started beside it, and gave the same figures. Its loop bench took 34.8, 41.1 and 37.7 CPU minutes at typical, slow and fast. The cause of the spread between the two runs was not traced, so the CPU time stays an open item (signoff_cpu_time).
