@@ -105,65 +105,27 @@ cwclk    div4_clk  0  23f
 .control
 set num_threads=1
 
-* top band of the vco bench at this corner, told apart by vdda
-let va      = @vdda[dc]
-let ftop    = 0
-if abs(va - 2.5) < 1e-3
-  let ftop  = 4.509e9
-end
-if abs(va - 2.375) < 1e-3
-  let ftop  = 3.627e9
-end
-if abs(va - 2.625) < 1e-3
-  let ftop  = 5.584e9
-end
-* exact division is required to 1.25 times the top band, and never below
-* the 5.1 GHz that the first bench held at every corner
-let fneed   = 1.25 * ftop
-if fneed < 5.1e9
-  let fneed = 5.1e9
-end
+* The oscillator's top band is at most 5.6 GHz at every corner and crossing
+* (vco bench), so exact division is needed to 1.25 times that, 7.0 GHz,
+* whatever the corner. A need keyed on the supply took another corner's
+* band at the crossings.
+let fneed   = 7.0e9
 
-* 1.0, 2.0 and 3.2 GHz, steps of the top band above them, then 7.0 and
-* 7.5 GHz where the steps end below them, for the row held at 7.0 GHz
-let fixed   = vector(3)
-let fixed[0] = 1.0e9
-let fixed[1] = 2.0e9
-let fixed[2] = 3.2e9
-let upper   = vector(2)
-let upper[0] = 7.0e9
-let upper[1] = 7.5e9
-let scale   = vector(6)
-let scale[0] = 0.8
-let scale[1] = 1.0
-let scale[2] = 1.125
-let scale[3] = 1.25
-let scale[4] = 1.4
-let scale[5] = 1.6
+* fixed points up to 9 GHz, the sweep stopping at the first that fails
 let points  = vector(11)
-let npoints = 0
+let points[0]  = 1.0e9
+let points[1]  = 2.0e9
+let points[2]  = 3.2e9
+let points[3]  = 4.0e9
+let points[4]  = 5.0e9
+let points[5]  = 5.6e9
+let points[6]  = 6.3e9
+let points[7]  = 7.0e9
+let points[8]  = 7.5e9
+let points[9]  = 8.0e9
+let points[10] = 9.0e9
+let npoints = 11
 let k = 0
-while k < 3
-  let points[npoints] = fixed[k]
-  let npoints = npoints + 1
-  let k = k + 1
-end
-let k = 0
-while k < 6
-  if scale[k] * ftop > 1.02 * 3.2e9
-    let points[npoints] = scale[k] * ftop
-    let npoints = npoints + 1
-  end
-  let k = k + 1
-end
-let k = 0
-while k < 2
-  if upper[k] > 1.02 * 1.6 * ftop
-    let points[npoints] = upper[k]
-    let npoints = npoints + 1
-  end
-  let k = k + 1
-end
 
 let vh       = @vddd[dc]
 let vth      = vh / 2
@@ -285,23 +247,14 @@ end
 
 * exact division at every point up to the need
 let allok = 0
-if ftop > 0
-  if ftested ge fneed * 0.999
-    let allok = 1
-  end
+if ftested ge fneed * 0.999
+  let allok = 1
 end
-let topratio = 0
-if ftop > 0
-  let topratio = ftested / ftop
-end
-let ftopg  = ftop / 1e9
 let fneedg = fneed / 1e9
 
-echo "div4_band_top_ghz = $&ftopg"
 echo "div4_fneed_ghz = $&fneedg"
 echo "div4_fmin_ghz = $&fmin"
 echo "div4_fmax_ghz = $&fmax"
-echo "div4_top_ratio = $&topratio"
 echo "div4_ok = $&allok"
 echo "buf_idd_ma = $&idbuf"
 echo "div1_idd_ma = $&idiv1"
