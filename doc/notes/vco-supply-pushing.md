@@ -47,3 +47,9 @@ The varactor taps no longer come from vdda. They are a 20 µA copy of ib_vco, wh
 The slow corner keeps the most pushing, because its top tap (2.2 V) leaves the PMOS mirror 0.15 to 0.2 V of drain voltage at 2.35 to 2.4 V, where its output current still depends on vdda. The push bench took 28 to 70 s of CPU time a corner on the shared machine.
 
 The project's row vco_supply_pushing holds the static figure within ±100 MHz/V at every corner. By the static figure, 10 mV of 100 MHz ripple would then give at most -46 dBc, 11 dB under the specification's reference spur limit. The response to fast ripple was not run again on the new taps. The copy of section 2 with the taps held still pushed 111 MHz/V at 100 MHz through the ring's own paths, which the new taps do not change, so that figure stands as the expected one and is open.
+
+## 4 Fast and hot at low supply
+
+The corner crossing fast and hot at low supply (ff, 105 °C, vdd 1.14 V, vdda 2.375 V) misses the row with -128.25 MHz/V (`signoff sim signoff/hoarlo_crossings.toml push --corner fast --at temp=105 --at vdd=1.14 --at vdda=2.375 -j 1`, 2026-12-23, schematic). It is the mechanism of the slow corner, worse. At the 3.2 GHz point the top tap sits at 2.135 V, so xmto has 0.240 V of drain voltage against a saturation voltage of 0.231 V, and the top tap moves 0.38 V for every volt of vdda, against 0.176 V/V at slow, where the top tap sits at 2.111 V with 0.264 V of drain voltage against 0.220 V (copies of the push deck, 2026-12-23, schematic, not kept). The mirror is not in weak inversion at either corner.
+
+Mirrors of 384 µm by 4 µm with xrtp cut to 59 kohm gave -20.18 MHz/V at this crossing and between -5.46 and +4.19 MHz/V at typical, slow, fast and slow and cold, and every vco row held at typical, slow and fast. They are not in the circuit, because sample 1 of the duty bench at slow then lost its operating point from the solver's zero start. The runs and the trials are given in note Oscillator supply pushing at the fast, hot, low-supply crossing.
