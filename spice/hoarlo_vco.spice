@@ -63,10 +63,10 @@ xhn4   hold4 band4 vss  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 * cascode keeps the drain of xmtc off vdda, which moved the taps 0.7 V/V.
 xmtc   ntc    tailg vss  vss    sg13_hv_nmos w=4u  l=1u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA, 0.4 of xmd
 xmtk   ntp    vddd  ntc  vss    sg13_hv_nmos w=16u l=1u  ng=2 as=3.04p ad=2.72p ps=19.04u pd=17.36u $ cascode, holds xmtc near 0.35 V whatever vdda
-xmtp   ntp    ntp   vdda vdda   sg13_hv_pmos w=96u l=4u  ng=8 as=16.32p ad=16.32p ps=109.4u pd=109.4u $ weak inversion, long for output resistance at 0.2 V
-xrtp   ntp    ntpf  vss         rhigh w=0.5u l=60u                                                   $ 200 kohm
+xmtp   ntp    ntp   vdda vdda   sg13_hv_pmos w=384u l=4u ng=32 as=65.28p ad=65.28p ps=437.6u pd=437.6u $ sized as xmto
+xrtp   ntp    ntpf  vss         rhigh w=0.5u l=18u                                                    $ 59 kohm, so the wide mirror adds no tap noise
 xctp   vdda   ntpf  cap_cmim w=26u l=26u                                                         $ 1 pF to vdda, so the gate follows ripple on vdda
-xmto   vt3    ntpf  vdda vdda   sg13_hv_pmos w=96u l=4u  ng=8 as=16.32p ad=16.32p ps=109.4u pd=109.4u
+xmto   vt3    ntpf  vdda vdda   sg13_hv_pmos w=384u l=4u ng=32 as=65.28p ad=65.28p ps=437.6u pd=437.6u $ wide, so it saturates at 0.165 V under 0.22 V of headroom at ff and 105 C
 
 * ladder, 1.55, 1.75, 1.95 and 2.2 V at 20 uA
 xrv3   vt3    vt2   vss  rppd w=1u l=50.7u                 $ 12.5 kohm
