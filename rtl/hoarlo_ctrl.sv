@@ -42,7 +42,17 @@ module hoarlo_ctrl (
     localparam logic [8:0]  REFINE_WINDOW      = 9'd64;
     localparam logic [8:0]  KVCO_WINDOW        = 9'd500;
     localparam logic [8:0]  LOCK_WINDOW        = 9'd32;
+    localparam logic [8:0]  CHECK_WINDOW       = 9'd64;
     localparam logic [15:0] KTRIM_RESET        = 16'd700;
+
+    // Largest count error of the stored band check over CHECK_WINDOW, modes 0
+    // to 3. The band step in percent grows with the frequency, so the
+    // tolerance is 0.625% of the count for each unit of M, about one band
+    // step (3.1% in mode 0, 5.1% in mode 3).
+    localparam logic [7:0]  CHECK_TOLERANCE_0  = 8'd10;
+    localparam logic [7:0]  CHECK_TOLERANCE_1  = 8'd14;
+    localparam logic [7:0]  CHECK_TOLERANCE_2  = 8'd20;
+    localparam logic [7:0]  CHECK_TOLERANCE_3  = 8'd26;
 
     localparam logic [1:0]  TAP_MID  = 2'b00;
     localparam logic [1:0]  TAP_LOW  = 2'b01;
@@ -60,7 +70,8 @@ module hoarlo_ctrl (
         S_ACQUIRE = 4'd8,
         S_LOCKED  = 4'd9,
         S_FAIL    = 4'd10,
-        S_REFLOST = 4'd11
+        S_REFLOST = 4'd11,
+        S_CHECK   = 4'd12
     } state_t;
 
     // ========================================================================
@@ -144,7 +155,6 @@ module hoarlo_ctrl (
     logic             event_cal_done;
     logic             event_cal_fail;
     logic             event_store;
-    logic             event_invalidate;
     logic             event_kvco;
     logic             event_lol;
     logic [15:0]      kvco_value;
@@ -225,10 +235,13 @@ module hoarlo_ctrl (
                 last_count <= meas_count;
             if (event_kvco)
                 kvco_count <= kvco_value;
+            // A calibration drops the mode's codes. New ones are stored only
+            // once the loop has locked on them.
             if (event_cal_begin) begin
-                cal_pending <= 1'b0;
-                cal_done    <= 1'b0;
-                cal_fail    <= 1'b0;
+                cal_pending             <= 1'b0;
+                cal_done                <= 1'b0;
+                cal_fail                <= 1'b0;
+                code_valid[active_mode] <= 1'b0;
             end
             if (event_cal_done)
                 cal_done <= 1'b1;
@@ -243,13 +256,11 @@ module hoarlo_ctrl (
                 code_icp[active_mode]   <= icp_code;
                 code_valid[active_mode] <= 1'b1;
             end
-            if (event_invalidate)
-                code_valid[active_mode] <= 1'b0;
 
             // A bias fault while enabled may leave every stored code stale.
             // ready also falls after the host disables the PLL, and that
-            // keeps the codes, because the acquisition time-out catches any
-            // that went stale meanwhile.
+            // keeps the codes, because every start from stored codes checks
+            // the band before it acquires.
             if (ready_last && !ready_sync && enable)
                 code_valid <= '0;
         end
@@ -358,11 +369,16 @@ module hoarlo_ctrl (
     logic [4:0]  refine_band;
     logic [15:0] refine_count;
     logic        refine_fail;
+    logic [7:0]  check_tolerance;
+    logic        check_pass;
+    logic        ring_on;
+    logic        preset_on;
 
     assign loop_running = state == S_ACQUIRE || state == S_LOCKED;
     assign meas_ready   = !meas_busy && !meas_start && !meas_done;
 
-    assign target = state == S_REFINE ? {6'd0, modulus, 6'd0} : {7'd0, modulus, 5'd0};
+    assign target = state == S_REFINE || state == S_CHECK ? {6'd0, modulus, 6'd0}
+                                                        : {7'd0, modulus, 5'd0};
 
     // a trial bit is kept while the band still counts at or above the target
     assign search_kept = meas_count >= target ? search_code : search_code & ~search_bit;
@@ -378,11 +394,15 @@ module hoarlo_ctrl (
 
     // Every count of the band search and the Kvco step waits, then counts one
     // window. The taps wait longer than a band change, because the preset
-    // moves vctrl and C1 by 0.35 V.
-    assign counting     = state == S_SEARCH || state == S_REFINE || state == S_KVCO;
-    assign count_wait   = state == S_KVCO ? PRESET_CYCLES : RING_SETTLE_CYCLES;
+    // moves vctrl and C1 by 0.35 V. The band check follows the reload's 22
+    // cycles at vmid and counts at once.
+    assign counting     = state == S_SEARCH || state == S_REFINE || state == S_KVCO
+                       || state == S_CHECK;
+    assign count_wait   = state == S_KVCO ? PRESET_CYCLES
+                        : state == S_CHECK ? 10'd0 : RING_SETTLE_CYCLES;
     assign count_window = state == S_SEARCH ? SEARCH_WINDOW
-                        : state == S_REFINE ? REFINE_WINDOW : KVCO_WINDOW;
+                        : state == S_REFINE ? REFINE_WINDOW
+                        : state == S_CHECK ? CHECK_WINDOW : KVCO_WINDOW;
     assign counted      = measuring && meas_done;
 
     // a kept end band that still misses the target fails the calibration
@@ -390,6 +410,17 @@ module hoarlo_ctrl (
     assign refine_count = meas_error < first_error ? meas_count : first_count;
     assign refine_fail  = (refine_band == 5'd0 && refine_count < target)
                        || (refine_band == 5'd31 && refine_count > target);
+
+    always_comb begin
+        case (active_mode)
+            2'd0:    check_tolerance = CHECK_TOLERANCE_0;
+            2'd1:    check_tolerance = CHECK_TOLERANCE_1;
+            2'd2:    check_tolerance = CHECK_TOLERANCE_2;
+            default: check_tolerance = CHECK_TOLERANCE_3;
+        endcase
+    end
+
+    assign check_pass   = meas_error <= {8'd0, check_tolerance};
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -417,7 +448,6 @@ module hoarlo_ctrl (
             event_cal_done   <= 1'b0;
             event_cal_fail   <= 1'b0;
             event_store      <= 1'b0;
-            event_invalidate <= 1'b0;
             event_kvco       <= 1'b0;
             event_lol        <= 1'b0;
         end else begin
@@ -428,7 +458,6 @@ module hoarlo_ctrl (
             event_cal_done   <= 1'b0;
             event_cal_fail   <= 1'b0;
             event_store      <= 1'b0;
-            event_invalidate <= 1'b0;
             event_kvco       <= 1'b0;
             event_lol        <= 1'b0;
             timer            <= timer + 1'b1;
@@ -440,24 +469,29 @@ module hoarlo_ctrl (
                 state      <= S_OFF;
                 lock_q     <= 1'b0;
                 meas_abort <= 1'b1;
+                measuring  <= 1'b0;
             end else if (state != S_OFF && state != S_BIAS && !ready_sync) begin
                 state      <= S_BIAS;
                 lock_q     <= 1'b0;
                 meas_abort <= 1'b1;
+                measuring  <= 1'b0;
             end else if (state != S_OFF && state != S_BIAS && state != S_REFLOST && lost_sync) begin
                 state      <= S_REFLOST;
                 lock_q     <= 1'b0;
                 meas_abort <= 1'b1;
+                measuring  <= 1'b0;
             end else if (state != S_OFF && state != S_BIAS && state != S_REFLOST && mode_change) begin
                 state      <= S_RELOAD;
                 timer      <= '0;
                 lock_q     <= 1'b0;
                 meas_abort <= 1'b1;
+                measuring  <= 1'b0;
             end else if (start_cal) begin
                 state           <= S_CAL;
                 timer           <= '0;
                 lock_q          <= 1'b0;
                 meas_abort      <= 1'b1;
+                measuring       <= 1'b0;
                 event_cal_begin <= 1'b1;
             end else begin
                 // count step of the band search and Kvco states
@@ -508,6 +542,20 @@ module hoarlo_ctrl (
                         if (timer == RELOAD_CYCLES) begin
                             timer <= '0;
                             if (reload_valid) begin
+                                state <= S_CHECK;
+                            end else begin
+                                state           <= S_CAL;
+                                event_cal_begin <= 1'b1;
+                            end
+                        end
+                    end
+
+                    // A stored band whose vmid count has moved by more than
+                    // the tolerance is calibrated at once, rather than after
+                    // the acquisition time-out.
+                    S_CHECK: begin
+                        if (counted) begin
+                            if (check_pass) begin
                                 state     <= S_ACQUIRE;
                                 fresh_cal <= 1'b0;
                             end else begin
@@ -608,12 +656,10 @@ module hoarlo_ctrl (
                                 state          <= S_FAIL;
                                 event_cal_fail <= 1'b1;
                             end else begin
-                                state          <= S_ACQUIRE;
-                                timer          <= '0;
-                                icp_code       <= quotient[5:0];
-                                fresh_cal      <= 1'b1;
-                                event_store    <= 1'b1;
-                                event_cal_done <= 1'b1;
+                                state     <= S_ACQUIRE;
+                                timer     <= '0;
+                                icp_code  <= quotient[5:0];
+                                fresh_cal <= 1'b1;
                             end
                         end
                     end
@@ -626,10 +672,13 @@ module hoarlo_ctrl (
                             meas_start  <= 1'b1;
                             meas_length <= LOCK_WINDOW;
                         end
+                        // codes of a fresh calibration are stored at its lock
                         if (lock_pass) begin
-                            state     <= S_LOCKED;
-                            lock_q    <= 1'b1;
-                            fresh_cal <= 1'b0;
+                            state          <= S_LOCKED;
+                            lock_q         <= 1'b1;
+                            fresh_cal      <= 1'b0;
+                            event_store    <= fresh_cal;
+                            event_cal_done <= fresh_cal;
                         end else if (timer == ACQUIRE_CYCLES) begin
                             // Stored codes that no longer lock are dropped and
                             // the mode is calibrated once. After a fresh
@@ -640,9 +689,8 @@ module hoarlo_ctrl (
                                 state          <= S_FAIL;
                                 event_cal_fail <= 1'b1;
                             end else begin
-                                state            <= S_CAL;
-                                event_invalidate <= 1'b1;
-                                event_cal_begin  <= 1'b1;
+                                state           <= S_CAL;
+                                event_cal_begin <= 1'b1;
                             end
                         end
                     end
@@ -681,7 +729,7 @@ module hoarlo_ctrl (
         case (state)
             S_OFF:                              status_state = 3'd0;
             S_BIAS:                             status_state = 3'd1;
-            S_RELOAD:                           status_state = 3'd2;
+            S_RELOAD, S_CHECK:                  status_state = 3'd2;
             S_CAL, S_SEARCH, S_REFINE, S_KVCO,
             S_TRIM:                             status_state = 3'd3;
             S_ACQUIRE:                          status_state = 3'd4;
@@ -694,9 +742,9 @@ module hoarlo_ctrl (
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             pll_en    <= 1'b0;
-            vco_en    <= 1'b0;
+            ring_on   <= 1'b0;
             drv_en    <= 1'b0;
-            preset_en <= 1'b0;
+            preset_on <= 1'b0;
             psel      <= TAP_MID;
             pfd_en    <= 1'b0;
             cp_en     <= 1'b0;
@@ -706,18 +754,24 @@ module hoarlo_ctrl (
             icp       <= '0;
         end else begin
             pll_en    <= state != S_OFF;
-            vco_en    <= state != S_OFF && state != S_BIAS;
+            ring_on   <= state != S_OFF;
             drv_en    <= state != S_OFF && state != S_BIAS;
-            preset_en <= state != S_OFF && state != S_BIAS && !loop_running;
+            preset_on <= state != S_OFF && !loop_running;
             psel      <= state == S_KVCO ? tap : TAP_MID;
             pfd_en    <= loop_running;
             cp_en     <= loop_running;
-            guard_en  <= state == S_LOCKED;
+            guard_en  <= loop_running;
             mod       <= active_mode;
             band      <= band_override ? band_reg : band_code;
             icp       <= icp_override ? icp_reg : icp_code;
         end
     end
+
+    // The ring and the vmid preset start from ready itself rather than from
+    // the sequencer, which stops with ref_clk. fb_clk then runs from the end
+    // of the bias wait, so the reference watch sees a reference lost in it.
+    assign vco_en    = ring_on & ready;
+    assign preset_en = preset_on & ready;
 
     // lost reaches both pins at once, without waiting for ref_clk, which has
     // stopped when it rises.

@@ -19,37 +19,103 @@ def text(name):
 # ----------------------------------------------------------------------------
 # Loop bench
 # ----------------------------------------------------------------------------
+# Outputs are built from the reader's own case list, so that each bad one
+# differs from a good run in one way only.
+
+def loop_output(failing=None, model_failures=0, drop=(), extra=(), failures=None, cases_run=None):
+    failing = failing or {}
+    lines = []
+    for name in logic.CASES:
+        if name in drop:
+            continue
+        lines.append(f"case {name}: FAIL {failing[name]}" if name in failing else f"case {name}: pass")
+    lines += [f"case {name}: pass" for name in extra]
+    if cases_run is None:
+        cases_run = len(lines)
+    if failures is None:
+        failures = len(failing) + model_failures
+    lines += [f"# cases run = {cases_run}, checks made = 545",
+              f"# model assertion failures = {model_failures}",
+              f"logic.failures = {failures}"]
+    return "\n".join(lines) + "\n"
+
 
 def test_pass():
-    failures, failing = logic.parse_loop(text("pass.txt"))
+    failures, failing, checks = logic.parse_loop(loop_output())
     assert failures == 0
     assert failing == {}
+    assert checks == 545
 
 
 def test_three_failures_named():
-    failures, failing = logic.parse_loop(text("three_failures.txt"))
+    reasons = {"lock_count_phase2": "no lock in mode 3 (last count 257)",
+               "reenable_stale": "lock 27.38 us after the enable write"}
+    failures, failing, _ = logic.parse_loop(loop_output(reasons, model_failures=1))
     assert failures == 3
-    assert failing == {"lock_count_phase2": "no lock in mode 3 (last count 257)",
-                       "lock_count_phase3": "no lock in mode 3 (last count 257)"}
+    assert failing == reasons
 
 
-@pytest.mark.parametrize("name", ["missing.txt", "garbled.txt", "garbled_case.txt",
-                                  "uncounted.txt", "fatal.txt"])
+def test_case_list_of_the_bench():
+    assert len(logic.CASES) == len(set(logic.CASES)) == 48
+    assert "relock_3_to_0" in logic.CASES and "relock_0_to_0" not in logic.CASES
+
+
+@pytest.mark.parametrize("name", ["lor_bias_wait", "cold_start_mode0", "modulus_changes"])
+def test_missing_case_raises(name):
+    with pytest.raises(LogicBenchError, match=name):
+        logic.parse_loop(loop_output(drop=(name,)))
+
+
+def test_unknown_case_raises():
+    with pytest.raises(LogicBenchError, match="lock_window_plus3"):
+        logic.parse_loop(loop_output(extra=("lock_window_plus3",)))
+
+
+def test_case_count_disagrees_raises():
+    with pytest.raises(LogicBenchError, match="counted 47"):
+        logic.parse_loop(loop_output(cases_run=47))
+
+
+def bad_output(name):
+    good = loop_output()
+    if name == "garbled_figure":
+        return good.replace("logic.failures = 0", "logic.failures = O")
+    if name == "garbled_case":
+        return good.replace("case relock_0_to_1: pass", "case relock_0_to_1: FAIL")
+    if name == "garbled_count":
+        return good.replace("checks made = 545", "checks made = many")
+    if name == "uncounted":
+        return loop_output({"relock_0_to_1": "no lock within 10 us"}, failures=0)
+    if name == "no_figure":
+        return good.replace("logic.failures = 0\n", "")
+    if name == "no_count":
+        return good.replace("# cases run = 48, checks made = 545\n", "")
+    if name == "no_model_count":
+        return good.replace("# model assertion failures = 0\n", "")
+    if name == "fatal":
+        return good + "FATAL: tb_hoarlo.sv:129: tb_hoarlo: still running after 150000 bench cycles\n"
+    if name == "empty":
+        return ""
+    raise ValueError(name)
+
+
+@pytest.mark.parametrize("name", ["garbled_figure", "garbled_case", "garbled_count", "uncounted",
+                                  "no_figure", "no_count", "no_model_count", "fatal", "empty"])
 def test_bad_loop_output_raises(name):
     with pytest.raises(LogicBenchError):
-        logic.parse_loop(text(name))
+        logic.parse_loop(bad_output(name))
 
 
 def test_case_reported_twice_raises():
-    doubled = text("pass.txt").replace("case relock_0_to_1: pass",
-                                       "case relock_0_to_1: pass\ncase relock_0_to_1: pass")
+    doubled = loop_output().replace("case relock_0_to_1: pass",
+                                    "case relock_0_to_1: pass\ncase relock_0_to_1: pass")
     with pytest.raises(LogicBenchError):
         logic.parse_loop(doubled)
 
 
 def test_figure_printed_twice_raises():
     with pytest.raises(LogicBenchError):
-        logic.parse_loop(text("pass.txt") + "logic.failures = 0\n")
+        logic.parse_loop(loop_output() + "logic.failures = 0\n")
 
 
 # ----------------------------------------------------------------------------

@@ -27,6 +27,42 @@ RESET_BENCH = ROOT / "benches" / "logic" / "tb_reset.sv"
 CASE_LINE   = re.compile(r"case (\w+): (?:pass|FAIL (.+))")
 FIGURE_LINE = re.compile(r"logic\.(\w+) = (\d+)")
 MODEL_LINE  = re.compile(r"# model assertion failures = (\d+)")
+COUNT_LINE  = re.compile(r"# cases run = (\d+), checks made = (\d+)")
+
+# ----------------------------------------------------------------------------
+# Cases of tb_hoarlo, in the order it runs them
+# ----------------------------------------------------------------------------
+RELOCK_ORDER = (0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0)
+
+CASES = (
+    *(f"cold_start_mode{mode}" for mode in range(4)),
+    *(f"relock_{before}_to_{after}" for before, after in zip(RELOCK_ORDER, RELOCK_ORDER[1:])),
+    "registers_rw",
+    "overrides",
+    *(f"lock_count_phase{phase}" for phase in range(8)),
+    "lock_window_plus1",
+    "lock_window_minus1",
+    "lock_window_plus2",
+    "lock_window_minus2",
+    "lor_bias_wait",
+    "lor_acquisition",
+    "loss_of_reference",
+    "loss_of_reference_count",
+    "loss_of_lock_hold",
+    "registers_w1c",
+    "loss_of_lock_recal",
+    "calibration_interrupted",
+    "stored_band_drift",
+    "stale_codes",
+    "stale_after_calibration",
+    "reenable_stored",
+    "reenable_stale",
+    "cal_fail_band",
+    "cal_fail_kvco",
+    "late_ready",
+    "ready_drop",
+    "modulus_changes",
+)
 
 
 class LogicBenchError(RuntimeError):
@@ -94,11 +130,13 @@ def figures(text, names):
 
 
 def parse_loop(text):
-    """Return the failure count and the failing cases of tb_hoarlo's output, or raise."""
+    """Return the failure count, the failing cases and the count of checks of tb_hoarlo's
+    output, or raise. Every case of CASES must have run, once."""
     failures = figures(text, ("failures",))["failures"]
 
     cases = {}
     model_counts = []
+    counts = []
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("case "):
@@ -113,16 +151,31 @@ def parse_loop(text):
             if not match:
                 raise LogicBenchError(f"garbled line '{line}'")
             model_counts.append(int(match.group(1)))
+        elif line.startswith("# cases run"):
+            match = COUNT_LINE.fullmatch(line)
+            if not match:
+                raise LogicBenchError(f"garbled line '{line}'")
+            counts.append((int(match.group(1)), int(match.group(2))))
 
     if not cases:
         raise LogicBenchError("no case was reported")
+    missing = [name for name in CASES if name not in cases]
+    if missing:
+        raise LogicBenchError(f"{len(missing)} cases did not run: {', '.join(missing)}")
+    unknown = [name for name in cases if name not in CASES]
+    if unknown:
+        raise LogicBenchError(f"cases not in the bench's list: {', '.join(unknown)}")
+    if len(counts) != 1:
+        raise LogicBenchError("the count of cases and checks is not printed exactly once")
+    if counts[0][0] != len(cases):
+        raise LogicBenchError(f"the bench counted {counts[0][0]} cases and reported {len(cases)}")
     if len(model_counts) != 1:
         raise LogicBenchError("the model's assertion count is not printed exactly once")
     failing = {name: reason for name, reason in cases.items() if reason is not None}
     if failures != len(failing) + model_counts[0]:
         raise LogicBenchError(f"logic.failures = {failures}, but {len(failing)} cases failed and "
                               f"the model counted {model_counts[0]} assertion failures")
-    return failures, failing
+    return failures, failing, counts[0][1]
 
 
 def parse_reset(text):
@@ -157,7 +210,7 @@ def main(argv=None):
         rtl = source_files(RTL)
         model = source_files(MODEL)
         loop_text = run_bench(work, "tb_hoarlo", [*rtl, *model, LOOP_BENCH], [f"+params={PARAMS}"])
-        failures, failing = parse_loop(loop_text)
+        failures, failing, checks = parse_loop(loop_text)
         reset_text = run_bench(work, "tb_reset", [*rtl, RESET_BENCH])
         unknown = parse_reset(reset_text)
     except (LogicBenchError, OSError) as error:
@@ -166,6 +219,7 @@ def main(argv=None):
 
     for name, reason in failing.items():
         print(f"# case {name} failed: {reason}", file=sys.stderr)
+    print(f"# {len(CASES)} cases, {checks} checks", file=sys.stderr)
     print(f"# Icarus CPU time {cpu_seconds():.1f} s", file=sys.stderr)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
