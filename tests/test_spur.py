@@ -208,3 +208,54 @@ def test_lock_deck_sets_gmin_only_when_asked():
               if line.startswith(".option")]
     assert plain == [".option method=trap rshunt=1e12"]
     assert raised == [".option method=trap rshunt=1e12 gmin=1e-11"]
+
+
+# ----------------------------------------------------------------------------
+# Phase runs, a deck already run is not run again
+# ----------------------------------------------------------------------------
+def phase_runs(monkeypatch, drifts):
+    """Stand-in lock runs giving drifts (uV a cycle) and ripples (uV) in call order."""
+    from hoarlo.bench import ngspice, spur as spur_bench
+    setup = ngspice.Setup("typical", 1.2, 2.5, Path("header.spice"), Path("cells.spice"), Path("."))
+    offsets = []
+
+    def held_lock_run(setup, name, code, vctrl, offset):
+        drift, ripple = drifts[len(offsets)]
+        offsets.append(offset)
+        return complex(ripple * 1e-6, 0), drift * 1e-6 * F_REF
+
+    monkeypatch.setattr(spur_bench, "held_lock_run", held_lock_run)
+    return spur_bench, setup, offsets
+
+
+def test_repeated_deck_is_taken_again(monkeypatch):
+    # typical lock decks, where the third offset made the drift worse
+    drifts = [(21.373, 367.67), (-17.686, 363.17), (-22.488, 385.48)]
+    spur_bench, setup, offsets = phase_runs(monkeypatch, drifts)
+    amplitude, offset, slope, runs = spur_bench.locked_ripple(setup, 15, 1.219)
+    assert runs == 4
+    assert len(offsets) == 3
+    assert len(set(offsets)) == 3
+
+    first = -21.373e-6 * (spur_bench.C1 + spur_bench.C2) / (15 * spur_bench.ICP_STEP)
+    assert offsets[1] == pytest.approx(first, rel=1e-12)
+    assert offsets[1] == pytest.approx(-11.46e-12, abs=0.01e-12)
+    weight = 17.686 / (17.686 + 21.373)
+    assert offset == pytest.approx(first * (1 - weight), rel=1e-9)
+    assert offset == pytest.approx(-6.27e-12, abs=0.01e-12)
+    assert amplitude == pytest.approx((363.17 + weight * (367.67 - 363.17)) * 1e-6, rel=1e-9)
+    assert slope / F_REF == pytest.approx(-17.686e-6, rel=1e-12)
+
+
+def test_distinct_decks_are_all_run(monkeypatch):
+    # fast lock decks, four different offsets
+    drifts = [(8.476, 408.35), (41.473, 430.07), (48.172, 461.06), (-67.539, 504.15)]
+    spur_bench, setup, offsets = phase_runs(monkeypatch, drifts)
+    amplitude, offset, slope, runs = spur_bench.locked_ripple(setup, 16, 1.2468)
+    assert runs == 4
+    assert len(offsets) == 4
+    assert len(set(offsets)) == 4
+    weight = 67.539 / (8.476 + 67.539)
+    assert offset == pytest.approx(offsets[3] * (1 - weight), rel=1e-9)
+    assert amplitude == pytest.approx((504.15 + weight * (408.35 - 504.15)) * 1e-6, rel=1e-9)
+    assert slope / F_REF == pytest.approx(8.476e-6, rel=1e-12)

@@ -339,10 +339,16 @@ def nearest_pair(history):
 
 
 def locked_ripple(setup, code, vctrl):
-    """Ripple at zero drift, with the fb_clk offset that the loop would hold."""
+    """Ripple at zero drift, with the fb_clk offset that the loop would hold.
+
+    Where the drift does not fall with the offset, the secant returns to the
+    same pair of runs and asks for a deck already run. Its result is taken
+    again, not simulated again, and still counts as a phase run.
+    """
     icp = code * ICP_STEP
     offset = 0.0
     history = []
+    solved = {}
     for run in range(PHASE_RUNS):
         if run == 1:
             # a later fb_clk edge lengthens up, so a falling vctrl needs a positive offset
@@ -352,7 +358,15 @@ def locked_ripple(setup, code, vctrl):
             if s2 == s1:
                 raise BenchError(f"fb_clk offsets {o1 * 1e12:.1f} and {o2 * 1e12:.1f} ps gave the same drift")
             offset = o2 - s2 * (o2 - o1) / (s2 - s1)
-        phasor, slope = held_lock_run(setup, f"lock{run}", code, vctrl, offset)
+        name = f"lock{run}"
+        deck = "\n".join(lock_deck(setup, "lock", code, vctrl, offset))
+        if deck in solved:
+            earlier, phasor, slope = solved[deck]
+            print(f"# {name}: fb offset {offset * 1e12:.2f} ps, the deck of {earlier}, not run again",
+                  file=sys.stderr)
+        else:
+            phasor, slope = held_lock_run(setup, name, code, vctrl, offset)
+            solved[deck] = (name, phasor, slope)
         history.append((offset, slope, phasor))
         # A net charge q a cycle adds about q / (pi C2) at the reference, and
         # q is s T (C1 + C2). Below 5% of the ripple it moves the spur by less
