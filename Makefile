@@ -86,9 +86,9 @@ clean:
 # ----------------------------------------------------------------------------
 # Slow and cold and fast and hot at low supply are the slow and fast corners
 # moved with --at. The two passive crossings are corners of
-# signoff/hoarlo_crossings.toml, because --at cannot set res, cap or hbt.
+# benches/hoarlo_crossings.toml, because --at cannot set res, cap or hbt.
 # Run with make -j4 crossings, one bench a core.
-CROSSING_CONFIG  := signoff/hoarlo_crossings.toml
+CROSSING_CONFIG  := benches/hoarlo_crossings.toml
 CROSSING_ALL     := bias refrx pfd cmldrv push div58 cp div4 vco
 CROSSING_BENCHES ?= $(CROSSING_ALL)
 CROSSINGS        := slow_cold fast_hot_low ss_res_cap_bcs ff_res_cap_wcs
