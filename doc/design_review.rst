@@ -421,9 +421,13 @@ and every such finding has an entry in signoff/pending.
        figures without a run were named or marked as from a deck not kept,
        the Makefile and pending header were corrected, read_kick_set fails
        on a missing kick set, duty seed 11 converges with start values on
-       the bias, and the README states selft=0. The unused bench aids and
-       the --aids option are still in the tree.
-     - Reading, and the tests of read_kick_set. Open item unused_aids.
+       the bias, and the README states selft=0. The bench aids that no
+       bench ran (bias, oscillator, buffer, dividers, level shifter,
+       driver) and the loop bench's --aids option were removed; the aids
+       of the loop bench's fit and settling run stay, because every
+       sign-off runs them.
+     - Reading, and the tests of read_kick_set; the loop bench's tests of
+       its set-up (tests/test_bench_ngspice.py, tests/test_loop_start.py).
    * - F19
      - mod0 and mod1 reach the divide-by-5 to 8 unsynchronised, so a
        change inside its setup window gives one mixed cycle.

@@ -246,12 +246,10 @@ def test_environment_without_a_cell_raises(monkeypatch, tmp_path):
 
 def test_loop_bench_setup_from_the_environment(monkeypatch, tmp_path):
     bench_environment(monkeypatch, tmp_path)
-    setup = loop.environment_setup(["vco"])
+    setup = loop.environment_setup()
     assert isinstance(setup, loop.Setup)
-    assert (setup.vdd, setup.vdda, setup.aids, setup.work) == (1.14, 2.375, {"vco"}, tmp_path)
+    assert (setup.vdd, setup.vdda, setup.aids, setup.work) == (1.14, 2.375, set(), tmp_path)
     assert all((tmp_path / name).is_file() for name in loop.SNAPSHOT)
-    with pytest.raises(ngspice.BenchError, match="no bench aid"):
-        loop.environment_setup(["vco", "pump"])
     monkeypatch.setenv("SIGNOFF_CORNER", "hot")
     with pytest.raises(ngspice.BenchError, match="hot"):
-        loop.environment_setup([])
+        loop.environment_setup()

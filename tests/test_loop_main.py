@@ -25,7 +25,7 @@ def bench(monkeypatch, tmp_path):
     """main with every simulation replaced; the two chains must meet at a barrier."""
     setup = Setup("typical", 1.2, 2.5, tmp_path / "h", tmp_path / "n", tmp_path)
     meeting = threading.Barrier(2, timeout=5)
-    monkeypatch.setattr(loop, "environment_setup", lambda aids: setup)
+    monkeypatch.setattr(loop, "environment_setup", lambda: setup)
     monkeypatch.setattr(loop, "fit_oscillator",
                         lambda setup, preset, costs: Preset(band=5, vctrl=1.25, kvco=480e6, icp=15))
     monkeypatch.setattr(loop, "model_agreement", lambda setup, preset, lock, traces: 6.5)

@@ -90,7 +90,6 @@ def test_bias_start_lines_follow_the_setup(tmp_path):
     assert bias_start_lines(replace(setup, start=())) == []
     solved = (".nodeset v(xpll.xbias.ne2)=0.07",)
     assert bias_start_lines(replace(setup, start=solved)) == list(solved)
-    assert bias_start_lines(replace(setup, aids={"bias"})) == []
 
 
 class FakeRuns:

@@ -19,9 +19,6 @@ from hoarlo.waves import WaveError, crossings, mean_period, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
 
-BLOCKS = ("bias", "refrx", "pfd", "cp", "lpf", "vco", "vcobuf",
-          "cmldiv2", "lvlshift", "div58", "cmldrv")
-
 # ----------------------------------------------------------------------------
 # Run settings
 # ----------------------------------------------------------------------------
@@ -245,8 +242,6 @@ FIRST_GUESSES = (None, ())
 
 
 def bias_start_lines(setup):
-    if "bias" in setup.aids:
-        return []
     if setup.state is not None:
         return list(setup.state.lines)
     if setup.start is not None:
@@ -270,7 +265,7 @@ def write_deck(setup, name, preset, vctrl, edges, pfd_on, stop, save, nodes_file
     bound = setup.aids or setup.chain_aid is not None
     top = bound_top(setup, name) if bound else setup.work / "hoarlo_pll.spice"
     includes = [setup.header, setup.netlist]
-    if "vco" not in setup.aids and setup.chain_aid is None:
+    if setup.chain_aid is None:
         includes.append(setup.work / "hoarlo_vco.spice")
     includes += [ROOT / "benches" / "aids" / f"aid_{block}.spice" for block in sorted(setup.aids)]
     if setup.chain_aid is not None:
@@ -898,13 +893,10 @@ def short_run(setup, preset, lock, costs, prefix, traces=None):
 # Command
 # ----------------------------------------------------------------------------
 
-def environment_setup(aids):
-    setup = ngspice.environment_setup(kind=Setup, aids=set(aids))
+def environment_setup():
+    setup = ngspice.environment_setup(kind=Setup)
     if setup.corner not in PRESETS:
         raise BenchError(f"no preset codes for corner {setup.corner}")
-    unknown = setup.aids - set(BLOCKS)
-    if unknown:
-        raise BenchError(f"no bench aid for {', '.join(sorted(unknown))}")
 
     # the netlists are read once, so every deck of the run sees the same circuit
     for name in SNAPSHOT:
@@ -1001,7 +993,6 @@ def transistor_chain(setup, preset, run, traces, stop):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoarlo.bench.loop")
     parser.add_argument("--run", choices=("whole", "split"), default="whole")
-    parser.add_argument("--aids", default="", help="comma-separated blocks replaced by bench aids")
     parser.add_argument("--stop", type=float, default=STOP, help="end of the settling run in seconds")
     parser.add_argument("--label", default="", help="prefix for the printed figure names")
     args = parser.parse_args(argv)
@@ -1014,12 +1005,8 @@ def main(argv=None):
     agreement = None
     status = 0
     try:
-        setup = environment_setup([name for name in args.aids.split(",") if name])
-        preset = PRESETS[setup.corner]
-        if "vco" in setup.aids:
-            preset = replace(preset, icp=int(round(ICP_DESIGN * DIVIDE / preset.kvco / ICP_STEP)))
-        else:
-            preset = fit_oscillator(setup, preset, costs)
+        setup = environment_setup()
+        preset = fit_oscillator(setup, PRESETS[setup.corner], costs)
         minutes["fit"] = cpu_minutes(costs)
 
         run = "whole" if args.run == "whole" else "short"
