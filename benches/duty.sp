@@ -72,6 +72,17 @@ Ikick   outp 0  pulse(0 200u 10p 20p 20p 100p 1)
 .nodeset v(xbias.nr1)={vdda} v(xbias.nr2)={vdda} v(xbias.ok_h)={vdda} v(xbias.okd)={vdda} v(xbias.okf)={vdda}
 .nodeset v(xbias.vok)={vdda}
 
+* ----------------------------------------------------------------------------
+* Tap chain start
+* ----------------------------------------------------------------------------
+* Start values for the oscillator's tap mirror and ladder, from operating
+* points of this deck at typical, slow and fast. They set no voltage, but
+* with the 384 um tap mirror mismatch sample 1 at slow and sample 6 at fast
+* failed every stepping method from the solver's zero start, and with them
+* both converge. The mirror's gate follows vdda, the taps follow vbg.
+.nodeset v(xvco.ntp)={vdda-0.72} v(xvco.ntpf)={vdda-0.72} v(xvco.ntc)=0.36 v(xvco.tailg)=0.93
+.nodeset v(xvco.vt0)=1.51 v(xvco.vt1)=1.71 v(xvco.vt2)=1.90 v(xvco.vt3)=2.15
+
 * The operating point skips the plain Newton start and goes straight to gmin
 * stepping. That start drove an HBT self-heating node to NaN at slow while
 * self-heating was on, and the option was kept after every npn13G2 got
