@@ -125,6 +125,8 @@ let fm        = vector(4)
 let vcm       = vector(4)
 let vsm       = vector(4)
 let runs      = 0
+let spans     = 0
+let repeats   = 0
 
 op
 let const.vnominal = v(vdda)
@@ -139,8 +141,16 @@ let const.vs       = vnominal
 * Stage 0 steps the band at vmid until the 3.2 GHz point lies nearest vmid,
 * as the loop bench does. Stage 1 finds that point by the secant method,
 * stage 2 runs vctrl 0.05 V either side of it and vdda 25 mV either side of
-* nominal. Every run times three periods from the fifth to the eighth rising
-* crossing after the kick, as the vco bench does.
+* nominal.
+*
+* Every run times three periods from the second to the fifth rising crossing
+* of the differential output after it first reaches 90% of its peak in the
+* run, as the vco bench does. The operating point leaves that output within
+* about 1e-15 V of zero, so some runs have one or two extra crossings in
+* their first picoseconds and a count from the kick would slip into the
+* ring's first periods, which read about 0.1% fast. The first full-swing
+* period is skipped as well. A run that lacks the fifth crossing is run
+* again three periods longer.
 *
 * Band 6 runs at 2.7 to 3.7 GHz at vmid over the corners, so the first run
 * has wide bounds. Every later run has one step limit, 50 steps a period at
@@ -175,23 +185,45 @@ while stage < 3
   alter vctl dc=$&vc
   alter vdda dc=$&vs
 
-  let tmax  = 1 / (50 * fup)
-  let tstop = 7.5 / flow
-  tran $&tmax $&tstop 0 $&tmax
-  let const.runs = runs + 1
+  let const.spans   = 7.5
+  let const.repeats = 0
+  while repeats < 3
+    let tmax  = 1 / (50 * fup)
+    let tstop = spans / flow
+    tran $&tmax $&tstop 0 $&tmax
+    let const.runs = runs + 1
 
-  * A failed meas leaves its vector as it was, so both are cleared first.
-  let vd = v(outp) - v(outn)
-  let ta = -1
-  let tb = -1
-  meas tran ta when vd=0 rise=5 > /dev/null
-  meas tran tb when vd=0 rise=8 > /dev/null
-  if ta <= 0
-    echo "Error: no fifth rising crossing in run $&runs"
-    quit 1
+    * A failed meas leaves its vector as it was, so each is cleared first.
+    let vd = v(outp) - v(outn)
+    let peak = 0
+    meas tran peak max vd > /dev/null
+    if peak < 0.1
+      echo "Error: no oscillation in run $&runs"
+      quit 1
+    end
+    let grown  = 0.9 * peak
+    let tgrown = 0
+    let ta     = 0
+    let tb     = 0
+    meas tran tgrown when vd=$&grown rise=1 > /dev/null
+    if tgrown <= 0
+      echo "Error: no swing level in run $&runs"
+      quit 1
+    end
+    meas tran ta when vd=0 rise=2 td=$&tgrown > /dev/null
+    meas tran tb when vd=0 rise=5 td=$&tgrown > /dev/null
+    if ta > tgrown
+      if tb > ta
+        let const.repeats = 9
+      end
+    end
+    if repeats < 9
+      let const.spans   = spans + 3
+      let const.repeats = repeats + 1
+    end
   end
-  if tb <= ta
-    echo "Error: no eighth rising crossing after the fifth in run $&runs"
+  if repeats < 9
+    echo "Error: run $&runs lacks five rising crossings after its swing level"
     quit 1
   end
   let const.f = 3 / (tb - ta)

@@ -12,6 +12,10 @@ from hoarlo.bench.ngspice import BenchError
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "push.sp"
 STANDIN = ROOT / "tests" / "cases" / "push" / "standin.sp"
+STARTUP = ROOT / "tests" / "cases" / "push" / "startup.sp"
+
+# a ring that grows from 1.3e-4 of its swing, 2% fast while small
+START = {"growth": 0.8e-9, "rise": 0.1e-9, "chirp": 0.02}
 
 
 def control_block():
@@ -22,13 +26,15 @@ def control_block():
     return match.group(0)
 
 
-def run_deck(tmp_path, fsix, gain, pushing, swing=0.2, vdda=2.5, vdd=1.2):
+def run_deck(tmp_path, fsix, gain, pushing, swing=0.2, vdda=2.5, vdd=1.2, standin=STANDIN, **start):
     deck = tmp_path / "push.sp"
+    extra = "".join(f".param {name}={value}\n" for name, value in start.items())
     deck.write_text(
         "push deck on the stand-in oscillator\n"
         f".param vdda={vdda} vdd={vdd}\n"
         f".param fsix={fsix} gain={gain} pushing={pushing} swing={swing}\n"
-        + STANDIN.read_text()
+        + extra
+        + standin.read_text()
         + ".option method=trap\n"
         + control_block()
         + ".end\n")
@@ -77,6 +83,24 @@ def test_slow_band(tmp_path):
     assert figures["pushing_mhz_v"] == pytest.approx(-300, rel=3e-3)
 
 
+def test_window_starts_by_swing(tmp_path):
+    # Two extra crossings in the high-supply run only. A window counted from
+    # the start then times that run from the ring's third to sixth rising
+    # crossing, 0.18% fast, and gave -224.5 MHz/V.
+    figures = run_deck(tmp_path, fsix=3.17e9, gain=500e6, pushing=-350e6,
+                       standin=STARTUP, glitch=1e-3, **START)
+    assert figures["band"] == 6
+    assert figures["vctrl_v"] == pytest.approx(1.25 + 30e6 / 500e6, abs=2e-3)
+    assert figures["kvco_mhz_v"] == pytest.approx(500, rel=2e-3)
+    assert figures["pushing_mhz_v"] == pytest.approx(-350, rel=2e-3)
+
+
+def test_window_starts_by_swing_rising(tmp_path):
+    figures = run_deck(tmp_path, fsix=3.17e9, gain=500e6, pushing=120e6,
+                       standin=STARTUP, glitch=1e-3, **START)
+    assert figures["pushing_mhz_v"] == pytest.approx(120, rel=5e-3)
+
+
 # ----------------------------------------------------------------------------
 # Runs that must fail
 # ----------------------------------------------------------------------------
@@ -100,3 +124,12 @@ def test_point_outside_window_fails(tmp_path):
 def test_faster_than_step_limit_fails(tmp_path):
     with pytest.raises(BenchError):
         run_deck(tmp_path, fsix=20e9, gain=500e6, pushing=-350e6)
+
+
+def test_swing_still_growing_fails(tmp_path):
+    # past 0.1 V within the first run, but still growing at the longest stop time
+    with pytest.raises(BenchError):
+        run_deck(tmp_path, fsix=3.17e9, gain=500e6, pushing=-350e6, standin=STARTUP,
+                 glitch=0, growth=4e-9, rise=1e-9, chirp=0)
+    log = (tmp_path / "push.log").read_text()
+    assert "run 3 lacks five rising crossings after its swing level" in log
