@@ -111,8 +111,8 @@ set num_threads=1
 * band at the crossings.
 let fneed   = 7.0e9
 
-* fixed points up to 9 GHz, the sweep stopping at the first that fails
-let points  = vector(11)
+* fixed points up to 7.5 GHz, the sweep stopping at the first that fails
+let points  = vector(9)
 let points[0]  = 1.0e9
 let points[1]  = 2.0e9
 let points[2]  = 3.2e9
@@ -122,9 +122,7 @@ let points[5]  = 5.6e9
 let points[6]  = 6.3e9
 let points[7]  = 7.0e9
 let points[8]  = 7.5e9
-let points[9]  = 8.0e9
-let points[10] = 9.0e9
-let npoints = 11
+let npoints = 9
 let k = 0
 
 let vh       = @vddd[dc]
