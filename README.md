@@ -25,7 +25,7 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 | hoarlo_refrx | spice/hoarlo_refrx.spice | 50 ohm termination, AC coupling, self-biased receiver with hysteresis |
 | hoarlo_pfd | spice/hoarlo_pfd.spice | tristate PFD of kit flip-flops, lock-window flag, missing-reference guard |
 | hoarlo_cp | spice/hoarlo_cp.spice | current-steering pump, two matched CMOS switch drives, 6-bit DAC, preset ladder, level shifters |
-| hoarlo_lpf | spice/hoarlo_lpf.spice | R = 12.1 kohm, C1 = 30.7 pF, C2 = 2.36 pF |
+| hoarlo_lpf | spice/hoarlo_lpf.spice | R = 12.5 kohm, C1 = 30.7 pF, C2 = 1.00 pF drawn |
 | hoarlo_ring_stage | spice/hoarlo_ring_stage.spice | npn13G2 ring stage with hv PMOS varactors and 5-bit band bank |
 | hoarlo_vco | spice/hoarlo_vco.spice | three ring stages, the filtered tail mirror and the varactor taps from the ring bias |
 | hoarlo_vcobuf | spice/hoarlo_vcobuf.spice | CML buffers to the divider and to the driver |
