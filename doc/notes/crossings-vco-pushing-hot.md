@@ -22,11 +22,11 @@ Operating points of copies of the push deck at each case's 3.2 GHz point, with v
 
 The three cases with the steepest taps have the most pushing. A copy of the crossing's deck with the mirror and its filter capacitor on a separate fixed 2.375 V gave +17.7 MHz/V, timed over three periods at every second rising crossing from the 5th to the 29th in 10 ns runs (copy of the push deck, 2026-12-23, schematic, not kept). The taps therefore account for about -146 MHz/V at this crossing and the rest of the circuit for a small positive term, as at typical in note Oscillator supply pushing.
 
-The push bench times three periods from the fifth rising crossing of the differential output after the kick. The operating point leaves that voltage within about 1e-15 V of zero, and the saved waveforms of these runs show one or two rising crossings in the first few picoseconds in some runs and none in others. The window then starts one or two cycles earlier, inside the ring's first periods, which read about 0.1% fast. In the runs of this note that moved single figures by up to 3 MHz, or about 60 MHz/V on the pushing (the copy with the fixed mirror supply gave -41.3 MHz/V in the bench's own window). The figures in the table above were checked against later windows of 10 ns runs and are not affected.
+The push bench times three periods from the fifth rising crossing of the differential output after the kick. The operating point leaves that voltage within about 1e-15 V of zero, and the saved waveforms of these runs show one or two rising crossings in the first few picoseconds in some runs and none in others. The window then starts one or two cycles earlier, inside the ring's first periods, which read about 0.1% fast. In the runs of this note that moved single figures by up to 3 MHz, or about 60 MHz/V on the pushing (the copy with the fixed mirror supply gave -41.3 MHz/V in the bench's own window). The figures in the table above were checked against later windows of 10 ns runs and are not affected. The bench now starts its window by the output's swing (note Timing window of the push bench).
 
 ## 3 Fix
 
-Not taken into the circuit, because the duty bench then lost one operating point (section 4). The mend that was found widens xmtp and xmto from 96 µm to 384 µm (32 fingers, length kept at 4 µm), so that xmto saturates at 0.165 V at this crossing and keeps 56 mV of margin. The wider gates load the mirror's filter four times as much, and the higher gm/Id of the wider mirror turns the filter resistor's noise into more tap current. xrtp is therefore cut from 196 kohm (l = 60 µm) to 59 kohm (l = 18 µm), which keeps the tap noise and the taps' start as they are.
+The mend is taken into the circuit (commit 1cbfa16), and the duty bench gives the oscillator's tap chain start values for the operating points that it lost with it (commit 18ae564, section 4). The mend widens xmtp and xmto from 96 µm to 384 µm (32 fingers, length kept at 4 µm), so that xmto saturates at 0.165 V at this crossing and keeps 56 mV of margin. The wider gates load the mirror's filter four times as much, and the higher gm/Id of the wider mirror turns the filter resistor's noise into more tap current. xrtp is therefore cut from 196 kohm (l = 60 µm) to 59 kohm (l = 18 µm), which keeps the tap noise and the taps' start as they are.
 
 The mirror sizes that were tried are listed in the following table, from copies of the push deck with the hoarlo_vco subcircuit replaced (2026-12-23, schematic, not kept). Every copy ran the bench's own control, so its band search and windows are those of the bench.
 
@@ -84,4 +84,12 @@ The duty bench at slow (`signoff sim signoff/hoarlo.toml duty --corner slow -j 1
 
 The operating point exists. The first transient of sample 1, cut from the bench, converges by dynamic gmin stepping when start values are given to the tap chain (ntp, ntpf, ntc, tailg and vt0 to vt3, from the slow operating point of the push deck), and the whole sample deck with those start values gave duty_pct 51.22% at 3.333 GHz in band 0 (copies of the sample deck, slow, seed 1, 2026-12-23, schematic, not kept). Without start values the same cut deck converged with the present mirror, with 576/4, 768/4 and 384/2 mirrors and with a 192/2 mirror, and failed with 384/4 mirrors at every xrtp tried (59, 85 and 196 kohm). The failure follows the solver's path rather than a property of the sizes, as in notes Duty bench samples without an operating point on the diode taps and Operating point of duty seed 11 at slow, so no size was chosen for the solver's sake.
 
-The row vco_supply_pushing at this crossing stays missed on the present circuit. The mend can be taken once the duty bench gives the tap chain start values, as it does the bias block, and all ten duty samples run at every corner with it.
+The mend is taken. Without start values on the tap chain the duty bench with the mend also lost sample 6 at fast the same way, and ran all ten samples only at typical. The duty bench now gives .nodeset start values to ntp and ntpf (vdda less 0.72 V), ntc (0.36 V), tailg (0.93 V) and vt0 to vt3 (1.51, 1.71, 1.90 and 2.15 V), from operating points of its deck at typical, slow and fast. Sample 1 at slow then converges by dynamic gmin stepping in each of its three transient runs, and sample 6 at fast by source stepping in each of its four. All ten samples ran at every corner, with the results in the following table (`signoff sim signoff/hoarlo.toml duty --corner CORNER -j 1`, commit 18ae564, 2026-12-23, schematic). The other samples give the figures of the same runs without the start values, with duty figures at most 0.0002 points apart.
+
+| corner | output_duty, 10 samples | sample that needed the start values | CPU time |
+|---|---|---|---|
+| typical | 48.83 to 51.52% | | 3.4 min |
+| slow | 48.42 to 52.21% | 1, 51.22% | 3.2 min |
+| fast | 48.99 to 51.27% | 6, 48.99% | 4.8 min |
+
+The push bench with the mend and its present window gave -20.20 MHz/V at this crossing (note Timing window of the push bench, section 4), and vco_supply_pushing is met there.

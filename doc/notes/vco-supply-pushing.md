@@ -52,4 +52,13 @@ The project's row vco_supply_pushing holds the static figure within ±100 MHz/V 
 
 The corner crossing fast and hot at low supply (ff, 105 °C, vdd 1.14 V, vdda 2.375 V) misses the row with -128.25 MHz/V (`signoff sim signoff/hoarlo_crossings.toml push --corner fast --at temp=105 --at vdd=1.14 --at vdda=2.375 -j 1`, 2026-12-23, schematic). It is the mechanism of the slow corner, worse. At the 3.2 GHz point the top tap sits at 2.135 V, so xmto has 0.240 V of drain voltage against a saturation voltage of 0.231 V, and the top tap moves 0.38 V for every volt of vdda, against 0.176 V/V at slow, where the top tap sits at 2.111 V with 0.264 V of drain voltage against 0.220 V (copies of the push deck, 2026-12-23, schematic, not kept). The mirror is not in weak inversion at either corner.
 
-Mirrors of 384 µm by 4 µm with xrtp cut to 59 kohm gave -20.18 MHz/V at this crossing and between -5.46 and +4.19 MHz/V at typical, slow, fast and slow and cold, and every vco row held at typical, slow and fast. They are not in the circuit, because sample 1 of the duty bench at slow then lost its operating point from the solver's zero start. The runs and the trials are given in note Oscillator supply pushing at the fast, hot, low-supply crossing.
+Mirrors of 384 µm by 4 µm with xrtp cut to 59 kohm gave -20.18 MHz/V at this crossing and between -5.46 and +4.19 MHz/V at typical, slow, fast and slow and cold, and every vco row held at typical, slow and fast. They are in the circuit, and the duty bench gives the tap chain start values, without which sample 1 at slow and sample 6 at fast lost their operating points from the solver's zero start. The runs and the trials are given in note Oscillator supply pushing at the fast, hot, low-supply crossing.
+
+The push bench now times each run from the output's swing rather than from a count of crossings after the kick (note Timing window of the push bench). With the mend it gave the figures in the following table (`signoff sim signoff/hoarlo.toml push --corner CORNER -j 1`, and benches/hoarlo_crossings.toml with the crossing's `--at` settings, commit 3f11b52, 2026-12-23, schematic).
+
+| corner | band | vctrl | pushing | Kvco | pushing / Kvco |
+|---|---|---|---|---|---|
+| typical | 5 | 1.2145 V | +1.28 MHz/V | 487.57 MHz/V | +0.003 |
+| slow | 1 | 1.3201 V | +2.76 MHz/V | 494.06 MHz/V | +0.006 |
+| fast | 10 | 1.2413 V | -3.48 MHz/V | 452.30 MHz/V | -0.008 |
+| fast and hot at low supply | 9 | 1.3110 V | -20.20 MHz/V | 449.65 MHz/V | -0.045 |
