@@ -22,7 +22,7 @@ from scipy import optimize
 
 from hoarlo import divjitter, isf, loopnoise
 from hoarlo.bench import ngspice
-from hoarlo.bench.loop import BIAS_START, ICP_DESIGN, ICP_STEP, PRESETS, reference_pwl
+from hoarlo.bench.loop import BIAS_START, PRESETS, reference_pwl
 from hoarlo.bench.ngspice import BenchError
 from hoarlo.bench.spur import varactor_lines
 from hoarlo.waves import WaveError, crossings, mean_period, read_wrdata
@@ -34,6 +34,8 @@ ROOT = Path(__file__).resolve().parents[2]
 # ----------------------------------------------------------------------------
 TARGET_HZ      = 3.2e9
 DIVIDE         = 32
+ICP_DESIGN     = 100e-6 * 250e6 / 28   # loop gain of the design: 100 uA at 250 MHz/V and N = 28
+ICP_STEP       = 4e-6
 F_REF          = 100e6
 
 KVCO_SPAN      = 0.1        # vctrl step of the gain pair, +-0.05 V

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hoarlo import loopmeas
+from hoarlo import loopmeas, trim
 from hoarlo.bench import ngspice
 from hoarlo.bench.ngspice import BenchError
 from hoarlo.waves import WaveError, crossings, mean_period, read_wrdata
@@ -39,6 +39,7 @@ AID_PROBE_STEP = 20e-12
 AID_TRTOL      = 1         # truncation error tolerance of the settling run, default 7
 PROBE_SETTLE   = 8e-9      # start of the frequency window
 PROBE_STOP     = 19e-9     # past the first fb_clk edge after ALIGN_AFTER
+TAP_PROBE_STOP = 27e-9     # at least 8 div4_clk edges after PROBE_SETTLE down to 2.5 GHz
 ALIGN_AFTER    = 8e-9      # earliest fb_clk edge a run is aligned to
 LEAD_IN        = 60e-9     # ring run with vctrl held ahead of the lock probe and the run
 SETTLED_STOP   = 32e-9     # lock probe from the lead-in's state
@@ -68,9 +69,6 @@ AGREEMENT      = 20.0      # percent of the step, as model_agreement
 # -0.728 over the corners), for the settling aid's vdda term
 PUSHING_RATIO  = -0.70
 
-# loop gain of the design: 100 uA at 250 MHz/V and N = 28
-ICP_DESIGN  = 100e-6 * 250e6 / 28
-ICP_STEP    = 4e-6
 
 FIT_AIDS    = {"refrx", "pfd", "cp", "lpf", "div58"}
 SNAPSHOT    = ("hoarlo_pll.spice", "hoarlo_vco.spice", "hoarlo_ring_stage.spice")
@@ -389,11 +387,11 @@ class Probe:
     align_after: float = ALIGN_AFTER
 
 
-def probe(setup, preset, vctrl, name, costs):
+def probe(setup, preset, vctrl, name, costs, stop=None):
     """Open loop at one vctrl, detector held off: frequency and both clocks' edges."""
     level = setup.vdd / 2
     from_state = setup.state is not None
-    stop = SETTLED_STOP if from_state else PROBE_STOP
+    stop = stop or (SETTLED_STOP if from_state else PROBE_STOP)
     pads = host_edges(HOST_FIRST, stop)
 
     # The aid's fb_clk edge is about 200 ps wide, and the settling run's step
@@ -475,9 +473,17 @@ def fit_oscillator(setup, preset, costs):
     vctrl = low.vctrl + (TARGET_HZ - low.frequency) / kvco
     if not 0.5 <= vctrl <= setup.vdda - 0.5:
         raise BenchError(f"3.2 GHz needs vctrl {vctrl:.3f} V, outside the window at band {band}")
-    icp = int(np.clip(round(ICP_DESIGN * DIVIDE / kvco / ICP_STEP), 1, 63))
+
+    # the pump code that hoarlo_ctrl's trim gives from its counts at the preset taps
+    taps = [probe(fit, preset, level, name, costs, TAP_PROBE_STOP)
+            for level, name in ((trim.PRESET_LOW, "taplow"), (trim.PRESET_HIGH, "taphigh"))]
+    dcount = trim.count_difference(taps[0].frequency, taps[1].frequency)
+    try:
+        icp = trim.trim_law(DIVIDE // 4, dcount, trim.trim_constant())
+    except trim.TrimError as error:
+        raise BenchError(f"band {band}: {error}") from None
     print(f"# oscillator: band {band}, {kvco / 1e6:.1f} MHz/V, lock at {vctrl:.4f} V, "
-          f"icp code {icp}", file=sys.stderr)
+          f"count difference {dcount} between the preset taps, icp code {icp}", file=sys.stderr)
     return replace(preset, vctrl=vctrl, kvco=kvco, icp=icp,
                    ring=((low.vctrl, low.frequency), (high.vctrl, high.frequency)))
 
