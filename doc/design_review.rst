@@ -177,9 +177,11 @@ gave four more cases. Their state is given in the following table.
        once; a second failure sets cal_fail.
      - Logic bench (logic), cases stale_codes and stale_after_calibration:
        after the ring's frequency is scaled in the model, a mode change to
-       the stored codes times out, clears the valid bit and calibrates
-       once, and a second failure sets cal_fail (logic.failures = 0,
-       typical parameters, Icarus, 2026-12-21).
+       the stored codes fails the band check at vmid and calibrates at once
+       (before 2026-12-23 it waited for the acquisition time-out), and a
+       failure after that calibration sets cal_fail with cal_done and the
+       valid bit clear (logic.failures = 0, typical parameters, Icarus,
+       2026-12-23, commit 8341728).
    * - S4
      - The lock detector wants an exact count, which a locked loop can miss
        in every window where a div4_clk edge falls inside the gate's skew.
@@ -304,10 +306,14 @@ and every such finding has an entry in signoff/pending.
        supply pushing in mode 3 (estimate).
      - serious
      - As F7.
-     - Row vco_supply_pushing (bench push): -7.58, -54.72 and -4.85 MHz/V at
-       typical, slow and fast against 100 MHz/V (clean-clone CI run of commit
-       eacc9a6, 2026-12-22, schematic), against -347 MHz/V at typical with the
-       taps on vdda.
+     - Row vco_supply_pushing (bench push): +1.28, +2.76 and -3.48 MHz/V at
+       typical, slow and fast against 100 MHz/V with the tap mirror widened
+       for the crossings and the bench's window started by amplitude
+       (signoff sim push, 2026-12-23, commit 3f11b52, schematic), against
+       -347 MHz/V at typical with the taps on vdda; row
+       vco_supply_pushing_hot_low at ff, 105 C and low supply, -20.20 MHz/V
+       (note Oscillator supply pushing at the fast, hot, low-supply
+       crossing).
    * - F9
      - The ring tails mirror a diode 40:1 with no filter, so its flicker
        noise reaches all three tails.
@@ -550,15 +556,25 @@ every such finding has an entry in signoff/pending.
        27.3 us against 25 us.
      - moderate
      - A start from stored codes checks the stored band with a short count
-       at vmid, or the valid bits clear on disable.
-     - Not yet covered. Open item stale_codes_on_enable.
+       at vmid, or the valid bits clear on disable. Taken: every start
+       from stored codes (re-enable, mode change, reference return) counts
+       the stored band at 1.25 V for 64 cycles and recalibrates at once
+       when the count misses 64·M by more than 0.625% of M.
+     - Logic bench (logic), cases reenable_stale (ring scaled by 0.94,
+       locked 17.69 us after enable, against 27.38 us on the logic before),
+       reenable_stored and stored_band_drift (signoff sim logic, typical
+       parameters, Icarus, 2026-12-23, commit 8341728).
    * - G3
      - A time-out after a fresh calibration leaves cal_done and the mode's
        valid bit set beside cal_fail.
      - moderate
      - Store the codes and set cal_done only when lock is reached after a
-       fresh calibration.
-     - Not yet covered. Open item calibration_registers.
+       fresh calibration. Taken: a calibration clears its mode's valid bit
+       when it starts, and the codes and cal_done are written at the lock
+       that follows it.
+     - Logic bench (logic), cases stale_after_calibration (cal_done and the
+       valid bit clear after the time-out) and cold_start_mode0 to 3
+       (neither set before lock), 2026-12-23, commit 8341728.
    * - G4
      - The preset time constant, ready delay, ring settling and detector
        window in the model are planning values, and the logic bench runs
@@ -574,8 +590,18 @@ every such finding has an entry in signoff/pending.
      - moderate
      - A reference watch that runs while the ring is off, the guard
        enabled in acquisition, the loop bench's code from the logic's trim
-       law, and a case count in the logic bench's reader.
-     - Not yet covered. Open item reference_watch.
+       law, and a case count in the logic bench's reader. Taken: vco_en
+       and preset_en are the registered enables and ready, so the ring and
+       the 1.25 V preset start from ready even with ref_clk stopped and the
+       fb_clk watch counts; guard_en is set in acquisition too; the loop
+       bench takes its code from round(Ktrim·M/dcount) with the RTL's
+       Ktrim on its counts between the preset taps (hoarlo/trim.py).
+     - Logic bench (logic), cases lor_bias_wait (lor 33 fb_clk edges after
+       ready) and lor_acquisition (vctrl within 0.86 to 1.16 V, against a
+       rail before), and the reader's test with a case missing
+       (tests/test_bench_logic.py), 2026-12-23, commit 8341728; the loop
+       bench's code from tests/test_trim.py and the loop bench at every
+       corner in CI.
    * - G6
      - A clean-clone CI run took 72.3 minutes and 325 CPU minutes, with the
        loop bench's chain of decks setting the wall time.
@@ -606,7 +632,17 @@ every such finding has an entry in signoff/pending.
      - Check the stored pump code against the trim law from the run's own
        counts, every register's read-back and both edges of the lock
        window.
-     - Not yet covered. Open item calibration_checks.
+     - Logic bench (logic): after each calibration that locks, the bench
+       replays the search, refine, dcount and round(Ktrim·M/dcount) from
+       its own counts of the model's prescaler and compares them with the
+       kvco, code and count registers and the codes the model runs on;
+       cases lock_window_plus1, minus1, plus2 and minus2 hold every window
+       one and two counts off in both directions; 48 cases and 580 checks,
+       0 failures (typical parameters, Icarus, 2026-12-23, commit 8341728).
+       Slips applied to copies (trim code one step high, kvco register
+       one high, lock window two wide, refine keeping the farther band)
+       were each caught by 2 to 12 cases (note Logic bench blind to the
+       computed codes).
    * - G9
      - The short run starts with the ring still drifting (tail bias
        settling after the ring starts, about 9 MHz with a 15 ns time
