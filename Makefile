@@ -70,11 +70,13 @@ logic-check:
 # The logic bench's parameter files are the model bench's fits at typical and
 # slow. signoff sim exits non-zero on any row not met, so only a missing or
 # unreadable parameter file stops the target.
+LOGIC_PARAMS_RUNS ?= build/logic-params
+
 logic-params: build
 	for corner in typical slow; do \
-	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/logic-params/$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(LOGIC_PARAMS_RUNS)/$$corner; \
 	  $(PYTHON) -m hoarlo.bench.logic --corner $$corner \
-	    --take build/logic-params/$$corner/spec/model/$$corner/$$corner.params \
+	    --take $(LOGIC_PARAMS_RUNS)/$$corner/spec/model/$$corner/$$corner.params \
 	    --command "signoff sim $(CONFIG) model --corner $$corner -j 1" || exit 1; \
 	done
 
