@@ -118,6 +118,8 @@ let flast   = 0
 let vnext   = 0
 let slope   = 0.6e9
 let target  = 3.2e9
+let tend    = 0
+let count   = 0
 
 * ----------------------------------------------------------------------------
 * Band 0 at vmid
@@ -128,11 +130,38 @@ let target  = 3.2e9
 * 7.5 periods at the lower bound flow. The start is skipped by amplitude,
 * not by a count of crossings, because the kick can give extra small
 * crossings in the first nanosecond.
+*
+* The stop time is only a limit. A run is paused at the point count of 5.9
+* periods at flow (50 fup / flow points a period and 5% more), where the
+* window is complete unless the ring takes over 2.1 periods to grow, and it
+* is resumed only when the crossings are not all in. The pause is set by
+* count and never by time, because a stop on time sets a breakpoint that
+* moves the later steps. A resumed point takes one more Newton iteration,
+* which can move a figure in its last printed digit. The crossings are
+* counted on the vectors, because a failed meas prints an error that is read
+* as a missing figure. ngspice reports a pause as "Too many iterations
+* without convergence".
 let const.fup  = 6.5e9
 let const.flow = 2.5e9
 let tmax  = 1 / (50 * fup)
 let tstop = 7.5 / flow
+let const.tend  = tstop
+let const.count = floor(310 * fup / flow)
+delete all
+stop after $&count
 tran $&tmax $&tstop 0 $&tmax
+let ring  = v(outp) - v(outn)
+let size  = length(ring)
+let upper = pos(ring)
+let rises = upper[1, size - 1] * (1 - upper[0, size - 2])
+let full  = pos(integ(pos(ring - 0.9 * vecmax(ring))))
+if mean(rises * full[0, size - 2]) * (size - 1) < 3.5
+  if time[size - 1] < 0.9999 * tend
+    delete all
+    resume
+  end
+end
+delete all
 let const.level = v(vddd)[0]
 let const.vtop  = v(vdda)[0] - 0.5
 let ring = v(outp) - v(outn)
@@ -188,7 +217,23 @@ if fzero > target
     while tries < 3
       let tmax  = 1 / (50 * fup)
       let tstop = 7.5 / flow
+      let const.tend  = tstop
+      let const.count = floor(310 * fup / flow)
+      delete all
+      stop after $&count
       tran $&tmax $&tstop 0 $&tmax
+      let ring  = v(outp) - v(outn)
+      let size  = length(ring)
+      let upper = pos(ring)
+      let rises = upper[1, size - 1] * (1 - upper[0, size - 2])
+      let full  = pos(integ(pos(ring - 0.9 * vecmax(ring))))
+      if mean(rises * full[0, size - 2]) * (size - 1) < 3.5
+        if time[size - 1] < 0.9999 * tend
+          delete all
+          resume
+        end
+      end
+      delete all
       let ring = v(outp) - v(outn)
       let peak = 0
       meas tran peak max ring > /dev/null
@@ -265,7 +310,23 @@ if fzero <= target
     while tries < 3
       let tmax  = 1 / (50 * fup)
       let tstop = 7.5 / flow
+      let const.tend  = tstop
+      let const.count = floor(310 * fup / flow)
+      delete all
+      stop after $&count
       tran $&tmax $&tstop 0 $&tmax
+      let ring  = v(outp) - v(outn)
+      let size  = length(ring)
+      let upper = pos(ring)
+      let rises = upper[1, size - 1] * (1 - upper[0, size - 2])
+      let full  = pos(integ(pos(ring - 0.9 * vecmax(ring))))
+      if mean(rises * full[0, size - 2]) * (size - 1) < 3.5
+        if time[size - 1] < 0.9999 * tend
+          delete all
+          resume
+        end
+      end
+      delete all
       let ring = v(outp) - v(outn)
       let peak = 0
       meas tran peak max ring > /dev/null
@@ -322,12 +383,57 @@ end
 * ----------------------------------------------------------------------------
 * 200 steps a period at 2% above the frequency found. The duty is taken
 * over four periods from the middle of the first ring period after the
-* ring output reaches 90% of its peak.
+* ring output reaches 90% of its peak. The run is paused as the frequency
+* runs are, at 8.6 periods (200 fup / flow points a period and 1% more),
+* and is complete at the fifth rising edge after that start at the ring,
+* the driver buffer and the output.
 let const.fup  = 1.02 * fset
 let const.flow = 0.98 * fset
 let tmax  = 1 / (200 * fup)
 let tstop = 11.5 / flow
+let const.tend  = tstop
+let const.count = floor(1740 * fup / flow)
+delete all
+stop after $&count
 tran $&tmax $&tstop 0 $&tmax
+
+let ring  = v(outp) - v(outn)
+let size  = length(ring)
+let upper = pos(ring)
+let rises = upper[1, size - 1] * (1 - upper[0, size - 2])
+let full  = pos(integ(pos(ring - 0.9 * vecmax(ring))))
+let fewest = 0
+if mean(rises * full[0, size - 2]) * (size - 1) > 3.5
+  let peak = 0
+  let tgrown = 0
+  let ta = 0
+  let tb = 0
+  meas tran peak max ring > /dev/null
+  let grown = 0.9 * peak
+  meas tran tgrown when ring=$&grown rise=1 > /dev/null
+  meas tran ta when ring=0 rise=1 td=$&tgrown > /dev/null
+  meas tran tb when ring=0 rise=4 td=$&tgrown > /dev/null
+  let start  = ta + (tb - ta) / 6
+  let later  = pos(time[0, size - 2] - start)
+  let fewest = mean(rises * later) * (size - 1)
+  let upper  = pos(v(drvp) - v(drvn))
+  let edges  = mean(upper[1, size - 1] * (1 - upper[0, size - 2]) * later) * (size - 1)
+  if edges < fewest
+    let fewest = edges
+  end
+  let upper  = pos(v(clk_p) - v(clk_n))
+  let edges  = mean(upper[1, size - 1] * (1 - upper[0, size - 2]) * later) * (size - 1)
+  if edges < fewest
+    let fewest = edges
+  end
+end
+if fewest < 4.5
+  if time[size - 1] < 0.9999 * tend
+    delete all
+    resume
+  end
+end
+delete all
 
 let ring = v(outp) - v(outn)
 let peak = 0
