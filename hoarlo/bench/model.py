@@ -46,6 +46,7 @@ RING_RETRIES   = 2
 RING_STOPS     = (r"timestep too small", r"simulation\(s\) aborted")
 SHAPE_POINTS   = (0.5, 0.9, 1.05, 1.4, 1.6, 1.8)   # and vdda - 0.5
 WINDOW_TOP     = 0.5        # below vdda
+WINDOW_BOTTOM  = 0.5
 
 # vmid frequency of band 0 and the band bank's unit, from earlier runs of this bench
 BAND0_GUESS    = {"typical": 4.13e9, "slow": 3.42e9, "fast": 4.92e9}
@@ -1305,18 +1306,22 @@ def print_blocks(blocks):
     print(f"pfd_window_ps = {PFD_WINDOW_S * 1e12:.1f}")
 
 
-def no_lock(work, cold):
-    """Report the modes whose cold start found no lock in the model, and fail the bench."""
-    for line in (work / "model_cold.log").read_text(errors="replace").splitlines():
+def no_lock(setup, cold, outside):
+    """Report the modes whose cold start found no lock in the model, or a lock with vctrl outside
+    its window, and fail the bench."""
+    for line in (setup.work / "model_cold.log").read_text(errors="replace").splitlines():
         if line.startswith("# mode "):
             print(line, file=sys.stderr)
     for mode, cycles in sorted(cold.no_lock.items()):
         print(f"# cold start into mode {mode}: no lock within {cycles} reference cycles", file=sys.stderr)
     for mode, value in sorted(cold.cold_start_us.items()):
-        print(f"# cold start into mode {mode}: lock {value:.3f} us after the enable write", file=sys.stderr)
-    modes = ", ".join(str(mode) for mode in sorted(cold.no_lock))
-    print(f"model bench failed: the model's cold start into mode {modes} found no lock, so no cold start, "
-          "relock or loop figure is given", file=sys.stderr)
+        where = (f", with vctrl at {outside[mode]:.4f} V, outside {WINDOW_BOTTOM:g} V to vdda - {WINDOW_TOP:g} V"
+                 if mode in outside else f", band {cold.band_code[mode]}, code {cold.icp_code[mode]}")
+        print(f"# cold start into mode {mode}: lock {value:.3f} us after the enable write{where}",
+              file=sys.stderr)
+    modes = ", ".join(str(mode) for mode in sorted({*cold.no_lock, *outside}))
+    print(f"model bench failed: the model's cold start into mode {modes} found no lock inside the vctrl "
+          "window, so no cold start, relock or loop figure is given", file=sys.stderr)
     return 1
 
 
@@ -1363,16 +1368,18 @@ def main(argv=None):
         setup = ngspice.environment_setup(jitter.CELLS)
         blocks, params, program = fit_model(setup)
         minutes["fit"] = cpu_seconds() / 60
+        print_blocks(blocks)
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             cold_run, relock_run = (pool.submit(run_model, setup.work, program, params, run)
                                     for run in ("cold", "relock"))
             cold = cold_run.result()
-            if cold.no_lock:
-                # the relock run starts with a cold start into mode 0, so its error is not the news
+            outside = {mode: vctrl for mode, vctrl in cold.lock_vctrl.items()
+                       if not WINDOW_BOTTOM <= vctrl <= setup.vdda - WINDOW_TOP}
+            if cold.no_lock or outside:
+                # the relock run calibrates every mode first, so its own failure is no news
                 relock_run.exception()
-                print_blocks(blocks)
-                status = no_lock(setup.work, cold)
+                status = no_lock(setup, cold, outside)
                 without_start(setup, blocks, program)
                 print(f"fit_cpu_minutes = {minutes['fit']:.3f}")
                 print(f"cpu_minutes = {cpu_seconds() / 60:.3f}")
@@ -1396,7 +1403,6 @@ def main(argv=None):
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    print_blocks(blocks)
     for row in rows:
         mode, loop = row["mode"], row["loop"]
         print(f"# mode {mode}: band {row['band']}{'' if row['whole'] else ' (shape interpolated)'}, "
