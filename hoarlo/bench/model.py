@@ -1319,8 +1319,9 @@ def no_lock(setup, cold, outside):
                  if mode in outside else f", band {cold.band_code[mode]}, code {cold.icp_code[mode]}")
         print(f"# cold start into mode {mode}: lock {value:.3f} us after the enable write{where}",
               file=sys.stderr)
-    modes = ", ".join(str(mode) for mode in sorted({*cold.no_lock, *outside}))
-    print(f"model bench failed: the model's cold start into mode {modes} found no lock inside the vctrl "
+    failed = [str(mode) for mode in sorted({*cold.no_lock, *outside})]
+    modes = f"modes {', '.join(failed[:-1])} and {failed[-1]}" if len(failed) > 1 else f"mode {failed[0]}"
+    print(f"model bench failed: the model's cold start into {modes} found no lock inside the vctrl "
           "window, so no cold start, relock or loop figure is given", file=sys.stderr)
     return 1
 
