@@ -1,0 +1,29 @@
+# Ring start after vco_en in the model
+
+## 1 Failure
+
+With the ring's measured start in the model, the model bench's cold start into mode 0 at typical found no lock within 6000 reference cycles (`signoff sim signoff/hoarlo.toml model --corner typical -j 1` through make logic-params, commit 6a31514, 2026-12-23, model fitted to the schematic). The band search kept band 15 and the refine band 16, while the ring reaches 2.0 GHz at vmid in band 19, so the acquisition ran out and the calibration ended in its failed state (status 00d0). Modes 1 to 3 locked one band slower than in the same bench's run without the start rows (bands 14, 9 and 6 against 13, 8 and 5), with vctrl at 1.42 to 1.54 V against 1.14 to 1.26 V and pump codes 22, 18 and 16 against 18, 15 and 13.
+
+At fast the model's cold starts into modes 0 and 1 ended with vctrl at 6.33 and 14.13 V, which the model's filter allows because it has no rail, so those modes do not lock either. At slow every mode locked (16.43 to 17.21 µs), but the bandwidth after trim rose to 2.71 to 3.10 MHz, at the edge of the 3.1 MHz limit, against 2.31 to 2.53 MHz in the clean-clone CI run of commit 98903b3 (Hoarlo, section 2).
+
+## 2 Cause
+
+The ring's frequency in band 8 at vmid, against its operating point, runs as listed in the following table after vco_en rises (model bench at each corner, typical on commit 6a31514 and slow and fast on df5f74a with the same circuits and benches, the hold and window decks, Hoarlo real-number model, section 10).
+
+| time after vco_en | typical | slow | fast |
+|---|---|---|---|
+| 0.5 µs | -22.0% | not oscillating | -11.2% |
+| 1 µs | -2.05% | -6.74% | +2.74% |
+| 2 µs | +4.13% | +1.06% | +8.05% |
+| 5 µs | +1.37% | +2.08% | +0.54% |
+| 10 µs | +0.02% | +0.05% | +0.00% |
+
+The tail gate's filter and the varactor tap chain start with vco_en (open item vco_tap_start). At typical, 0.5 µs after vco_en the tail gate stood at 0.76 V against 0.93 V and every tap within 40 mV of ground, the taps were still 1.0 to 1.5 V low at 2 µs and 83 to 120 mV low at 5 µs, and within 2 mV from 10 µs on. At slow the kick of a window at 0.5 µs died away from 33 mV to 0.02 mV in 8 ns.
+
+The band search's first count runs from about 0.55 to 0.91 µs after vco_en. In mode 0 at typical it finds band 16 slower than the target, because the ring runs 10 to 20% slow then, and drops the top bit although the mode needs band 19. The Kvco counts from about 3.7 to 14.3 µs see an offset that falls from about +4% to nothing, which shortens Δcount and raises the trim code.
+
+The offsets are measured in band 8 and followed in every band. A check at typical in band 24 gave -20.5, -3.0, +2.2 and +0.8% at 0.5, 1, 2 and 5 µs (hold and window decks, typical, 2026-12-23, schematic, not kept). The early part barely changes with the band, and the later part, which the taps make, shrinks about as the band's frequency, so the slow bands' offsets are overstated after 1 µs. With the band-24 offsets in place of band 8's the cold start into mode 0 at typical still failed in the same way.
+
+## 3 Fix
+
+No circuit is changed here, and the fix (taps fed from a bias that vco_en does not cut, or a wait in the logic) stands in the open items. The model takes the offsets as its start rows, so the model bench fails while any cold start fails, and prints the model's cold and relock runs without the start rows as comments beside the failure. The logic bench's parameter files keep the start rows as comments, because tb_hoarlo's count check then waits for a count that the failed state never makes and the bench stops on its cycle limit with no case reported. With the start rows the logic bench can run again once the ring starts in time.
