@@ -6,7 +6,7 @@ CONFIG  := signoff/hoarlo.toml
 CORNER  ?= typical
 BENCH   ?= loop
 
-.PHONY: setup build pytest test loop loop-whole sim synth logic logic-check logic-params clean
+.PHONY: setup build pytest test loop loop-whole sim synth logic logic-check clean
 
 # ----------------------------------------------------------------------------
 # Set-up and build
@@ -66,19 +66,6 @@ logic: build
 logic-check:
 	mkdir -p build/logic
 	SIGNOFF_DIR=build/logic $(PYTHON) -m hoarlo.bench.logic --strict
-
-# The logic bench's parameter files are the model bench's fits at typical and
-# slow. signoff sim exits non-zero on any row not met, so only a missing or
-# unreadable parameter file stops the target.
-LOGIC_PARAMS_RUNS ?= build/logic-params
-
-logic-params: build
-	for corner in typical slow; do \
-	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(LOGIC_PARAMS_RUNS)/$$corner; \
-	  $(PYTHON) -m hoarlo.bench.logic --corner $$corner \
-	    --take $(LOGIC_PARAMS_RUNS)/$$corner/spec/model/$$corner/$$corner.params \
-	    --command "signoff sim $(CONFIG) model --corner $$corner -j 1" || exit 1; \
-	done
 
 # ----------------------------------------------------------------------------
 # Tests: Python measurements, then the whole sign-off run

@@ -19,7 +19,6 @@ VMID          = 1.25
 F_REF         = 100e6
 REQUIRED_ICP  = (1, 8, 16, 32, 63)
 RELOCK_CHANGES = 12
-OFFSET_ROWS   = 16          # at most, in each of the start and settle tables
 
 SCALAR_KEYS = ("corner", "vdda", "pfd_reset_s", "pfd_window_s", "refrx_delay_s", "div_delay_s",
                "lpf_r", "lpf_c1", "lpf_c2", "preset_tau_s", "ready_delay_s", "ring_settle_s")
@@ -197,24 +196,6 @@ class ModelParams:
     scalars: dict
     ring: list = field(default_factory=list)      # (band, vctrl, frequency)
     icp: dict = field(default_factory=dict)       # code: (up, dn) in A
-    start: list = field(default_factory=list)     # (seconds after vco_en, relative frequency offset)
-    settle: list = field(default_factory=list)    # (seconds after a band change, relative frequency offset)
-
-
-def check_offsets(name, rows):
-    """Raise unless rows are (time, offset) pairs at rising positive times, with offsets of -1
-    (the ring stopped) or more."""
-    if len(rows) > OFFSET_ROWS:
-        raise ModelFitError(f"{len(rows)} {name} rows, at most {OFFSET_ROWS}")
-    before = 0.0
-    for time, offset in rows:
-        if not (math.isfinite(time) and math.isfinite(offset)):
-            raise ModelFitError(f"{name} row ({time}, {offset}) is not finite")
-        if time <= before:
-            raise ModelFitError(f"{name} row at {time} s does not follow the row before it")
-        if offset < -1:
-            raise ModelFitError(f"{name} row at {time} s is below -1")
-        before = time
 
 
 def format_params(params, comments=()):
@@ -242,12 +223,6 @@ def format_params(params, comments=()):
         if not (1 <= code < CODES and up > 0 and dn > 0):
             raise ModelFitError(f"pump code {code}: up {up} A and dn {dn} A are not usable")
         lines.append(f"icp  {code:2d}  {up:.6e}  {dn:.6e}")
-    for name in ("start", "settle"):
-        rows = getattr(params, name)
-        check_offsets(name, rows)
-        if rows:
-            lines.append("")
-        lines += [f"{name:<6} {time:.6e}  {offset:+.6e}" for time, offset in rows]
     lines.append("")
     for band, vctrl, frequency in params.ring:
         if not (0 <= band < BANDS and frequency > 0 and math.isfinite(vctrl)):
@@ -269,7 +244,6 @@ def read_params(path):
     scalars = {}
     ring = []
     icp = {}
-    offsets = {"start": [], "settle": []}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split("#", 1)[0].split()
         if not words:
@@ -290,10 +264,6 @@ def read_params(path):
                 if not 1 <= code < CODES or up <= 0 or dn <= 0 or code in icp:
                     raise ModelFitError(f"{where}: icp row out of range or repeated")
                 icp[code] = (up, dn)
-            elif words[0] in offsets:
-                if len(words) != 3:
-                    raise ValueError
-                offsets[words[0]].append((float(words[1]), float(words[2])))
             elif words[0] in SCALAR_KEYS:
                 if len(words) != 2 or words[0] in scalars:
                     raise ValueError
@@ -313,12 +283,7 @@ def read_params(path):
     for code in REQUIRED_ICP:
         if code not in icp:
             raise ModelFitError(f"{path}: icp code {code} missing")
-    for name, rows in offsets.items():
-        try:
-            check_offsets(name, rows)
-        except ModelFitError as error:
-            raise ModelFitError(f"{path}: {error}") from None
-    return ModelParams(scalars, ring, icp, offsets["start"], offsets["settle"])
+    return ModelParams(scalars, ring, icp)
 
 
 # ----------------------------------------------------------------------------
@@ -334,7 +299,6 @@ class ModelRun:
     lock_vctrl: dict = field(default_factory=dict)
     relock_us: dict = field(default_factory=dict)
     phase: list = field(default_factory=list)
-    no_lock: dict = field(default_factory=dict)   # mode: reference cycles run without a lock
     assert_failures: int | None = None
 
 
@@ -346,7 +310,6 @@ LINE_FORMS = {
     "lock_vctrl":    (r"(\d+) (\S+)", "lock_vctrl"),
     "relock_us":     (r"(\d+) (\d+) (\S+)", "relock_us"),
     "phase":         (r"(-?\d+) (\S+)", "phase"),
-    "no_lock":       (r"(\d+) (\d+)", "no_lock"),
     "assert_failures": (r"(\d+)", "assert_failures"),
 }
 
@@ -395,22 +358,17 @@ def parse_model_output(text, run):
             if mode in table:
                 raise ModelFitError(f"model output gives {name} of mode {mode} twice")
             value = match.group(2)
-            table[mode] = int(value) if name in ("icp_code", "band_code", "dcount", "no_lock") \
-                else _number(value, line)
+            table[mode] = int(value) if name in ("icp_code", "band_code", "dcount") else _number(value, line)
 
     if result.assert_failures is None:
         raise ModelFitError(f"model run {run} printed no assert_failures line")
     if result.assert_failures != 0:
         raise ModelFitError(f"model run {run}: {result.assert_failures} assertion failures")
     if run == "cold":
-        locked = [mode for mode in range(MODES) if mode not in result.no_lock]
         for name in ("cold_start_us", "icp_code", "band_code", "dcount", "lock_vctrl"):
             table = getattr(result, name)
-            if sorted(table) != locked:
-                raise ModelFitError(f"model run cold gives {name} for modes {sorted(table)}, not for "
-                                    f"modes {locked}, which locked")
-    elif result.no_lock:
-        raise ModelFitError(f"model run {run} reports no lock in a cold start")
+            if sorted(table) != list(range(MODES)):
+                raise ModelFitError(f"model run cold gives {name} for modes {sorted(table)}, not 0 to 3")
     elif run == "relock":
         count = sum(len(values) for values in result.relock_us.values())
         if count != RELOCK_CHANGES:

@@ -6,10 +6,9 @@
 
 module hoarlo_params;
 
-  localparam int BANDS       = 32;
-  localparam int CODES       = 64;
-  localparam int RING_TABLE  = 64;
-  localparam int OFFSET_ROWS = 16;
+  localparam int BANDS      = 32;
+  localparam int CODES      = 64;
+  localparam int RING_TABLE = 64;
 
   // --------------------------------------------------------------------------
   // Values
@@ -36,14 +35,6 @@ module hoarlo_params;
   real   drift_freq   [0:BANDS-1][0:RING_TABLE-1];
   int    drift_points [0:BANDS-1];
   bit    drift_loaded = 1'b0;
-
-  // relative offsets of the ring's frequency after vco_en and after a band change
-  real   start_s       [0:OFFSET_ROWS-1];
-  real   start_offset  [0:OFFSET_ROWS-1];
-  int    start_rows  = 0;
-  real   settle_s      [0:OFFSET_ROWS-1];
-  real   settle_offset [0:OFFSET_ROWS-1];
-  int    settle_rows = 0;
 
   real   icp_up      [0:CODES-1];
   real   icp_dn      [0:CODES-1];
@@ -113,14 +104,9 @@ module hoarlo_params;
     real   freq;
     real   up;
     real   dn;
-    real   row_s;
-    real   offset;
-    int    rows;
     int    required_codes [0:4] = '{1, 8, 16, 32, 63};
 
     fault = "";
-    start_rows  = 0;
-    settle_rows = 0;
     foreach (seen[i]) seen[i] = 1'b0;
     foreach (ring_points[i]) ring_points[i] = 0;
     foreach (icp_listed[i]) icp_listed[i] = 1'b0;
@@ -168,34 +154,6 @@ module hoarlo_params;
           ring_vctrl[band][k] = vctrl;
           ring_freq[band][k]  = freq;
           ring_points[band]++;
-        end
-        continue;
-      end
-
-      if (tokens[0] == "start" || tokens[0] == "settle") begin
-        rows = (tokens[0] == "start") ? start_rows : settle_rows;
-        if (count != 3 || !is_real(tokens[1]))
-          begin fault = {where, ": cannot parse ", tokens[0], " row"}; $fclose(fd); return; end
-        row_s = token_real;
-        if (!is_real(tokens[2]))
-          begin fault = {where, ": cannot parse ", tokens[0], " row"}; $fclose(fd); return; end
-        offset = token_real;
-        if (rows == OFFSET_ROWS)
-          begin fault = {where, ": too many ", tokens[0], " rows"}; $fclose(fd); return; end
-        if (row_s <= 0.0 || (rows > 0 && row_s <= ((tokens[0] == "start") ? start_s[rows-1]
-                                                                           : settle_s[rows-1])))
-          begin fault = {where, ": ", tokens[0], " rows not at rising positive times"}; $fclose(fd); return; end
-        if (offset < -1.0)
-          begin fault = {where, ": offset below -1"}; $fclose(fd); return; end
-        if (tokens[0] == "start") begin
-          start_s[rows]      = row_s;
-          start_offset[rows] = offset;
-          start_rows++;
-        end
-        else begin
-          settle_s[rows]      = row_s;
-          settle_offset[rows] = offset;
-          settle_rows++;
         end
         continue;
       end
@@ -284,40 +242,6 @@ module hoarlo_params;
     int k = 0;
     while (k < ring_points[band] - 2 && vctrl > ring_vctrl[band][k+1]) k++;
     return k;
-  endfunction
-
-  // --------------------------------------------------------------------------
-  // Frequency offsets, linear between rows
-  // --------------------------------------------------------------------------
-  // The first row's offset holds before it, and none is left after the last
-  // row. A band change's offset also ends at ring_settle_s.
-  function automatic real start_offset_at(input real s);
-    if (start_rows == 0 || s < 0.0 || s >= start_s[start_rows-1]) return 0.0;
-    if (s <= start_s[0]) return start_offset[0];
-    for (int k = 1; k < start_rows; k++)
-      if (s <= start_s[k])
-        return start_offset[k-1] + (start_offset[k] - start_offset[k-1]) *
-               (s - start_s[k-1]) / (start_s[k] - start_s[k-1]);
-    return 0.0;
-  endfunction
-
-  function automatic real settle_offset_at(input real s);
-    if (settle_rows == 0 || s < 0.0 || s >= settle_end_s()) return 0.0;
-    if (s <= settle_s[0]) return settle_offset[0];
-    for (int k = 1; k < settle_rows; k++)
-      if (s <= settle_s[k])
-        return settle_offset[k-1] + (settle_offset[k] - settle_offset[k-1]) *
-               (s - settle_s[k-1]) / (settle_s[k] - settle_s[k-1]);
-    return 0.0;
-  endfunction
-
-  function automatic real start_end_s;
-    return (start_rows == 0) ? 0.0 : start_s[start_rows-1];
-  endfunction
-
-  function automatic real settle_end_s;
-    if (settle_rows == 0) return 0.0;
-    return (settle_s[settle_rows-1] < ring_settle_s) ? settle_s[settle_rows-1] : ring_settle_s;
   endfunction
 
   // --------------------------------------------------------------------------

@@ -5,13 +5,10 @@
 `timescale 1s / 1fs
 
 // f(t) = freq_scale * (f_band(vmid) + gain_scale * (f_band(vctrl(t)) - f_band(vmid)))
-//        * (1 + e_start(t - t_on)) * (1 + e_band(t - t_band))
 // with f_band linear in vctrl between table rows, and each row
-// (1 - drift_share) * main row + drift_share * drift row. e_start and e_band
-// are the measured offsets after vco_en and after the last band change. The
-// phase in cycles is the integral of f(t), exact where vctrl stays inside one
-// table segment and no offset is left, and by Simpson's rule on sub-steps of
-// at most 1 ns elsewhere.
+// (1 - drift_share) * main row + drift_share * drift row. The phase in cycles is the
+// integral of f(t), exact where vctrl stays inside one table segment and by
+// Simpson's rule on sub-steps of at most 1 ns elsewhere.
 
 module hoarlo_ring (
   input  logic [4:0] band,
@@ -44,8 +41,8 @@ module hoarlo_ring (
   int   area_serial = -1;
   bit   running     = 1'b0;
   int   band_now    = 0;
+  int   band_before = 0;
   real  change_s    = -1.0;
-  real  on_s        = -1.0;
   int   failures    = 0;
   int   substep_spans = 0;
   event wake;
@@ -87,17 +84,20 @@ module hoarlo_ring (
     return freq_scale * (centre + gain_scale * (table_freq(code, vctrl) - centre));
   endfunction
 
-  function automatic real offset_factor(input real t);
-    real factor;
-    factor = 1.0;
-    if (on_s >= 0.0) factor *= 1.0 + params.start_offset_at(t - on_s);
-    if (change_s >= 0.0) factor *= 1.0 + params.settle_offset_at(t - change_s);
-    return factor;
+  function automatic real settling(input real t);
+    if (change_s < 0.0 || params.ring_settle_s <= 0.0) return 0.0;
+    if (t >= change_s + params.ring_settle_s) return 0.0;
+    return 1.0 - (t - change_s) / params.ring_settle_s;
   endfunction
 
   function automatic real freq_at(input real t);
+    real vctrl;
+    real share;
     real freq;
-    freq = band_freq(band_now, lpf.v_at(t)) * offset_factor(t);
+    vctrl = lpf.v_at(t);
+    share = settling(t);
+    freq  = band_freq(band_now, vctrl);
+    if (share > 0.0) freq += share * (band_freq(band_before, vctrl) - freq);
     return (freq > 0.0) ? freq : 0.0;
   endfunction
 
@@ -142,12 +142,13 @@ module hoarlo_ring (
   // Exact while vctrl stays in one table segment, where the frequency is
   // linear in vctrl and its integral follows from the filter's closed form.
   task automatic advance(input real t);
+    real t_from;
+    real t_to;
     real v_to;
     real area_to;
     real v_low;
     real v_high;
     real turn;
-    real factor;
     if (t <= last_s) return;
     if (area_serial != lpf.serial) begin
       // the filter restarted at last_s
@@ -155,7 +156,7 @@ module hoarlo_ring (
       last_area = 0.0;
     end
     lpf.sample(t, v_to, area_to);
-    if (running) begin
+    if (running && settling(last_s) == 0.0) begin
       v_low  = (last_v < v_to) ? last_v : v_to;
       v_high = (last_v < v_to) ? v_to : last_v;
       turn   = (lpf.preset_on || lpf.current_a == 0.0) ? -1.0 : lpf.v_turn(last_s, t);
@@ -166,16 +167,24 @@ module hoarlo_ring (
         if (v_turn > v_high) v_high = v_turn;
       end
       if (segment < 0 || v_low < seg_low || v_high > seg_high) select_segment(v_low);
-      // The offsets change little over a span of one div4_clk period, so
-      // each span takes them at its middle.
-      factor = offset_factor((last_s + t) / 2.0);
       if (v_high > seg_high || seg_offset + seg_slope * v_low <= 0.0 ||
           seg_offset + seg_slope * v_high <= 0.0) begin
         phase += cycles_substep(last_s, t);
       end
-      else phase += factor * (seg_offset * (t - last_s) + seg_slope * (area_to - last_area));
-      freq_hz = (seg_offset + seg_slope * v_to) * offset_factor(t);
+      else phase += seg_offset * (t - last_s) + seg_slope * (area_to - last_area);
+      freq_hz = seg_offset + seg_slope * v_to;
       if (freq_hz < 0.0) freq_hz = 0.0;
+    end
+    else if (running) begin
+      t_from = last_s;
+      while (t_from < t) begin
+        t_to = t;
+        if (settling(t_from) > 0.0 && change_s + params.ring_settle_s < t)
+          t_to = change_s + params.ring_settle_s;
+        phase += cycles_substep(t_from, t_to);
+        t_from = t_to;
+      end
+      freq_hz = freq_at(t);
     end
     else freq_hz = 0.0;
     last_s      = t;
@@ -188,20 +197,18 @@ module hoarlo_ring (
   // Controls
   // --------------------------------------------------------------------------
   task automatic controls;
-    bit was_running;
     advance($realtime);
-    was_running = running;
     if (vco_en === 1'b1 && $isunknown(band)) begin
       failures++;
       $error("hoarlo_ring: band code %b reaches the ring", band);
     end
     else if (!$isunknown(band) && band != band_now) begin
-      band_now = band;
-      change_s = $realtime;
-      segment  = -1;
+      band_before = band_now;
+      band_now    = band;
+      change_s    = $realtime;
+      segment     = -1;
     end
     running = (vco_en === 1'b1) && (ready === 1'b1);
-    if (running && !was_running) on_s = $realtime;
     if (running) begin
       select_segment(last_v);
       freq_hz = freq_at($realtime);

@@ -33,19 +33,10 @@ task automatic reset_logic;
 endtask
 
 task automatic wait_lock(input string what);
-  bit locked;
-  try_lock(locked);
-  if (!locked) $fatal(1, "%m: no lock within %0d reference cycles (%s)", LOCK_LIMIT, what);
-endtask
-
-task automatic try_lock(output bit locked);
   int cycles = 0;
-  locked = 1'b1;
   while (lock !== 1'b1) begin
     @(posedge dut.ref_clk or posedge lock);
-    if (lock !== 1'b1 && ++cycles > LOCK_LIMIT) begin
-      locked = 1'b0;
-      return;
-    end
+    if (lock !== 1'b1 && ++cycles > LOCK_LIMIT)
+      $fatal(1, "%m: no lock within %0d reference cycles (%s)", LOCK_LIMIT, what);
   end
 endtask

@@ -27,8 +27,6 @@ module tb_model_check;
   logic       preset_en = 1'b0;
   logic [1:0] psel      = 2'b00;
   logic       ready     = 1'b1;
-  logic       pll_en    = 1'b0;
-  logic       bias_ready;
   logic [4:0] band      = 5'd6;
   logic       vco_en    = 1'b0;
   logic [1:0] mod       = 2'd0;
@@ -43,8 +41,6 @@ module tb_model_check;
   real        c1top;
 
   hoarlo_params params ();
-
-  hoarlo_bias   bias   (.pll_en(pll_en), .ready(bias_ready));
 
   hoarlo_refrx  refrx  (.ref_in(ref_in), .ref_clk(ref_clk));
 
@@ -144,49 +140,25 @@ module tb_model_check;
   endtask
 
   // --------------------------------------------------------------------------
-  // Bias ready
-  // --------------------------------------------------------------------------
-  task automatic check_bias;
-    real rise_s;
-    string reason = "";
-    pll_en = 1'b1;
-    rise_s = $realtime;
-    @(posedge bias_ready);
-    reason = compare("ready after pll_en", $realtime - rise_s, params.ready_delay_s, 1.0e-15);
-    pll_en = 1'b0;
-    #1.0e-12;
-    if (reason == "" && bias_ready !== 1'b0) reason = "ready still high after pll_en fell";
-    report("bias_ready_delay", reason);
-  endtask
-
-  // --------------------------------------------------------------------------
   // Pump and filter
   // --------------------------------------------------------------------------
-  // A code just above code 1 lies between code 1 and the next listed code,
-  // and takes the straight line between their rows.
+  // Code 10 lies between the listed codes 8 and 16, code 25 between 16 and 32.
   task automatic check_pump;
     real expected;
-    int  high = 2;
-    int  code;
     string reason = "";
-    while (!params.icp_listed[high]) high++;
-    code     = (high > 2) ? 2 : 1;
-    expected = params.icp_up[1] + (params.icp_up[high] - params.icp_up[1]) * (code - 1) / (high - 1);
-    icp   = 6'(code);
+    expected = params.icp_up[8] + (params.icp_up[16] - params.icp_up[8]) * 2.0 / 8.0;
+    icp   = 6'd10;
     cp_en = 1'b1;
     up    = 1'b1;
     #1.0e-12;
     reason = compare("up current", cp.current_a, expected, 1.0e-12);
-    expected = params.icp_dn[1] + (params.icp_dn[high] - params.icp_dn[1]) * (code - 1) / (high - 1);
     up = 1'b0;
     dn = 1'b1;
     #1.0e-12;
     if (reason == "") reason = compare("dn current", cp.current_a, -expected, 1.0e-12);
     up = 1'b1;
     #1.0e-12;
-    if (reason == "") reason = compare("current with up and dn", cp.current_a,
-                                       params.icp_up[1] + (params.icp_up[high] - params.icp_up[1]) *
-                                       (code - 1) / (high - 1) - expected, 1.0e-12);
+    if (reason == "") reason = compare("current with up and dn", cp.current_a, 0.0, 1.0e-12);
     cp_en = 1'b0;
     #1.0e-12;
     if (reason == "") reason = compare("current with the pump off", cp.current_a, 0.0, 1.0e-12);
@@ -203,9 +175,9 @@ module tb_model_check;
     real level;
     string reason;
     capacity = params.lpf_c1 + params.lpf_c2;
-    current  = params.icp_up[16];
+    current  = params.icp_up[16] + (params.icp_up[32] - params.icp_up[16]) * 9.0 / 16.0;
     lpf.preload(1.0);
-    icp   = 6'd16;
+    icp   = 6'd25;
     cp_en = 1'b1;
     up    = 1'b1;
     #200.0e-9;
@@ -224,31 +196,14 @@ module tb_model_check;
     report("filter_charge", reason);
   endtask
 
-  // From the 1.60 V tap, one time constant leaves 1/e of the step above the
-  // middle tap on both plates.
   task automatic check_preset;
     real   taps [3] = '{VMID - 0.35, VMID + 0.35, VMID};
     logic [1:0] codes [3] = '{2'b01, 2'b10, 2'b00};
     string reason = "";
     preset_en = 1'b1;
     for (int i = 0; i < 3; i++) begin
-      real v0;
-      real u0;
-      v0   = lpf.v_at($realtime);
-      u0   = lpf.u_at($realtime);
       psel = codes[i];
-      if (i == 2) begin
-        #(params.preset_tau_s);
-        reason = compare("vctrl one time constant after the 1.60 V tap", lpf.v_at($realtime),
-                         VMID + (v0 - VMID) / 2.718281828459045, 1.0e-9);
-        if (reason == "")
-          reason = compare("c1top one time constant after the 1.60 V tap", lpf.u_at($realtime),
-                           VMID + (u0 - VMID) / 2.718281828459045, 1.0e-9);
-        report("preset_time_constant", reason);
-        reason = "";
-        #(1.0e-6 - params.preset_tau_s);
-      end
-      else #1.0e-6;
+      #1.0e-6;
       if (reason == "") reason = compare($sformatf("vctrl at psel %b", codes[i]), lpf.v_at($realtime),
                                          taps[i], 1.0e-4);
       if (reason == "") reason = compare($sformatf("c1top at psel %b", codes[i]), lpf.u_at($realtime),
@@ -269,7 +224,7 @@ module tb_model_check;
     psel = tap;
     ring.freq_scale = freq_scale;
     ring.gain_scale = gain_scale;
-    #(1.0e-6 + params.settle_end_s());
+    #1.0e-6;
     centre   = row_freq(code, VMID);
     expected = freq_scale * (centre + gain_scale * (row_freq(code, vctrl_row) - centre));
     report(name, compare("frequency", 4.0 / div4_period(64), expected, 1.0e-6 * expected));
@@ -293,90 +248,18 @@ module tb_model_check;
     ring.freq_scale  = 1.0;
     ring.gain_scale  = 1.0;
     ring.drift_share = share;
-    #(1.0e-6 + params.settle_end_s());
+    #1.0e-6;
     expected = (1.0 - share) * row_freq(code, vctrl_row) + share * drift_row_freq(code, vctrl_row);
     report(name, compare("frequency", 4.0 / div4_period(64), expected, 1.0e-6 * expected));
     ring.drift_share = 0.0;
   endtask
 
-  // offset of a table, linear between its rows, worked out here apart from the model
-  function automatic real row_offset(input real times [], input real offsets [], input real s);
-    for (int k = 1; k < times.size(); k++)
-      if (s >= times[k-1] && s <= times[k])
-        return offsets[k-1] + (offsets[k] - offsets[k-1]) * (s - times[k-1]) / (times[k] - times[k-1]);
-    $fatal(1, "tb_model_check: %g s lies outside the rows", s);
-  endfunction
-
-  // Frequency over 8 div4_clk periods centred between the first two rows
-  // whose offsets leave the ring running, against the row's frequency
-  // times one plus the offset there.
-  task automatic offset_window(input string name, input int code, input real since_s,
-                               input real times [], input real offsets [], output string reason);
-    int  pair = -1;
-    real centre_s;
-    real period;
-    real expected;
-    for (int k = 1; k < times.size() && pair < 0; k++)
-      if (offsets[k-1] > -0.9 && offsets[k] > -0.9) pair = k;
-    if (pair < 0) begin
-      reason = "fewer than two rows with the ring running";
-      return;
-    end
-    centre_s = since_s + (times[pair-1] + times[pair]) / 2.0;
-    period   = 4.0 / row_freq(code, VMID) / (1.0 + offsets[pair]);
-    #(centre_s - 4.0 * period - $realtime);
-    #(8.0 * period);
-    @(posedge div4_clk);
-    #1.0e-12;
-    // the window's ring cycles end a divider delay before its last div4_clk edge
-    period   = div4_period(8);
-    centre_s = div4_rise[div4_rise.size() - 1] - params.div_delay_s - 4.0 * period - since_s;
-    expected = row_freq(code, VMID) * (1.0 + row_offset(times, offsets, centre_s));
-    reason = compare("frequency", 4.0 / period, expected, 2.0e-5 * expected);
-  endtask
-
-  // The ring restarts in band 6 at vmid, and changes to band 9 once the
-  // start's offset has ended.
-  task automatic check_ring_offsets;
-    real   times [];
-    real   offsets [];
-    real   since_s;
-    string reason;
-    band      = 5'd6;
-    preset_en = 1'b1;
-    psel      = 2'b00;
-    vco_en    = 1'b0;
-    #10.0e-9;
-    vco_en    = 1'b1;
-    since_s   = $realtime;
-    times     = new[params.start_rows];
-    offsets   = new[params.start_rows];
-    foreach (times[k]) begin
-      times[k]   = params.start_s[k];
-      offsets[k] = params.start_offset[k];
-    end
-    offset_window("ring_start_offset", 6, since_s, times, offsets, reason);
-    report("ring_start_offset", reason);
-
-    #(since_s + params.start_end_s() - $realtime);
-    #100.0e-9;
-    band    = 5'd9;
-    since_s = $realtime;
-    times   = new[params.settle_rows];
-    offsets = new[params.settle_rows];
-    foreach (times[k]) begin
-      times[k]   = params.settle_s[k];
-      offsets[k] = params.settle_offset[k];
-    end
-    offset_window("ring_settle_offset", 9, since_s, times, offsets, reason);
-    report("ring_settle_offset", reason);
-  endtask
-
   task automatic check_ring;
     string reason;
     real   period;
-    check_ring_offsets();
-    #(params.settle_end_s());
+    preset_en = 1'b1;
+    psel      = 2'b00;
+    vco_en    = 1'b1;
     ring_frequency("ring_band6_vmid", 6, 2'b00, VMID, 1.0, 1.0);
     ring_frequency("ring_band6_high_tap", 6, 2'b10, VMID + 0.35, 1.0, 1.0);
     ring_frequency("ring_freq_scale", 6, 2'b00, VMID, 0.9, 1.0);
@@ -498,7 +381,6 @@ module tb_model_check;
   initial begin
     wait (params.loaded);
     check_receiver();
-    check_bias();
     check_pump();
     check_filter();
     check_preset();

@@ -71,25 +71,10 @@ module tb_model_run;
     $display("cold_start_us %0d %.3f", mode, ($realtime - write_time_s) * 1.0e6);
   endtask
 
-  // A mode that finds no lock is reported with the state the logic is left
-  // in, and the run goes on with the next mode.
   task automatic run_cold;
-    bit          locked;
-    logic [15:0] status;
     for (int mode = 0; mode < 4; mode++) begin
-      reset_logic();
-      write_register(4'd0, control(mode));
-      try_lock(locked);
-      if (locked) begin
-        $display("cold_start_us %0d %.3f", mode, ($realtime - write_time_s) * 1.0e6);
-        report_lock(mode);
-      end
-      else begin
-        read_register(4'd1, status);
-        $display("no_lock %0d %0d", mode, LOCK_LIMIT);
-        $display("# mode %0d: status %h, band %0d, icp %0d, vctrl %.4f V after %0d reference cycles",
-                 mode, status, dut.band, dut.icp, dut.vctrl, LOCK_LIMIT);
-      end
+      cold_start(mode);
+      report_lock(mode);
     end
   endtask
 

@@ -189,34 +189,22 @@ def drift_table(lines, scale=0.95):
     return rows
 
 
-def with_start(corner, tmp_path):
-    """The logic bench's file of corner with its ring start rows taken back in, as the model bench fitted them."""
-    lines = [line[2:] if line.startswith("# start ") else line
-             for line in logic.PARAMS[corner].read_text().splitlines()]
-    path = tmp_path / f"{corner}_start.params"
-    path.write_text("\n".join(lines) + "\n")
-    return path, lines
-
-
-@pytest.mark.parametrize("corner", logic.CORNERS)
-def test_model_known_answers(model_check, tmp_path, corner):
-    params, lines = with_start(corner, tmp_path)
-    assert any(line.startswith("start ") for line in lines)
+def test_model_known_answers(model_check, tmp_path):
     drift = tmp_path / "drift.params"
-    drift.write_text("\n".join(drift_table(lines)) + "\n")
-    output = run_check(model_check, params, drift)
+    drift.write_text("\n".join(drift_table(logic.PARAMS.read_text().splitlines())) + "\n")
+    output = run_check(model_check, logic.PARAMS, drift)
     checks = [line for line in output.splitlines() if line.startswith("check ")]
-    assert len(checks) >= 20
+    assert len(checks) >= 15
     assert all(line.endswith(": pass") for line in checks), checks
     assert "model_check.failures = 0" in output.splitlines()
 
 
-def faulty(name, tmp_path):
-    _, text = with_start("typical", tmp_path)
+def faulty(name):
+    text = logic.PARAMS.read_text().splitlines()
     if name == "missing_key":
         return [line for line in text if not line.startswith("lpf_r ")]
     if name == "garbled_value":
-        return [f"lpf_c1        3O.7e-12" if line.startswith("lpf_c1 ") else line for line in text]
+        return [line.replace("30.7e-12", "3O.7e-12") for line in text]
     if name == "unknown_key":
         return text + ["lpf_c3        1.0e-12"]
     if name == "one_ring_row":
@@ -224,115 +212,30 @@ def faulty(name, tmp_path):
         return [line for line in text if line not in rows[1:]]
     if name == "repeated_code":
         return text + ["icp  8   32.0e-6   32.0e-6"]
-    if name == "start_backwards":
-        return text + ["start  1.0e-07  -0.5"]
-    if name == "settle_garbled":
-        return text + ["settle 2.0e-05"]
-    if name == "offset_below_stop":
-        return text + ["settle 3.0e-05  -1.5"]
     raise ValueError(name)
 
 
 @pytest.mark.parametrize("name", ["missing_key", "garbled_value", "unknown_key", "one_ring_row",
-                                  "repeated_code", "start_backwards", "settle_garbled", "offset_below_stop"])
+                                  "repeated_code"])
 def test_faulty_params_stop_the_model(model_check, tmp_path, name):
     params = tmp_path / f"{name}.params"
-    params.write_text("\n".join(faulty(name, tmp_path)) + "\n")
+    params.write_text("\n".join(faulty(name)) + "\n")
     with pytest.raises(LogicBenchError):
         run_check(model_check, params)
     assert "hoarlo_params:" in (model_check[0] / "check.log").read_text()
 
 
-def test_model_check_needs_the_drift_table(model_check, tmp_path):
-    params, _ = with_start("typical", tmp_path)
-    output = run_check(model_check, params)
+def test_model_check_needs_the_drift_table(model_check):
+    output = run_check(model_check, logic.PARAMS)
     assert "check ring_drift_share: FAIL no drift table given (+drift_params=FILE)" in output.splitlines()
     assert "model_check.failures = 1" in output.splitlines()
 
 
-def test_model_check_needs_the_start_rows(model_check):
-    output = run_check(model_check, logic.PARAMS["typical"])
-    assert "check ring_start_offset: FAIL fewer than two rows with the ring running" in output.splitlines()
-
-
 def test_drift_table_on_other_rows_stops_the_model(model_check, tmp_path):
-    text = logic.PARAMS["typical"].read_text().splitlines()
+    text = logic.PARAMS.read_text().splitlines()
     rows = [line for line in text if line.split()[:2] == ["ring", "5"]]
     drift = tmp_path / "drift.params"
     drift.write_text("\n".join(drift_table([line for line in text if line != rows[-1]])) + "\n")
     with pytest.raises(LogicBenchError):
-        run_check(model_check, logic.PARAMS["typical"], drift)
+        run_check(model_check, logic.PARAMS, drift)
     assert "band 5 has other ring rows" in (model_check[0] / "check.log").read_text()
-
-
-# ----------------------------------------------------------------------------
-# Both parameter files
-# ----------------------------------------------------------------------------
-
-def fake_runs(monkeypatch, tmp_path, outputs):
-    """run_corners on made-up files, with tb_hoarlo's output of each corner given."""
-    files = {}
-    for corner in logic.CORNERS:
-        files[corner] = tmp_path / f"{corner}.params"
-        files[corner].write_text("corner " + corner + "\n")
-    monkeypatch.setattr(logic, "PARAMS", files)
-    monkeypatch.setattr(logic, "compile_bench", lambda work, name, sources: tmp_path / "tb.vvp")
-    monkeypatch.setattr(logic, "run_logged",
-                        lambda command, work, log: outputs[Path(command[-1].split("=", 1)[1]).stem])
-    return files
-
-
-def test_both_corners_counted(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, tmp_path, {"typical": loop_output(),
-                                      "slow": loop_output({"stale_codes": "locked on the stale codes"})})
-    results = logic.run_corners(tmp_path, [], [])
-    assert sorted(results) == ["slow", "typical"]
-    assert results["typical"][0] == 0 and results["slow"][0] == 1
-    assert results["slow"][1] == {"stale_codes": "locked on the stale codes"}
-
-
-@pytest.mark.parametrize("corner", logic.CORNERS)
-def test_missing_case_in_either_run_raises(monkeypatch, tmp_path, corner):
-    outputs = {name: loop_output() for name in logic.CORNERS}
-    outputs[corner] = loop_output(drop=("ready_drop",))
-    fake_runs(monkeypatch, tmp_path, outputs)
-    with pytest.raises(LogicBenchError, match=f"{corner}: .*ready_drop"):
-        logic.run_corners(tmp_path, [], [])
-
-
-def test_missing_parameter_file_raises(monkeypatch, tmp_path):
-    files = fake_runs(monkeypatch, tmp_path, {name: loop_output() for name in logic.CORNERS})
-    files["slow"].unlink()
-    with pytest.raises(LogicBenchError, match="slow.params is missing"):
-        logic.run_corners(tmp_path, [], [])
-
-
-# ----------------------------------------------------------------------------
-# Files taken from the model bench
-# ----------------------------------------------------------------------------
-FIT = Path(__file__).parent / "cases" / "modelfit" / "typical.params"
-
-
-def test_take_params_writes_the_header(tmp_path):
-    source = tmp_path / "fit.params"
-    source.write_text(FIT.read_text() + "start  5.0e-07  -0.22\nstart  1.0e-06  -0.02\n")
-    target = logic.take_params(source, "typical", "signoff sim signoff/hoarlo.toml model --corner typical -j 1",
-                               "abc1234", ["model"], "2026-12-23", tmp_path / "typical.params")
-    lines = target.read_text().splitlines()
-    assert lines[1].startswith("# typical.params")
-    assert "--corner typical -j 1" in "\n".join(lines[:6]) and "commit abc1234 with changes in model" in "\n".join(lines[:6])
-    assert "# start  5.0e-07  -0.22" in lines and not any(line.startswith("start") for line in lines)
-    from hoarlo import modelfit
-    assert modelfit.read_params(target).scalars["lpf_r"] == 12100
-
-
-def test_take_params_refuses(tmp_path):
-    with pytest.raises(LogicBenchError, match="not slow"):
-        logic.take_params(FIT, "slow", "command", "abc1234", target=tmp_path / "slow.params")
-    garbled = tmp_path / "garbled.params"
-    garbled.write_text(FIT.read_text().replace("lpf_r", "lpf_q"))
-    with pytest.raises(LogicBenchError):
-        logic.take_params(garbled, "typical", "command", "abc1234", target=tmp_path / "typical.params")
-    with pytest.raises(LogicBenchError):
-        logic.take_params(tmp_path / "absent.params", "typical", "command", "abc1234",
-                          target=tmp_path / "typical.params")

@@ -14,14 +14,6 @@ from hoarlo.waves import WaveError
 
 CHAIN_NODES = ("vcop", "vcon", "divp", "divn", "div2p", "div2n", "div4p", "div4n")
 
-# Timing that the step run does not reach: it holds the band and pump code,
-# so no band changes and no trim follows the preset, and the step comes 400
-# reference cycles after lock, past the bias wait. Fixed values stand in,
-# and no start or settle rows are written.
-PRESET_TAU_S  = 5.1e-8
-READY_DELAY_S = 1.0e-6
-RING_SETTLE_S = 2.0e-8
-
 
 @dataclass
 class Measured:
@@ -109,8 +101,8 @@ def fit(setup, measured, folder="model"):
     scalars = {"corner": setup.corner, "vdda": setup.vdda, "pfd_reset_s": reset,
                "pfd_window_s": model.PFD_WINDOW_S, "refrx_delay_s": measured.receiver,
                "div_delay_s": measured.divider, "lpf_r": r, "lpf_c1": c1, "lpf_c2": c2,
-               "preset_tau_s": PRESET_TAU_S, "ready_delay_s": READY_DELAY_S,
-               "ring_settle_s": RING_SETTLE_S}
+               "preset_tau_s": model.PRESET_TAU_S, "ready_delay_s": model.READY_DELAY_S,
+               "ring_settle_s": model.RING_SETTLE_S}
     params = modelfit.ModelParams(scalars, ring_rows(measured.band, measured.ring),
                                   pump_rows(measured.icp, pump))
     comments = [
@@ -119,9 +111,8 @@ def fit(setup, measured, folder="model"):
         f"from it and not measured. Pump: code {measured.icp} measured at vmid, the other codes scaled",
         "from it and not measured. Filter at the lock point, reset from the detector deck,",
         "receiver and divider delays from the bench's own transistor loop decks.",
-        "pfd_window_s is the design value. preset_tau_s, ready_delay_s and ring_settle_s are",
-        "not measured here and hold fixed values, because the step run holds its band and",
-        "pump code and steps 400 reference cycles after lock.",
+        "pfd_window_s is the design value and preset_tau_s, ready_delay_s and ring_settle_s",
+        "are planning estimates, not measured here.",
     ]
     path = work / f"{setup.corner}.params"
     try:

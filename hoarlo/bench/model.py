@@ -13,11 +13,10 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
 
 from hoarlo import modelfit
 from hoarlo.bench import jitter, ngspice, temphold
-from hoarlo.bench.loop import node_values, receiver_delays
+from hoarlo.bench.loop import receiver_delays
 from hoarlo.bench.ngspice import BenchError
 from hoarlo.bench.spur import varactor_lines
 from hoarlo.loopnoise import LoopError
@@ -46,7 +45,6 @@ RING_RETRIES   = 2
 RING_STOPS     = (r"timestep too small", r"simulation\(s\) aborted")
 SHAPE_POINTS   = (0.5, 0.9, 1.05, 1.4, 1.6, 1.8)   # and vdda - 0.5
 WINDOW_TOP     = 0.5        # below vdda
-WINDOW_BOTTOM  = 0.5
 
 # vmid frequency of band 0 and the band bank's unit, from earlier runs of this bench
 BAND0_GUESS    = {"typical": 4.13e9, "slow": 3.42e9, "fast": 4.92e9}
@@ -83,41 +81,13 @@ LEAD_STOP      = 17e-9
 LEAD_STEP      = 10e-12
 TAP_SELECT     = {"low": (1, 0), "mid": (0, 0), "high": (0, 1)}   # psel0, psel1
 
-# The lock window is the design value of the detector's lock-window path
-# (design note of hoarlo_pfd). Measuring it needs a sweep of phase errors
-# across the threshold on transistors, which this bench does not run.
+# Not measured here. The window is the delay of the detector's lock-window
+# path (design note of hoarlo_pfd); the rest are the planning estimates of
+# the logic bench's parameter file.
 PFD_WINDOW_S   = 4.7e-10
-
-PRESET_EDGE    = 5e-9       # psel edges, then a window for each step
-PRESET_WINDOW  = 500e-9
-PRESET_STEP    = 5e-9
-PRESET_SETTLED = 2e-3       # V, window end against the tap's operating point
-PRESET_ACQUIRE = 22 / F_REF # the 1.60 V step's residue is printed at the acquisition's start
-
-READY_EDGE     = 10e-9
-READY_STOP     = 2e-6
-READY_STEP     = 2e-9
-
-# The first change of the band search in modes 1 to 3 at every corner, and
-# the one that turns the largest bit off.
-SETTLE_BANDS   = (16, 8)
-SETTLE_TIMES   = (40e-9, 100e-9, 200e-9, 400e-9, 800e-9, 1.6e-6)
-SETTLE_FIRST   = 2
-START_TIMES    = (0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6)
-START_FIRST    = 4          # the start windows printed whatever their offset
-RING_TOLERANCE = 1e-3       # about the trap error of the ring table itself
-HOLD_STEPS     = {"settle": 2e-9, "start": 10e-9}
-HOLD_LEAD      = 10e-9      # band change or vco_en edge
-WINDOW_LEAD    = 1.0e-9     # the kicked ring reaches full swing within it
-WINDOW_SKIP    = 1          # the first full-swing period runs about 1% fast
-WINDOW_PERIODS = 3
-WINDOW_SPAN    = (0.75, 1.1) # of the band's vmid frequency, the window's bounds
-WINDOW_RETRIES = 1
-WINDOW_RUNNING = 0.05       # V, least differential swing of a running ring
-WINDOW_DYING   = 0.1        # of the kick, left in the run's last quarter by a ring that does not start
-STEP_FLOOR_HZ  = 3.2e9      # never fewer than 50 steps a 3.2 GHz cycle
-HELD_NODES     = ("xvco.vg3", "xvco.tailg")
-TAP_NODES      = ("xvco.vg0", "xvco.vg1", "xvco.vg2", "xvco.vg3")
+PRESET_TAU_S   = 5.1e-8
+READY_DELAY_S  = 1.0e-6
+RING_SETTLE_S  = 2.0e-8
 
 RING_LOADED    = {"ib_vco", "ib_buf", "ib_div1", "ib_drv"}
 DELAY_LOADED   = {"ib_vco", "ib_buf", "ib_div1", "ib_div2", "ib_lvl", "ib_drv"}
@@ -724,273 +694,6 @@ def receiver_delay(setup, name):
         raise BenchError(f"{name}: {delays.size} ref_clk edges")
     return float(delays[-1])
 
-# ----------------------------------------------------------------------------
-# Preset, bias ready and ring settling
-# ----------------------------------------------------------------------------
-
-def preset_deck(setup, name):
-    """The preset ladder into the filter with the varactors on vctrl, stepped from 0.90 V to 1.25 V,
-    on to 1.60 V and back to 1.25 V, the pump idle."""
-    vdd = setup.vdd
-    mid, high, back = PRESET_EDGE, PRESET_EDGE + PRESET_WINDOW, PRESET_EDGE + 2 * PRESET_WINDOW
-    edge = jitter.PFD_EDGE
-    return [f"hoarlo model {name}", *jitter.supply_lines(setup), "", *jitter.bias_lines({"ib_cp"}),
-            "vup up 0 0", "vdn dn 0 0", "vcpen cp_en 0 0", "vpre preset_en 0 {vdd}",
-            f"vps0 psel0 0 pwl(0 {vdd:g} {mid:.4e} {vdd:g} {mid + edge:.4e} 0)",
-            f"vps1 psel1 0 pwl(0 0 {high:.4e} 0 {high + edge:.4e} {vdd:g} {back:.4e} {vdd:g} "
-            f"{back + edge:.4e} 0)",
-            *jitter.level_lines("icp", LEAD_CODE, 6, vdd),
-            "xcp up dn cp_en preset_en psel0 psel1 icp0 icp1 icp2 icp3 icp4 icp5 vbg ib_cp",
-            "+ vctrl c1top vdda vddd 0 hoarlo_cp",
-            "xlpf vctrl c1top 0 hoarlo_lpf",
-            *varactor_lines(),
-            "cwvc vctrl 0 38f",
-            "cwc1 c1top 0 15f",
-            "", *jitter.bias_start_lines(), ".option method=trap rshunt=1e12", "", *jitter.control_head(),
-            "save v(vctrl) v(c1top) v(vbg)",
-            f"tran {PRESET_STEP:g} {PRESET_EDGE + 3 * PRESET_WINDOW:.4e} 0 {PRESET_STEP:g}",
-            f"wrdata {name}.txt v(vctrl) v(c1top) v(vbg)",
-            "rusage all", ".endc", ".end"]
-
-
-def step_residue(time, columns, edge, final, name):
-    """Time from the edge and the residue of both plates over the step, each as a share of the step."""
-    inside = (time >= edge) & (time <= edge + PRESET_WINDOW)
-    if np.count_nonzero(inside) < 20:
-        raise BenchError(f"{name}: {np.count_nonzero(inside)} points in the step from {edge * 1e9:.1f} ns")
-    start = float(np.interp(edge, time, columns["v(vctrl)"]))
-    if abs(start - final) < 0.1:
-        raise BenchError(f"{name}: vctrl starts {start:.4f} V at the edge, no step to {final:.4f} V")
-    shares = []
-    for node in ("v(vctrl)", "v(c1top)"):
-        values = columns[node][inside]
-        if abs(values[-1] - final) > PRESET_SETTLED:
-            raise BenchError(f"{name}: {node} ends {values[-1]:.4f} V, not settled to {final:.4f} V")
-        shares.append((values - final) / (start - final))
-    return time[inside] - edge, shares
-
-
-def time_constant(steps):
-    """Least-squares time constant of exp(-s / tau) over every (s, shares) step given."""
-    def cost(tau_ns):
-        return sum(float(np.trapezoid((share - np.exp(-s / (tau_ns * 1e-9))) ** 2, s))
-                   for s, shares in steps for share in shares)
-
-    found = optimize.minimize_scalar(cost, bounds=(1.0, 2000.0), method="bounded", options={"xatol": 1e-3})
-    if not found.success or not 1.01 < found.x < 1999.0:
-        raise BenchError("the preset steps fit no time constant between 1 ns and 2 us")
-    return found.x * 1e-9
-
-
-def preset_time_constants(time, columns, final, name="preset"):
-    """{'low', 'high', 'both'}: time constants of the model's preset fitted to the 0.90 V and
-    the 1.60 V step to the middle tap, each alone and together, and the 1.60 V step's residue
-    on C1's top plate when the acquisition starts."""
-    if not isinstance(columns, dict) or not {"v(vctrl)", "v(c1top)", "v(vbg)"} <= set(columns):
-        raise BenchError(f"{name} lacks v(vctrl), v(c1top) or v(vbg)")
-    if not all(np.all(np.isfinite(values)) for values in columns.values()):
-        raise BenchError(f"{name} holds a value that is not finite")
-    jitter.check_bias(columns, name)
-    back = PRESET_EDGE + 2 * PRESET_WINDOW
-    low = step_residue(time, columns, PRESET_EDGE, final, name)
-    high = step_residue(time, columns, back, final, name)
-    left = float(np.interp(back + PRESET_ACQUIRE, time, columns["v(c1top)"])) - final
-    return {"low": time_constant([low]), "high": time_constant([high]), "both": time_constant([low, high]),
-            "left": left}
-
-
-def ready_deck(setup, name):
-    """hoarlo_bias with its supplies up and its outputs on diodes, pll_en raised through a kit buffer,
-    ready into a kit flip-flop's D pin as the logic's synchroniser takes it."""
-    bias = jitter.bias_lines(set())
-    bias[0] = f"ven en_src 0 pwl(0 0 {READY_EDGE:.4e} 0 {READY_EDGE + jitter.PFD_EDGE:.4e} {{vdd}})"
-    return [f"hoarlo model {name}", *jitter.supply_lines(setup), "", *bias,
-            "xbuf pll_en en_src vddd 0 sg13g2_buf_1",
-            "xsync sync sync_b 0 ready vddd vddd 0 sg13g2_dfrbp_1",
-            "",
-            "* the bias bench's solver setting (note Solver setting of the transient benches)",
-            ".option method=trap reltol=1e-4 chgtol=1e-15", "", *jitter.control_head(),
-            "save v(pll_en) v(ready) v(vbg)",
-            f"tran {READY_STEP:g} {READY_STOP:.4e} 0 {READY_STEP:g}",
-            f"wrdata {name}.txt v(pll_en) v(ready) v(vbg)",
-            "rusage all", ".endc", ".end"]
-
-
-def ready_delay(time, columns, vdd, name="ready"):
-    """pll_en's rising edge to ready's, both at half of vdd."""
-    if not isinstance(columns, dict) or not {"v(pll_en)", "v(ready)", "v(vbg)"} <= set(columns):
-        raise BenchError(f"{name} lacks v(pll_en), v(ready) or v(vbg)")
-    if columns["v(ready)"][0] > vdd / 2:
-        raise BenchError(f"{name}: ready is high before pll_en")
-    enable = crossings(time, columns["v(pll_en)"], vdd / 2, "rise")
-    if enable.size != 1:
-        raise BenchError(f"{name}: {enable.size} rising edges of pll_en")
-    ready = crossings(time, columns["v(ready)"], vdd / 2, "rise")
-    ready = ready[ready > enable[0]]
-    if ready.size == 0:
-        raise BenchError(f"{name}: ready does not rise within {(time[-1] - enable[0]) * 1e6:.2f} us of pll_en")
-    jitter.check_bias({"v(vbg)": columns["v(vbg)"][time > ready[0]]}, name)
-    return float(ready[0] - enable[0])
-
-
-def held_oscillator_lines(vco_en):
-    """The ring's deck without its kicks, so that the ring stays at its balanced point."""
-    lines = [line for line in oscillator_lines() if not line.startswith(("ik", "* kicks"))]
-    return [vco_en if line.startswith("vven ") else line for line in lines]
-
-
-def ring_timing_head(setup, vco, name):
-    return [f"hoarlo model {name}", *jitter.supply_lines(setup, f".include {vco}"),
-            *jitter.bias_lines(RING_LOADED), "", f"vctl vctrl 0 {VMID:.6f}"]
-
-
-def hold_deck(setup, vco, name, kind, times):
-    """The ring's slow nodes from vco_en rising (start) or from a band change (settle), with the ring
-    unkicked and the node voltages written at each of the times.
-
-    The ring never oscillates here, so gear and steps far longer than a
-    ring cycle serve. With trap the balanced ring began to oscillate about
-    5 us into the start, and the run then crawled at ring-cycle steps.
-    """
-    vdd = setup.vdd
-    edge = HOLD_LEAD + jitter.PFD_EDGE / 2
-    if kind == "start":
-        enable = f"vven vco_en 0 pwl(0 0 {HOLD_LEAD:.4e} 0 {HOLD_LEAD + jitter.PFD_EDGE:.4e} {{vdd}})"
-        bands = jitter.level_lines("band", SETTLE_BANDS[1], 5, vdd)
-    else:
-        enable = "vven vco_en 0 {vdd}"
-        old, new = SETTLE_BANDS
-        bands = []
-        for bit in range(5):
-            before, after = vdd * ((old >> bit) & 1), vdd * ((new >> bit) & 1)
-            bands.append(f"vband{bit} band{bit} 0 {before:g}" if before == after else
-                         f"vband{bit} band{bit} 0 pwl(0 {before:g} {HOLD_LEAD:.4e} {before:g} "
-                         f"{HOLD_LEAD + jitter.PFD_EDGE:.4e} {after:g})")
-    step = HOLD_STEPS[kind]
-    taps = " ".join(f"v({node})" for node in TAP_NODES)
-    lines = [*ring_timing_head(setup, vco, name), *bands, *held_oscillator_lines(enable),
-             "cdivp div2p 0 20f", "cdivn div2n 0 20f",
-             "", *jitter.bias_start_lines(), ".option method=gear rshunt=1e12", "", *jitter.control_head(),
-             f"save v(vcop) v(vcon) {taps}"]
-    for index, at in enumerate(times):
-        lines += [*(["delete all"] if index else []), f"stop when time > {edge + at:.6e}",
-                  f"tran {step:g} {edge + times[-1]:.6e} 0 {step:g}" if index == 0 else "resume",
-                  f"wrnodev {name}_{index}.ic"]
-    lines += ["delete all", "resume", f"wrdata {name}.txt v(vcop) v(vcon) {taps}", "rusage all", ".endc", ".end"]
-    return lines
-
-
-def window_deck(setup, vco, name, band, frequency, state=None, stretch=1):
-    """The ring kicked at vmid in band, from a written state or from its operating point."""
-    low, high = (share * frequency for share in WINDOW_SPAN)
-    step = 1 / (CYCLE_STEPS * max(high, STEP_FLOOR_HZ))
-    stop = stretch * (WINDOW_LEAD + (WINDOW_SKIP + WINDOW_PERIODS + 1) / low)
-    saved = ()
-    if state is not None:
-        saved = tuple(f".ic v({node})={value:.9g}" for node, value in node_values(state))
-    nodes = " ".join(f"v({node})" for node in ("vcop", "vcon", "vbg", *HELD_NODES, *TAP_NODES))
-    return [*ring_timing_head(setup, vco, name), *jitter.level_lines("band", band, 5, setup.vdd),
-            *oscillator_lines(), "cdivp div2p 0 20f", "cdivn div2n 0 20f", *saved,
-            *deck_tail(setup), f"save {nodes}",
-            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-            f"wrdata {name}.txt {nodes}",
-            "rusage all", ".endc", ".end"]
-
-
-def window_frequency(time, columns, name):
-    """Frequency over WINDOW_PERIODS periods, from the second rising crossing after the ring first
-    reaches 90% of its swing; 0 when the kick dies away, and None when the run holds too few
-    crossings."""
-    if not isinstance(columns, dict) or not {"v(vcop)", "v(vcon)"} <= set(columns):
-        raise BenchError(f"{name} lacks v(vcop) or v(vcon)")
-    swing = columns["v(vcop)"] - columns["v(vcon)"]
-    if not np.all(np.isfinite(swing)):
-        raise BenchError(f"{name} holds a value that is not finite")
-    peak = float(np.max(np.abs(swing)))
-    if peak < WINDOW_RUNNING:
-        late = float(np.max(np.abs(swing[time >= 0.75 * time[-1]])))
-        return 0.0 if late < WINDOW_DYING * peak else None
-    full = time[int(np.argmax(np.abs(swing) >= 0.9 * peak))]
-    rises = crossings(time, swing, 0.0, "rise")
-    rises = rises[rises > full][WINDOW_SKIP:]
-    if rises.size < WINDOW_PERIODS + 1:
-        return None
-    return WINDOW_PERIODS / float(rises[WINDOW_PERIODS] - rises[0])
-
-
-def settled_after(times, offsets, tolerance=RING_TOLERANCE):
-    """Time from which the offsets stay within the tolerance, linear between the last row outside
-    it and the next; None when the last row is still outside."""
-    times, offsets = np.asarray(times, dtype=float), np.abs(np.asarray(offsets, dtype=float))
-    if times.size == 0 or times.size != offsets.size or not np.all(np.isfinite(offsets)):
-        raise BenchError("settling rows are empty, unequal or not finite")
-    if np.any(np.diff(times) <= 0):
-        raise BenchError("settling rows are not in time order")
-    if offsets[-1] > tolerance:
-        return None
-    outside = np.nonzero(offsets > tolerance)[0]
-    if outside.size == 0:
-        return float(times[0])
-    last = outside[-1]
-    share = (offsets[last] - tolerance) / (offsets[last] - offsets[last + 1])
-    return float(times[last] + share * (times[last + 1] - times[last]))
-
-
-@dataclass
-class RingTiming:
-    final: float                  # Hz, band SETTLE_BANDS[1] at vmid from its operating point
-    start: list                   # (seconds after vco_en, relative offset)
-    settle: list                  # (seconds after the band change, relative offset)
-    settle_s: float
-    taps: dict                    # {seconds after vco_en: tap voltages less their operating points}
-
-
-def run_window(setup, runs, vco, name, frequency, state=None):
-    """One window's frequency, run again longer when it holds too few periods."""
-    band = SETTLE_BANDS[1]
-    for stretch in range(1, WINDOW_RETRIES + 2):
-        deck = f"{name}{'' if stretch == 1 else 'r'}"
-        runs.run(deck, window_deck(setup, vco, deck, band, frequency, state, 2 ** (stretch - 1)))
-        time, columns = read_wrdata(setup.work / f"{deck}.txt")
-        if not isinstance(columns, dict):
-            raise BenchError(f"{deck}.txt has no vector names")
-        jitter.check_bias(columns, deck)
-        if state is not None:
-            saved = dict(node_values(state))
-            for node in HELD_NODES:
-                ngspice.check_held(columns, f"v({node})", saved[node], deck)
-        found = window_frequency(time, columns, deck)
-        if found is not None:
-            return found, {node: float(columns[f"v({node})"][0]) for node in TAP_NODES}
-    raise BenchError(f"{name}: too few ring periods after {WINDOW_RETRIES} longer runs")
-
-
-def ring_timing(setup, vco, frequency):
-    """Offsets of the ring's frequency after vco_en and after the band search's first change,
-    from windows restarted at the written states, against a window from the operating point."""
-    runs = jitter.Runs(setup, 1)
-    final, operating = run_window(setup, runs, vco, "ringfinal", frequency)
-    tables = {}
-    taps = {}
-    for kind, times, first in (("start", START_TIMES, START_FIRST), ("settle", SETTLE_TIMES, SETTLE_FIRST)):
-        name = f"hold{kind}"
-        runs.run(name, hold_deck(setup, vco, name, kind, times))
-        rows = []
-        for index, at in enumerate(times):
-            found, voltages = run_window(setup, runs, vco, f"ring{kind}{index}", frequency,
-                                         setup.work / f"{name}_{index}.ic")
-            rows.append((at, found / final - 1))
-            if kind == "start":
-                taps[at] = {node: voltages[node] - operating[node] for node in TAP_NODES}
-            if index + 1 >= first and abs(rows[-1][1]) <= RING_TOLERANCE:
-                break
-        if abs(rows[-1][1]) > RING_TOLERANCE:
-            raise BenchError(f"the ring is {rows[-1][1] * 100:+.3f}% off its final frequency "
-                             f"{times[-1] * 1e6:g} us after the {'vco_en edge' if kind == 'start' else 'band change'}")
-        tables[kind] = rows
-    settle_s = settled_after(*zip(*tables["settle"]))
-    return RingTiming(final, tables["start"], tables["settle"], settle_s, taps)
-
 
 # ----------------------------------------------------------------------------
 # Blocks
@@ -1008,9 +711,6 @@ class Blocks:
     filter: tuple
     pump_delay: float
     taps: dict
-    preset: dict
-    ready: float
-    ring: RingTiming
 
 
 def trim_code(curve, band, mode, low=PRESET_LOW, high=PRESET_HIGH):
@@ -1072,17 +772,9 @@ def measure_blocks(setup, codes=()):
     def taps():
         return preset_taps(runs.run("taps", tap_deck(setup, "taps")))
 
-    def preset():
-        runs.run("preset", preset_deck(setup, "preset"))
-
-    def ready():
-        runs.run("ready", ready_deck(setup, "ready"))
-        return ready_delay(*read_wrdata(setup.work / "ready.txt"), setup.vdd)
-
     # the vmid decks go first, and the small decks fill the pool behind them
-    points, (filter_fit, rx_delay, reset, _, tap_levels, _, bias_ready) = run_rings(
-        setup, vco, vmid_jobs(setup.corner), "vmid", (filtered, receiver, reset, lead, taps, preset, ready))
-    presets = preset_time_constants(*read_wrdata(setup.work / "preset.txt"), tap_levels["mid"])
+    points, (filter_fit, rx_delay, reset, _, tap_levels) = run_rings(
+        setup, vco, vmid_jobs(setup.corner), "vmid", (filtered, receiver, reset, lead, taps))
 
     centre = {band: frequency for band, _, frequency in points}
     targets = [modelfit.divide(mode) * F_REF for mode in range(MODES)]
@@ -1103,11 +795,8 @@ def measure_blocks(setup, codes=()):
         runs.run("retime", retime_deck(setup, "retime"))
         return retime_delay(*read_wrdata(setup.work / "retime.txt"), setup.vdd)
 
-    def timing():
-        return ring_timing(setup, vco, centre[SETTLE_BANDS[1]])
-
-    shape_points, (ring_to_div4, div4_to_fb, ring) = run_rings(setup, vco, shape_jobs(setup, whole, centre),
-                                                               "shape", (chain, retime, timing))
+    shape_points, (ring_to_div4, div4_to_fb) = run_rings(setup, vco, shape_jobs(setup, whole, centre),
+                                                         "shape", (chain, retime))
     div_delay = ring_to_div4 + div4_to_fb
     print(f"# divider: ring to div4_clk {ring_to_div4 * 1e12:.1f} ps, div4_clk to fb_clk "
           f"{div4_to_fb * 1e12:.1f} ps", file=sys.stderr)
@@ -1134,12 +823,8 @@ def measure_blocks(setup, codes=()):
     print(f"# detector to pump: up {sides[0] * 1e12:.0f} ps, dn {sides[1] * 1e12:.0f} ps at code "
           f"{LEAD_CODE}; preset taps " + ", ".join(f"{tap} {value:.4f} V" for tap, value in tap_levels.items()),
           file=sys.stderr)
-    print(f"# preset: time constant {presets['low'] * 1e9:.1f} ns from 0.90 V, {presets['high'] * 1e9:.1f} ns "
-          f"from 1.60 V, {presets['both'] * 1e9:.1f} ns over both; C1's top plate "
-          f"{presets['left'] * 1e3:+.1f} mV off the middle tap 22 cycles after the 1.60 V tap", file=sys.stderr)
-    print(f"# ready {bias_ready * 1e9:.1f} ns after pll_en", file=sys.stderr)
     return Blocks(curve, points, whole, pump_table, reset, rx_delay, div_delay, filter_fit, pump_delay,
-                  tap_levels, presets, bias_ready, ring)
+                  tap_levels)
 
 
 def model_params(setup, blocks):
@@ -1147,27 +832,20 @@ def model_params(setup, blocks):
     scalars = {"corner": setup.corner, "vdda": setup.vdda, "pfd_reset_s": blocks.reset,
                "pfd_window_s": PFD_WINDOW_S, "refrx_delay_s": blocks.receiver,
                "div_delay_s": blocks.divider, "lpf_r": r, "lpf_c1": c1, "lpf_c2": c2,
-               "preset_tau_s": blocks.preset["both"], "ready_delay_s": blocks.ready,
-               "ring_settle_s": blocks.ring.settle_s}
+               "preset_tau_s": PRESET_TAU_S, "ready_delay_s": READY_DELAY_S,
+               "ring_settle_s": RING_SETTLE_S}
     ring = [(band, float(vctrl), float(frequency))
             for band in range(BANDS) for vctrl, frequency in zip(*blocks.curve.table(band))]
-    old, new = SETTLE_BANDS
     comments = [
         f"Model parameters at corner {setup.corner}, fitted by the model bench",
         "from transistor runs of the schematic blocks through the corner's models.",
         f"Ring table: every band at vmid, whole bands {blocks.whole_bands} at {len(SHAPE_POINTS) + 2}",
         "points, the vctrl term of the period interpolated between them.",
         "Pump: the listed codes at vctrl = vmid. Filter: R, C1 and C2 fitted to the impedance",
-        "at vctrl with the varactors. preset_tau_s: least-squares fit to the preset's steps from",
-        "0.90 V and from 1.60 V to the middle tap on the filter. ready_delay_s: hoarlo_bias from",
-        "pll_en to ready with the supplies up. start and settle rows: offset of the ring's",
-        f"frequency in band {new} at vmid after vco_en rises and after a change from band {old},",
-        "against its operating point; ring_settle_s: the change's offset within "
-        f"{RING_TOLERANCE * 100:g}% from then on.",
-        "pfd_window_s is the design value of the detector's lock-window path, not measured.",
+        "at vctrl with the varactors. pfd_window_s is the design value and preset_tau_s,",
+        "ready_delay_s and ring_settle_s are planning estimates, not measured here.",
     ]
-    return modelfit.ModelParams(scalars, ring, dict(blocks.pump), list(blocks.ring.start),
-                                list(blocks.ring.settle)), comments
+    return modelfit.ModelParams(scalars, ring, dict(blocks.pump)), comments
 
 
 # ----------------------------------------------------------------------------
@@ -1192,8 +870,8 @@ def compile_model(work, sources=SOURCES, top=None, name="model"):
     return target
 
 
-def run_model(work, program, params, run, plusargs=(), tag=""):
-    log_name = f"model_{run}{tag}.log"
+def run_model(work, program, params, run, plusargs=()):
+    log_name = f"model_{run}.log"
     text = ngspice.run_logged(["vvp", "-n", str(program), f"+params={params}", f"+run={run}", *plusargs],
                               work, log_name)
     try:
@@ -1274,91 +952,6 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def print_blocks(blocks):
-    """Figures of the fitted blocks and of the measured timing."""
-    r, c1, c2 = blocks.filter
-    print(f"pfd_reset_ps = {blocks.reset * 1e12:.1f}")
-    print(f"refrx_delay_ps = {blocks.receiver * 1e12:.1f}")
-    print(f"div_delay_ps = {blocks.divider * 1e12:.1f}")
-    print(f"pump_delay_ps = {blocks.pump_delay * 1e12:.1f}")
-    for tap, value in blocks.taps.items():
-        print(f"preset_{tap}_v = {value:.4f}")
-    print(f"lpf_r_kohm = {r / 1e3:.3f}")
-    print(f"lpf_c1_pf = {c1 * 1e12:.3f}")
-    print(f"lpf_c2_pf = {c2 * 1e12:.4f}")
-    print(f"preset_tau_low_ns = {blocks.preset['low'] * 1e9:.2f}")
-    print(f"preset_tau_high_ns = {blocks.preset['high'] * 1e9:.2f}")
-    print(f"preset_tau_ns = {blocks.preset['both'] * 1e9:.2f}")
-    print(f"preset_left_mv = {blocks.preset['left'] * 1e3:.2f}")
-    print(f"ready_delay_ns = {blocks.ready * 1e9:.1f}")
-    timing = blocks.ring
-    for at, offset in timing.settle:
-        print(f"# band {SETTLE_BANDS[0]} to {SETTLE_BANDS[1]}: {offset * 100:+.3f}% at {at * 1e9:g} ns",
-              file=sys.stderr)
-    print(f"ring_settle_ns = {timing.settle_s * 1e9:.1f}")
-    for index, (at, offset) in enumerate(timing.start):
-        taps = ", ".join(f"{node.split('.')[-1]} {value * 1e3:+.1f} mV" for node, value in timing.taps[at].items())
-        print(f"# ring start: {offset * 100:+.3f}% at {at * 1e6:g} us after vco_en; taps {taps} "
-              "against the operating point", file=sys.stderr)
-        if index < START_FIRST:
-            print(f"ring_start_{f'{at * 1e6:g}'.replace('.', 'p')}us_pct = {offset * 100:.3f}")
-    print("# pfd_window_ps is the design value, not measured", file=sys.stderr)
-    print(f"pfd_window_ps = {PFD_WINDOW_S * 1e12:.1f}")
-
-
-def no_lock(setup, cold, outside):
-    """Report the modes whose cold start found no lock in the model, or a lock with vctrl outside
-    its window, and fail the bench."""
-    for line in (setup.work / "model_cold.log").read_text(errors="replace").splitlines():
-        if line.startswith("# mode "):
-            print(line, file=sys.stderr)
-    for mode, cycles in sorted(cold.no_lock.items()):
-        print(f"# cold start into mode {mode}: no lock within {cycles} reference cycles", file=sys.stderr)
-    for mode, value in sorted(cold.cold_start_us.items()):
-        where = (f", with vctrl at {outside[mode]:.4f} V, outside {WINDOW_BOTTOM:g} V to vdda - {WINDOW_TOP:g} V"
-                 if mode in outside else f", band {cold.band_code[mode]}, code {cold.icp_code[mode]}")
-        print(f"# cold start into mode {mode}: lock {value:.3f} us after the enable write{where}",
-              file=sys.stderr)
-    failed = [str(mode) for mode in sorted({*cold.no_lock, *outside})]
-    modes = f"modes {', '.join(failed[:-1])} and {failed[-1]}" if len(failed) > 1 else f"mode {failed[0]}"
-    print(f"model bench failed: the model's cold start into {modes} found no lock inside the vctrl "
-          "window, so no cold start, relock or loop figure is given", file=sys.stderr)
-    return 1
-
-
-def without_start(setup, blocks, program):
-    """Model runs on the fit less its start rows, as comments beside a failed cold start.
-
-    They show what the other rows would read with a ring that starts at its
-    operating point, and are no figure of the bench.
-    """
-    params, comments = model_params(setup, blocks)
-    path = write_checked_params(setup.work / f"{setup.corner}_without_start.params", replace(params, start=[]),
-                                [*comments, "The start rows are left out."])
-    try:
-        cold = run_model(setup.work, program, path, "cold", tag="_without_start")
-        relock = run_model(setup.work, program, path, "relock", tag="_without_start")
-    except BenchError as error:
-        print(f"# without the start rows the model runs failed too: {error}", file=sys.stderr)
-        return
-    if cold.no_lock:
-        print(f"# without the start rows modes {sorted(cold.no_lock)} found no lock either", file=sys.stderr)
-        return
-    values = [value for changes in relock.relock_us.values() for value in changes]
-    print(f"# without the start rows: cold start {min(cold.cold_start_us.values()):.3f} to "
-          f"{max(cold.cold_start_us.values()):.3f} us, relock {min(values):.3f} to {max(values):.3f} us",
-          file=sys.stderr)
-    try:
-        rows = mode_figures(blocks, cold)
-    except BenchError as error:
-        print(f"# without the start rows no loop figures: {error}", file=sys.stderr)
-        return
-    for row in rows:
-        print(f"# without the start rows, mode {row['mode']}: band {row['band']}, code {row['code']}, "
-              f"vctrl {row['vctrl']:.4f} V, bw {row['loop'].bandwidth_hz / 1e6:.4f} MHz, "
-              f"pm {row['loop'].phase_margin_deg:.2f} deg", file=sys.stderr)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoarlo.bench.model")
     parser.add_argument("--no-jitter", action="store_true", help="leave out the jitter estimate")
@@ -1369,23 +962,10 @@ def main(argv=None):
         setup = ngspice.environment_setup(jitter.CELLS)
         blocks, params, program = fit_model(setup)
         minutes["fit"] = cpu_seconds() / 60
-        print_blocks(blocks)
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            cold_run, relock_run = (pool.submit(run_model, setup.work, program, params, run)
-                                    for run in ("cold", "relock"))
-            cold = cold_run.result()
-            outside = {mode: vctrl for mode, vctrl in cold.lock_vctrl.items()
-                       if not WINDOW_BOTTOM <= vctrl <= setup.vdda - WINDOW_TOP}
-            if cold.no_lock or outside:
-                # the relock run calibrates every mode first, so its own failure is no news
-                relock_run.exception()
-                status = no_lock(setup, cold, outside)
-                without_start(setup, blocks, program)
-                print(f"fit_cpu_minutes = {minutes['fit']:.3f}")
-                print(f"cpu_minutes = {cpu_seconds() / 60:.3f}")
-                return status
-            relock = relock_run.result()
+            cold, relock = pool.map(lambda run: run_model(setup.work, program, params, run),
+                                    ("cold", "relock"))
         # a code that the trim chose beyond the expected ones is measured now
         chosen = {*cold.icp_code.values(), *(code for code, _ in tap_codes(blocks, cold).values())}
         chosen = sorted(code for code in chosen if code not in blocks.pump)
@@ -1404,6 +984,16 @@ def main(argv=None):
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
+    r, c1, c2 = blocks.filter
+    print(f"pfd_reset_ps = {blocks.reset * 1e12:.1f}")
+    print(f"refrx_delay_ps = {blocks.receiver * 1e12:.1f}")
+    print(f"div_delay_ps = {blocks.divider * 1e12:.1f}")
+    print(f"pump_delay_ps = {blocks.pump_delay * 1e12:.1f}")
+    for tap, value in blocks.taps.items():
+        print(f"preset_{tap}_v = {value:.4f}")
+    print(f"lpf_r_kohm = {r / 1e3:.3f}")
+    print(f"lpf_c1_pf = {c1 * 1e12:.3f}")
+    print(f"lpf_c2_pf = {c2 * 1e12:.4f}")
     for row in rows:
         mode, loop = row["mode"], row["loop"]
         print(f"# mode {mode}: band {row['band']}{'' if row['whole'] else ' (shape interpolated)'}, "

@@ -73,33 +73,33 @@ The preset then moves to 0.90 V and to 1.60 V, 30 cycles each before a count of 
 
 The codes are stored with their valid bit, and cal_done is set, only when that acquisition locks. A calibration clears the valid bit of its mode as it begins, so one that fails, times out or is cut short by a mode change leaves the mode without codes. An acquisition after a calibration that runs out its 1000 cycles sets cal_fail and leaves cal_done and the valid bit clear.
 
-The following table gives the steps of a cold start into mode 2. The times are those of the logic bench's run on the model bench's fit at typical (Icarus, real-number model fitted to the schematic, benches/logic/typical.params from make logic-params on commit 6a31514, case cold_start_mode2, state times printed with +trace, commit d4618d0, 2026-12-23), and the budget column is the plan's. That file keeps the ring's start after vco_en as comments, so the ring runs at its operating point's frequency from the start. With the start in the model the cold start into mode 0 fails at typical (Hoarlo real-number model, section 10).
+The following table gives the steps of a cold start into mode 2. The times are those of the logic bench's run with the typical parameters (Icarus, real-number model, benches/logic/typical.params, computed from closed forms and the block benches' figures, case cold_start_mode2, state times printed with +trace, commit 8341728, 2026-12-23), and the budget column is the plan's.
 
 | step | length | model run | budget |
 |---|---|---|---|
-| bias wait | ready delay, 391 ns at typical, and the synchroniser | 0.44 µs | 1.0 µs |
+| bias wait | ready delay, 1 µs in the model | 1.03 µs | 1.0 µs |
 | reload and preset | 22 + 30 cycles | 0.54 µs | |
 | band search | 5 counts of about 43 cycles | 2.15 µs | 3.6 µs with refine |
 | refine | 2 counts of about 75 cycles | 1.50 µs | |
 | Kvco counts | 2 counts of about 537 cycles | 10.74 µs | 10.4 µs |
 | trim | 22 cycles | 0.23 µs | |
-| acquisition to lock | | 1.17 µs | 2.5 µs |
-| total | | 16.77 µs | 17.8 µs |
+| acquisition to lock | | 0.78 µs | 2.5 µs |
+| total | | 16.98 µs | 17.8 µs |
 
 **Start from stored codes.** The valid bits outlast a disable and a lost reference, and the sequencer starts from the stored codes after a reload whenever the mode's valid bit is set. This covers a mode change, a return of the reference and an enable written after a disable. The stored band can have drifted meanwhile, most of all while the PLL was off. A band that no longer reaches the target would only be caught by the acquisition time-out, 10 µs later. On the logic without the check a re-enable after a drift of 6% locked 27.38 µs after the enable write, against the cold start's 25 µs (logic bench, case reenable_stale, on the logic of commit 53c22d1).
 
 Every start from stored codes therefore counts the stored band at 1.25 V over 64 reference cycles, right after the reload's 22 cycles at the preset. A count within the mode's tolerance of 64·M goes on to acquisition. Any other count clears the mode's valid bit and starts a calibration at once. The check was chosen over clearing the valid bits on a disable because it catches a stale band on every start from stored codes, and it keeps the short restart of a PLL that was off only briefly. It adds 0.71 µs to each relock.
 
-The band step in percent grows in proportion to the frequency, because each band adds a fixed unit of load to the ring. The tolerance therefore grows with M, 0.625% of the count for each unit of M, which is about one band step. A freshly calibrated band lies within half a step of the target at vmid, and the ring's tuning range over 0.5 to 2.0 V reaches about 1.3 steps either side. The tolerance of each mode is listed in the following table against the band steps and tuning ranges of the model bench's fit at typical (benches/logic/typical.params, make logic-params on commit 6a31514, 2026-12-23), at the bands that its cold starts choose.
+The band step in percent grows in proportion to the frequency, because each band adds a fixed unit of load to the ring. The tolerance therefore grows with M, 0.625% of the count for each unit of M, which is about one band step. A freshly calibrated band lies within half a step of the target at vmid, and the ring's tuning range over 0.5 to 2.0 V reaches about 1.3 steps either side. The tolerance of each mode is listed in the following table against the band steps and tuning ranges of the typical parameter set, at the bands that its cold starts choose.
 
 | mode | M | check target (counts) | tolerance (counts) | tolerance (%) | band | band step at vmid (%) | tuning range from vmid (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 5 | 320 | 10 | 3.1 | 19 | 2.67 | -4.30 to +4.38 |
-| 1 | 6 | 384 | 14 | 3.6 | 13 | 3.14 | -5.13 to +5.32 |
-| 2 | 7 | 448 | 20 | 4.5 | 8 | 4.12 | -6.05 to +6.44 |
-| 3 | 8 | 512 | 26 | 5.1 | 5 | 4.07 | -6.82 to +7.43 |
+| 0 | 5 | 320 | 10 | 3.1 | 21 | 2.51 | -3.36 to +3.60 |
+| 1 | 6 | 384 | 14 | 3.6 | 14 | 3.04 | -4.05 to +4.40 |
+| 2 | 7 | 448 | 20 | 4.5 | 9 | 3.59 | -4.74 to +5.24 |
+| 3 | 8 | 512 | 26 | 5.1 | 6 | 4.02 | -5.28 to +5.91 |
 
-In the fit at slow (benches/logic/slow.params, make logic-params on commit df5f74a) the bands of modes 0 to 3 are 13, 8, 4 and 1, with steps of 3.18, 4.07, 4.56 and 4.64% at vmid, so half a step is 1.6 to 2.3%. A calibrated band then still passes with more than 1% to spare for drift. The gate's one count is 0.3% of the check count or less.
+At slow the oscillator's highest edge lies about a fifth lower than at typical (Hoarlo, section 2). Scaled by that, the band steps are about a quarter larger, about 3.1% in mode 0 and 5.0% in mode 3, and half a step is 1.6% and 2.5%. A calibrated band then still passes with more than 1% to spare for drift. The gate's one count is 0.3% of the check count or less.
 
 ## 5 Lock, loss of lock and loss of reference
 
@@ -122,21 +122,19 @@ The guard is enabled in acquisition and in lock. It stops the pump at the first 
 
 A ready that falls while the PLL is enabled clears every valid bit and restarts from the bias wait. ready also falls after the host writes enable 0, and that keeps the codes, because the band check catches any that went stale while the PLL was off.
 
-The following table gives the figures of the loss and relock cases. They come from the model runs named, in Icarus on the model bench's fits at typical and slow (benches/logic/typical.params and slow.params, make logic-params on commits 6a31514 and df5f74a, model fitted to the schematic, ring start kept as comments), on commit d4618d0 (2026-12-23). The relock and cold start figures come from `iverilog -g2012 -I model -s tb_model_run` on rtl/*.sv, model/hoarlo_*.sv and model/tb_model_run.sv, run with `vvp -n ... +params=benches/logic/CORNER.params +run=relock` or `+run=cold`, and the others from `signoff sim signoff/hoarlo.toml logic --corner typical -j 1`.
+The following table gives the figures of the loss and relock cases. They come from the model runs named, in Icarus with the typical parameters, on commit 8341728 (2026-12-23). The relock and cold start figures come from `iverilog -g2012 -I model -s tb_model_run` on rtl/*.sv, model/hoarlo_*.sv and model/tb_model_run.sv, run with `vvp -n ... +params=benches/logic/typical.params +run=relock` or `+run=cold`.
 
-| figure | model run | typical | slow |
-|---|---|---|---|
-| relock after a mode change, 12 ordered pairs | tb_model_run, run relock | 1.73 to 2.12 µs | 1.73 to 2.51 µs |
-| cold start, modes 0 to 3 | tb_model_run, run cold | 16.38 to 16.77 µs | 16.82 µs |
-| re-enable on good stored codes, mode 3 | logic bench, reenable_stored | 2.55 µs | 2.99 µs |
-| re-enable after the ring was scaled by 0.94, mode 3 | logic bench, reenable_stale | 17.48 µs, one calibration | no lock, the calibration fails |
-| lor after the last reference edge, in lock | logic bench, loss_of_reference and loss_of_reference_count | 321.9 ns, 33 fb_clk edges | 322.1 ns, 33 fb_clk edges |
-| filter charge moved during the loss of reference in lock | logic bench, loss_of_reference | -17.1 mV, against Icp · Tref / Ctot = 16.8 mV at code 13 and a limit of 1.1 times that | -13.7 mV |
-| lor with the reference lost in the bias wait | logic bench, lor_bias_wait | 33 fb_clk edges after ready, vctrl 1.250 to 1.256 V over 5 µs | 33 fb_clk edges after ready, vctrl 1.250 to 1.367 V over 5 µs |
-| lor with the reference lost in acquisition | logic bench, lor_acquisition | 325.3 ns, 33 fb_clk edges, vctrl 0.886 to 1.144 V over 5 µs, filter moved -19.8 mV | 324.9 ns, 33 fb_clk edges, vctrl 1.005 to 1.334 V over 5 µs, filter moved -16.0 mV |
-| relock after the reference returned | logic bench, lor_bias_wait and lor_acquisition | 2.18 and 1.79 µs, no calibration | 2.18 and 2.57 µs, no calibration |
-
-At slow the cases stale_codes and reenable_stale fail. Each scales the ring by 0.94 and expects one calibration to relock. The fit's band 0 runs at 3.289 GHz at vmid at slow, so with the scale no band reaches 3.2 GHz at vmid, and the calibration ends in its failed state as section 4 prescribes. The cases' 6% drift exceeds the 2.8% that band 0 keeps above the target at slow.
+| figure | model run | value |
+|---|---|---|
+| relock after a mode change, 12 ordered pairs | tb_model_run, run relock | 1.73 to 2.51 µs |
+| cold start, modes 0 to 3 | tb_model_run, run cold | 16.59 to 17.76 µs |
+| re-enable on good stored codes, mode 3 | logic bench, reenable_stored | 3.15 µs |
+| re-enable after the ring was scaled by 0.94, mode 3 | logic bench, reenable_stale | 17.69 µs, one calibration |
+| lor after the last reference edge, in lock | logic bench, loss_of_reference and loss_of_reference_count | 321.8 ns, 33 fb_clk edges |
+| filter charge moved during the loss of reference in lock | logic bench, loss_of_reference | -16.9 mV, against Icp · Tref / Ctot = 16.4 mV at code 13 and a limit of 1.1 times that |
+| lor with the reference lost in the bias wait | logic bench, lor_bias_wait | 33 fb_clk edges after ready, vctrl 1.250 to 1.304 V over 5 µs |
+| lor with the reference lost in acquisition | logic bench, lor_acquisition | 325.8 ns, 33 fb_clk edges, vctrl 0.858 to 1.160 V over 5 µs, filter moved -19.4 mV |
+| relock after the reference returned | logic bench, lor_bias_wait and lor_acquisition | 2.18 and 1.79 µs, no calibration |
 
 ## 6 Registers
 
@@ -157,23 +155,23 @@ With the band override set, a calibration skips the search and measures Kvco on 
 
 ## 7 Verification
 
-The logic bench (benches/logic/tb_hoarlo.sv) closes the logic's loops around the real-number model and runs 48 cases, once on the model bench's fit at typical and once on its fit at slow (benches/logic/typical.params and slow.params, written by make logic-params from model bench runs at those corners). They cover a cold start into each mode, the 12 ordered mode changes from stored codes, register writes and reads, the band and pump overrides, the lock count over 8 gate phases with gate delays of 0.3 and 1.1 ns, the lock window's edges, loss and return of the reference in lock, in acquisition and in the bias wait, loss of lock with and without recal_on_lol, a calibration cut short by a mode change, a stored band 3.5% off that must still relock on its codes, stale codes after a 6% frequency drift on a mode change and on a re-enable, a time-out after a fresh calibration, calibrations that cannot succeed (no band reaches the target, and Δcount below the floor at a tenth of the gain), a late ready, a ready that falls while locked, and the modulus changing only while the detector is held.
+The logic bench (benches/logic/tb_hoarlo.sv) closes the logic's loops around the real-number model with the typical parameters and runs 48 cases. They cover a cold start into each mode, the 12 ordered mode changes from stored codes, register writes and reads, the band and pump overrides, the lock count over 8 gate phases with gate delays of 0.3 and 1.1 ns, the lock window's edges, loss and return of the reference in lock, in acquisition and in the bias wait, loss of lock with and without recal_on_lol, a calibration cut short by a mode change, a stored band 3.5% off that must still relock on its codes, stale codes after a 6% frequency drift on a mode change and on a re-enable, a time-out after a fresh calibration, calibrations that cannot succeed (no band reaches the target, and Δcount below the floor at a tenth of the gain), a late ready, a ready that falls while locked, and the modulus changing only while the detector is held.
 
 The bench counts every edge of the model's gated prescaler clock in each counting window on its own, apart from the logic's counter, and logs each window's length, band and tap from the pins. After each calibration that locks it works the calibration out again from those counts: the trial band of each search step and the bit kept, the nearer band of the refine, Δcount of the two taps and round(Ktrim · M / Δcount) with the Ktrim that it wrote. Each result must agree with the kvco register, the mode's code register and its valid bit, the band at the ring and the code at the pump. The status register must agree with the lock and lor pins and the state, and the count register with the last window's own count. One recalibration runs with Ktrim at 780, so that the code follows the register. The lock window cases move one end of the gate by one or two div4_clk periods in mode 3, half a period off the edges, so that every locked window counts exactly 32·M plus or minus 1 or 2. One off must lock and two off must not, in each direction.
 
 The reference outage cases stop the reference for 5 µs, in the bias wait 0.3 µs after the enable write and in an acquisition from stored codes. Each checks that lor rises within 36 fb_clk edges, that lock stays low, that vctrl stays between 0.5 V and vdda - 0.5 V, and, once the reference returns, that the loop relocks on its codes with the lor pin and the sticky bit still set. In acquisition the filter may move by at most 1.1 times one pump pulse of one fb_clk period.
 
-The bench prints its count of cases and of checks. The reader (hoarlo/bench/logic.py) holds the list of the bench's cases, and fails the run when a case is missing, unknown or reported twice in either file's run, or when the bench's count disagrees. It prints logic.failures, cases and checks summed over both runs. The reset test (benches/logic/tb_reset.sv) starts with every input and both clocks unknown. From the point where the inputs are defined, still in reset, it counts the output bits that are X or Z at any clock edge, through a start-up with a late ready and a read of every register address.
+The bench prints its count of cases and of checks. The reader (hoarlo/bench/logic.py) holds the list of the bench's cases, and fails the run when a case is missing, unknown or reported twice, or when the bench's count disagrees. The reset test (benches/logic/tb_reset.sv) starts with every input and both clocks unknown. From the point where the inputs are defined, still in reset, it counts the output bits that are X or Z at any clock edge, through a start-up with a late ready and a read of every register address.
 
-The following table gives the results of `signoff sim signoff/hoarlo.toml logic --corner typical -j 1` on commit d4618d0 (2026-12-23, Icarus 13.0, model fitted to the schematic). The two failures are stale_codes and reenable_stale on the slow file (section 5).
+The following table gives the results of `signoff sim signoff/hoarlo.toml logic --corner typical -j 1` on commit 8341728 (2026-12-23, Icarus 13.0, model).
 
 | figure | value | limit |
 |---|---|---|
-| logic.failures, over both files | 2 (typical 0, slow 2) | 0 |
+| logic.failures | 0 | 0 |
 | logic.unknown_outputs | 0 | 0 |
-| cases, checks | 96, 1112 (typical 48 and 580, slow 48 and 532) | |
-| CPU time of compilation and the three runs in Icarus | 28.5 s | |
+| cases, checks | 48, 580 | |
+| CPU time of compilation and both benches in Icarus | 11.2 s | |
 
-With the lock detector made to demand the exact target count (tests/faults/logic_lock_exact.patch), the bench reports 27 failures, 13 on the typical file and 14 on the slow file, 6 and 5 of them in the gate phase sweep, 4 each in the lock window cases and the slow file's 2 failures of the unpatched run among them, and `make logic-check` ends with "logic checks failed" (make logic-check on a patched copy of commit d4618d0, 2026-12-23). Without the patch it reports the 2 failures above.
+With the lock detector made to demand the exact target count (tests/faults/logic_lock_exact.patch), the bench reports 13 failures, 6 of them in the gate phase sweep and 4 in the lock window cases (make logic-check on a patched copy of commit 8341728, 2026-12-23).
 
 `make synth` maps hoarlo_ctrl to the generic cells of Yosys and fails on any latch or flop without an asynchronous reset. It gives 2426 cells, 371 of them flops, and no latch.

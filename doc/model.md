@@ -29,13 +29,7 @@ The modules are listed in the following table.
 
 where f'_b is the band's table at the other end of the temperature range (the drift table). Both tables hold rows at the same vctrl, so F_b is linear between the same rows.
 
-Two measured offsets scale that frequency,
-
-    f(t) · (1 + e_start(t - t_on)) · (1 + e_band(t - t_band))
-
-where t_on is the last rise of vco_en with ready high and t_band the last band change. e_start is read from the start rows and e_band from the settle rows of the parameter file, linear between rows. Before its first row a table gives its first row's offset, and after its last row it gives none. e_band also ends at ring_settle_s. An offset of -1 stops the ring. The same settle rows follow every band change, and a change restarts them.
-
-The phase in cycles is the integral of f. Inside one table segment f is linear in vctrl, and the integral follows exactly from the filter's closed form, with the offsets taken at the middle of each span of at most one div4_clk period. Across a row of the table, or where f would reach zero, it is integrated by Simpson's rule on steps of at most 1 ns.
+After a band change, the frequency moves linearly from the old band's to the new band's over ring_settle_s. The phase in cycles is the integral of f. Inside one table segment f is linear in vctrl, and the integral follows exactly from the filter's closed form. Across a row of the table, while a band settles, or where f would reach zero, it is integrated by Simpson's rule on steps of at most 1 ns.
 
 **Divide-by-4.** div4_clk rises div_delay_s after every fourth ring cycle and falls two ring cycles later. div_delay_s is the whole delay from the ring edge to fb_clk, so the divide-by-5 to 8 adds none of its own.
 
@@ -72,33 +66,24 @@ A calibration that needs a pump code outside 1 to 63 is the logic's to catch. It
 
 ## 4 Parameters
 
-The parameter file holds one `key value` line for each scalar and '#' comments. The model bench writes one at each corner from its own transistor runs (section 10), and the logic bench runs on those of typical and slow (benches/logic/typical.params and slow.params, written by make logic-params). The scalars are listed in the following table with the deck or source of each.
+The parameter file holds one `key value` line for each scalar and '#' comments. The scalars are listed in the following table, with the values of benches/logic/typical.params, which are computed from closed forms, the block notes and the block benches' figures and are not measured. The model bench writes a measured file at each corner.
 
-| key | unit | meaning | source in the model bench |
+| key | unit | meaning | typical estimate |
 |---|---|---|---|
-| corner | | corner name | the run's corner |
-| vdda | V | analog supply | the run's corner |
-| pfd_reset_s | s | detector reset pulse | detector deck of the jitter estimate |
-| pfd_window_s | s | lock window of pfd_wide | design value of the detector's lock-window path, not measured |
-| refrx_delay_s | s | receiver delay | receiver deck |
-| div_delay_s | s | ring edge to fb_clk | chain and retime decks |
-| lpf_r, lpf_c1, lpf_c2 | Ω, F | filter R, C1 and C2 | filter deck |
-| preset_tau_s | s | preset time constant | preset deck |
-| ready_delay_s | s | bias ready after pll_en | ready deck |
-| ring_settle_s | s | end of the band change's settling | hold and window decks |
+| corner | | corner name | typical |
+| vdda | V | analog supply | 2.5 |
+| pfd_reset_s | s | detector reset pulse | 496 ps |
+| pfd_window_s | s | lock window of pfd_wide | 470 ps |
+| refrx_delay_s | s | receiver delay | 260 ps |
+| div_delay_s | s | ring edge to fb_clk | 500 ps |
+| lpf_r | Ω | filter R | 12.1 kΩ |
+| lpf_c1 | F | filter C1 | 30.7 pF |
+| lpf_c2 | F | filter C2 | 2.36 pF |
+| preset_tau_s | s | preset time constant | 51 ns |
+| ready_delay_s | s | bias ready after pll_en | 1.0 µs |
+| ring_settle_s | s | band change settling | 20 ns |
 
-The four timing parameters are listed in the following table with their values at each corner (`signoff sim signoff/hoarlo.toml model --corner CORNER -j 1`, typical and slow through make logic-params and fast alone, 2026-12-23, model fitted to the schematic). Typical ran on commit 6a31514, and slow and fast on commit df5f74a, whose circuits and benches are those of 6a31514. Section 10 gives the decks.
-
-| key | typical | slow | fast | deck |
-|---|---|---|---|---|
-| preset_tau_s | 53.9 ns | 83.9 ns | 39.8 ns | preset deck, least-squares fit to both steps to the middle tap |
-| ready_delay_s | 391 ns | 447 ns | 323 ns | ready deck |
-| ring_settle_s | 347 ns | 602 ns | 187 ns | hold and window decks, band 16 to 8 |
-| pfd_window_s | 470 ps | 470 ps | 470 ps | none, design value |
-
-Four kinds of table rows complete the file. `ring BAND VCTRL FREQ_HZ` gives a point of a band's tuning curve, at least two for each of the 32 bands. `icp CODE UP_A DN_A` gives the up and dn currents of a code, and codes 1, 8, 16, 32 and 63 must be listed. `start SECONDS OFFSET` gives the ring's relative frequency offset a time after vco_en rises, and `settle SECONDS OFFSET` the offset a time after a band change, at most 16 rows of each at rising times and no offset below -1. A file may lack either kind, and the model then has no such offset. An unknown key, a repeated key or row, a missing key, a value that does not parse, offset rows out of order and a non-positive filter value or negative delay stop the run with a message naming the line.
-
-The logic bench's files keep the start rows as comments, because a cold start on them can end in a failed calibration, and tb_hoarlo then waits for a count that the failed state never makes and stops on its cycle limit with no case reported (note Ring start after vco_en in the model).
+Two kinds of table rows complete the file. `ring BAND VCTRL FREQ_HZ` gives a point of a band's tuning curve, at least two for each of the 32 bands. `icp CODE UP_A DN_A` gives the up and dn currents of a code, and codes 1, 8, 16, 32 and 63 must be listed. An unknown key, a repeated key or row, a missing key, a value that does not parse and a non-positive filter value or negative delay stop the run with a message naming the line.
 
 A second file, given by `+drift_params=FILE`, holds the ring table at the other end of the temperature range. It is read and checked like the main file, and only its ring rows are used. It must name the same corner and vdda and hold rows at the same vctrl in every band, or the run stops.
 
@@ -122,15 +107,15 @@ model/tb_model_run.sv makes the runs that the model bench reads. It is compiled 
     iverilog -g2012 -o model.vvp rtl/*.sv model/hoarlo_*.sv model/tb_model_run.sv
     vvp -n model.vvp +params=FILE +run=cold|relock|step
 
-The runs are listed in the following table, with their CPU time on the model bench's fit at slow with its start rows (Icarus 13.0, commit d4618d0).
+The runs are listed in the following table, with their CPU time on the typical estimate (Icarus 13.0).
 
 | run | content | prints | CPU time |
 |---|---|---|---|
-| cold | reset and a cold start into each mode | cold_start_us, icp_code, band_code, dcount and lock_vctrl for each mode, or no_lock MODE CYCLES | 2.0 s |
-| relock | a cold start, one calibrating pass through the modes, then 12 timed mode changes | relock_us FROM TO | 3.2 s |
-| step | lock in mode 3 for 400 cycles, then a 0.5 ns step of the reference (+band= and +icp= set overrides) | phase CYCLE SECONDS for 10 cycles before and 120 after | 0.8 s |
+| cold | reset and a cold start into each mode | cold_start_us, icp_code, band_code, dcount and lock_vctrl for each mode | 1.7 s |
+| relock | a cold start, one calibrating pass through the modes, then 12 timed mode changes | relock_us FROM TO | 2.2 s |
+| step | lock in mode 3 for 400 cycles, then a 0.5 ns step of the reference (+band= and +icp= set overrides) | phase CYCLE SECONDS for 10 cycles before and 120 after | 0.6 s |
 
-Every run ends with `assert_failures N`. A cold start that finds no lock within 6000 reference cycles prints `no_lock MODE 6000` and the state the logic is left in, and the cold run goes on with the next mode. The relock and step runs stop with $fatal instead.
+Every run ends with `assert_failures N`. A run that finds no lock within 6000 reference cycles stops with $fatal.
 
 model/tb_model_temp.sv makes the temperature sweeps of section 7. It is compiled with `-s tb_model_temp` in place of tb_model_run.sv and run as follows, with x = 0 to calibrate at the main file's temperature and 1 at the drift file's.
 
@@ -138,18 +123,14 @@ model/tb_model_temp.sv makes the temperature sweeps of section 7. It is compiled
 
 ## 6 Known-answer checks
 
-model/tb_model_check.sv drives each block on its own and compares it with an answer worked out from the parameter file, printing `check NAME: pass` or `FAIL` and `model_check.failures = N`. The checks are listed in the following table. tests/test_bench_logic.py runs them on the logic bench's files of typical and slow with their start rows taken back in and a drift table of 0.95 times their ring rows, and also feeds the reader eight faulty parameter files and a drift table that lacks a row, each of which must stop the run.
+model/tb_model_check.sv drives each block on its own and compares it with an answer worked out from the parameter file, printing `check NAME: pass` or `FAIL` and `model_check.failures = N`. The checks are listed in the following table. tests/test_bench_logic.py runs them on the typical estimate with a drift table of 0.95 times its ring rows, and also feeds the reader five faulty parameter files and a drift table that lacks a row, each of which must stop the run.
 
 | check | known answer |
 |---|---|
 | receiver_delay | ref_clk rises refrx_delay_s after ref_in falls |
-| bias_ready_delay | ready rises ready_delay_s after pll_en, and falls with it |
-| pump_current | a code between code 1 and the next listed code gives the straight line between their rows on up and on dn, their difference with both, 0 with the pump off |
-| filter_charge | code 16 for 200 ns from 1.0 V raises the level by I·t/Ct, and vctrl - c1top reaches I·R·C1/Ct, then decays to 0 |
+| pump_current | code 10 gives +40 µA on up and -40 µA on dn, 0 with both or with the pump off |
+| filter_charge | 100 µA for 200 ns from 1.0 V raises the level by I·t/Ct, and vctrl - c1top reaches I·R·C1/Ct, then decays to 0 |
 | preset_taps | both plates reach 0.90, 1.60 and 1.25 V |
-| preset_time_constant | preset_tau_s after the step from 1.60 V both plates lie 1/e of the step above 1.25 V |
-| ring_start_offset | 8 div4_clk periods between the first two start rows that leave the ring running give the row's frequency times one plus the offset between the rows |
-| ring_settle_offset | the same between the first two settle rows after a change from band 6 to band 9 |
 | ring_band6_vmid, ring_band6_high_tap, ring_band9_low_tap | 4 over the div4_clk period equals the table row |
 | ring_freq_scale, ring_gain_scale | the row frequencies scaled by 0.9, and the tuning about 1.25 V by 0.5 |
 | ring_drift_share | at drift_share 0.3, 0.7 times the main row plus 0.3 times the drift row; fails when no drift table is given |
@@ -203,9 +184,6 @@ The loop bench fits the model at its own corner and compares its response to the
 | pfd_reset_s | the detector deck of the jitter estimate |
 | refrx_delay_s | the short run's lock probe |
 | div_delay_s | the short run's own waveforms, ring to div4_clk and div4_clk to fb_clk |
-| preset_tau_s, ready_delay_s, ring_settle_s | fixed at 51 ns, 1 µs and 20 ns, not measured, with no start or settle rows |
-
-The step run holds its band and pump code and steps 400 reference cycles after lock, so no band change and no trim follows the preset, and the bias wait lies long before the step. The timing parameters therefore reach none of the compared cycles.
 
 Each response is the phase error (fb_clk less ref_clk) of the ten cycles after the step, less that of the last cycle before it. Cycle 1 is the first reference edge that the step has moved, in both runs. loop.step_error_pct is the largest difference between the model's and the short run's responses over the ten cycles, in percent of the step, and the model_agreement limit is 20%. The same figure between the short run and the settling run on the phase-domain aid is printed as short_correction_error_pct. It checks the size of the transistor loop's correction against the aid's prediction, and the loop bench's verdict loop.locked requires it to be at most 20%.
 
@@ -262,46 +240,3 @@ The figures of this section are listed in the following table.
 | icp_ua | current of icp_code_taps |
 | bw_mhz | closed-loop -3 dB bandwidth, one value a mode |
 | pm_deg | phase margin with the delay, one value a mode |
-
-## 10 Timing of the preset, the bias and the ring
-
-The model bench measures the preset, the bias ready and the ring's settling on transistors at its corner, in the decks listed in the following table. All of them run in the bench's pool of two ngspice processes.
-
-| deck | circuit | stimulus | result |
-|---|---|---|---|
-| preset | hoarlo_cp with preset_en set and the pump off, on hoarlo_lpf with the varactor replica and wires on vctrl, hoarlo_bias | psel from the 0.90 V tap to the middle tap, to the 1.60 V tap and back, 500 ns each, trap with steps of at most 5 ns | preset_tau_s |
-| ready | hoarlo_bias with every output on a diode, pll_en from a kit buffer, ready into a kit flip-flop's D pin | pll_en rising 10 ns into the run with both supplies up, trap with reltol=1e-4 and chgtol=1e-15 | ready_delay_s |
-| hold | the model bench's ring with its buffer, first divider, driver and wires, at vmid, unkicked, gear | vco_en rising, or band 16 changing to band 8 with vco_en high | node voltages at each window's time |
-| window | the same ring, kicked, from a hold state or from its operating point, trap at 50 steps a 3.2 GHz cycle | none | frequency over 3 periods |
-
-The preset's time constant is fitted by least squares to exp(-t / τ) on both plates over each step to the middle tap, with the tap's operating point from the tap deck as the final value. The bench prints the fit to each step, the fit to both, which the model takes, and C1's top plate 22 reference cycles after the 1.60 V step, when the acquisition starts. A step that ends more than 2 mV from the tap fails the bench. The ready delay runs from pll_en to ready, each at half of vdd.
-
-The ring's offsets are the windows' frequencies in band 8 against a window from the operating point. Windows run 0.5, 1, 2 and 5 µs after vco_en and 40, 100, 200 and 400 ns after the band change, and further ones at 10 and 20 µs or at 800 and 1600 ns until one lies within 0.1%, which the bench requires. ring_settle_s is the time from which the change's offset stays within 0.1%, linear between the last window outside it and the next. A window whose kick dies away is a ring that does not run yet, an offset of -1. The restarted windows agree with a continuous run of the band change within 0.09 points at typical (note Restarted ring windows of the model bench).
-
-The bench prints the figures in the following table, and a comment line for each window.
-
-| figure | meaning |
-|---|---|
-| preset_tau_low_ns, preset_tau_high_ns | time constant fitted to the step from the 0.90 V and from the 1.60 V tap |
-| preset_tau_ns | time constant fitted to both, preset_tau_s |
-| preset_left_mv | C1's top plate less the middle tap 22 reference cycles after the 1.60 V step |
-| ready_delay_ns | ready_delay_s |
-| ring_settle_ns | ring_settle_s |
-| ring_start_0p5us_pct, ring_start_1us_pct, ring_start_2us_pct, ring_start_5us_pct | the ring's offset 0.5, 1, 2 and 5 µs after vco_en |
-| pfd_window_ps | pfd_window_s, the design value, not measured |
-
-The runs of section 4 gave the figures in the following table.
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| preset_tau_low_ns, preset_tau_high_ns | 53.15, 54.70 | 82.40, 85.34 | 39.72, 39.90 |
-| preset_tau_ns | 53.92 | 83.85 | 39.81 |
-| preset_left_mv | 3.16 | 25.07 | 0.13 |
-| ready_delay_ns | 391.0 | 447.0 | 323.2 |
-| band change, offset at 40, 100, 200, 400, 800 ns (%) | -0.538, -0.528, -0.287, -0.033 | -0.409, -0.627, -0.458, -0.195, -0.007 | -0.638, -0.345, -0.062 |
-| ring_settle_ns | 347.4 | 602.2 | 186.7 |
-| ring start, offset at 0.5, 1, 2, 5, 10 µs (%) | -22.01, -2.05, +4.13, +1.37, +0.02 | -100 (not running), -6.74, +1.06, +2.08, +0.05 | -11.21, +2.74, +8.05, +0.54, +0.00 |
-
-With the start rows in the model the cold start into mode 0 at typical finds no lock, and at fast modes 0 and 1 end with vctrl at 6.33 and 14.13 V, far outside its window, so the bench fails at those corners and gives no cold start, relock, loop, jitter or temperature hold figure. It prints the model's runs on the same fit without the start rows as comments. Those gave cold starts of 16.38 to 16.77 µs, relocks of 1.73 to 2.12 µs, bandwidths of 2.32 to 2.45 MHz and phase margins of 64.57 to 64.72° at typical, and 16.31 to 16.70 µs, 1.34 to 2.51 µs, 2.58 to 2.72 MHz and 63.65 to 63.89° at fast. At slow every mode locked with the start rows, with cold starts of 16.43 to 17.21 µs, relocks of 1.73 to 2.51 µs, bandwidths of 2.71 to 3.10 MHz and phase margins of 64.13 to 64.70° (note Ring start after vco_en in the model).
-
-The decks took 40, 87 and 39 CPU seconds at typical, slow and fast, the sum of their ngspice runs, most of it in the windows. A window takes about 2.5 s at typical and 6 s at slow, where its operating point takes about half. The bench's fit took 3.97, 5.97 and 4.22 CPU minutes in all.

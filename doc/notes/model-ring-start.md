@@ -27,3 +27,7 @@ The offsets are measured in band 8 and followed in every band. A check at typica
 ## 3 Fix
 
 No circuit is changed here, and the fix (taps fed from a bias that vco_en does not cut, or a wait in the logic) stands in the open items. The model takes the offsets as its start rows, so the model bench fails while any cold start fails, and prints the model's cold and relock runs without the start rows as comments beside the failure. The logic bench's parameter files keep the start rows as comments, because tb_hoarlo's count check then waits for a count that the failed state never makes and the bench stops on its cycle limit with no case reported. With the start rows the logic bench can run again once the ring starts in time.
+
+## 4 Trial not taken
+
+The measured timing went into the model in commits d2d0458 to 214f7b4 and was then reverted, so this version's model still takes the planning values of the preset, the ready delay and the band settling. With the ring's measured start in the model, the model bench found no lock for the cold start into mode 0 at typical (calibrated onto band 16 in place of 19), modes 0 and 1 at fast locked with vctrl outside its window, and at slow the bandwidth after trim rose to 2.71 to 3.10 MHz against the 3.1 MHz limit (signoff sim model at each corner, 2026-12-23, commit 214f7b4, model fitted to the schematic). The logic bench on the slow fit failed its two 6% drift cases (stale_codes and reenable_stale), because at slow band 0 lies only 2.8% above 3.2 GHz. The cause is the oscillator's tap chain, which starts with the ring (open item vco_tap_start), and the model's rows wait for its mend.

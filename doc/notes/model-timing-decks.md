@@ -17,3 +17,7 @@ The hold decks run the unkicked ring with gear, which damps the balanced mode at
 Against the continuous run of note Ring settling after a band change, the windows after the change from band 16 to 8 at typical gave -0.538, -0.528, -0.287 and -0.033% at 40, 100, 200 and 400 ns, where the continuous run gave -0.519, -0.548, -0.334 and -0.120% (the last at 396 ns), so the two agree within 0.09 points. The start windows were not checked against a continuous run.
 
 Starting the windows with `uic` from the written values, which skips the operating point, gave 1.911 GHz against 2.342 GHz at slow, because the devices' internal nodes start at zero, so it is not used. At slow each window's operating point goes through dynamic gmin stepping, about 3.5 of its 6 CPU seconds. The option noopiter saved 1.4 s of that at slow and cost 0.4 s at typical, so it is not used either.
+
+## 4 Trial not taken
+
+The measured timing went into the model in commits d2d0458 to 214f7b4 and was then reverted, so this version's model still takes the planning values of the preset, the ready delay and the band settling. With the ring's measured start in the model, the model bench found no lock for the cold start into mode 0 at typical (calibrated onto band 16 in place of 19), modes 0 and 1 at fast locked with vctrl outside its window, and at slow the bandwidth after trim rose to 2.71 to 3.10 MHz against the 3.1 MHz limit (signoff sim model at each corner, 2026-12-23, commit 214f7b4, model fitted to the schematic). The logic bench on the slow fit failed its two 6% drift cases (stale_codes and reenable_stale), because at slow band 0 lies only 2.8% above 3.2 GHz. The cause is the oscillator's tap chain, which starts with the ring (open item vco_tap_start), and the model's rows wait for its mend.
