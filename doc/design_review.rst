@@ -582,7 +582,12 @@ every such finding has an entry in signoff/pending.
      - moderate
      - The model bench measures them at its corner, and the logic bench
        runs on the model bench's fits at typical and at slow.
-     - Not yet covered. Open item model_timing.
+     - Not yet covered. Open items model_timing and vco_tap_start: a trial
+       that measured the four parameters at each corner and ran the logic
+       bench on the fits (commits d2d0458 to 214f7b4) was reverted,
+       because the ring's measured start after vco_en made the model's
+       cold start into mode 0 fail at typical (note Ring start after
+       vco_en in the model).
    * - G5
      - A reference lost while the ring is off or in the bias wait is never
        flagged, the guard is off during acquisition, and the loop bench
