@@ -129,6 +129,14 @@ let nfine = ($vtop - 0.5) / 0.125 + 1
 * vmid, 1.55 V and vdda - 0.5 V by value, because ngspice halves the step
 * where a point is hard to reach. The first point of each sweep starts from
 * scratch and needs the raised iteration limits at the fast corner.
+*
+* The sweeps with dn on start at vdda - 0.5 V and run down. From scratch
+* the operating point goes through gmin stepping, and on that path the bias
+* core sits near its zero-current state until the shunt falls to about
+* 1.35e-7 S, where it must start. With dn on at 0.5 V, at the bottom of the
+* dn side's compliance and with the dump amplifier's NMOS pair off, the
+* solver could not take that step at ss, 0 C and 2.375 V (note Operating
+* point of the cp bench at the slow and cold crossing).
 dc vctl 0.5 $vtop 0.025
 let target = vector(5)
 compose target values 0.5 0.95 1.25 1.55 $vtop
@@ -182,7 +190,7 @@ let pick = iupw[4]
 set up_4 = $&pick
 
 alter vstate dc=2
-dc vctl 0.5 $vtop 0.025
+dc vctl $vtop 0.5 -0.025
 let target = vector(5)
 compose target values 0.5 0.95 1.25 1.55 $vtop
 let found = vector(5)
@@ -244,7 +252,7 @@ alter vstate dc=3
 alter vc0 dc=0
 alter vc2 dc=$vlogic_dc
 alter vc4 dc=0
-dc vctl 0.5 $vtop 0.125
+dc vctl $vtop 0.5 -0.125
 let worst = 0
 let j = 0
 while j lt nfine - 0.5
