@@ -107,16 +107,16 @@ The rows of the project's own are run by CI at every corner and are listed in th
 
 The bias core has eight unit HBT instances a side, and the ready filter has its own gate line. Over ten mismatch samples at each corner vbg has a sigma of 7.2, 8.9 and 6.7 mV at typical, slow and fast, and the highest rising trip of the vdda monitor is 2.279 V at slow. The oscillator takes its varactor taps from a copy of the vbg-derived ring bias through RC filters, with hv PMOS varactors and a filtered tail gate. The pump's up side is a DAC of gate-switched units with a replica amplifier on quiet copies of the bias lines (note Replica amplifier of the pump too slow for a code change, section 3). The other block benches (pfd, guard, cmldrv) print their figures when run alone (`make sim BENCH=guard CORNER=slow`), and the design notes in doc/notes/ give theirs with the runs that made them.
 
-The shortest bench of every block ran once outside CI at the four crossings that the specification's ranges allow (`make crossings`, runs/crossings.txt, 2026-12-23, schematic; benches/hoarlo_crossings.toml holds the two crossings whose passives change). The vco, push and div4 benches ran on the circuits and decks of this version (commit 3f11b52 and the div4 deck of commit 3d5ed3b), and the bias, refrx, pfd, cmldrv, div58 and cp benches on commit ef86a08, whose blocks are unchanged since. The results are listed in the following table.
+The shortest bench of every block ran once outside CI at the four crossings that the specification's ranges allow (`make crossings`, runs/crossings.txt, 2026-12-23, schematic; benches/hoarlo_crossings.toml holds the two crossings whose passives change). The vco, push and div4 benches ran on the circuits and decks of this version (commit 3f11b52 and the div4 deck of commit 3d5ed3b), the cp bench on commit cbab14a, and the bias, refrx, pfd, cmldrv and div58 benches on commit ef86a08, whose blocks are unchanged since. The results are listed in the following table.
 
 | crossing | corner | result |
 |---|---|---|
-| slow and cold | ss, 0 °C, 1.14 V and 2.375 V | every row met but the pump's, whose bench finds no operating point (open item crossing_cp_slow_cold) |
+| slow and cold | ss, 0 °C, 1.14 V and 2.375 V | every row met; the cp bench found no operating point until its dn sweeps ran down from vdda - 0.5 V (pump_charge_skew -6.30 ps, pump_match 0.45%) |
 | fast and hot at low supply | ff, 105 °C, 1.14 V and 2.375 V | every row met; vco_supply_pushing -20.2 MHz/V, -128.25 MHz/V before the tap mirror was widened |
 | ss with res and cap bcs | ss, 105 °C, res and cap bcs, hbt wcs | every row met |
 | ff with res and cap wcs | ff, 0 °C, res and cap wcs, hbt bcs | every row met |
 
-Two cases that a bench once missed at a crossing are rows of signoff/hoarlo.toml at the fast corner moved to 105 °C and low supply (vco_supply_pushing_hot_low and div4_toggle_hot_low). The pushing came from the tap mirror's output device at the edge of saturation (note Oscillator supply pushing at the fast, hot, low-supply crossing), and the div4 bench held its division to a top band that it chose by vdda alone (note div4 bench top band at the crossings), so it now needs exact division to 7.0 GHz at every corner.
+The cases that a bench once missed at a crossing are rows of signoff/hoarlo.toml: vco_supply_pushing_hot_low and div4_toggle_hot_low at the fast corner moved to 105 °C and low supply, and pump_charge_skew_slow_cold and pump_match_slow_cold at the slow corner moved to 0 °C. The pushing came from the tap mirror's output device at the edge of saturation (note Oscillator supply pushing at the fast, hot, low-supply crossing), and the div4 bench held its division to a top band that it chose by vdda alone (note div4 bench top band at the crossings), so it now needs exact division to 7.0 GHz at every corner.
 
 ## 3 Tools
 
@@ -134,9 +134,10 @@ The simulator settings that every figure depends on are listed in the following 
 | gear integration | refrx, div58 and power benches | with the div4 bench's tolerances the power bench took 16.8 CPU minutes at typical against 8.1 with gear, and div58 7.4 against 1.9 |
 | the sparse solver (ngspice's default) | every deck | KLU breaks .noise and did not cure the div4 bench |
 | rshunt=1e12, and 1e9 in the loop decks without bench aids | spur, model, power, duty and loop decks | the whole chip's operating point with vctrl held is poorly conditioned; it failed at fast without a shunt and at typical in the whole transistor loop with 1 Tohm, and in the power deck it converged or failed with small changes of unrelated devices (note Power bench operating point with the present level shifter); 1 Gohm leaks 1.3 nA from vctrl, about 0.2 ps of static phase, and is kept out of decks with bench aids, whose phase and state nodes it drains |
-| .nodeset start values on the bias block | vco, duty, push and power decks and the loop decks with bench aids | the operating point of the delta-Vbe core failed from the solver's zero start in some decks (duty seed 11 at slow, the loop's settling probe at typical); a start value fixes no voltage |
+| .nodeset start values on the bias block | vco, duty, push and power decks and the loop decks with bench aids, and on the oscillator's tap chain in the duty deck | the operating point of the delta-Vbe core failed from the solver's zero start in some decks (duty seed 11 at slow, the loop's settling probe at typical); a start value fixes no voltage |
 | .nodeset start values on every node, from one operating point of the whole loop | whole-loop decks of the loop bench | from the bias block's start values alone the whole loop's operating point failed at 1 of 8 vctrl presets at typical and needed gmin stepping at the other 7; from a converged operating point at a nearby vctrl it converges in its first Newton try |
 | .ic on every node at the last point of a 60 ns lead-in, .nodeset on the filter's and pump's nodes | lock probe and short run of the loop bench | the ring's tail bias settles only once the ring runs, so a run from a DC operating point drifts by several MHz over its first 50 ns; the filter's and pump's nodes take start values only, so that the operating point can move them to the probe's vctrl (note Saved start state of the loop decks) |
+| dn sweeps from vdda - 0.5 V down to 0.5 V | cp bench | from the solver's zero start every first point goes through gmin stepping, which drops start values, and at ss, 0 °C and 2.375 V the bias core had to start there with dn on at 0.5 V, which no stepping method reached; from the top both sweeps converge (note Operating point of the cp bench at the slow and cold crossing) |
 | gmin=1e-11 on a second try | spur bench's lock deck where its operating point lost vctrl | at slow the lock deck failed every stepping method with vctrl held 3 µV away from a value that converged, and converged with gmin at 1e-11 S (note Spur lock deck losing vctrl at slow) |
 | .nodeset on the slave outputs | div_noise deck, also run by the model bench | the hold point sat on the latch's balanced point at typical with every nudge (note Hold point of the divider noise bench with the level shifter as load) |
 | selft=0 on every npn13G2 | every cell and bench | the kit HBT's self-heating node went to NaN in the first Newton iterations of the divider and duty benches; the hottest device dissipates about 3 mW, and the thermal node showed 1.8 K at typical in the divider before the change |
