@@ -664,3 +664,59 @@ every such finding has an entry in signoff/pending.
        commit 98903b3, 2026-12-22, schematic; notes Ring drift at the start of
        the short run and Saved start state of the loop decks). model_agreement
        is judged on that run: 7.98, 9.95 and 4.93%.
+
+5 Findings on the filter with phase-margin headroom
+===================================================
+
+The design with the redrawn loop filter was read against the
+specification, the plan and the earlier findings, with a clean-clone CI
+run, a ring run at typical from the DC operating point, the guard bench on
+the new filter and the whole transistor loop at typical. Each finding and
+the test or run that covers it are listed in the following table. Every
+finding not yet covered has an entry in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The ring's tail gate and varactor tap filters settle with about
+       0.36 us and longer, so the short run drifts by about 0.1 MHz every
+       10 ns after its 60 ns lead-in, and the whole transistor loop locked
+       at -43.3 ps against -1.1 ps in the settling run.
+     - serious
+     - Start the slow nodes at their running values and judge the start by
+       the phase that the whole run's drift adds over the ten cycles.
+     - Not yet covered. Open item ring_slow_nodes.
+   * - H2
+     - model_agreement uses the loop bench's own probe fit, so a fault in
+       the model bench's ring fit cannot move it.
+     - serious
+     - Compare on the model bench's fit procedure for the short run's band,
+       with a cross-check of Kvco within 5%.
+     - Not yet covered. Open item model_comparison_fit.
+   * - H3
+     - With C2 at 1 pF the loss-of-reference dip is 524 mV at typical and
+       code 25, and nothing in CI runs the guard.
+     - moderate
+     - Cut dn once it has been held a few nanoseconds without a reference
+       edge, a short guard bench in CI and a row for the peak excursion.
+     - Not yet covered. Open items guard_excursion and guard_bench_time.
+   * - H4
+     - The model bench's filter deck leaves out the pump's own vctrl load
+       and the tap filters, and C2 is taken at 1.25 V.
+     - minor
+     - The filter deck carries both, and the loop figures take C2 at each
+       mode's lock point.
+     - Not yet covered. Open item vctrl_loads.
+   * - H5
+     - The bench scripts import each other in a circle, with the shared
+       deck writers in the jitter estimate's module.
+     - minor
+     - One deck module that every bench imports, imports running one way.
+     - Not yet covered. Open item deck_module.
