@@ -38,29 +38,29 @@ The blocks are listed in the following table. hoarlo_bias feeds every CML block 
 
 ## 2 Results
 
-The figures below come from schematic simulations (no layout is drawn yet) at the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). They come from the clean-clone CI run of commit 98903b3 on 2026-12-22 (`.ci/run`, which runs `signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json), whose circuits are those of this version. Rows that are not met, or that wait for the divider layout or the flow, are listed with their reasons in signoff/pending. The rows of the specification are listed in the following table.
+The figures below come from schematic simulations (no layout is drawn yet) at the kit's typical, slow and fast corners (slow: ss, 2.375 V and 1.14 V, 105 °C; fast: ff, 2.625 V and 1.26 V, 0 °C). They come from the clean-clone CI run of commit 98903b3 on 2026-12-22, with the model_agreement, reference_spur, vco_supply_pushing, relock and jitter rows from the clean-clone CI run of commit 48c7276 on 2026-12-23 (`.ci/run`, which runs `signoff run signoff/hoarlo.toml`, report in build/signoff/hoarlo/report.json), whose circuits are those of this version. Rows that are not met, or that wait for the divider layout or the flow, are listed with their reasons in signoff/pending. The rows of the specification are listed in the following table.
 
 | row | limit | typical | slow | fast | source (bench) |
 |---|---|---|---|---|---|
 | vco_low_edge (GHz) | at most 1.9 | 1.486 | 1.224 | 1.806 | vco |
 | vco_high_edge (GHz) | at least 3.4 | 4.384 | 3.542 | 5.397 | vco |
 | vco_band_overlap, least of 31 pairs (%) | at least 3 | 4.36 | 3.65 | 5.11 | vco |
-| reference_spur (dBc) | at most -35 | -61.7 | -68.4 | -61.2 | spur |
+| reference_spur (dBc) | at most -35 | -62.3 | -69.0 | -61.0 | spur |
 | output_duty, 10 mismatch samples (%) | 45 to 55 | 48.8 to 51.5 | 48.4 to 52.2 | 49.0 to 51.3 | duty |
 | power_3g2 (mW) | at most 60 | 38.5 | | | power |
 | lock_typical, lock_every_corner | locked | locked | locked | locked | loop |
-| model_agreement (%) | at most 20 | 7.98 | 9.95 | 4.93 | loop |
+| model_agreement (%) | at most 20 | 7.24 | 8.78 | 4.64 | loop |
 | loop_bandwidth, after trim, modes 0 to 3 (MHz) | 1.9 to 3.1 | 2.40 to 2.47 | 2.31 to 2.53 | 2.59 to 2.68 | model |
 | phase_margin, after trim, modes 0 to 3 (deg) | at least 55 | 64.66 to 64.74 | 64.88 to 65.00 | 63.66 to 63.83 | model |
-| jitter_3g2, estimate (ps rms) | at most 8 (stretch 6) | 3.63 | | | model |
+| jitter_3g2, estimate (ps rms) | at most 8 (stretch 6) | 3.88 | | | model |
 | cold_start, modes 0 to 3 (µs) | at most 25 | 16.98 to 17.76 | 16.98 to 17.76 | 16.98 to 17.76 | model |
-| relock, 12 mode changes (µs) | at most 4 | 1.02 to 1.41 | 1.02 to 1.80 | 1.02 to 1.41 | model |
+| relock, 12 mode changes (µs) | at most 4 | up to 2.12 | up to 2.51 | up to 2.51 | model |
 | divider added jitter, estimate (fs rms) | at most 200 at slow | | 67 (82 kick-scaled) | | div_noise and budget, not the row's model |
 | logic_bench, failed checks | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic |
 | logic_routed, logic_slack | | open | | | flow, not built |
 
-The model figures come from the model bench, which measures the blocks on transistors at the corner, fits the real-number model to them and runs the model with the real logic in Icarus (doc/model.md). They are model figures fitted to the schematic. Bandwidth and phase margin come from the loop's equations with the fitted gain at each mode's lock point, the loop's delay (divider and detector-to-pump, 1.55, 2.15 and 1.19 ns at typical, slow and fast) as exp(-s tau), and the pump current of the code that the trim law gives at the preset taps measured at the corner (codes 22, 19, 15 and 14 at typical, 21, 17, 16 and 14 at slow, 25, 22, 18 and 16 at fast). The filter is R 12.5 kΩ, C1 30.7 pF and C2 1.00 pF drawn, so 1 + C1/C2 with the varactor and wire load on vctrl is at least 18.5 (note Phase-margin headroom of the loop filter). The jitter is an estimate from simulated sensitivities and device noise (doc/jitter.md): at typical the ring gives 3.39 ps, the noise on the ring's bias current 1.13 ps and the pump 0.54 ps of it, with the host reference's phase noise assumed as stated there; its closed-loop transfers leave out the loop's delay.
+The cold-start, relock and loop figures are for a ring that starts at its operating point: measured on transistors, the oscillator's tap chain starts with the ring and leaves it 22% slow 0.5 µs after vco_en at typical, and with that start in the model the cold start into mode 0 finds no lock (open item vco_tap_start). The model figures come from the model bench, which measures the blocks on transistors at the corner, fits the real-number model to them and runs the model with the real logic in Icarus (doc/model.md). They are model figures fitted to the schematic. Bandwidth and phase margin come from the loop's equations with the fitted gain at each mode's lock point, the loop's delay (divider and detector-to-pump, 1.55, 2.15 and 1.19 ns at typical, slow and fast) as exp(-s tau), and the pump current of the code that the trim law gives at the preset taps measured at the corner (codes 22, 19, 15 and 14 at typical, 21, 17, 16 and 14 at slow, 25, 22, 18 and 16 at fast). The filter is R 12.5 kΩ, C1 30.7 pF and C2 1.00 pF drawn, so 1 + C1/C2 with the varactor and wire load on vctrl is at least 18.5 (note Phase-margin headroom of the loop filter). The jitter is an estimate from simulated sensitivities and device noise (doc/jitter.md): at typical the ring gives 3.39 ps, the noise on the ring's bias current 1.13 ps and the pump 0.54 ps of it, with the host reference's phase noise assumed as stated there; its closed-loop transfers leave out the loop's delay.
 
 The temperature hold, a row of the project's own (temperature_hold), runs in the model bench at slow and fast (doc/model.md, section 7). The bench fits the ring again at the other end of 0 to 105 °C with the corner's own models and supplies, calibrates each mode at either end and sweeps the die temperature to the other end in 100 µs, far faster than a die heats. Calibrated at 105 °C at slow and at 0 °C at fast every mode held. Calibrated at 0 °C at slow, modes 1, 2 and 3 lost lock at 82.3, 97.9 and 104.7 °C, and calibrated at 105 °C at fast, modes 1, 2 and 3 lost lock at 16.4, 31.1 and 11.8 °C, because the band could not reach the mode's frequency at the far end (note Lock lost across the temperature range). The row is not met and stands in signoff/pending.
 
@@ -91,7 +91,7 @@ The rows of the project's own are run by CI at every corner and are listed in th
 
 | row | limit | typical | slow | fast | source (bench) |
 |---|---|---|---|---|---|
-| vco_supply_pushing (MHz/V) | -100 to 100 | -7.58 | -54.72 | -4.85 | push |
+| vco_supply_pushing (MHz/V) | -100 to 100 | +1.28 | +2.76 | -3.48 | push |
 | pump_charge_skew (ps) | -20 to 20 | 3.13 | -8.65 | 5.67 | cp |
 | pump_pulse_margin, reset width less shortest passed pulse (ps) | at least 100 | 276 | 373 | 147 | cp |
 | pump_match, codes 12 and 25 over the window (%) | -5 to 5 | 0.36 | 0.35 | 0.43 | cp |
@@ -122,7 +122,7 @@ The cases that a bench once missed at a crossing are rows of signoff/hoarlo.toml
 
 The project needs `signoff`, the sign-off command installed on the design machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. The limits are in signoff/hoarlo.limits.toml, a locked copy that is never edited.
 
-Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 for the logic and the real-number model, yosys with its built-in read_slang for the logic's synthesis, and Python 3 with NumPy, SciPy, pytest and matplotlib (installed from requirements.txt by the make targets; matplotlib only draws the phase-noise plot). .ci/run installs make and pip from Debian where they are missing, fails at once if ngspice, Icarus, yosys, signoff or the kit is absent, and prints its wall and CPU time. The clean-clone run of commit bb221c1 took 36.0 minutes of wall time and 183.2 CPU minutes on 8 cores (2026-12-22), with a whole-loop run sharing the machine for its first quarter hour and every bench ending within half its time-out; it gave the same figure for every row as the run of commit 98903b3, which took 40.3 and 215.4 minutes with more simulations beside it. The run of commit 82c4137, whose changes were records only, took 40.4 minutes and 225.9 CPU minutes, so the CPU time is not yet held under about 200 minutes (open item signoff_cpu_time).
+Other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 for the logic and the real-number model, yosys with its built-in read_slang for the logic's synthesis, and Python 3 with NumPy, SciPy, pytest and matplotlib (installed from requirements.txt by the make targets; matplotlib only draws the phase-noise plot). .ci/run installs make and pip from Debian where they are missing, fails at once if ngspice, Icarus, yosys, signoff or the kit is absent, and prints its wall and CPU time. The clean-clone run of commit 48c7276 took 41.4 minutes of wall time and 233.5 CPU minutes on 8 cores (2026-12-23) and ended SIGNOFF OPEN with 32 of 36 rows passed, the four failing ones listed as open items; the loop bench took 35.1, 41.6 and 37.9 CPU minutes at typical, slow and fast and the model bench 9.1, 9.8 and 10.6. The earlier runs of the same loop took 183 to 226 CPU minutes, so the CPU time is not held under about 200 minutes (open item signoff_cpu_time).
 
 The simulator settings that every figure depends on are listed in the following table.
 
