@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hoarlo import modelfit
+from hoarlo import modelfit, trim
 from hoarlo.bench import jitter, ngspice, temphold
 from hoarlo.bench.loop import receiver_delays
 from hoarlo.bench.ngspice import BenchError
@@ -68,9 +68,8 @@ PUMP_SETTLED   = 0.002      # of the current, and PUMP_FLOOR besides
 PUMP_FLOOR     = 20e-9      # 0.5% of one 4 uA unit, for code 1
 PUMP_EDGE      = 100e-12
 PUMP_STEP      = 2.5e-9
-KVCO_WINDOW_S  = 500 / F_REF
-PRESET_LOW     = 0.90
-PRESET_HIGH    = 1.60
+PRESET_LOW     = trim.PRESET_LOW
+PRESET_HIGH    = trim.PRESET_HIGH
 
 FILTER_TOP     = 1e8
 
@@ -715,10 +714,10 @@ class Blocks:
 
 def trim_code(curve, band, mode, low=PRESET_LOW, high=PRESET_HIGH):
     """The pump code that the logic's trim will choose in band, from the fitted curve."""
-    dcount = (curve.frequency(band, high) - curve.frequency(band, low)) * KVCO_WINDOW_S / 4
+    dcount = trim.count_difference(curve.frequency(band, low), curve.frequency(band, high))
     if dcount <= 0:
         raise BenchError(f"band {band} does not rise from {low} to {high} V")
-    return int(np.clip(round(trim_constant() * modelfit.modulus(mode) / round(dcount)), 1, 63))
+    return trim.trim_law(modelfit.modulus(mode), dcount, trim_constant())
 
 
 def tap_code(curve, band, mode, dcount, taps):
@@ -733,16 +732,15 @@ def tap_code(curve, band, mode, dcount, taps):
     if design <= 0 or measured <= 0 or dcount <= 0:
         raise BenchError(f"band {band} does not rise between the preset taps")
     scaled = round(dcount * measured / design)
-    return int(np.clip(round(trim_constant() * modelfit.modulus(mode) / scaled), 1, 63)), scaled
+    return trim.trim_law(modelfit.modulus(mode), scaled, trim_constant()), scaled
 
 
 def trim_constant(source=None):
     """Reset value of the logic's trim constant, read from the RTL."""
-    source = source or ROOT / "rtl" / "hoarlo_ctrl.sv"
-    match = re.search(r"KTRIM_RESET\s*=\s*16'd(\d+)\s*;", Path(source).read_text())
-    if match is None:
-        raise BenchError(f"{source} holds no KTRIM_RESET")
-    return int(match.group(1))
+    try:
+        return trim.trim_constant(source)
+    except trim.TrimError as error:
+        raise BenchError(str(error)) from None
 
 
 def measure_blocks(setup, codes=()):
