@@ -587,7 +587,8 @@ every such finding has an entry in signoff/pending.
        bench on the fits (commits d2d0458 to 214f7b4) was reverted,
        because the ring's measured start after vco_en made the model's
        cold start into mode 0 fail at typical (note Ring start after
-       vco_en in the model).
+       vco_en in the model). With that start the rows cold_start and
+       relock are not met on the circuit (same note, section 5).
    * - G5
      - A reference lost while the ring is off or in the bias wait is never
        flagged, the guard is off during acquisition, and the loop bench

@@ -53,14 +53,14 @@ The figures below come from schematic simulations (no layout is drawn yet) at th
 | loop_bandwidth, after trim, modes 0 to 3 (MHz) | 1.9 to 3.1 | 2.40 to 2.47 | 2.31 to 2.53 | 2.59 to 2.68 | model |
 | phase_margin, after trim, modes 0 to 3 (deg) | at least 55 | 64.66 to 64.74 | 64.88 to 65.00 | 63.66 to 63.83 | model |
 | jitter_3g2, estimate (ps rms) | at most 8 (stretch 6) | 3.88 | | | model |
-| cold_start, modes 0 to 3 (µs) | at most 25 | 16.98 to 17.76 | 16.98 to 17.76 | 16.98 to 17.76 | model |
-| relock, 12 mode changes (µs) | at most 4 | up to 2.12 | up to 2.51 | up to 2.51 | model |
+| cold_start, modes 0 to 3 (µs) | at most 25 | not met (vco_tap_start) | not met (vco_tap_start) | not met (vco_tap_start) | model |
+| relock, 12 mode changes (µs) | at most 4 | not met (vco_tap_start) | not met (vco_tap_start) | not met (vco_tap_start) | model |
 | divider added jitter, estimate (fs rms) | at most 200 at slow | | 67 (82 kick-scaled) | | div_noise and budget, not the row's model |
 | logic_bench, failed checks | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic |
 | logic_routed, logic_slack | | open | | | flow, not built |
 
-The cold-start, relock and loop figures are for a ring that starts at its operating point: measured on transistors, the oscillator's tap chain starts with the ring and leaves it 22% slow 0.5 µs after vco_en at typical, and with that start in the model the cold start into mode 0 finds no lock (open item vco_tap_start). The model figures come from the model bench, which measures the blocks on transistors at the corner, fits the real-number model to them and runs the model with the real logic in Icarus (doc/model.md). They are model figures fitted to the schematic. Bandwidth and phase margin come from the loop's equations with the fitted gain at each mode's lock point, the loop's delay (divider and detector-to-pump, 1.55, 2.15 and 1.19 ns at typical, slow and fast) as exp(-s tau), and the pump current of the code that the trim law gives at the preset taps measured at the corner (codes 22, 19, 15 and 14 at typical, 21, 17, 16 and 14 at slow, 25, 22, 18 and 16 at fast). The filter is R 12.5 kΩ, C1 30.7 pF and C2 1.00 pF drawn, so 1 + C1/C2 with the varactor and wire load on vctrl is at least 18.5 (note Phase-margin headroom of the loop filter). The jitter is an estimate from simulated sensitivities and device noise (doc/jitter.md): at typical the ring gives 3.39 ps, the noise on the ring's bias current 1.13 ps and the pump 0.54 ps of it, with the host reference's phase noise assumed as stated there; its closed-loop transfers leave out the loop's delay.
+The cold_start and relock rows are not met on the circuit. Their figures (16.98 to 17.76 µs and up to 2.51 µs) and the loop figures are for a ring that starts at its operating point. Measured on transistors, the oscillator's tap chain starts with the ring and leaves it 22% slow 0.5 µs after vco_en at typical, so the calibration counts a moving ring. With that start, some cold starts at every corner find no lock or lock outside the 0.5 to 2.0 V window, and a relock into a mode whose codes such a calibration stored recalibrates and misses 4 µs (open item vco_tap_start). The model figures come from the model bench, which measures the blocks on transistors at the corner, fits the real-number model to them and runs the model with the real logic in Icarus (doc/model.md). They are model figures fitted to the schematic. Bandwidth and phase margin come from the loop's equations with the fitted gain at each mode's lock point, the loop's delay (divider and detector-to-pump, 1.55, 2.15 and 1.19 ns at typical, slow and fast) as exp(-s tau), and the pump current of the code that the trim law gives at the preset taps measured at the corner (codes 22, 19, 15 and 14 at typical, 21, 17, 16 and 14 at slow, 25, 22, 18 and 16 at fast). The filter is R 12.5 kΩ, C1 30.7 pF and C2 1.00 pF drawn, so 1 + C1/C2 with the varactor and wire load on vctrl is at least 18.5 (note Phase-margin headroom of the loop filter). The jitter is an estimate from simulated sensitivities and device noise (doc/jitter.md): at typical the ring gives 3.39 ps, the noise on the ring's bias current 1.13 ps and the pump 0.54 ps of it, with the host reference's phase noise assumed as stated there; its closed-loop transfers leave out the loop's delay.
 
 The temperature hold, a row of the project's own (temperature_hold), runs in the model bench at slow and fast (doc/model.md, section 7). The bench fits the ring again at the other end of 0 to 105 °C with the corner's own models and supplies, calibrates each mode at either end and sweeps the die temperature to the other end in 100 µs, far faster than a die heats. Calibrated at 105 °C at slow and at 0 °C at fast every mode held. Calibrated at 0 °C at slow, modes 1, 2 and 3 lost lock at 82.3, 97.9 and 104.7 °C, and calibrated at 105 °C at fast, modes 1, 2 and 3 lost lock at 16.4, 31.1 and 11.8 °C, because the band could not reach the mode's frequency at the far end (note Lock lost across the temperature range). The row is not met and stands in signoff/pending.
 

@@ -90,7 +90,7 @@ The following table gives the steps of a cold start into mode 2. The times are t
 
 Every start from stored codes therefore counts the stored band at 1.25 V over 64 reference cycles, right after the reload's 22 cycles at the preset. A count within the mode's tolerance of 64·M goes on to acquisition. Any other count clears the mode's valid bit and starts a calibration at once. The check was chosen over clearing the valid bits on a disable because it catches a stale band on every start from stored codes, and it keeps the short restart of a PLL that was off only briefly. It adds 0.71 µs to each relock.
 
-The band step in percent grows in proportion to the frequency, because each band adds a fixed unit of load to the ring. The tolerance therefore grows with M, 0.625% of the count for each unit of M, which is about one band step. A freshly calibrated band lies within half a step of the target at vmid, and the ring's tuning range over 0.5 to 2.0 V reaches about 1.3 steps either side. The tolerance of each mode is listed in the following table against the band steps and tuning ranges of the typical parameter set, at the bands that its cold starts choose.
+The band step in percent grows in proportion to the frequency, because each band adds a fixed unit of load to the ring. The tolerance therefore grows with M, 0.625% of the count for each unit of M, which is about one band step. A freshly calibrated band lies within half a step of the target at vmid when the ring starts at its operating point; with its own start after vco_en it can lie more than a step off (vco_tap_start). The ring's tuning range over 0.5 to 2.0 V reaches about 1.3 steps either side. The tolerance of each mode is listed in the following table against the band steps and tuning ranges of the typical parameter set, at the bands that its cold starts choose.
 
 | mode | M | check target (counts) | tolerance (counts) | tolerance (%) | band | band step at vmid (%) | tuning range from vmid (%) |
 |---|---|---|---|---|---|---|---|
@@ -126,8 +126,8 @@ The following table gives the figures of the loss and relock cases. They come fr
 
 | figure | model run | value |
 |---|---|---|
-| relock after a mode change, 12 ordered pairs | tb_model_run, run relock | 1.73 to 2.51 µs |
-| cold start, modes 0 to 3 | tb_model_run, run cold | 16.59 to 17.76 µs |
+| relock after a mode change, 12 ordered pairs | tb_model_run, run relock | 1.73 to 2.51 µs; ring started at its operating point; failing with the ring's own start (vco_tap_start) |
+| cold start, modes 0 to 3 | tb_model_run, run cold | 16.59 to 17.76 µs; ring started at its operating point; failing with the ring's own start (vco_tap_start) |
 | re-enable on good stored codes, mode 3 | logic bench, reenable_stored | 3.15 µs |
 | re-enable after the ring was scaled by 0.94, mode 3 | logic bench, reenable_stale | 17.69 µs, one calibration |
 | lor after the last reference edge, in lock | logic bench, loss_of_reference and loss_of_reference_count | 321.8 ns, 33 fb_clk edges |
