@@ -34,7 +34,7 @@ The measured timing went into the model in commits d2d0458 to 214f7b4 and was th
 
 ## 5 Cold start and relock on the circuit
 
-The cold_start and relock rows are not met on the circuit with the ring's own start, and the README, doc/ctrl.md and the open item vco_tap_start say so; their figures hold only for a ring started at its operating point. The measurements below come from a run outside the project's benches, which is not kept in the repository and was not repeated here (2026-12-23, model fitted to the schematic). It ran hoarlo_ctrl in Icarus around a real-number model fitted at each corner to the transistor blocks: the ring's frequency in all 32 bands over vctrl 0.5 to 2.0 V with hoarlo_bias, hoarlo_vcobuf, the first hoarlo_cmldiv2 and hoarlo_cmldrv with 40 fF a side as loads, the pump current of every code with its compliance, the preset taps and their settling, the ready delay and the filter with the vctrl load. The ring's frequency after vco_en came from short ring runs restarted from the slow bias nodes (tail gate, tap mirror and taps) of a transistor run, in a band near mode 2 at 1.25 V: 22% slow at typical and 11% slow at fast 0.5 µs after vco_en, not yet oscillating at slow 0.3 µs after it, and a few percent off until about 8 µs, as in section 2. Each mode was started cold from reset with the 100 MHz reference running.
+The cold_start and relock rows are not met on the circuit with the ring's own start. The measurements below come from a run outside the project's benches, which is not kept in the repository and was not repeated here (2026-12-23, model fitted to the schematic). It ran hoarlo_ctrl in Icarus around a real-number model fitted at each corner to the transistor blocks: the ring's frequency in all 32 bands over vctrl 0.5 to 2.0 V with hoarlo_bias, hoarlo_vcobuf, the first hoarlo_cmldiv2 and hoarlo_cmldrv with 40 fF a side as loads, the pump current of every code with its compliance, the preset taps and their settling, the ready delay and the filter with the vctrl load. The ring's frequency after vco_en came from short ring runs restarted from the slow bias nodes (tail gate, tap mirror and taps) of a transistor run, in a band near mode 2 at 1.25 V: 22% slow at typical and 11% slow at fast 0.5 µs after vco_en, not yet oscillating at slow 0.3 µs after it, and a few percent off until about 8 µs, as in section 2. Each mode was started cold from reset with the 100 MHz reference running.
 
 | corner | cold start with the ring's own start |
 |---|---|
